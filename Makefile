@@ -1,0 +1,49 @@
+# Okeweave build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists rtl sim check test signoff clean
+
+all: netlists rtl
+
+# leaf cells from xschem
+netlists: $(NETLISTS)
+
+$(BUILD)/netlists/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(dir $@)) -N $*.spice $< > $(BUILD)/netlists/$*.log 2>&1 \
+	  || { cat $(BUILD)/netlists/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# controller for co-simulation
+rtl: $(BUILD)/rtl/okeweave_cosim.vvp
+
+$(BUILD)/rtl/okeweave_cosim.vvp: $(RTL) benches/cosim/okeweave_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s okeweave_cosim $^
+
+sim: all
+	$(PYTHON) -m okeweave.sim modes
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/okeweave.toml
+
+check: all test signoff
+
+clean:
+	rm -rf $(BUILD) spec
