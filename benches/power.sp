@@ -1,0 +1,25 @@
+* Okeweave analog power at N = 1
+
+.include $ROOT/benches/common/supplies.sp
+.model case_source filesource(file="$ROOT/build/stimulus/power.src" amploffset=[0 0 0 0] amplscale=[1 1 {vddd} {vddd}])
+
+* Average over slots 0 to 9, from one clk_sample edge to the tenth after it
+.control
+set num_threads=1
+tran 20p 1160n
+meas tran vdda_volts avg v(vdda) from=146.925n to=1146.925n
+meas tran ivdda avg i(vvdda) from=146.925n to=1146.925n
+meas tran ivrefp avg i(vvrefp) from=146.925n to=1146.925n
+meas tran ivcm avg i(vvcm) from=146.925n to=1146.925n
+meas tran ivrefn avg i(vvrefn) from=146.925n to=1146.925n
+let vdda_amps = -ivdda
+let vrefp_amps = -ivrefp
+let vcm_amps = -ivcm
+let vrefn_amps = -ivrefn
+echo "VDDA $&vdda_volts $&vdda_amps" > power.txt
+echo "VREFP 1.2 $&vrefp_amps" >> power.txt
+echo "VCM 0.6 $&vcm_amps" >> power.txt
+echo "VREFN 0 $&vrefn_amps" >> power.txt
+eprvcd valid code7 code6 code5 code4 code3 code2 code1 code0 signs3 signs2 signs1 signs0 > okeweave.vcd
+.endc
+.end
