@@ -10,10 +10,12 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 RTL := $(wildcard rtl/*.sv)
+CASES := $(basename $(notdir $(wildcard tests/cases/*.csv)))
+STIMULI := $(CASES:%=$(BUILD)/stimulus/%.src)
 
-.PHONY: all netlists rtl sim check test signoff clean
+.PHONY: all netlists rtl stimulus sim check test signoff clean
 
-all: netlists rtl
+all: netlists rtl stimulus
 
 # leaf cells from xschem
 netlists: $(NETLISTS)
@@ -33,6 +35,13 @@ rtl: $(BUILD)/rtl/okeweave_cosim.vvp
 $(BUILD)/rtl/okeweave_cosim.vvp: $(RTL) benches/cosim/okeweave_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s okeweave_cosim $^
+
+# filesource inputs from the case tables
+stimulus: $(STIMULI)
+
+$(BUILD)/stimulus/%.src: tests/cases/%.csv okeweave/stimulus.py okeweave/frame.py okeweave/cases.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m okeweave.stimulus $< $@
 
 sim: all
 	$(PYTHON) -m okeweave.sim modes

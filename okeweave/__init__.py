@@ -1,0 +1,1 @@
+"""Okeweave stimulus and measurement."""

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Write the Okeweave case tables."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from okeweave import frame, ideal  # noqa: E402
+from okeweave.cases import write_case  # noqa: E402
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+X_LIMIT = 1.1
+MODE_OF_SIZE = {1: 0, 2: 1, 4: 2}
+
+
+def rows_for_windows(modes, rng):
+    """Slot rows for windows of the given modes, each slot's x drawn at random.
+
+    Every slot of a window carries the next window's mode, so the mode pins are
+    steady at each window's converting slot. The arming slot carries window 0's.
+    """
+    sizes = [ideal.window_size(mode) for mode in modes]
+    rows = [(-1, 0.0, modes[0])]
+    slot = 0
+    for index, size in enumerate(sizes):
+        next_mode = modes[index + 1] if index + 1 < len(modes) else modes[index]
+        for _ in range(size):
+            rows.append((slot, float(rng.uniform(-X_LIMIT, X_LIMIT)), next_mode))
+            slot += 1
+    return rows
+
+
+def main():
+    CASES.mkdir(parents=True, exist_ok=True)
+    title = "written by scripts/make_cases.py"
+
+    # every change between modes, mode 3 last
+    modes = [MODE_OF_SIZE[n] for n in (1, 1, 2, 2, 4, 4, 1, 4, 2)] + [3]
+    write_case(CASES / "modes.csv", rows_for_windows(modes, np.random.default_rng(1101)),
+               f"{title}, seed 1101: windows N = 1, 1, 2, 2, 4, 4, 1, 4, 2 and one in mode 3")
+
+    # staircases in one mode
+    for name, size, count, seed in (("convert_n1", 1, 8, 1102),
+                                    ("convert_n2", 2, 6, 1103),
+                                    ("convert_n4", 4, 4, 1104)):
+        rows = rows_for_windows([MODE_OF_SIZE[size]] * count, np.random.default_rng(seed))
+        write_case(CASES / f"{name}.csv", rows,
+                   f"{title}, seed {seed}: {count} windows of N = {size}, random staircase")
+
+    # code 224 for p = +1 and code 31 for p = -1
+    x = (224 - 127.5) * frame.LSB
+    rows = [(-1, 0.0, 0)] + [(slot, x, 0) for slot in range(8)]
+    write_case(CASES / "ripple.csv", rows,
+               f"{title}: 8 slots of N = 1 at the centre of code 224 (31 when p = -1)")
+
+    for path in sorted(CASES.glob("*.csv")):
+        print(f"wrote {path.relative_to(CASES.parent.parent)}")
+
+
+if __name__ == "__main__":
+    main()
