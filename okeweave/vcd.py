@@ -64,6 +64,8 @@ def read_vcd(path, names):
             except ValueError:
                 raise VcdError(f"{path}: bad time {token}") from None
             continue
+        if token == "$dumpvars" and time is None:
+            time = 0
         if token.startswith("$"):
             continue
         if time is None:
