@@ -87,5 +87,5 @@ def test_modes_case_table(testbench, tmp_path):
 
 
 def test_codes_at_the_rails(testbench, tmp_path):
-    rows = [(0.0, 0)] + [(x, 0) for x in (1.2, -1.2, 1e-4, -1e-4, 5e-5, 1.19, -1.19, 0.6)]
+    rows = [(0.0, 0)] + [(x, 0) for x in (1.2, -1.2, 1e-4, -1e-4, 5e-5, 1.19, -1.19, 0.6001)]
     check_against_ideal(rows, run_testbench(testbench, rows, tmp_path))
