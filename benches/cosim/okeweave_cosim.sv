@@ -2,9 +2,13 @@
 
 `timescale 1ps/1ps
 
+// The outputs are split in two ports because ngspice's Icarus shim packs each
+// port into 32-bit words and hangs on a wider one. Listed in order, the two
+// ports read as one 43-bit vector {core, result}, MSB first.
 module okeweave_cosim (
   input  logic [5:0]  in,
-  output logic [42:0] out
+  output logic [29:0] core,
+  output logic [12:0] result
 );
 
   logic [7:0] code;
@@ -23,7 +27,7 @@ module okeweave_cosim (
     .up, .dn, .trim_step, .cmp_req
   );
 
-  assign out = {top, sample, sign, join_en, tc_reset, up, dn, trim_step, cmp_req,
-                code, valid, signs};
+  assign core   = {top, sample, sign, join_en, tc_reset, up, dn, trim_step, cmp_req};
+  assign result = {code, valid, signs};
 
 endmodule
