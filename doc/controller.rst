@@ -1,0 +1,67 @@
+Controller
+==========
+
+okeweave_ctrl (rtl/okeweave_ctrl.sv) runs the slot frame, the SAR bit loop and the sign LFSR. It is clocked by clk_bit. Every event on a falling edge comes from a falling-edge flop, and every output that changes on both edges is the XOR of a rising-edge flop and a falling-edge flop, so only one flop toggles at each edge and the output does not glitch.
+
+Ports
+-----
+
+All signals are active high.
+
+============ ===== ==============================================================
+Port         Dir   Function
+============ ===== ==============================================================
+clk_bit      in    160 MHz bit clock
+clk_sample   in    10 MHz slot clock, sampled on rising clk_bit edges
+rst_n        in    asynchronous reset, active low, released through two flops
+mode[1:0]    in    0: N = 1, 1: N = 2, 2: N = 4, 3: reserved (N = 1)
+decision     in    1 when y is above the DAC value at the requested comparison
+code[7:0]    out   offset-binary code, 128 at y = 0+
+valid        out   one clk_bit cycle per conversion
+signs[3:0]   out   p(m, r) of the converted window, 1 for +1, bits r >= N are 0
+top[3:0]     out   subset k's top plates held at VCM
+sample[3:0]  out   subset k's bottom plates on its input bus
+sign[3:0]    out   INP on subset k's P bus (p = +1)
+join_en      out   subset top plates joined to the comparator nodes (the core's join)
+tc_reset     out   comparator nodes held at VCM
+up[6:0]      out   DAC group g to VREFP on the P side (VREFN on the N side)
+dn[6:0]      out   DAC group g to VREFN on the P side (VREFP on the N side)
+trim_step    out   comparator trim charge stepped
+cmp_req      out   comparison request, delayed in the macro by the DAC settle time
+============ ===== ==============================================================
+
+Operation
+---------
+
+The first clk_sample edge after reset arms the controller. That slot (slot -1) samples mode at its cycle 10 and sets up window 0, and slot 0 starts at the next clk_sample edge. A rising clk_bit edge at which clk_sample is high for the first time is cycle 0. The cycle counter then counts to 15 and holds there until the next slot edge, so a missing clk_sample edge never starts a slot.
+
+In the converting slot the first request goes out at cycle 1, each of the cycles 2 to 9 captures one decision into the SAR register, and the cycles 2 to 8 also launch the next DAC group and request the next comparison. Each decision is captured by exactly one flop, and up, dn and the code all come from that flop. The code, the window's signs and valid leave at cycle 10.
+
+The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1, shifting toward bit 0) steps once per slot at cycle 10 from slot 0 on. At cycle 11 of the slot before a window, bit r of its state is the sign of the window's slot r.
+
+Co-simulation
+-------------
+
+benches/cosim/okeweave_cosim.sv wraps the controller for ngspice's d_cosim with Icarus, and ``make rtl`` compiles it to build/rtl/okeweave_cosim.vvp. It has one input vector and two output vectors. The shim in ngspice packs every port into one 32-bit word and hangs on a wider port, so the 43 outputs are split in two ports. d_cosim maps a listed node vector MSB first and joins the ports in their declared order, so you list the nodes as follows.
+
+========== ==================================================================================
+Vector     Nodes, first to last
+========== ==================================================================================
+in[5:0]    rst_n, clk_bit, clk_sample, mode1, mode0, decision
+core[29:0] top3..top0, sample3..sample0, sign3..sign0, join, tc_reset, up6..up0, dn6..dn0,
+           trim_step, cmp_req
+result     code7..code0, valid, signs3..signs0
+========== ==================================================================================
+
+A deck instantiates it like this, with the bridges' delays set explicitly::
+
+   adut [rst_n_d clk_bit_d clk_sample_d mode1_d mode0_d decision_d]
+   + [top3 top2 top1 top0 sample3 sample2 sample1 sample0 sign3 sign2 sign1 sign0 join tc_reset
+   +  up6 up5 up4 up3 up2 up1 up0 dn6 dn5 dn4 dn3 dn2 dn1 dn0 trim_step cmp_req
+   +  code7 code6 code5 code4 code3 code2 code1 code0 valid signs3 signs2 signs1 signs0] null ctrl
+   .model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/okeweave_cosim.vvp"] delay={tctrl}
+
+Tests
+-----
+
+tests/test_ctrl.py compiles the controller with tests/ctrl_tb.sv in Icarus and runs it in the bench frame against a behavioural array and comparator. The testbench holds each subset's signed sample at its top-plate opening, joins them, and answers every request by comparing y with the DAC value that up and dn imply. It flags any unknown output from 1 ns on, a sample switch closed with a reference step, a request outside the join, and a sign change while a subset tracks. The test compares every code, signs word and valid time with okeweave.ideal over every ordered pair of modes, starting from reset in each mode, and over the modes case table.
