@@ -1,16 +1,18 @@
 * Okeweave capacitor DAC
 
-.subckt cdac INP INN TCP TCN SAMPLEG0 SAMPLEG1 SAMPLEG2 SAMPLEG3 SIGNG0 SIGNG1 SIGNG2 SIGNG3
+.subckt cdac INP INN TCP TCN
++ SG0 SG1 SG2 SG3 SGB0 SGB1 SGB2 SGB3 CMS0 CMS1 CMS2 CMS3
++ SP0 SP1 SP2 SP3 SPB0 SPB1 SPB2 SPB3 SN0 SN1 SN2 SN3 SNB0 SNB1 SNB2 SNB3
 + TOPG0 TOPG1 TOPG2 TOPG3 JOINP JOINN RSTG
-+ UPG0 UPG1 UPG2 UPG3 UPG4 UPG5 UPG6
-+ DNG0 DNG1 DNG2 DNG3 DNG4 DNG5 DNG6
++ UPG0 UPG1 UPG2 UPG3 UPG4 UPG5 UPG6 UPGB0 UPGB1 UPGB2 UPGB3 UPGB4 UPGB5 UPGB6
++ DNG0 DNG1 DNG2 DNG3 DNG4 DNG5 DNG6 DNGB0 DNGB1 DNGB2 DNGB3 DNGB4 DNGB5 DNGB6 CM0 CM1 CM2 CM3 CM4 CM5 CM6
 + VREFP VCM VREFN VDDA VSS
 
 * sign selection, one pair of buses a subset
-xina INP INN buspa busna SIGNG0 VDDA VSS input_switch
-xinb INP INN buspb busnb SIGNG1 VDDA VSS input_switch
-xinc INP INN buspc busnc SIGNG2 VDDA VSS input_switch
-xind INP INN buspd busnd SIGNG3 VDDA VSS input_switch
+xina INP INN buspa busna SP0 SPB0 SN0 SNB0 VDDA VSS input_switch
+xinb INP INN buspb busnb SP1 SPB1 SN1 SNB1 VDDA VSS input_switch
+xinc INP INN buspc busnc SP2 SPB2 SN2 SNB2 VDDA VSS input_switch
+xind INP INN buspd busnd SP3 SPB3 SN3 SNB3 VDDA VSS input_switch
 
 * unit array with top, join and reset switches
 xarray TCP TCN tpa tpb tpc tpd tna tnb tnc tnd
@@ -18,51 +20,51 @@ xarray TCP TCN tpa tpb tpc tpd tna tnb tnc tnd
 + bna16 bna8 bna4 bna2 bna1 bnb16 bnb8 bnb4 bnb2 bnb1 bnc16 bnc8 bnc4 bnc2 bnc1 bnd16 bnd8 bnd4 bnd2 bnd1 bndx
 + TOPG0 TOPG1 TOPG2 TOPG3 JOINP JOINN RSTG VCM VSS cdac_array
 
-* bottom-plate switches, P side: group i steps to VREFP on up
-xspa16 bpa16 buspa SAMPLEG0 UPG6 DNG6 VREFP VCM VREFN VDDA VSS bottom_switch m=16
-xspa8 bpa8 buspa SAMPLEG0 UPG5 DNG5 VREFP VCM VREFN VDDA VSS bottom_switch m=8
-xspa4 bpa4 buspa SAMPLEG0 UPG4 DNG4 VREFP VCM VREFN VDDA VSS bottom_switch m=4
-xspa2 bpa2 buspa SAMPLEG0 UPG3 DNG3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xspa1 bpa1 buspa SAMPLEG0 UPG2 DNG2 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xspb16 bpb16 buspb SAMPLEG1 UPG6 DNG6 VREFP VCM VREFN VDDA VSS bottom_switch m=16
-xspb8 bpb8 buspb SAMPLEG1 UPG5 DNG5 VREFP VCM VREFN VDDA VSS bottom_switch m=8
-xspb4 bpb4 buspb SAMPLEG1 UPG4 DNG4 VREFP VCM VREFN VDDA VSS bottom_switch m=4
-xspb2 bpb2 buspb SAMPLEG1 UPG3 DNG3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xspb1 bpb1 buspb SAMPLEG1 UPG2 DNG2 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xspc16 bpc16 buspc SAMPLEG2 UPG6 DNG6 VREFP VCM VREFN VDDA VSS bottom_switch m=16
-xspc8 bpc8 buspc SAMPLEG2 UPG5 DNG5 VREFP VCM VREFN VDDA VSS bottom_switch m=8
-xspc4 bpc4 buspc SAMPLEG2 UPG4 DNG4 VREFP VCM VREFN VDDA VSS bottom_switch m=4
-xspc2 bpc2 buspc SAMPLEG2 UPG3 DNG3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xspc1 bpc1 buspc SAMPLEG2 UPG1 DNG1 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xspd16 bpd16 buspd SAMPLEG3 UPG6 DNG6 VREFP VCM VREFN VDDA VSS bottom_switch m=16
-xspd8 bpd8 buspd SAMPLEG3 UPG5 DNG5 VREFP VCM VREFN VDDA VSS bottom_switch m=8
-xspd4 bpd4 buspd SAMPLEG3 UPG4 DNG4 VREFP VCM VREFN VDDA VSS bottom_switch m=4
-xspd2 bpd2 buspd SAMPLEG3 UPG3 DNG3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xspd1 bpd1 buspd SAMPLEG3 UPG0 DNG0 VREFP VCM VREFN VDDA VSS bottom_switch m=1
-xspdx bpdx buspd SAMPLEG3 VSS VSS VREFP VCM VREFN VDDA VSS bottom_switch m=1
+* bottom-plate switches, P side: up takes group g to VREFP
+xspa16 bpa16 buspa SG0 SGB0 UPGB6 DNG6 CM6 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=16
+xspa8 bpa8 buspa SG0 SGB0 UPGB5 DNG5 CM5 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=8
+xspa4 bpa4 buspa SG0 SGB0 UPGB4 DNG4 CM4 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=4
+xspa2 bpa2 buspa SG0 SGB0 UPGB3 DNG3 CM3 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xspa1 bpa1 buspa SG0 SGB0 UPGB2 DNG2 CM2 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xspb16 bpb16 buspb SG1 SGB1 UPGB6 DNG6 CM6 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=16
+xspb8 bpb8 buspb SG1 SGB1 UPGB5 DNG5 CM5 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=8
+xspb4 bpb4 buspb SG1 SGB1 UPGB4 DNG4 CM4 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=4
+xspb2 bpb2 buspb SG1 SGB1 UPGB3 DNG3 CM3 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xspb1 bpb1 buspb SG1 SGB1 UPGB2 DNG2 CM2 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xspc16 bpc16 buspc SG2 SGB2 UPGB6 DNG6 CM6 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=16
+xspc8 bpc8 buspc SG2 SGB2 UPGB5 DNG5 CM5 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=8
+xspc4 bpc4 buspc SG2 SGB2 UPGB4 DNG4 CM4 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=4
+xspc2 bpc2 buspc SG2 SGB2 UPGB3 DNG3 CM3 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xspc1 bpc1 buspc SG2 SGB2 UPGB1 DNG1 CM1 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xspd16 bpd16 buspd SG3 SGB3 UPGB6 DNG6 CM6 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=16
+xspd8 bpd8 buspd SG3 SGB3 UPGB5 DNG5 CM5 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=8
+xspd4 bpd4 buspd SG3 SGB3 UPGB4 DNG4 CM4 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=4
+xspd2 bpd2 buspd SG3 SGB3 UPGB3 DNG3 CM3 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xspd1 bpd1 buspd SG3 SGB3 UPGB0 DNG0 CM0 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=1
+xspdx bpdx buspd SG3 SGB3 VDDA VSS VDDA CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=1
 
-* bottom-plate switches, N side: up and down swap so the side moves the other way
-xsna16 bna16 busna SAMPLEG0 DNG6 UPG6 VREFP VCM VREFN VDDA VSS bottom_switch m=16
-xsna8 bna8 busna SAMPLEG0 DNG5 UPG5 VREFP VCM VREFN VDDA VSS bottom_switch m=8
-xsna4 bna4 busna SAMPLEG0 DNG4 UPG4 VREFP VCM VREFN VDDA VSS bottom_switch m=4
-xsna2 bna2 busna SAMPLEG0 DNG3 UPG3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xsna1 bna1 busna SAMPLEG0 DNG2 UPG2 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xsnb16 bnb16 busnb SAMPLEG1 DNG6 UPG6 VREFP VCM VREFN VDDA VSS bottom_switch m=16
-xsnb8 bnb8 busnb SAMPLEG1 DNG5 UPG5 VREFP VCM VREFN VDDA VSS bottom_switch m=8
-xsnb4 bnb4 busnb SAMPLEG1 DNG4 UPG4 VREFP VCM VREFN VDDA VSS bottom_switch m=4
-xsnb2 bnb2 busnb SAMPLEG1 DNG3 UPG3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xsnb1 bnb1 busnb SAMPLEG1 DNG2 UPG2 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xsnc16 bnc16 busnc SAMPLEG2 DNG6 UPG6 VREFP VCM VREFN VDDA VSS bottom_switch m=16
-xsnc8 bnc8 busnc SAMPLEG2 DNG5 UPG5 VREFP VCM VREFN VDDA VSS bottom_switch m=8
-xsnc4 bnc4 busnc SAMPLEG2 DNG4 UPG4 VREFP VCM VREFN VDDA VSS bottom_switch m=4
-xsnc2 bnc2 busnc SAMPLEG2 DNG3 UPG3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xsnc1 bnc1 busnc SAMPLEG2 DNG1 UPG1 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xsnd16 bnd16 busnd SAMPLEG3 DNG6 UPG6 VREFP VCM VREFN VDDA VSS bottom_switch m=16
-xsnd8 bnd8 busnd SAMPLEG3 DNG5 UPG5 VREFP VCM VREFN VDDA VSS bottom_switch m=8
-xsnd4 bnd4 busnd SAMPLEG3 DNG4 UPG4 VREFP VCM VREFN VDDA VSS bottom_switch m=4
-xsnd2 bnd2 busnd SAMPLEG3 DNG3 UPG3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
-xsnd1 bnd1 busnd SAMPLEG3 DNG0 UPG0 VREFP VCM VREFN VDDA VSS bottom_switch m=1
-xsndx bndx busnd SAMPLEG3 VSS VSS VREFP VCM VREFN VDDA VSS bottom_switch m=1
+* bottom-plate switches, N side: up and down swap, so the side moves the other way
+xsna16 bna16 busna SG0 SGB0 DNGB6 UPG6 CM6 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=16
+xsna8 bna8 busna SG0 SGB0 DNGB5 UPG5 CM5 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=8
+xsna4 bna4 busna SG0 SGB0 DNGB4 UPG4 CM4 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=4
+xsna2 bna2 busna SG0 SGB0 DNGB3 UPG3 CM3 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xsna1 bna1 busna SG0 SGB0 DNGB2 UPG2 CM2 CMS0 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xsnb16 bnb16 busnb SG1 SGB1 DNGB6 UPG6 CM6 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=16
+xsnb8 bnb8 busnb SG1 SGB1 DNGB5 UPG5 CM5 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=8
+xsnb4 bnb4 busnb SG1 SGB1 DNGB4 UPG4 CM4 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=4
+xsnb2 bnb2 busnb SG1 SGB1 DNGB3 UPG3 CM3 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xsnb1 bnb1 busnb SG1 SGB1 DNGB2 UPG2 CM2 CMS1 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xsnc16 bnc16 busnc SG2 SGB2 DNGB6 UPG6 CM6 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=16
+xsnc8 bnc8 busnc SG2 SGB2 DNGB5 UPG5 CM5 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=8
+xsnc4 bnc4 busnc SG2 SGB2 DNGB4 UPG4 CM4 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=4
+xsnc2 bnc2 busnc SG2 SGB2 DNGB3 UPG3 CM3 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xsnc1 bnc1 busnc SG2 SGB2 DNGB1 UPG1 CM1 CMS2 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xsnd16 bnd16 busnd SG3 SGB3 DNGB6 UPG6 CM6 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=16
+xsnd8 bnd8 busnd SG3 SGB3 DNGB5 UPG5 CM5 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=8
+xsnd4 bnd4 busnd SG3 SGB3 DNGB4 UPG4 CM4 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=4
+xsnd2 bnd2 busnd SG3 SGB3 DNGB3 UPG3 CM3 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=2
+xsnd1 bnd1 busnd SG3 SGB3 DNGB0 UPG0 CM0 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=1
+xsndx bndx busnd SG3 SGB3 VDDA VSS VDDA CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=1
 
 * estimated wire loads
 cwtpa tpa VSS 12f
@@ -73,14 +75,14 @@ cwtpc tpc VSS 12f
 cwtnc tnc VSS 12f
 cwtpd tpd VSS 12f
 cwtnd tnd VSS 12f
-cwbpa buspa VSS 25f
-cwbna busna VSS 25f
-cwbpb buspb VSS 25f
-cwbnb busnb VSS 25f
-cwbpc buspc VSS 25f
-cwbnc busnc VSS 25f
-cwbpd buspd VSS 25f
-cwbnd busnd VSS 25f
+cwbuspa buspa VSS 25f
+cwbusna busna VSS 25f
+cwbuspb buspb VSS 25f
+cwbusnb busnb VSS 25f
+cwbuspc buspc VSS 25f
+cwbusnc busnc VSS 25f
+cwbuspd buspd VSS 25f
+cwbusnd busnd VSS 25f
 cwbpa16 bpa16 VSS 9.6f
 cwbpa8 bpa8 VSS 4.8f
 cwbpa4 bpa4 VSS 2.4f
