@@ -56,6 +56,12 @@ def main():
     write_case(CASES / "ripple.csv", rows,
                f"{title}: 8 slots of N = 1 at the centre of code 224 (31 when p = -1)")
 
+    # sine of 0.9 V peak near 0.95 MHz for the power bench
+    rows = [(-1, 0.0, 0)] + [(slot, round(0.9 * np.sin(2 * np.pi * 0.095 * slot), 6), 0)
+                             for slot in range(11)]
+    write_case(CASES / "power.csv", rows,
+               f"{title}: 11 slots of N = 1 on a 0.9 V sine at 0.95 MHz")
+
     for path in sorted(CASES.glob("*.csv")):
         print(f"wrote {path.relative_to(CASES.parent.parent)}")
 
