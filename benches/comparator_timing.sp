@@ -2,7 +2,7 @@ Okeweave comparator decision time, kickback and power
 
 .param per=6.25n vbig=4.7m vsmall=1m
 
-* supply and references through their source impedance
+* drive supply and references through their source impedance
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 1
 cdda vdda 0 100p
@@ -38,7 +38,7 @@ bneg in_m_src 0 v='1.2 - v(in_p_src)'
 rpos in_p_src in_p 100
 rneg in_m_src in_m 100
 
-* array capacitance, 128 units a side, bottom plates held at VCM by their drivers
+* load each input with the array, 128 units held at VCM by their drivers
 xarp inp bot_p sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=128 m=128
 xarm inm bot_m sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=128 m=128
 rbotp vcm_src bot_p 100
@@ -52,14 +52,14 @@ rrst rst_src rst 50
 xrsp inp rst in_p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xrsm inm rst in_m 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* device under test, loaded by the controller input
+* load the output with the controller input
 xdut inp inm clk out trim_step t4 t3 t2 t1 t0 vrefp vcm vrefn vdda 0 comparator
 cout out 0 10f
 
 .save v(out) v(clk) v(inp) v(inm) i(vdda)
 .tran 20p 200n
 
-* decision time from the request to the output, both edges
+* time the decision from the request to the output, both edges
 .meas tran t_big_a trig v(clk) val='vdd/2' rise=1 td=14.5n targ v(out) val='vdd/2' cross=1 td=14.5n
 .meas tran t_big_b trig v(clk) val='vdd/2' rise=1 td=20.75n targ v(out) val='vdd/2' cross=1 td=20.75n
 .meas tran t_small_a trig v(clk) val='vdd/2' rise=1 td=39.25n targ v(out) val='vdd/2' cross=1 td=39.25n
@@ -67,19 +67,19 @@ cout out 0 10f
 .meas tran decision_time_ns param='1e9*max(t_big_a, t_big_b)'
 .meas tran decision_time_1mv_ns param='1e9*max(t_small_a, t_small_b)'
 
-* net differential charge left on the floating inputs by one comparison
+* measure the differential step left on the floating inputs by one comparison
 .meas tran kick_a_before find par('v(inp)-v(inm)') at=14.9n
 .meas tran kick_a_after find par('v(inp)-v(inm)') at=18.7n
 .meas tran kick_b_before find par('v(inp)-v(inm)') at=21.15n
 .meas tran kick_b_after find par('v(inp)-v(inm)') at=24.95n
 .meas tran kickback_uv param='1e6*max(abs(kick_a_after - kick_a_before), abs(kick_b_after - kick_b_before))'
 
-* largest swing of the input difference while the latch resolves
+* measure the largest swing of the input difference while the latch resolves
 .meas tran kick_b_high max par('v(inp)-v(inm)') from=21.25n to=24.9n
 .meas tran kick_b_low min par('v(inp)-v(inm)') from=21.25n to=24.9n
 .meas tran kickback_peak_uv param='1e6*max(kick_b_high - kick_b_before, kick_b_before - kick_b_low)'
 
-* supply power over the second slot
+* average the supply power over the second slot
 .meas tran supply_current avg i(vdda) from=100n to=200n
 .meas tran power_uw param='-1e6*vdd*supply_current'
 

@@ -1,9 +1,10 @@
 Okeweave comparator offset and trim range
 
 .param trim_code=0
+* A positive code sets T4 and raises V(INP) - V(INM), so the measured offset falls by one trim step a code.
 .param vlimit=128m
 
-* supplies and references, each with its source impedance
+* drive supply and references through their source impedance
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 1
 cdda vdda 0 100p
@@ -17,7 +18,7 @@ vrefn refn_src 0 0
 rrefn refn_src vrefn 50
 crefn vrefn 0 20p
 
-* static trim inputs, set per code by the control block
+* hold the trim inputs static, set per code by the control block
 vt4 t4_src 0 0
 vt3 t3_src 0 0
 vt2 t2_src 0 0
@@ -29,7 +30,7 @@ rt2 t2_src t2 1k
 rt1 t1_src t1 1k
 rt0 t0_src t0 1k
 
-* one frame: reset opens, trim steps, one comparison
+* open the reset, step the trim, then compare once
 vrst rst_src 0 pulse({vdd} 0 0.5n 100p 100p 20n 40n)
 rrst rst_src rst 50
 vstep ts_src 0 pulse(0 {vdd} 1n 100p 100p 20n 40n)
@@ -37,13 +38,13 @@ rstep ts_src trim_step 50
 vclk clk_src 0 pulse(0 {vdd} 3n 150p 150p 20n 40n)
 rclk clk_src clk 50
 
-* differential input held by the top-plate reset
-vpos ramp_p_src 0 0.6
-vneg ramp_m_src 0 0.6
-rpos ramp_p_src ramp_p 100
-rneg ramp_m_src ramp_m 100
+* set the differential input
+vpos in_p_src 0 0.6
+vneg in_m_src 0 0.6
+rpos in_p_src in_p 100
+rneg in_m_src in_m 100
 
-* array capacitance, 128 units a side, bottom plates held at VCM by their drivers
+* load each input with the array, 128 units held at VCM by their drivers
 xarp inp bot_p sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=128 m=128
 xarm inm bot_m sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=128 m=128
 rbotp vcm_src bot_p 100
@@ -51,11 +52,11 @@ rbotm vcm_src bot_m 100
 cwp inp 0 40f
 cwm inm 0 40f
 
-* top-plate reset
-xrsp inp rst ramp_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xrsm inm rst ramp_m 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* reset the top plates to the input
+xrsp inp rst in_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xrsm inm rst in_m 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* device under test, loaded by the controller input
+* load the output with the controller input
 xdut inp inm clk out trim_step t4 t3 t2 t1 t0 vrefp vcm vrefn vdda 0 comparator
 cout out 0 10f
 
@@ -70,7 +71,7 @@ set vlim = "$&vlimit"
 set vsup = "$&vsupply"
 set tcode = "$&trim_code"
 
-* untrimmed, both ends, then the code under test if it is another
+* measure code 0, both ends, then the code under test if it is another
 set codes = ( 0 15 -15 )
 let extra = ($tcode ne 0) & ($tcode ne 15) & ($tcode ne -15)
 if extra
@@ -78,7 +79,7 @@ if extra
 end
 
 foreach code $codes
-  * static trim inputs for this code
+  * set the trim inputs for this code
   let mag = abs($code)
   let sgn = ($code gt 0) * $vsup
   let b0 = $vsup * (floor(mag) - 2*floor(mag/2))
@@ -91,7 +92,8 @@ foreach code $codes
   alter vt1 dc = $&b1
   alter vt0 dc = $&b0
 
-  * bisect the differential input, one fresh frame a step
+  * bisect the input, one fresh frame a step
+  * Bisection from a fresh operating point replaces a ramp, because it needs ten frames a code where a ramp needs hundreds.
   set lo = "-$vlim"
   set hi = "$vlim"
   repeat 10
@@ -110,7 +112,7 @@ foreach code $codes
     end
   end
 
-  * an offset at the edge of the search is out of range, so leave it unset
+  * leave an offset at the edge of the search unset, so that its row fails
   let offset = 500*($lo + $hi)
   let inside = abs(offset) lt (1000*$vlim - 1)
   if inside
@@ -132,7 +134,7 @@ foreach code $codes
   end
 end
 
-* figures
+* print the figures
 if $?off_zero
   echo offset_untrimmed_mv = $off_zero
 end
