@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by scripts/draw_cdac_array.py; edit the script, not this file} -400 -260 0 0 0.3 0.3 {}
 T {Ports} -400 -200 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -150 0 1 {name=p1 lab=TCP}
 C {iopin.sym} -400 -130 0 1 {name=p2 lab=TCN}
