@@ -43,8 +43,10 @@ $(BUILD)/stimulus/%.src: tests/cases/%.csv okeweave/stimulus.py okeweave/frame.p
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m okeweave.stimulus $< $@
 
+# modes bench at typical, then its codes against the ideal
 sim: all
-	$(PYTHON) -m okeweave.sim modes
+	signoff sim signoff/okeweave.toml modes --corner tt
+	SIGNOFF_DIR=$(BUILD)/signoff/okeweave.sim.modes/spec/modes/tt $(PYTHON) -m okeweave.post codes tests/cases/modes.csv
 
 test:
 	$(PYTHON) -m pytest -q tests
