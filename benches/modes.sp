@@ -5,7 +5,7 @@
 
 .control
 set num_threads=1
-tran 20p 2330n
+tran 1n 2330n
 eprvcd valid code7 code6 code5 code4 code3 code2 code1 code0 signs3 signs2 signs1 signs0 > okeweave.vcd
 .endc
 .end

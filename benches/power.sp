@@ -6,7 +6,7 @@
 * Average over slots 0 to 9, from one clk_sample edge to the tenth after it
 .control
 set num_threads=1
-tran 20p 1160n
+tran 1n 1160n
 meas tran vdda_volts avg v(vdda) from=146.925n to=1146.925n
 meas tran ivdda avg i(vvdda) from=146.925n to=1146.925n
 meas tran ivrefp avg i(vvrefp) from=146.925n to=1146.925n

@@ -7,11 +7,11 @@
 * rail, its trough reaching vdd - 25 mV during the conversions.
 .control
 set num_threads=1
-tran 20p 930n
+tran 1n 930n
 eprvcd valid code7 code6 code5 code4 code3 code2 code1 code0 signs3 signs2 signs1 signs0 > okeweave.vcd
 alterparam ripple_amp=0.025
 reset
-tran 20p 930n
+tran 1n 930n
 eprvcd valid code7 code6 code5 code4 code3 code2 code1 code0 signs3 signs2 signs1 signs0 > okeweave_ripple.vcd
 .endc
 .end
