@@ -1,6 +1,9 @@
 """Reader for ngspice eprvcd output."""
 
+import re
 from pathlib import Path
+
+UNIT_FS = {"fs": 1, "ps": 10**3, "ns": 10**6, "us": 10**9}
 
 
 class VcdError(ValueError):
@@ -10,7 +13,8 @@ class VcdError(ValueError):
 def read_vcd(path, names):
     """Value changes of the named one-bit vars as {name: [(time_fs, value), ...]}.
 
-    The times are in the file's own unit, which eprvcd sets to 1 fs.
+    Times are converted to fs from the file's timescale. eprvcd picks the
+    timescale from the run (1 fs and 1 ps have both been seen).
     """
     path = Path(path)
     if not path.is_file():
@@ -48,8 +52,12 @@ def read_vcd(path, names):
 
     if in_header:
         raise VcdError(f"{path}: no $enddefinitions")
-    if timescale != "1fs":
-        raise VcdError(f"{path}: timescale {timescale}, expected 1fs")
+    if timescale is None:
+        raise VcdError(f"{path}: no $timescale")
+    match = re.fullmatch(r"(1|10|100)(fs|ps|ns|us)", timescale)
+    if not match:
+        raise VcdError(f"{path}: timescale {timescale} is not understood")
+    scale = int(match.group(1)) * UNIT_FS[match.group(2)]
 
     missing = [name for name in names if name not in identifiers.values()]
     if missing:
@@ -60,7 +68,7 @@ def read_vcd(path, names):
     for token in tokens[position:]:
         if token.startswith("#"):
             try:
-                time = int(token[1:])
+                time = int(token[1:]) * scale
             except ValueError:
                 raise VcdError(f"{path}: bad time {token}") from None
             continue

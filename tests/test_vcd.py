@@ -41,9 +41,17 @@ def test_bad_values_fail(tmp_path, line, message):
         read_vcd(path, NAMES)
 
 
-def test_wrong_timescale_fails(tmp_path):
+@pytest.mark.parametrize("timescale, factor", [("1 fs", 1), ("1 ps", 1000), ("10 ps", 10000)])
+def test_timescale_scales_to_fs(tmp_path, timescale, factor):
     path = tmp_path / "a.vcd"
-    path.write_text(vcd_text([(100, {"valid": 1})], NAMES, timescale="1 ps"))
+    path.write_text(vcd_text([(100, {"valid": 1})], NAMES, timescale=timescale))
+    assert read_vcd(path, NAMES)["valid"] == [(0, 0), (100 * factor, 1)]
+
+
+@pytest.mark.parametrize("timescale", ["1 s", "3 ps", "ps", "1 furlong"])
+def test_unknown_timescale_fails(tmp_path, timescale):
+    path = tmp_path / "a.vcd"
+    path.write_text(vcd_text([(100, {"valid": 1})], NAMES, timescale=timescale))
     with pytest.raises(VcdError, match="timescale"):
         read_vcd(path, NAMES)
 
