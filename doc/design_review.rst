@@ -90,3 +90,53 @@ covers the line, and says where that run is not built yet.
        quantiser reads 45.4 to 56.8 dB by phase.
      - 819 cycles in 4096 samples (1.9995 MHz).
      - The sndr bench is not built yet.
+
+A second reading of the plan added the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 10
+     - serious
+     - A late decision fed to separate flops for up, dn and the code bit can
+       be read as 1 by one and 0 by another, so the code disagrees with the
+       DAC step, or up and dn short VREFP to VREFN. Co-simulation gives every
+       flop the same value and hides it.
+     - Each decision is captured by the one SAR bit flop that the cycle
+       enables, and up, dn and the code bit are all derived from that flop.
+     - tests/test_decision_capture.py checks on the elaborated controller that
+       the decision reaches only the SAR register and no output port.
+   * - 11
+     - serious
+     - tctrl bounds only the latest output, so the request may leave 0.9 ns
+       ahead of the MSB step at slow and the DAC gets 1.3 ns of its 2.2 ns.
+       Equal bridge delays and positive flow slack hide it.
+     - The request delay covers 0.1 ns of skew (2.6 ns at slow), and the
+       co-simulation bridge of cmp_req leaves 0.1 ns ahead of the others.
+     - convert_n1, convert_n2 and convert_n4 at every corner with the skewed
+       bridge. The flow's bound on the skew is not built yet and is listed in
+       signoff/pending.
+   * - 12
+     - serious
+     - Nothing checks that a decision arriving late in the cycle is still
+       captured. The RTL has no setup time, and a generic input delay in the
+       flow shows ample slack.
+     - The co-simulation bridge of the decision waits 0.25 ns, so a decision
+       later than 6.0 ns after the edge misses its capture.
+     - convert_n1, convert_n2 and convert_n4 at slow. The flow's input
+       constraint is not built yet and is listed in signoff/pending.
+   * - 13
+     - serious
+     - A fixed 3 mV offset in the sndr bench is smaller than the trimmed
+       offset that the trim row allows (up to 4.8 mV), which gives 42.7 dB
+       while the bench reports about 45 dB.
+     - The sndr bench must use the largest trimmed offset measured at the same
+       corner, and the trim search must pick the nearest code.
+     - The sndr bench and the trim search are not built yet; the rule is kept
+       in signoff/pending.

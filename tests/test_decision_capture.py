@@ -1,0 +1,70 @@
+"""The decision reaches exactly one register, the SAR bits."""
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "okeweave_ctrl.sv"
+SEQUENTIAL = ("$dff", "$adff", "$aldff", "$dffe", "$adffe", "$aldffe", "$sdff", "$sdffe",
+              "$dffsr", "$dffsre", "$dlatch", "$adlatch")
+
+
+def elaborate(tmp_path):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH")
+    netlist = tmp_path / "ctrl.json"
+    subprocess.run(["yosys", "-q", "-p",
+                    f"read_slang {RTL}; hierarchy -top okeweave_ctrl; proc; flatten; "
+                    f"opt_clean; write_json {netlist}"],
+                   check=True, cwd=tmp_path)
+    return json.loads(netlist.read_text())["modules"]["okeweave_ctrl"]
+
+
+def register_of(module, bit):
+    for name, net in module["netnames"].items():
+        if bit in net["bits"] and not name.startswith("$"):
+            return name
+    return None
+
+
+def decision_cone(module):
+    """Registers whose data the decision reaches, and ports it reaches without one."""
+    start = module["ports"]["decision"]["bits"][0]
+    frontier, seen = [start], {start}
+    registers, ports = set(), set()
+    outputs = {bit: name for name, port in module["ports"].items()
+               if port["direction"] == "output" for bit in port["bits"]}
+    while frontier:
+        bit = frontier.pop()
+        if bit in outputs:
+            ports.add(outputs[bit])
+        for cell in module["cells"].values():
+            directions = cell["port_directions"]
+            inputs = [p for p, d in directions.items() if d == "input" and bit in cell["connections"][p]]
+            if not inputs:
+                continue
+            if cell["type"] in SEQUENTIAL:
+                for q in cell["connections"]["Q"]:
+                    registers.add(register_of(module, q))
+                continue
+            for p, d in directions.items():
+                if d == "output":
+                    for out in cell["connections"][p]:
+                        if isinstance(out, int) and out not in seen:
+                            seen.add(out)
+                            frontier.append(out)
+    return registers, ports
+
+
+def test_decision_reaches_only_the_sar_register(tmp_path):
+    print("elaborating the controller")
+    module = elaborate(tmp_path)
+    registers, ports = decision_cone(module)
+    print(f"registers fed by the decision: {sorted(registers)}")
+    print(f"ports reached without a register: {sorted(ports)}")
+    assert registers == {"sar"}
+    assert ports == set()
