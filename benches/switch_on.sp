@@ -52,12 +52,12 @@ etr_b tr_b1 0 tr_a 0 1
 vtr_d tr_b tr_b1 {dv}
 xrst tr_b vdda tr_a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* join through its bootstrap: JOIN closes at 5 ns, TC then ramps over 0.03 to 1.17 V in 65 ns
+* join through its bootstrap: JOIN closes at 5 ns, TC moves to one end, then ramps to the other in 65 ns
 vjoin join_src 0 pwl(0 0 5n 0 5.1n {vddd})
 rjoin join_src join 100
 xdrv 0 0 0 0 0 0 0 0 0 0 0 0 join 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topg0 topg1 topg2 topg3 sampleg0 sampleg1 sampleg2 sampleg3 signg0 signg1 signg2 signg3 joinp joinn rstg upg0 upg1 upg2 upg3 upg4 upg5 upg6 dng0 dng1 dng2 dng3 dng4 dng5 dng6 trimg cmpclk jtcp jtcn vdda vss switch_driver
-vjtp jtcp 0 pwl(0 0.6 6n 0.6 8n 0.03 73n 1.17)
-vjtn jtcn 0 pwl(0 0.6 6n 0.6 8n 1.17 73n 0.03)
+vjtp jtcp 0 pwl(0 0.6 6n 0.6 8n 0.03 12n 0.03 77n 1.17)
+vjtn jtcn 0 pwl(0 0.6 6n 0.6 8n 1.17 12n 1.17 77n 0.03)
 * two measured joins a side, 1 mV above and below TC, so the displacement current of the ramp cancels
 ejp jp_b1 0 jtcp 0 1
 vjp_d jp_b jp_b1 {dv}
@@ -100,48 +100,43 @@ print sample_gate_us
 dc vrp_a 1.15 1.25 0.000833333
 let g_vrefp = abs(i(vrp_d)) / 1e-3 * 1e6
 wrdata switch_on.dat g_vrefp
-let vrefp_switch_us = vecmin(g_vrefp)
-print vrefp_switch_us
+meas dc vrefp_switch_us find g_vrefp at=1.2
 
 * vcm
 dc vcm_a 0.55 0.65 0.000833333
 let g_vcm = abs(i(vcm_d)) / 1e-3 * 1e6
 wrdata switch_on.dat g_vcm
-let vcm_switch_us = vecmin(g_vcm)
-print vcm_switch_us
+meas dc vcm_switch_us find g_vcm at=0.6
 
 * vrefn
 dc vrn_a -0.05 0.05 0.000833333
 let g_vrefn = abs(i(vrn_d)) / 1e-3 * 1e6
 wrdata switch_on.dat g_vrefn
-let vrefn_switch_us = vecmin(g_vrefn)
-print vrefn_switch_us
+meas dc vrefn_switch_us find g_vrefn at=0
 
 * top
 dc vtp_a 0.55 0.65 0.000833333
 let g_top = abs(i(vtp_d)) / 1e-3 * 1e6
 wrdata switch_on.dat g_top
-let top_switch_us = vecmin(g_top)
-print top_switch_us
+meas dc top_switch_us find g_top at=0.6
 
 * tc_reset
 dc vtr_a 0.55 0.65 0.000833333
 let g_tc_reset = abs(i(vtr_d)) / 1e-3 * 1e6
 wrdata switch_on.dat g_tc_reset
-let tc_reset_switch_us = vecmin(g_tc_reset)
-print tc_reset_switch_us
+meas dc tc_reset_switch_us find g_tc_reset at=0.6
 
 * join, slow transient
-tran 50p 73n
+tran 50p 77n
 let g_join_p = abs(i(vjp_d) - i(vjp_e)) / 2e-3 * 1e6
 let g_join_n = abs(i(vjn_d) - i(vjn_e)) / 2e-3 * 1e6
 let tc_p = v(jtcp)
 let tc_n = v(jtcn)
 wrdata switch_on.dat tc_p g_join_p
 wrdata switch_on.dat tc_n g_join_n
-meas tran gjp min g_join_p from=8n to=73n
-meas tran gjn min g_join_n from=8n to=73n
-let join_switch_us = min(gjp, gjn)
+meas tran join_p_us min g_join_p from=10n to=77n
+meas tran join_n_us min g_join_n from=10n to=77n
+let join_switch_us = min(join_p_us, join_n_us)
 print join_switch_us
 .endc
 .end
