@@ -15,7 +15,7 @@ C {iopin.sym} -400 320 0 0 {name=p8 lab=VREFN}
 C {iopin.sym} -400 360 0 0 {name=p9 lab=VDDA}
 C {iopin.sym} -400 400 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSN
-W=1
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -37,7 +37,7 @@ N 20 0 60 0 {lab=VSS}
 C {lab_pin.sym} 60 0 0 1 {name=l4 lab=VSS}
 T {sample gate n: 32 in parallel on a subset bus settle well inside 28 ns} 90 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MSP
-W=2
+W=0.84
 L=0.35
 nf=1
 mult=1
@@ -59,7 +59,7 @@ N 20 200 60 200 {lab=VDDA}
 C {lab_pin.sym} 60 200 0 1 {name=l8 lab=VDDA}
 T {sample gate p: LVT minimum length, covers the top of the 0 to 1.2 V range} 90 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MRP
-W=1
+W=0.6
 L=0.35
 nf=1
 mult=1
@@ -103,7 +103,7 @@ N 20 600 60 600 {lab=VSS}
 C {lab_pin.sym} 60 600 0 1 {name=l16 lab=VSS}
 T {VREFN: n only, full VDDA of overdrive at 0 V} 90 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MCN
-W=0.6
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -125,7 +125,7 @@ N 20 800 60 800 {lab=VSS}
 C {lab_pin.sym} 60 800 0 1 {name=l20 lab=VSS}
 T {VCM gate n: only 1 V of gate drive at 0.6 V, so LVT} 90 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MCP
-W=1
+W=0.42
 L=0.35
 nf=1
 mult=1

@@ -12,7 +12,7 @@ C {ipin.sym} -400 200 0 0 {name=p5 lab=SIGN}
 C {iopin.sym} -400 240 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNAP
-W=10
+W=6
 L=0.15
 nf=1
 mult=1
@@ -34,7 +34,7 @@ N 20 0 60 0 {lab=VSS}
 C {lab_pin.sym} 60 0 0 1 {name=l4 lab=VSS}
 T {LVT n: in series with 32 sample gates and 100 ohm, tracks 296 fF to 0.1 LSB in 28 ns} 90 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MPAP
-W=20
+W=12
 L=0.35
 nf=1
 mult=1
@@ -56,7 +56,7 @@ N 20 200 60 200 {lab=VDDA}
 C {lab_pin.sym} 60 200 0 1 {name=l8 lab=VDDA}
 T {LVT p: twice the n width to keep the on-resistance flat over 0 to 1.2 V} 90 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MNAN
-W=10
+W=6
 L=0.15
 nf=1
 mult=1
@@ -78,7 +78,7 @@ N 20 400 60 400 {lab=VSS}
 C {lab_pin.sym} 60 400 0 1 {name=l12 lab=VSS}
 T {LVT n: in series with 32 sample gates and 100 ohm, tracks 296 fF to 0.1 LSB in 28 ns} 90 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPAN
-W=20
+W=12
 L=0.35
 nf=1
 mult=1
@@ -100,7 +100,7 @@ N 20 600 60 600 {lab=VDDA}
 C {lab_pin.sym} 60 600 0 1 {name=l16 lab=VDDA}
 T {LVT p: twice the n width to keep the on-resistance flat over 0 to 1.2 V} 90 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MNXP
-W=10
+W=6
 L=0.15
 nf=1
 mult=1
@@ -122,7 +122,7 @@ N 20 800 60 800 {lab=VSS}
 C {lab_pin.sym} 60 800 0 1 {name=l20 lab=VSS}
 T {LVT n: in series with 32 sample gates and 100 ohm, tracks 296 fF to 0.1 LSB in 28 ns} 90 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPXP
-W=20
+W=12
 L=0.35
 nf=1
 mult=1
@@ -144,7 +144,7 @@ N 20 1000 60 1000 {lab=VDDA}
 C {lab_pin.sym} 60 1000 0 1 {name=l24 lab=VDDA}
 T {LVT p: twice the n width to keep the on-resistance flat over 0 to 1.2 V} 90 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MNXN
-W=10
+W=6
 L=0.15
 nf=1
 mult=1
@@ -166,7 +166,7 @@ N 20 1200 60 1200 {lab=VSS}
 C {lab_pin.sym} 60 1200 0 1 {name=l28 lab=VSS}
 T {LVT n: in series with 32 sample gates and 100 ohm, tracks 296 fF to 0.1 LSB in 28 ns} 90 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MPXN
-W=20
+W=12
 L=0.35
 nf=1
 mult=1
