@@ -79,7 +79,7 @@ N -20 400 -60 400 {lab=UB}
 C {lab_pin.sym} -60 400 0 0 {name=l11 lab=UB}
 N 20 400 60 400 {lab=VDDA}
 C {lab_pin.sym} 60 400 0 1 {name=l12 lab=VDDA}
-T {VREFP: p only, Vgs is 1.2 V below its 1.2 V source} 90 360 0 0 0.2 0.2 {}
+T {VREFP: p only, 1.2 V of gate drive below its source} 90 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MRN
 W=0.42
 L=0.15
