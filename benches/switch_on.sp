@@ -16,37 +16,37 @@ vin_a in_a 0 0.6
 ein_b in_b1 0 in_a 0 1
 vin_d in_b in_b1 {dv}
 vin_n in_n 0 0.6
-xin in_a in_n in_b in_n vdda vdda vss input_switch
+xin in_a in_n in_b in_n vdda 0 0 vdda vdda vss input_switch
 
 * sample gate, BUS to BOT
 vsg_a sg_a 0 0.6
 esg_b sg_b1 0 sg_a 0 1
 vsg_d sg_b sg_b1 {dv}
-xsg sg_b sg_a vdda 0 0 vrefp vcm vrefn vdda vss bottom_switch
+xsg sg_b sg_a vdda 0 vdda 0 0 0 vrefp vcm vrefn vdda vss bottom_switch
 
 * VREFP switch
 vrp_a rp_a 0 1.2
 erp_b rp_b1 0 rp_a 0 1
 vrp_d rp_b rp_b1 {dv}
-xrp rp_b vcm 0 vdda 0 rp_a vcm vrefn vdda vss bottom_switch
+xrp rp_b vcm 0 vdda 0 0 0 0 rp_a vcm vrefn vdda vss bottom_switch
 
-* VCM switch
+* VCM switch, both series devices on
 vcm_a cm_a 0 0.6
 ecm_b cm_b1 0 cm_a 0 1
 vcm_d cm_b cm_b1 {dv}
-xcm cm_b vcm 0 0 0 vrefp cm_a vrefn vdda vss bottom_switch
+xcm cm_b vcm 0 vdda vdda 0 vdda vdda vrefp cm_a vrefn vdda vss bottom_switch
 
 * VREFN switch
 vrn_a rn_a 0 0
 ern_b rn_b1 0 rn_a 0 1
 vrn_d rn_b rn_b1 {dv}
-xrn rn_b vcm 0 0 vdda vrefp vcm rn_a vdda vss bottom_switch
+xrn rn_b vcm 0 vdda vdda vdda 0 0 vrefp vcm rn_a vdda vss bottom_switch
 
 * top-plate switch to VCM and tc_reset, gate at VDDA
 vtp_a tp_a 0 0.6
 etp_b tp_b1 0 tp_a 0 1
 vtp_d tp_b tp_b1 {dv}
-xtop tp_b vdda tp_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop tp_b vdda tp_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vtr_a tr_a 0 0.6
 etr_b tr_b1 0 tr_a 0 1
 vtr_d tr_b tr_b1 {dv}
@@ -55,7 +55,7 @@ xrst tr_b vdda tr_a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * join through its bootstrap: JOIN closes at 5 ns, TC moves to one end, then ramps to the other in 65 ns
 vjoin join_src 0 pwl(0 0 5n 0 5.1n {vddd})
 rjoin join_src join 100
-xdrv 0 0 0 0 0 0 0 0 0 0 0 0 join 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topg0 topg1 topg2 topg3 sampleg0 sampleg1 sampleg2 sampleg3 signg0 signg1 signg2 signg3 joinp joinn rstg upg0 upg1 upg2 upg3 upg4 upg5 upg6 dng0 dng1 dng2 dng3 dng4 dng5 dng6 trimg cmpclk jtcp jtcn vdda vss switch_driver
+xdrv 0 0 0 0 0 0 0 0 0 0 0 0 join 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topg0 topg1 topg2 topg3 sg0 sg1 sg2 sg3 sgb0 sgb1 sgb2 sgb3 cms0 cms1 cms2 cms3 sp0 sp1 sp2 sp3 spb0 spb1 spb2 spb3 sn0 sn1 sn2 sn3 snb0 snb1 snb2 snb3 joinp joinn rstg upg0 upg1 upg2 upg3 upg4 upg5 upg6 upgb0 upgb1 upgb2 upgb3 upgb4 upgb5 upgb6 dng0 dng1 dng2 dng3 dng4 dng5 dng6 dngb0 dngb1 dngb2 dngb3 dngb4 dngb5 dngb6 cm0 cm1 cm2 cm3 cm4 cm5 cm6 trimg cmpclk jtcp jtcn vdda vss switch_driver
 vjtp jtcp 0 pwl(0 0.6 6n 0.6 8n 0.03 12n 0.03 77n 1.17)
 vjtn jtcn 0 pwl(0 0.6 6n 0.6 8n 1.17 12n 1.17 77n 0.03)
 * two measured joins a side, 1 mV above and below TC, so the displacement current of the ramp cancels

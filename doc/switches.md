@@ -1,24 +1,47 @@
 # Switches and switch drivers
 
-The bottom-plate side of Okeweave is built from three leaf cells. bottom_switch connects one unit capacitor's bottom plate to its subset bus while sampling and to VREFP, VCM or VREFN while converting. input_switch selects the sign of one subset by passing INP and INN straight or crossed onto the subset's bus pair. switch_driver buffers every controller output onto VDDA, delays the comparator request and generates the boosted gates of the join switches.
+The bottom-plate side of Okeweave is built from three leaf cells. bottom_switch holds the four switches of one bottom-plate node: the sample gate to its subset bus and the VREFP, VCM and VREFN switches. input_switch selects the sign of one subset by passing INP and INN straight or crossed onto the subset's bus pair. switch_driver buffers every controller output onto VDDA, decodes the switch gates once per DAC group and once per subset, delays the comparator request and generates the boosted gates of the join switches.
 
-Every switch on the driven side uses nfet_01v8_lvt and pfet_01v8_lvt, because at the slow corner the standard-Vt thresholds add up to about the supply and a standard transmission gate has a dead band near 0.9 V. The decode logic and the driver bank use standard-Vt devices on VDDA.
+The unit cells hold switches only, so the array costs few MOSFET instances. This matters because ngspice expands the binned models of every kit MOSFET instance on its own, and that time grows faster than the instance count.
+
+| Cell | MOSFETs | In the macro |
+|---|---|---|
+| bottom_switch | 6 | 42 instances, one for each node of either side |
+| input_switch | 8 | 4 instances, one for each subset |
+| switch_driver | 304 | 1 instance |
+
+Every switch on the driven side uses nfet_01v8_lvt and pfet_01v8_lvt, because at the slow corner the standard-Vt thresholds add up to about the supply and a standard transmission gate has a dead band near 0.9 V. The driver bank uses standard-Vt devices on VDDA.
+
+The three schematics are drawn by scripts/draw_switch_cells.py. You change a cell by editing the script and running it again, then `make netlists`.
 
 ## bottom_switch
 
-The cell is sized for one 9.25 fF unit. You instantiate it with m equal to the number of units on the node (1, 2, 4, 8 or 16), so the switches and their decode scale together.
+The cell is sized for one 9.25 fF unit. You instantiate it with m equal to the number of units on the node (1, 2, 4, 8 or 16), so every switch scales with its load.
 
 | Port | Direction | Function |
 |---|---|---|
 | BOT | inout | bottom plate of the node |
 | BUS | inout | subset bus, 0 to 1.2 V |
-| S | in | sample, VDDA level, active high |
-| U | in | connect to VREFP while S is low |
-| D | in | connect to VREFN while S is low |
+| SG, SGB | in | sample gate, n and p gates |
+| UB | in | VREFP switch, closed when low |
+| D | in | VREFN switch, closed when high |
+| CM | in | group half of the VCM switch, high while the group rests at VCM |
+| CMS | in | subset half of the VCM switch, high while the subset is not sampling |
 | VREFP, VCM, VREFN | inout | references, 1.2, 0.6 and 0 V |
 | VDDA, VSS | supply | analog supply and ground |
 
-With S, U and D low the node sits on VCM. U and D must never be high together or while S is high. A local break-before-make keeps the sample gate and the VCM gate apart: the VCM gate closes only after both devices of the sample gate are off, and the sample gate closes only after both devices of the VCM gate are off. The node therefore goes to VCM right after each sampling instant. VREFP and VREFN close one gate delay after their input, which matches the time that the VCM gate needs to open.
+The VCM switch is two LVT NMOS in series, so a node rests at VCM only when its group is at VCM and its subset is not sampling. The cell contains no logic, and the break-before-make between its switches comes from switch_driver.
+
+The level above wires each node as follows, for DAC group g and subset k.
+
+| Port | P side | N side |
+|---|---|---|
+| UB | UPGBg | DNGBg |
+| D | DNGg | UPGg |
+| CM | CMg | CMg |
+| SG, SGB, CMS | SGk, SGBk, CMSk | SGk, SGBk, CMSk |
+
+The dummy unit of subset D gets UB = VDDA, D = VSS and CM = VDDA, with the SG, SGB and CMS of subset D.
 
 ## input_switch
 
@@ -26,27 +49,45 @@ With S, U and D low the node sits on VCM. U and D must never be high together or
 |---|---|---|
 | INP, INN | inout | differential input |
 | BUSP, BUSN | inout | subset bus pair |
-| SIGN | in | high: INP to BUSP and INN to BUSN; low: crossed |
+| SP, SPB | in | straight path (INP to BUSP, INN to BUSN), n and p gates |
+| SN, SNB | in | crossed path (INP to BUSN, INN to BUSP), n and p gates |
 | VDDA, VSS | supply | analog supply and ground |
 
-The straight and crossed paths are cross-coupled so that neither path closes before both devices of the other are off, so INP and INN are never shorted. SIGN must change only while the subset's sample gates are open.
+The cell is four LVT transmission gates. switch_driver keeps the two paths apart, so INP and INN are never shorted.
 
 ## switch_driver
 
-Each output follows its input with the same polarity. Inputs are VDDD-level controller outputs and outputs swing on VDDA.
+Inputs are VDDD-level controller outputs and outputs swing on VDDA. Every output is specified with 20 fF of wiring on top of the load below.
 
 | Inputs | Outputs | Load |
 |---|---|---|
-| TOP0 to TOP3 | TOPG0 to TOPG3 | two nfet_01v8 W=1 top-plate switches |
-| SAMPLE0 to SAMPLE3 | SAMPLEG0 to SAMPLEG3 | S inputs of 64 units (both sides of one subset) |
-| SIGN0 to SIGN3 | SIGNG0 to SIGNG3 | one input_switch |
+| TOP0 to TOP3 | TOPG0 to TOPG3 | two nfet_01v8 W=4 top-plate switches |
+| SAMPLE0 to SAMPLE3 | SG0 to SG3, SGB0 to SGB3 | sample gates of 64 units (both sides of one subset) |
+| SAMPLE0 to SAMPLE3 | CMS0 to CMS3 | subset halves of 64 VCM switches |
+| SIGN0 to SIGN3 | SP0 to SP3, SPB0 to SPB3, SN0 to SN3, SNB0 to SNB3 | one input_switch |
 | JOIN | JOINP, JOINN | boosted gates of four nfet_01v8 W=2 joins a side |
 | TC_RESET | RSTG | two nfet_01v8 W=0.5 |
-| UP0 to UP6, DN0 to DN6 | UPG0 to UPG6, DNG0 to DNG6 | U on the P side and D on the N side of group i (2 x 2^i unit inputs) |
+| UP0 to UP6 | UPG0 to UPG6, UPGB0 to UPGB6 | VREFN n gates of 2^g N-side units, VREFP p gates of 2^g P-side units |
+| DN0 to DN6 | DNG0 to DNG6, DNGB0 to DNGB6 | VREFN n gates of 2^g P-side units, VREFP p gates of 2^g N-side units |
+| UP0 to UP6, DN0 to DN6 | CM0 to CM6 | group halves of 2 x 2^g VCM switches |
 | TRIM_STEP | TRIMG | comparator trim step, about 20 fF |
 | CMP_REQ | CMPCLK | comparator clock, about 40 fF |
 
-TCP and TCN are the comparator nodes that the joins connect to, and VDDA and VSS supply the bank. Every output is specified with 20 fF of wiring.
+TCP and TCN are the comparator nodes that the joins connect to, and VDDA and VSS supply the bank. The port order of the subcircuit is the order of this table, inputs first, then TCP, TCN, VDDA and VSS.
+
+### Decode and break-before-make
+
+SAMPLEk high closes the sample gates of subset k. CMSk is their break-before-make complement. SGBk is a NAND of SAMPLEk and the inverse of CMSk, SGk follows SGBk, and CMSk is a NOR of SAMPLEk and SGk. The VCM switch therefore closes only after both devices of the sample gate are off, and opens before either turns on. The nodes of a subset go to VCM right after its sample gates open.
+
+SIGNk high closes the straight path of input_switch k and low closes the crossed path. SPBk is a NAND of SIGNk and SNBk, SPk follows SPBk, SNk is a NOR of SIGNk and SPk, and SNBk follows SNk.
+
+For DAC group g, CMg is a NOR of UPg, DNg, UPGg and DNGg. It falls as soon as UPg or DNg rises and rises again only once UPGg and DNGg are low. UPGBg is a NAND of UPg and the inverse of CMg, and UPGg follows UPGBg, so both reference gates of an UP step close after the VCM switches are open. DNGBg and DNGg work the same way from DNg. The controller must never raise UPg and DNg together.
+
+In each NOR the feedback inputs sit next to VDDA. Placed next to the output, the precharged nodes of the stack lift the output before the other path is off, which the fast corner showed as an overlap of up to 71 ps.
+
+The switch_driver testbench checks every pair with a gate counting as off below 0.25 V for an NMOS and above 0.95 V for a PMOS. No PMOS switch has its source above 1.2 V, so 0.95 V leaves 0.25 V of margin.
+
+### Comparator request and joins
 
 CMPCLK is CMP_REQ delayed by a long-channel inverter chain on VDDA. Its delay is set to 2.6 ns at the slow corner and 1.595 V, which covers the driver, the DAC settling to 0.25 LSB and the allowed skew between request and DAC outputs. Because the chain uses the same standard-Vt devices as the drivers, the delay shrinks with them at the faster corners.
 
@@ -56,29 +97,31 @@ Note that the bootstrap takes charge from TC when the join closes, because the b
 
 ## Results
 
-All figures come from the schematic. Each row names its testbench; the command is `signoff sim signoff/okeweave.toml BENCH --corner CORNER`, with `--at vdd=1.595` at slow.
+All figures come from the schematic. Each row names its testbench; the command is `signoff sim signoff/okeweave.toml BENCH --corner CORNER`, with `--at vdd=1.595` at slow. The switch_settle, switch_driver and switch_power testbenches load the driver with the whole array: 21 nodes a side with their unit capacitors, four input switches and the top-plate switches.
 
 | Figure | Bench | slow, 1.595 V | tt | fast | Limit |
 |---|---|---|---|---|---|
-| 16-unit node VCM to VREFP, settled to 0.4% of the top-plate step, from the U edge (ns) | switch_settle | 1.24 | 0.94 | 0.72 | 2.2 at slow |
-| 16-unit node VCM to VREFN, same measure (ns) | switch_settle | 0.13 | 0.09 | 0.07 | 2.2 at slow |
-| input_switch and 32 sample gates, full-scale step to 0.1 LSB, top plates on VCM (ns) | switch_track | 4.8 | 3.5 | 2.1 | 28 at slow |
-| same subset with its W=1 top-plate switches, bottom minus top (ns) | switch_track | 36.5 | 8.2 | 4.1 | 28 at slow |
-| worst driver delay, either edge (ns) | switch_driver | 0.42 | 0.30 | 0.25 | |
-| UPG6 delay (ns) | switch_driver | 0.30 | 0.23 | 0.21 | 0.3 at slow |
-| CMP_REQ to CMPCLK, rising and falling edge (ns) | switch_driver | 2.60, 2.60 | 1.80, 1.77 | 1.50, 1.44 | 2.6 at slow |
+| MSB group (four 16-unit nodes) VCM to VREFP, settled to 0.4% of the top-plate step, from the UP6 edge (ns) | switch_settle | 0.74 | 1.15 | 0.95 | 2.2 at slow |
+| same step, N side to VREFN (ns) | switch_settle | 0.77 | 0.52 | 0.41 | 2.2 at slow |
+| 16-unit group VCM to VREFP, same measure, from the UP4 edge (ns) | switch_settle | 1.04 | 1.12 | 0.90 | 2.2 at slow |
+| whole array from a full-scale sample to VCM, same measure, from the SAMPLE edge (ns) | switch_settle | 2.47 | 1.30 | 0.96 | 5.7 at slow |
+| input_switch and 32 sample gates with their W=4 top-plate switches, full-scale step to 0.1 LSB (ns) | switch_track | 9.7 | 4.7 | 2.4 | 28 at slow |
+| same subset with its top plates held at VCM (ns) | switch_track | 5.7 | 3.8 | 1.7 | |
+| UP6 to UPGB6 and UPG6, DN6 to DNGB6 and DNG6, launching edge (ns) | switch_driver | 0.69 | 0.48 | 0.39 | |
+| worst delay of any output, either edge (ns) | switch_driver | 1.30 | 0.82 | 0.61 | |
+| smallest break-before-make gap (ps) | switch_driver | 117 | 47 | 10 | above 0 |
+| CMP_REQ to CMPCLK, rising and falling edge (ns) | switch_driver | 2.59, 2.60 | 1.80, 1.77 | 1.50, 1.44 | 2.6 at slow |
 | CMPCLK high and low time (ns) | switch_driver | 3.13, 3.12 | 3.09, 3.16 | 3.07, 3.18 | at least 2.5 |
-| smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.29 | 1.44 | 1.55 | |
-| charge taken from TC when the join closes, each side (fC) | switch_driver | 36 | 41 | 47 | |
-| driver bank power, one N = 1 slot (uW) | switch_power | | 83 | | |
-| decode power of 510 unit switches and 4 input switches (uW) | switch_power | | 175 | | |
+| smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.29 | 1.44 | 1.56 | |
+| charge taken from TC when the join closes, each side (fC) | switch_driver | 41 | 50 | 59 | |
+| switch driver power, one N = 1 slot (uW) | switch_power | | 91.6 | | 80 (share of the analog budget) |
 
-In three mismatch samples at tt the charge taken from TC differed between the sides by 0.10 to 0.75 fC.
+The 5.7 ns for the VCM step is the time from the sample gate opening (cycle 0 falling) to the first decision (cycle 1 rising plus the 2.6 ns request delay).
 
 The DC on-conductance of every signal switch at slow and 1.595 V is in the summary table next to this guide (switch_on.csv) and plotted in plots/switch_on.png, made by scripts/plot_switch_on.py from the switch_on testbench. The input and sample gates conduct over the whole 0 to 1.2 V range, with their lowest value near 0.85 V, and the boosted join conducts over the whole top-plate range.
 
 ## Known limits
 
-The switch energy is over its share of the power budget at tt (80 uW for the switch drivers and the boosted joins). The per-unit decode is the larger part: one sampling event costs each unit about 12 fF of switched capacitance and one reference event about 9 fF, measured at tt on one unit. With 256 units sampling and 254 units switching in every N = 1 slot, this is about 175 uW.
+The switch driver power at tt is 91.6 uW, which is 11.6 uW over its 80 uW share. Nearly all of it is gate charge of the switches and their wiring, because the unit cells draw nothing from VDDA. The comparator clock chain is a large part, since it toggles 16 times a slot into 60 fF of clock load and wiring.
 
-Tracking with the W=1 top-plate switches misses 28 ns at slow. The top-plate switch recovers the top plate from its 1.2 V kick with a gate drive of only about 1 V, so it, and not the input path, sets the time.
+The break-before-make gaps are smallest at the fast corner, where the feedback gates switch at half of a 1.98 V supply.
