@@ -2,6 +2,9 @@ Okeweave comparator decision time, kickback and power
 
 .param per=6.25n vbig=4.7m vsmall=1m
 
+* sub-millivolt figures, so a tighter tolerance than the whole-converter runs
+.option reltol=1e-4
+
 * drive supply and references through their source impedance
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 1

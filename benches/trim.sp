@@ -1,6 +1,9 @@
 Okeweave comparator offset and trim range
 
 .param trim_code=0
+
+* sub-millivolt figures, so a tighter tolerance than the whole-converter runs
+.option reltol=1e-4
 * A positive code sets T4 and raises V(INP) - V(INM), so the measured offset falls by one trim step a code.
 .param vlimit=128m
 

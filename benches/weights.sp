@@ -6,6 +6,9 @@
 
 .param dv=1.0 vcmv=0.6 tph=50n
 
+* sub-millivolt figures, so a tighter tolerance than the whole-converter runs
+.option reltol=1e-4
+
 * References through their bench impedance
 vvcm vcm_src 0 {vcmv}
 rvcm vcm_src vcm 10
