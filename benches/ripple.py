@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Okeweave ripple bench: the ripple deck quiet and rippled."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from okeweave import post  # noqa: E402
+
+DECK = ROOT / "benches" / "ripple.sp"
+RUNS = (("quiet", 0.0, "okeweave.vcd"), ("rippled", 0.025, "okeweave_ripple.vcd"))
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"error: {name} is not set")
+    return Path(value)
+
+
+def expand(text):
+    """The deck with $ROOT filled in and the project's own includes inlined."""
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and Path(match.group(1)).is_file():
+            lines.append(expand(Path(match.group(1)).read_text()))
+        elif match:
+            sys.exit(f"error: {match.group(1)} is not a file")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def run(folder, header, netlist, amplitude):
+    """One ngspice run of the deck with the given peak ripple; returns its VCD."""
+    folder.mkdir(parents=True, exist_ok=True)
+    body = expand(DECK.read_text())
+    title, _, rest = body.partition("\n")
+    deck = folder / "run.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+                    f"\n.param ripple_amp={amplitude}\n")
+    print(f"ripple {amplitude * 2e3:.0f} mVpp: ngspice in {folder}", flush=True)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if "error" in line.lower() or "mismatched" in line]
+    vcd = folder / "okeweave.vcd"
+    if done.returncode != 0 or errors or not vcd.is_file():
+        first = errors[0] if errors else f"exit {done.returncode}"
+        sys.exit(f"error: ngspice run in {folder} failed: {first}")
+    return vcd
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    for name, amplitude, target in RUNS:
+        vcd = run(folder / name, header, netlist, amplitude)
+        shutil.copyfile(vcd, folder / target)
+    return post.main(["ripple", str(ROOT / "tests" / "cases" / "ripple.csv")])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
