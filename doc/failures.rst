@@ -21,6 +21,13 @@ Weight bench read 1.5 % of the expected step
    opened, so almost no charge was sampled. The drive now holds until 2 ns
    after the sampling instant.
 
+Simulation limited by the print step
+   A whole-converter run of 250 ns took 427 s, because ``tran 20p`` caps the
+   internal step at 20 ps. The decks now ask for a 1 ns print step, so the
+   step follows the truncation error (126 s for the same window). Running at
+   reltol = 1e-3 with KLU took convert_n1 from 24.8 to 7.5 minutes with the
+   same eight codes.
+
 Measures in a netlist were not vectors
    ``.meas`` lines in the netlist are not available to ``let`` in the
    control block, so the weight arithmetic failed. The measures moved into
@@ -93,6 +100,18 @@ Test bench waited forever
 Comparator-node reset polarity
    A dual-edge output was first written with an inverted term that would
    have kept tc_reset closed. It was caught in reading before simulation.
+
+Second run in one process lost the controller
+   The ripple bench first ran its quiet and rippled transients in one ngspice
+   process with ``alterparam`` and ``reset``. The second transient could not
+   restart the co-simulated controller (its input and output counts read 0),
+   so no conversion came out. benches/ripple.py now runs each transient in a
+   process of its own.
+
+VCD timescale changed between runs
+   eprvcd wrote a 1 fs timescale in a short test and 1 ps in the first
+   whole-converter run, and the reader refused the second. The reader now
+   scales any timescale from 1 fs to 100 us.
 
 Stimulus ended early
    filesource drops to zero after its last line. Stimulus files now run one

@@ -30,7 +30,39 @@ runs in Icarus through ngspice's d_cosim.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic: the leaf netlists that xschem
+writes, with kit junction areas and the estimated wire loads of the SPICE levels,
+and no layout extraction yet. Each was made by the whole `signoff run` of
+`make check` on a clean clone (the run that CI repeats), at the corners that the
+row names. The whole-converter rows run with the controller in co-simulation,
+every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
+0.4 ns) and the comparator request 0.1 ns earlier.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typical: modes bench, worst code error (10 windows, every mode change, mode 3) | at most 1.5 LSB | 0.59 | | | met |
+| codes_n1: 8 windows at N = 1 | at most 1.5 LSB | 0.53 | 0.53 | 1.02 | met |
+| codes_n2: 6 windows at N = 2 | at most 1.5 LSB | 0.71 | 0.46 | 0.71 | met on the schematic array |
+| codes_n4: 4 windows at N = 4 | at most 1.5 LSB | 0.53 | 0.53 | 0.70 | met on the schematic array |
+| trim_range: smaller end of the trim range | at least 45 mV | 47.75 | 48.25 | 47.0 | met |
+| offset_untrimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C (reported) | none | | | | -16.6 to 18.1 mV over all corners |
+| offset_trimmed | at most 5 mV | | | | open: the trim search is not built yet |
+| subset_weights: 20 mismatch samples | at most 0.8 % | 0.072 | | | met on the schematic array |
+| ripple: largest code shift, 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 1 | met |
+| power: VDDA and the three reference pins, N = 1 | at most 200 uW | 125.7 | | | met |
+| sndr, agreement, ncc | | | | | open: the model is not built yet |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route, logic_power | | | | | open: the logic bench and the flow are not built yet |
+
+The power splits into 116 uW from VDDA, 9.0 uW from VREFP, 0.6 uW from VCM and
+none from VREFN. The switch drivers and boosted joins take 91.6 uW of it in the
+switch_power bench at tt, over their 80 uW share of the budget, and the
+comparator 30.4 uW (comparator_timing bench at tt). At fast the quiet ripple run
+reads code 223 where 224 is ideal, so its 1 LSB shift is a conversion moving
+back to 224.
+
+signoff/pending lists every row that is not met yet and every part that is not
+built yet, each with its reason. The planted fault dummy_at_vcm (tests/faults)
+wires subset D's dummy unit to VCM inside the array and fails subset_weights.
 
 ## Set-up
 
@@ -68,4 +100,23 @@ signoff/pending.
 
 ## Simulation time
 
-TIMES
+The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU.
+The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in
+their own decks. On convert_n1 at tt both tolerances gave the same eight codes,
+in 7.5 and 24.8 minutes.
+
+| Bench | Simulated time | CPU time a run, tt (clean-clone run, 8 jobs at once) | Runs in CI |
+|---|---|---|---|
+| convert_n1 | 0.93 us | 6.8 min | 3 |
+| convert_n2 | 1.33 us | 6.5 min | 3 |
+| convert_n4 | 1.73 us | 6.1 min | 3 |
+| modes | 2.33 us | 11.3 min | 1 |
+| ripple | 2 x 0.93 us | 13.8 min | 3 |
+| power | 1.16 us | 8.4 min | 1 |
+| trim | 10 short transients a code | 6 s | 195 |
+| weights | 0.25 us, array alone | about 3 s | 20, and 20 more for the fault |
+
+The cost follows the conversions more than the simulated time: about 45 s a
+conversion and 15 s a slot without one, so the rate runs from 0.14 us per
+CPU-minute at N = 1 to 0.29 us at N = 4. The whole run needs about 140
+CPU-minutes, and the clean-clone run of `.ci/run` took 30 minutes on 8 cores.
