@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. Each
-finding below was worked through with its failing case, and the plan was changed
+The architecture was reviewed before design work by reading and hand calculation. Each
+finding below was worked through with its failing case, and the architecture was changed
 to the fix shown. No limit was eased. The last column names the test or run that
 covers the line, and says where that run is not built yet.
 
@@ -91,7 +91,7 @@ covers the line, and says where that run is not built yet.
      - 819 cycles in 4096 samples (1.9995 MHz).
      - The sndr bench is not built yet.
 
-A second reading of the plan added the cases below.
+A second reading of the architecture added the cases below.
 
 .. list-table::
    :header-rows: 1
