@@ -30,11 +30,11 @@ runs in Icarus through ngspice's d_cosim.
 
 ## Results
 
-Every figure below comes from the schematic: the leaf netlists that xschem
-writes, with kit junction areas and the estimated wire loads of the SPICE levels,
-and no layout extraction yet. Each was made by the whole `signoff run` of
-`make check` on a clean clone (the run that CI repeats), at the corners that the
-row names. The whole-converter rows run with the controller in co-simulation,
+Every figure in this section comes from the schematic: the leaf netlists that
+xschem writes, with kit junction areas and the estimated wire loads of the SPICE
+levels, and no layout extraction yet. The table was made by the whole
+`signoff run` of `make check` on a clean clone (the run that CI repeats), at the
+corners that the row names. The whole-converter rows run with the controller in co-simulation,
 every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
 0.4 ns) and the comparator request 0.1 ns earlier.
 
@@ -53,10 +53,11 @@ every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
 | sndr, agreement, ncc | | | | | open: the model is not built yet |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route, logic_power | | | | | open: the logic bench and the flow are not built yet |
 
-The power splits into 116 uW from VDDA, 9.0 uW from VREFP, 0.6 uW from VCM and
-none from VREFN. The switch drivers and boosted joins take 91.6 uW of it in the
-switch_power bench at tt, over their 80 uW share of the budget, and the
-comparator 30.4 uW (comparator_timing bench at tt). At fast the quiet ripple run
+In the same run the power splits into 116 uW from VDDA, 9.0 uW from VREFP,
+0.6 uW from VCM and none from VREFN. Block runs at tt on the schematic
+(`signoff sim signoff/okeweave.toml BENCH --corner tt`) put 91.6 uW of it in the
+switch drivers and boosted joins (switch_power bench), over their 80 uW share of
+the budget, and 30.4 uW in the comparator (comparator_timing bench). At fast the quiet ripple run
 reads code 223 where 224 is ideal, so its 1 LSB shift is a conversion moving
 back to 224.
 
@@ -102,8 +103,9 @@ signoff/pending.
 
 The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU.
 The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in
-their own decks. On convert_n1 at tt both tolerances gave the same eight codes,
-in 7.5 and 24.8 minutes.
+their own decks. Two runs of `signoff sim signoff/okeweave.toml convert_n1 --corner tt` on the
+schematic, one at each tolerance, gave the same eight codes in 7.5 and 24.8
+minutes. The CPU times below come from the clean-clone run.
 
 | Bench | Simulated time | CPU time a run, tt (clean-clone run, 8 jobs at once) | Runs in CI |
 |---|---|---|---|
