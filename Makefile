@@ -13,7 +13,7 @@ RTL := $(wildcard rtl/*.sv)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.csv)))
 STIMULI := $(CASES:%=$(BUILD)/stimulus/%.src)
 
-.PHONY: all netlists rtl stimulus sim check test signoff clean
+.PHONY: all netlists rtl stimulus sim check test signoff crossed device-voltages clean
 
 all: netlists rtl stimulus
 
@@ -47,6 +47,14 @@ $(BUILD)/stimulus/%.src: tests/cases/%.csv okeweave/stimulus.py okeweave/frame.p
 sim: all
 	signoff sim signoff/okeweave.toml modes --corner tt
 	SIGNOFF_DIR=$(BUILD)/signoff/okeweave.sim.modes/spec/modes/tt $(PYTHON) -m okeweave.post codes tests/cases/modes.csv
+
+# block benches at the crossings of the specification's ranges (outside CI)
+crossed: all
+	$(PYTHON) scripts/crossed_corners.py
+
+# largest voltage across every MOSFET over one N = 4 window at fast (outside CI)
+device-voltages: all
+	signoff sim signoff/okeweave.toml device_voltages --corner fast
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -19,8 +19,11 @@ vvrefn vrefn_src 0 0
 rvrefn vrefn_src vrefn 5
 cvrefn vrefn 0 200p
 
-* clocks and reset at the controller's level, 50 ohm and 100 ps edges
-vclk_bit clk_bit_src 0 pulse(0 {vddd} 0 100p 100p 3.025n 6.25n)
+* clocks and reset at the controller's level, 50 ohm
+* clk_bit only feeds the controller's bridge, which switches at the midpoint
+* crossings. A sine crosses there at the pulse's instants and sets no breakpoints,
+* which saves about a fifth of a whole-converter run.
+vclk_bit clk_bit_src 0 sin({vddd/2} {vddd/2} 160e6 0 0 -2.88)
 rclk_bit clk_bit_src clk_bit 50
 cclk_bit clk_bit 0 5f
 vclk_sample clk_sample_src 0 pulse(0 {vddd} 46.875n 100p 100p 49.9n 100n)
