@@ -140,3 +140,77 @@ A second reading of the architecture added the cases below.
        corner, and the trim search must pick the nearest code.
      - The sndr bench and the trim search are not built yet; the rule is kept
        in signoff/pending.
+
+The first converter that landed was then run at typical, slow and fast on a
+range-end stimulus that its own benches did not use, and the architecture's new
+sections (drawn array, model, one-sided trim) were read against the
+specification. That round added the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 14
+     - serious
+     - At fast, inputs within about 1 % of full scale lost one code at N = 1,
+       and N = 4 sums of full-scale samples came out 1.4 LSB from ideal. The
+       comparator's common-mode kick at each CMPCLK edge reached the bottom
+       plates, which follow it further through the VREFP switches than through
+       the VREFN switches, so about 0.6 LSB of differential error followed the
+       DAC state.
+     - KICK_FIX
+     - kick bench (comparator on the joined array in both DAC states) at every
+       corner; convert_n1, convert_n2 and convert_n4 with windows within
+       2 LSB of both ends of the range.
+   * - 15
+     - serious
+     - Magic's extraction of cap_mim_m3_1 has no capm plate, so a met4 strap
+       over another unit reads as coupling to that unit's bottom plate, and
+       coupling from one subset's bottom plate to another's floating top plate
+       (about 0.1 LSB per fF at N = 2) is neither shown nor bounded by the
+       extracted benches.
+     - The coupling is bounded by hand from the layout's dimensions, one unit
+       is extracted with and without a crossing strap, and straps cross only
+       units of the subset that samples in the same slot at N = 2.
+     - Hand bound in the array guide (doc/cdac_array.md); codes_n2 and
+       codes_n4 on the extracted array.
+   * - 16
+     - moderate
+     - The code-error budget had no share for subset weights, and the
+       specification's 0.8 % weight limit alone allows 0.96 LSB at N = 2.
+     - A 0.3 LSB share for weights and cross-subset coupling, taken from
+       settling and droop.
+     - subset_weights over 20 samples at every corner (both configurations);
+       codes_n2 and codes_n4 at every corner.
+   * - 17
+     - serious
+     - A model without the input and sample gates reads about 45 dB whatever
+       the transistors do, and an agreement bench on steady inputs cannot show
+       a tracking error.
+     - The model stores each sample through a fitted tracking constant and
+       pedestal, and the agreement stimulus includes a stretch of a 2 MHz sine.
+     - The model, sndr and agreement are not built yet and are listed in
+       signoff/pending.
+   * - 18
+     - moderate
+     - The first routing plan could not be drawn: tiles of one unit of each
+       subset make every top-plate net a set of islands, capm.11 needs about
+       5 um of pitch for a met3 track, and identical tiles put the subsets'
+       centroids a pitch apart.
+     - Mirrored quads, bottom-plate nodes on met2 and met1 under the units
+       with via2 outside the capm, and top-plate crossings only within a half.
+     - DRC and LVS of the array's own configuration (signoff/cdac_array.toml);
+       subset_weights on the extraction.
+   * - 19
+     - moderate
+     - Benches share no results, so a trim search inside every model bench
+       would bring CI to about 270 CPU-minutes.
+     - The agreement run uses no mismatch and trim code 0, and a search
+       measures each trip point inside one transient.
+     - trim bench (offset_trimmed at every corner); bench CPU times and the CI
+       total in the README.

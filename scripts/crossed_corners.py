@@ -47,6 +47,9 @@ FIGURES = (
     ("convert_n1", "code_error_lsb", "max", 1.5, "specification"),
 )
 
+# benches whose rows run mismatch samples; the others run without mismatch
+SAMPLED = ("trim", "weights")
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -65,7 +68,7 @@ def configuration():
 def figures_of(folder):
     """Every 'name = number' line of the run logs below folder, by name."""
     found = {}
-    for log in folder.rglob("run.log"):
+    for log in [*folder.rglob("run.log"), *folder.rglob("post.log")]:
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE_LINE.match(line)
             if match:
@@ -103,7 +106,7 @@ def table(run_folder, corners, benches):
             continue
         cells = []
         for corner in corners:
-            folders = sorted((run_folder / "spec" / bench).glob(f"{corner}*"))
+            folders = sorted(run_folder.glob(f"*/spec/{bench}/{corner}*"))
             values = []
             for folder in folders:
                 values += figures_of(folder).get(figure, [])
@@ -140,14 +143,21 @@ def main(argv=None):
     config = OUT / "crossed.toml"
     config.write_text(configuration() + "\n")
     run_folder = OUT / "run"
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *arguments.bench.split(","),
-               "--corner", ",".join(corners), "-j", str(arguments.jobs),
-               "--samples", str(arguments.samples), "--out", str(run_folder.relative_to(ROOT))]
-    if not arguments.table_only:
+    benches = arguments.bench.split(",")
+    groups = [([b for b in benches if b not in SAMPLED], 0, "nominal"),
+              ([b for b in benches if b in SAMPLED], arguments.samples, "sampled")]
+    status = 0
+    for group, samples, label in groups:
+        if not group or arguments.table_only:
+            continue
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), *group,
+                   "--corner", ",".join(corners), "-j", str(arguments.jobs),
+                   "--samples", str(samples), "--out", str((run_folder / label).relative_to(ROOT))]
         print("running:", " ".join(command), flush=True)
-        with open(OUT / "signoff.log", "w") as log:
+        with open(OUT / f"signoff_{label}.log", "w") as log:
             done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        print(f"signoff sim exit {done.returncode}; log in {OUT / 'signoff.log'}", flush=True)
+        print(f"signoff sim exit {done.returncode}; log in {OUT / f'signoff_{label}.log'}", flush=True)
+        status = status or done.returncode
 
     # tabulate
     text, misses = table(run_folder, corners, arguments.bench.split(","))
@@ -155,7 +165,7 @@ def main(argv=None):
     print(text)
     for miss in misses:
         print("miss:", miss)
-    return 1 if misses else 0
+    return 1 if misses or status else 0
 
 
 if __name__ == "__main__":
