@@ -13,9 +13,9 @@ RTL := $(wildcard rtl/*.sv)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.csv)))
 STIMULI := $(CASES:%=$(BUILD)/stimulus/%.src)
 
-.PHONY: all netlists rtl stimulus sim check test signoff clean
+.PHONY: all netlists rtl stimulus layout unit-check plot-layout sim check test signoff clean
 
-all: netlists rtl stimulus
+all: netlists rtl stimulus layout
 
 # leaf cells from xschem
 netlists: $(NETLISTS)
@@ -28,6 +28,28 @@ $(BUILD)/netlists/%.spice: cells/%.sch
 	  -o $(abspath $(dir $@)) -N $*.spice $< > $(BUILD)/netlists/$*.log 2>&1 \
 	  || { cat $(BUILD)/netlists/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# drawn array: one Magic Tcl script writes build/layout/cdac_array.gds (and .mag)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: $(BUILD)/layout/cdac_array.gds
+
+$(BUILD)/layout/cdac_array.gds: layout/cdac_array.tcl
+	@mkdir -p $(dir $@)
+	@echo "layout cdac_array"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/cdac_array.log 2>&1 \
+	  || { cat $(BUILD)/layout/cdac_array.log; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout/cdac_array.log; echo "no $@"; exit 1; }
+
+# one unit extracted alone, with and without a strap (doc/cdac_array.md)
+unit-check: layout/unit_check.tcl
+	@mkdir -p $(BUILD)/layout/unit
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/unit/magic.log 2>&1 \
+	  || { cat $(BUILD)/layout/unit/magic.log; exit 1; }
+	$(PYTHON) scripts/unit_check.py $(BUILD)/layout/unit
+
+# picture of the drawn array for the docs (needs KLayout)
+plot-layout: $(BUILD)/layout/cdac_array.gds
+	klayout -zz -r scripts/plot_cdac_array.py
 
 # controller for co-simulation
 rtl: $(BUILD)/rtl/okeweave_cosim.vvp
@@ -52,6 +74,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/cdac_array.toml
 	signoff run signoff/okeweave.toml
 
 check: all test signoff

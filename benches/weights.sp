@@ -37,15 +37,30 @@ rbnd bnd_src bnd 20
 .param t1=25n t2=30n t3=31n t4=45n t5=46n t6=47n tr=100p
 vtop topg_src 0 pulse({vdd} 0 {t1} {tr} {tr} {t6-t1} {tph})
 vrst rstg_src 0 pulse({vdd} 0 {t2} {tr} {tr} {t5-t2} {tph})
-vjoin joing_src 0 pulse(0 {vdd} {t3} {tr} {tr} {t4-t3} {tph})
 rtop topg_src topg 100
 rrst rstg_src rstg 100
-rjoin joing_src joing 100
+
+* Join gates as the macro's bootstrap drives them (doc/switches.md): while the
+* join is closed, each side's gates sit kboost*VDDA above that side's TC and
+* follow it, and they return to 0 when it opens. At slow the switch_driver
+* bench measures 1.31 to 1.44 V of boost at 1.62 V, so kboost = 0.8, its low
+* end. The source is the bootstrap's W=1 PMOS in series with the W=1 NMOS that
+* holds the capacitor under TC, about 9 and 1.8 kohm at slow with the boost
+* across them, so 10 kohm, after the driver's 0.3 ns edge. 10 fF is the gate
+* line between the driver and the array.
+.param kboost=0.8 rboot=10k trj=300p
+vjctl jctl 0 pulse(0 1 {t3} {trj} {trj} {t4-t3} {tph})
+bjoinp joinp_src 0 v = v(jctl) * (v(tcp) + {kboost*vdd})
+bjoinn joinn_src 0 v = v(jctl) * (v(tcn) + {kboost*vdd})
+rjoinp joinp_src joingp {rboot}
+rjoinn joinn_src joingn {rboot}
+cjoinp joingp 0 10f
+cjoinn joingn 0 10f
 
 xarray tcp tcn tpa tpb tpc tpd tna tnb tnc tnd
 + bpa bpa bpa bpa bpa bpb bpb bpb bpb bpb bpc bpc bpc bpc bpc bpd bpd bpd bpd bpd bpd
 + bna bna bna bna bna bnb bnb bnb bnb bnb bnc bnc bnc bnc bnc bnd bnd bnd bnd bnd bnd
-+ topg topg topg topg joing joing rstg vcm 0 cdac_array
++ topg topg topg topg joingp joingn rstg vcm 0 cdac_array
 
 * Comparator input and wiring on each joined node
 ctcp tcp 0 60f

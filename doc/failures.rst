@@ -116,3 +116,72 @@ VCD timescale changed between runs
 Stimulus ended early
    filesource drops to zero after its last line. Stimulus files now run one
    slot past the bench's stop time.
+
+Drawn array
+-----------
+
+Figures in this section come from Magic's extraction of the drawn array and
+from the two DRC decks of ``signoff run signoff/cdac_array.toml``.
+
+Top cell renamed by its save path
+   The first script saved build/layout/cdac_array.mag before writing the GDS.
+   Magic renamed the cell to its path, so the GDS had no cell cdac_array and
+   signoff refused it. The script now writes only the GDS.
+
+448 DRC errors in the first switch row and channel
+   The gate contacts had 0.05 um of poly around the licon (licon.8a asks
+   0.08 um in one direction). The met1 strips ended flush with their via1 at
+   the lines (via.5a), and the met2 tracks ended flush with their via1 on the
+   channel buses (met2.5). The poly pads, strip ends and track ends now
+   extend past their vias.
+
+Wide shield too close to the dummies' contacts
+   One VCM shield of 3.2 um over the facing free halves of the B and C
+   columns reached the north dummy row. There it was wide metal within
+   0.4 um of the narrow straps and the dummies' pads (met4.5a, met4.5b).
+   The shields now end 0.5 um below the north dummy row.
+
+Shield biased the weights of two subsets
+   With a shield only at the B|C boundaries, the extraction gave the B and C
+   straps 11.45 fF over their own plates against 13.69 fF for A and D,
+   because the shield took the strap's field over the free half. That reads
+   as 0.7 % less weight for B and C, 0.36 % from the mean, before mismatch.
+   It is an extraction artefact, since in silicon the capm lies between a
+   strap and its own plate. The contact halves now alternate so that every
+   column's free half faces another free half under a shield, and every
+   subset reads 11.45 fF.
+
+Wrong-slot coupling between top plates
+   The first plan had full-width contacts, straps over whole columns and the
+   eight buses in one group. That gave 7.9 fF from TPB to TPC, whose columns
+   are neighbours at the B|C boundary and sample in different slots at
+   N = 2, and 2.3 fF from TNB to TNC on adjacent buses. At about 0.1 LSB per
+   femtofarad that is about 1 LSB. The fixes are contacts on one half with
+   shields over the free halves, the C and D buses nearest the array with a
+   VCM bus between them and the A and B buses, the A and B switches at the
+   outer gaps so that only four risers cross buses of the other slot, and
+   0.3 um buses at the crossings. The largest wrong-slot coupling is now
+   0.26 fF, and the total is 2.4 fF over both sides.
+
+TCN next to a gate line
+   With the lines in the order VCM TCP TCN TOPG0, TCN had 4.9 fF to TOPG0 and
+   TCP almost none. top[0] opens as tc_reset opens, so its edge would have
+   put an offset of about 0.7 LSB on TCN alone. TCP and TCN now each run
+   between two VCM lines, below the gate lines.
+
+LVS short of TCN to VCM
+   The met1 tie between the three VCM lines, at the east end of the lines,
+   landed on the TC strip of the last join slice. The lines now end one gap
+   further east.
+
+Join gate beside the TC strip
+   The join's gate strip ran 0.16 um from its TC strip all the way to the
+   lines. The TCN line is higher, so its strip ran further, and JOINN put
+   2.39 fF on TCN against 1.88 fF from JOINP on TCP. The gate strip now steps
+   0.9 um away above the device. The couplings are 1.16 and 0.97 fF.
+
+Weights bench joins driven from VDD
+   The bench drove the join gates with VDD, so at slow a top plate near
+   1.09 V left a join barely on, and 7 of 60 schematic runs missed 0.8 %. The
+   joins are now driven as the bootstrap does it, 0.8·VDDA above their own TC
+   through 10 kohm. The schematic's worst reading at slow is 0.069 %.

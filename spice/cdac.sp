@@ -66,15 +66,15 @@ xsnd2 bnd2 busnd SG3 SGB3 DNGB3 UPG3 CM3 CMS3 VREFP VCM VREFN VDDA VSS bottom_sw
 xsnd1 bnd1 busnd SG3 SGB3 DNGB0 UPG0 CM0 CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=1
 xsndx bndx busnd SG3 SGB3 VDDA VSS VDDA CMS3 VREFP VCM VREFN VDDA VSS bottom_switch m=1
 
-* estimated wire loads
-cwtpa tpa VSS 12f
-cwtna tna VSS 12f
-cwtpb tpb VSS 12f
-cwtnb tnb VSS 12f
-cwtpc tpc VSS 12f
-cwtnc tnc VSS 12f
-cwtpd tpd VSS 12f
-cwtnd tnd VSS 12f
+* estimated wire loads outside the drawn array
+* cdac_array is simulated from its extraction (signoff/okeweave.toml gives it
+* its layout), which holds the top plates, the bottom-plate nodes up to the
+* array's south edge and the TC lines by the joins, so their estimates are
+* gone. Left here is what lies outside the array: the subset buses from the
+* input switches to the sample gates, kept at 25 fF; each bottom-plate node
+* from the array's edge to its bottom_switch cells, about 40 um of met2 at
+* 0.05 fF/um whatever the node's size, so 2 fF; and each TC from the array's
+* north edge to the comparator, about 100 um of met2 and met3, so 8 fF.
 cwbuspa buspa VSS 25f
 cwbusna busna VSS 25f
 cwbuspb buspb VSS 25f
@@ -83,48 +83,48 @@ cwbuspc buspc VSS 25f
 cwbusnc busnc VSS 25f
 cwbuspd buspd VSS 25f
 cwbusnd busnd VSS 25f
-cwbpa16 bpa16 VSS 9.6f
-cwbpa8 bpa8 VSS 4.8f
-cwbpa4 bpa4 VSS 2.4f
-cwbpa2 bpa2 VSS 1.2f
-cwbpa1 bpa1 VSS 1.2f
-cwbpb16 bpb16 VSS 9.6f
-cwbpb8 bpb8 VSS 4.8f
-cwbpb4 bpb4 VSS 2.4f
-cwbpb2 bpb2 VSS 1.2f
-cwbpb1 bpb1 VSS 1.2f
-cwbpc16 bpc16 VSS 9.6f
-cwbpc8 bpc8 VSS 4.8f
-cwbpc4 bpc4 VSS 2.4f
-cwbpc2 bpc2 VSS 1.2f
-cwbpc1 bpc1 VSS 1.2f
-cwbpd16 bpd16 VSS 9.6f
-cwbpd8 bpd8 VSS 4.8f
-cwbpd4 bpd4 VSS 2.4f
-cwbpd2 bpd2 VSS 1.2f
-cwbpd1 bpd1 VSS 0.6f
-cwbpdx bpdx VSS 0.6f
-cwbna16 bna16 VSS 9.6f
-cwbna8 bna8 VSS 4.8f
-cwbna4 bna4 VSS 2.4f
-cwbna2 bna2 VSS 1.2f
-cwbna1 bna1 VSS 1.2f
-cwbnb16 bnb16 VSS 9.6f
-cwbnb8 bnb8 VSS 4.8f
-cwbnb4 bnb4 VSS 2.4f
-cwbnb2 bnb2 VSS 1.2f
-cwbnb1 bnb1 VSS 1.2f
-cwbnc16 bnc16 VSS 9.6f
-cwbnc8 bnc8 VSS 4.8f
-cwbnc4 bnc4 VSS 2.4f
-cwbnc2 bnc2 VSS 1.2f
-cwbnc1 bnc1 VSS 1.2f
-cwbnd16 bnd16 VSS 9.6f
-cwbnd8 bnd8 VSS 4.8f
-cwbnd4 bnd4 VSS 2.4f
-cwbnd2 bnd2 VSS 1.2f
-cwbnd1 bnd1 VSS 0.6f
-cwbndx bndx VSS 0.6f
-cwtcp TCP VSS 25f
-cwtcn TCN VSS 25f
+cwbpa16 bpa16 VSS 2f
+cwbpa8 bpa8 VSS 2f
+cwbpa4 bpa4 VSS 2f
+cwbpa2 bpa2 VSS 2f
+cwbpa1 bpa1 VSS 2f
+cwbpb16 bpb16 VSS 2f
+cwbpb8 bpb8 VSS 2f
+cwbpb4 bpb4 VSS 2f
+cwbpb2 bpb2 VSS 2f
+cwbpb1 bpb1 VSS 2f
+cwbpc16 bpc16 VSS 2f
+cwbpc8 bpc8 VSS 2f
+cwbpc4 bpc4 VSS 2f
+cwbpc2 bpc2 VSS 2f
+cwbpc1 bpc1 VSS 2f
+cwbpd16 bpd16 VSS 2f
+cwbpd8 bpd8 VSS 2f
+cwbpd4 bpd4 VSS 2f
+cwbpd2 bpd2 VSS 2f
+cwbpd1 bpd1 VSS 2f
+cwbpdx bpdx VSS 2f
+cwbna16 bna16 VSS 2f
+cwbna8 bna8 VSS 2f
+cwbna4 bna4 VSS 2f
+cwbna2 bna2 VSS 2f
+cwbna1 bna1 VSS 2f
+cwbnb16 bnb16 VSS 2f
+cwbnb8 bnb8 VSS 2f
+cwbnb4 bnb4 VSS 2f
+cwbnb2 bnb2 VSS 2f
+cwbnb1 bnb1 VSS 2f
+cwbnc16 bnc16 VSS 2f
+cwbnc8 bnc8 VSS 2f
+cwbnc4 bnc4 VSS 2f
+cwbnc2 bnc2 VSS 2f
+cwbnc1 bnc1 VSS 2f
+cwbnd16 bnd16 VSS 2f
+cwbnd8 bnd8 VSS 2f
+cwbnd4 bnd4 VSS 2f
+cwbnd2 bnd2 VSS 2f
+cwbnd1 bnd1 VSS 2f
+cwbndx bndx VSS 2f
+cwtcp TCP VSS 8f
+cwtcn TCN VSS 8f
 .ends cdac

@@ -30,9 +30,11 @@ runs in Icarus through ngspice's d_cosim.
 
 ## Results
 
-Every figure in this section comes from the schematic: the leaf netlists that
-xschem writes, with kit junction areas and the estimated wire loads of the SPICE
-levels, and no layout extraction yet. The table was made by the whole
+Except for subset_weights, every figure in this section comes from the
+schematic: the leaf netlists that xschem writes, with kit junction areas and
+the estimated wire loads of the SPICE levels. cdac_array is now drawn
+(doc/cdac_array.md) and the whole-converter benches simulate its extraction,
+but the rows other than subset_weights have not been rerun on it yet. The table was made by the whole
 `signoff run` of `make check` on a clean clone (the run that CI repeats), at the
 corners that the row names. The whole-converter rows run with the controller in co-simulation,
 every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
@@ -47,7 +49,7 @@ every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
 | trim_range: smaller end of the trim range | at least 45 mV | 47.75 | 48.25 | 47.0 | met |
 | offset_untrimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C (reported) | none | | | | -16.6 to 18.1 mV over all corners |
 | offset_trimmed | at most 5 mV | | | | open: the trim search is not built yet |
-| subset_weights: 20 mismatch samples | at most 0.8 % | 0.072 | | | met on the schematic array |
+| subset_weights: 20 mismatch samples | at most 0.8 % | 0.046 | 0.045 | 0.047 | met on the extracted array (`signoff run signoff/cdac_array.toml`) |
 | ripple: largest code shift, 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 1 | met |
 | power: VDDA and the three reference pins, N = 1 | at most 200 uW | 125.7 | | | met |
 | sndr, agreement, ncc | | | | | open: the model is not built yet |
@@ -61,9 +63,17 @@ the budget, and 30.4 uW in the comparator (comparator_timing bench). At fast the
 reads code 223 where 224 is ideal, so its 1 LSB shift is a conversion moving
 back to 224.
 
+The drawn array passes DRC in Magic's full rules and in the kit's KLayout
+deck, and LVS matches its schematic. Its extraction holds 1436 fF of wiring
+capacitance. The hand bound of its cross-subset coupling is 0.13 LSB at N = 2
+(doc/cdac_array.md).
+
 signoff/pending lists every row that is not met yet and every part that is not
 built yet, each with its reason. The planted fault dummy_at_vcm (tests/faults)
 wires subset D's dummy unit to VCM inside the array and fails subset_weights.
+The layout fault strap_over_c widens the B strap over subset C's units in
+place of a shield. LVS still matches, and subset_weights fails on the
+extraction.
 
 ## Set-up
 
@@ -80,7 +90,8 @@ The two commands are these.
 | Command | What it does |
 |---|---|
 | `make sim` | builds everything and runs the modes bench at typical, then prints the codes of all three modes against the ideal |
-| `make check` | builds everything, runs the unit tests with pytest, then `signoff run signoff/okeweave.toml` |
+| `make check` | builds everything, runs the unit tests with pytest, then `signoff run signoff/cdac_array.toml` and `signoff run signoff/okeweave.toml` |
+| `make layout` | draws cdac_array with layout/cdac_array.tcl into build/layout/cdac_array.gds (part of `make all`) |
 
 CI runs `.ci/run`, which installs what it uses, runs `make check` and prints
 signoff/pending.
@@ -90,7 +101,8 @@ signoff/pending.
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells in xschem: cdac_array, bottom_switch, input_switch, switch_driver, comparator |
-| spice/ | cdac and okeweave_core, hand-written SPICE with estimated wire loads |
+| layout/ | the Magic Tcl script that draws cdac_array, and the one-unit extraction check |
+| spice/ | cdac and okeweave_core, hand-written SPICE with estimated wire loads outside the drawn array |
 | rtl/ | okeweave_ctrl |
 | benches/ | ngspice decks, the co-simulation wrapper and the shared bench sources |
 | okeweave/ | Python stimulus and measurement code used by the benches |
@@ -116,7 +128,7 @@ minutes. The CPU times below come from the clean-clone run.
 | ripple | 2 x 0.93 us | 13.8 min | 3 |
 | power | 1.16 us | 8.4 min | 1 |
 | trim | 10 short transients a code | 6 s | 195 |
-| weights | 0.25 us, array alone | about 3 s | 20, and 20 more for the fault |
+| weights | 0.25 us, array alone | 4.7 s on the extraction (slow) | 20 (okeweave) and 60 (cdac_array), 20 and 120 more for the faults |
 
 The cost follows the conversions more than the simulated time: about 45 s a
 conversion and 15 s a slot without one, so the rate runs from 0.14 us per
