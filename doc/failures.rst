@@ -185,3 +185,11 @@ Weights bench joins driven from VDD
    1.09 V left a join barely on, and 7 of 60 schematic runs missed 0.8 %. The
    joins are now driven as the bootstrap does it, 0.8·VDDA above their own TC
    through 10 kohm. The schematic's worst reading at slow is 0.069 %.
+
+Schematic fault no longer reached the benches
+   Once signoff/okeweave.toml gave cdac_array its layout key, the benches
+   simulated the extraction, and the planted fault dummy_at_vcm, which
+   patched only the schematic, read 0.002 % where it must fail. Its patch now
+   makes the same change in the layout script too: the unit's plate goes up
+   to the VCM shield by a via3, and the via2 to its track is left out. The
+   patched copy passes DRC and LVS, and the fault reads 2.36 % at tt.

@@ -70,7 +70,8 @@ capacitance. The hand bound of its cross-subset coupling is 0.13 LSB at N = 2
 
 signoff/pending lists every row that is not met yet and every part that is not
 built yet, each with its reason. The planted fault dummy_at_vcm (tests/faults)
-wires subset D's dummy unit to VCM inside the array and fails subset_weights.
+wires subset D's dummy unit to VCM inside the array, in the schematic and in the
+layout script, and fails subset_weights.
 The layout fault strap_over_c widens the B strap over subset C's units in
 place of a shield. LVS still matches, and subset_weights fails on the
 extraction.
@@ -128,7 +129,7 @@ minutes. The CPU times below come from the clean-clone run.
 | ripple | 2 x 0.93 us | 13.8 min | 3 |
 | power | 1.16 us | 8.4 min | 1 |
 | trim | 10 short transients a code | 6 s | 195 |
-| weights | 0.25 us, array alone | 4.7 s on the extraction (slow) | 20 (okeweave) and 60 (cdac_array), 20 and 120 more for the faults |
+| weights | 0.25 us, array alone | 4.7 s on the extraction (slow) | 20 (okeweave) and 60 (cdac_array), and again under each fault |
 
 The cost follows the conversions more than the simulated time: about 45 s a
 conversion and 15 s a slot without one, so the rate runs from 0.14 us per

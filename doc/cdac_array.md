@@ -21,7 +21,7 @@ scripts/plot_cdac_array.py draws the picture from the built GDS
 |---|---|---|
 | `make layout` | writes build/layout/cdac_array.gds (part of `make all`; the GDS is never committed) | 2 s |
 | `signoff extract signoff/cdac_array.toml cdac_array` | LVS match and capacitance extraction, written to build/extracted/cdac_array.spice | 3 s |
-| `signoff run signoff/cdac_array.toml` | DRC (Magic's full rules and the kit's KLayout deck), LVS, pex and subset_weights at three corners with 20 samples each | 110 s on 8 cores |
+| `signoff run signoff/cdac_array.toml` | DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, subset_weights at three corners with 20 samples each, and the fault | 2 min on 8 cores, 8.5 CPU-minutes |
 | `signoff sim signoff/cdac_array.toml weights --corner slow` | the weights bench on the extraction alone | 50 s |
 | `make unit-check` | extracts one unit with and without a strap (see below) | 2 s |
 | `python3 scripts/coupling_bound.py` | the cross-slot coupling bound in LSB, from the extraction and the hand terms | 1 s |
@@ -256,8 +256,9 @@ NMOS that holds the capacitor under TC (1.8 kΩ), after a 0.3 ns edge, with
 The limit is 0.8 %. On the schematic array the same bench gives 0.069 %
 worst at slow. With VDD on the join gates, 7 of 60 schematic runs missed the
 limit. One run takes 4.7 s of CPU on the extraction (ngspice, slow, one
-sample), and `signoff run signoff/cdac_array.toml` takes 110 s on 8 cores in
-all.
+sample). The 60 runs of the row took 54 s on 8 cores, and the whole
+`signoff run signoff/cdac_array.toml` with the fault took 2 minutes
+(8.5 CPU-minutes).
 
 ## The planted fault
 
