@@ -54,3 +54,41 @@ power     ``VDDA 1.8 1.2e-5``                   pin, its voltage in volts and th
 ========= ===================================== ===================================
 
 weight_error_pct is 100 x max abs(w_k - mean) / abs(mean) over the four subsets, and analog_power_uw is the sum of V x I over the pins in microwatts.
+
+Trim search
+-----------
+
+The trim bench (``python3 benches/trim.py``, a command bench on the comparator) runs once for each corner, sample, supply and temperature. It writes one deck that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and drives it in a single ngspice process in pipe mode, so the run keeps one mismatch sample from the search to the measurement. The process is loaded at the run's supply and temperature. The search point (1.8 V and 27 C, with the corner's process) is reached with ``option temp`` and by altering the supply and the pulse levels, and the run's own point is reached the same way afterwards.
+
+The comparator sees the surroundings of the converter. Each input carries 128 array units of 2 um x 2 um with their bottom plates held at VCM through 100 ohm, and 40 fF of wiring. The references come through 50 ohm, the output drives 10 fF, and the trim inputs are held through 1 kohm. A W = 4 um NMOS refreshes each input from the differential source (100 ohm a side) in every frame.
+
+================= ========= =====================================================
+Event             Time (ns) Action
+================= ========= =====================================================
+refresh opens     5.0       the inputs hold the ramp's level
+trim_step rises   5.2       the trim charge steps onto the held inputs
+clk rises         7.2       the comparator decides
+decision read     9.45      OUT is compared with half the supply
+end of frame      9.5       clk and trim_step fall while the inputs still float
+refresh closes    9.7       the inputs track the source until 15.0 ns
+================= ========= =====================================================
+
+The frame repeats every 10 ns, and all edges take 100 ps through 50 ohm. A ramp is one transient in which the differential input rises linearly, so that frame k holds level k of the ramp at its hold instant. A high decision means that the input lies above the trip point.
+
+The search runs at the search point. A binary search on the code (five transients of one frame, each at 0 mV) finds the two codes on either side of the boundary where the decision turns high, because a positive code lowers the offset by one step. A ramp in 0.5 mV steps then measures the residual offset of each of the two codes, and the code whose residual is smaller in magnitude is chosen (on a tie, the one with less trim). When the decision at 0 mV is already high at code -15, or still low at code +15, the offset lies outside the trim range, and the end code is held with its residual.
+
+At the run's point the bench measures the trip point with the chosen code in 0.25 mV steps, and with code 0 and both end codes in 0.5 mV steps. Each ramp is placed from what is already measured. When a ramp starts high or ends low it is moved outward and run again, up to eight times, and when a ramp had to be coarser than its step, a second ramp refines it.
+
+The trip point of a ramp lies halfway between the last low and the first high decision. Where the decisions near the trip point are mixed (a decision after a high one can read low for one or two frames), the trip point is the centre of the mixed band. The trip-point measure refuses a ramp that starts high or ends low, and the bench exits non-zero on a missing or garbled wrdata file, on any ngspice error, and when the comparator never changes its decision within eight ramps.
+
+=================== ============================================================================
+Figure              Meaning
+=================== ============================================================================
+trim_code           chosen code, -15 to 15 (sign on T4, magnitude on T3 to T0)
+offset_untrimmed_mv trip point with code 0 at the run's point
+offset_trimmed_mv   magnitude of the trip point with the chosen code at the run's point
+offset_residual_mv  the same trip point with its sign
+trim_range_mv       the smaller of abs(offset(+15) - offset(0)) and abs(offset(-15) - offset(0))
+=================== ============================================================================
+
+You need the kit's ngspice initialisation (``set ngbehavior=hsa``) in the .spiceinit that SPICE_USERINIT_DIR names, as the sign-off runs have it. The bench refuses to run without it, because the models then read differently and draw another mismatch sample.

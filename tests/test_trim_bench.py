@@ -1,0 +1,95 @@
+"""Trim bench tests in ngspice: one mismatch sample across processes and points."""
+
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlists" / "comparator.spice"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+          "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+          "continuous/models_fet.spice", "continuous/models_bjt.spice",
+          "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+          "continuous/models_capacitors.spice", "corners/tt.spice",
+          "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+          "rescap/res_typical__cap_typical__lin.spice"]
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+def header(folder, seed, supply, temperature):
+    """Typical models with mismatch on, one seed, one supply and temperature."""
+    lines = [".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {PDK / 'libs.tech' / 'combined' / model}" for model in MODELS]
+    lines += [f".option seed={seed} klu", f".temp {temperature}", f".param vdd={supply}"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def trip_mv(folder, seed, load_point, point):
+    """Trip point at code 0 of one sample, from a process loaded at one point and measured at another."""
+    folder.mkdir()
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make netlists"
+    deck = folder / "trim.sp"
+    bench.write_deck(deck, header(folder, seed, *load_point), NETLIST)
+    print(f"seed {seed}, loaded at {load_point}, measured at {point}: ngspice in {folder}")
+    with open(folder / "ngspice.log", "w") as log:
+        session = bench.Session(deck, folder, log)
+        try:
+            comparator = bench.Comparator(session, folder)
+            comparator.set_point(*point)
+            return comparator.trip(0, -10e-3, 10e-3).volts * 1e3
+        finally:
+            session.close()
+
+
+@pytest.fixture(scope="module", autouse=True)
+def kit_init(tmp_path_factory):
+    """The kit's ngspice initialisation, as the sign-off runs have it."""
+    folder = tmp_path_factory.mktemp("spiceinit")
+    spinit = PDK / "libs.tech" / "ngspice" / "spinit"
+    (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
+    saved = os.environ.get("SPICE_USERINIT_DIR")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    yield
+    if saved is None:
+        del os.environ["SPICE_USERINIT_DIR"]
+    else:
+        os.environ["SPICE_USERINIT_DIR"] = saved
+
+
+@pytest.fixture(scope="module")
+def first(tmp_path_factory):
+    return trip_mv(tmp_path_factory.mktemp("trim") / "first", 5, (1.8, 27), (1.8, 27))
+
+
+def test_two_processes_with_one_seed_draw_one_sample(first, tmp_path):
+    second = trip_mv(tmp_path / "second", 5, (1.8, 27), (1.8, 27))
+    print(f"trip points {first:.4f} and {second:.4f} mV")
+    assert second == first
+
+
+def test_another_seed_draws_another_sample(first, tmp_path):
+    other = trip_mv(tmp_path / "other", 6, (1.8, 27), (1.8, 27))
+    print(f"trip points {first:.4f} and {other:.4f} mV")
+    assert abs(other - first) > 0.5
+
+
+def test_a_point_reached_in_process_matches_a_fresh_load(tmp_path):
+    fresh = trip_mv(tmp_path / "fresh", 5, (1.62, 0), (1.62, 0))
+    moved = trip_mv(tmp_path / "moved", 5, (1.8, 27), (1.62, 0))
+    print(f"trip points {fresh:.4f} mV loaded at 1.62 V and 0 C, {moved:.4f} mV moved there")
+    assert moved == pytest.approx(fresh, abs=0.13)
