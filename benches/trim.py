@@ -101,7 +101,7 @@ xdut inp inm clk out trim_step t4 t3 t2 t1 t0 vrefp vcm vrefn vdda 0 comparator
 cout out 0 10f
 
 * Give the output latch a state at the operating point. Without it the first frame of a
-* transient read high 1 mV below the trip point.
+* transient read high 0.65 mV below the trip point.
 .ic v(out)=0
 .end
 """
@@ -164,7 +164,9 @@ class Session:
             line = self.process.stdout.readline()
             if not line:
                 self.log.write("".join(lines))
-                raise BenchError(f"ngspice stopped during: {'; '.join(commands)}")
+                errors = [text.strip() for text in lines if "error" in text.lower()]
+                raise BenchError(f"ngspice stopped during {'; '.join(commands)}"
+                                 + (f": {errors[0]}" if errors else ""))
             if line.strip() == DONE:
                 break
             lines.append(line)
@@ -243,21 +245,28 @@ class Comparator:
 
     def trip(self, code, low, high, step=FINE):
         """Trip point at one code, the ramp moved outward until it holds the trip point."""
+        changed = False
         for _ in range(ATTEMPTS):
             levels, decided = self.ramp(code, low, high, step)
             side = trim.below_or_above(decided)
+            changed = changed or len(set(decided)) > 1
+
+            # Move a ramp that missed the trip point by its width, and one that ends inside a mixed
+            # band by half its width, so that the next ramp holds the whole band.
             width = high - low
-            if side < 0:
-                low, high = low - 2 * width, low + step
-            elif side > 0:
-                low, high = high - step, high + 2 * width
+            shift = width - step if len(set(decided)) == 1 else width / 2
+            if side:
+                low, high = low + side * shift, high + side * shift
             else:
                 result = trim.trip_point(levels, decided)
                 if levels[1] - levels[0] > 1.01 * step:
                     return self.trip(code, result.volts - 2 * step, result.volts + 2 * step, step)
                 return result
+        if changed:
+            raise BenchError(f"no ramp at code {code:+d} held the whole band of mixed decisions "
+                             f"(the last ran from {low * 1e3:.1f} to {high * 1e3:.1f} mV)")
         raise BenchError(f"the comparator never changes its decision at code {code:+d} "
-                         f"between {low * 1e3:.1f} and {high * 1e3:.1f} mV")
+                         f"in {ATTEMPTS} ramps, the last from {low * 1e3:.1f} to {high * 1e3:.1f} mV")
 
 
 def search(comparator):
@@ -286,7 +295,7 @@ def measure(comparator, code, residual):
     if residual is None:
         trimmed = comparator.trip(code, -60e-3, 60e-3)
     else:
-        trimmed = comparator.trip(code, residual - 1.25e-3, residual + 1.25e-3)
+        trimmed = comparator.trip(code, residual - 1.5e-3, residual + 1.5e-3)
     offsets = {code: trimmed.volts}
 
     # Place each further ramp from what is measured already, allowing 0.1 mV a code.
@@ -296,7 +305,7 @@ def measure(comparator, code, residual):
         offsets[0] = comparator.trip(0, guess - spread, guess + spread, COARSE).volts
     if 15 not in offsets:
         guess = offsets[0] - 15 * CODE_STEP
-        offsets[15] = comparator.trip(15, guess - 2.5e-3, guess + 2.5e-3, COARSE).volts
+        offsets[15] = comparator.trip(15, guess - 1.75e-3, guess + 1.75e-3, COARSE).volts
     if -15 not in offsets:
         guess = 2 * offsets[0] - offsets[15]
         offsets[-15] = comparator.trip(-15, guess - 1.5 * COARSE, guess + 1.5 * COARSE, COARSE).volts
@@ -304,9 +313,9 @@ def measure(comparator, code, residual):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
     supply = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)

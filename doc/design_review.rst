@@ -59,9 +59,10 @@ covers the line, and says where that run is not built yet.
      - The trim is charge on the comparator nodes from binary MIM capacitors
        stepped between the references, so it is a capacitor ratio times the
        reference.
-     - trim bench (rows trim_range at every corner and offset_untrimmed over
-       supply and temperature). The trimmed offset needs the trim search, which
-       is not built yet.
+     - trim bench, which searches the code at 1.8 V and 27 C and holds it
+       (row offset_trimmed at both supply ends and both temperature ends of
+       every corner, offset_untrimmed over the same points, trim_range at
+       every corner).
    * - 6
      - serious
      - Standard-Vt thresholds at ss and 0 C add up to about 1.60 V, so a
@@ -138,5 +139,5 @@ A second reading of the architecture added the cases below.
        while the bench reports about 45 dB.
      - The sndr bench must use the largest trimmed offset measured at the same
        corner, and the trim search must pick the nearest code.
-     - The sndr bench and the trim search are not built yet; the rule is kept
-       in signoff/pending.
+     - The trim bench picks the nearest code (tests/test_trim.py). The sndr
+       bench is not built yet, and its rule is kept in signoff/pending.

@@ -80,6 +80,27 @@ Trim bench refresh too weak
    A W = 4 NMOS refresh switch reached only 2 mV of a 4.7 mV input in 1.8 ns
    at slow. The bench refresh is an LVT NMOS of W = 20.
 
+First comparison after the operating point read high
+   In the trim bench the operating point left the comparator's output latch
+   without a defined state, and the first comparison of a transient read
+   high 0.65 mV below the trip point (code 0 at 1.62 V and 0 C, tt, sample 4).
+   The ramp then began with a false high decision and the run stopped. The
+   bench now sets ``.ic v(out)=0`` for the operating point.
+
+Short refresh left memory between trim frames
+   With 3 ns of refresh through the W = 4 NMOS at 1.62 V and 0 C, the trip
+   points of the end codes moved by 0.25 mV against 5 ns and 8 ns. The trim
+   frames now refresh for 5 ns, and the trim step and the clock fall before
+   the refresh closes, so that their charge returns to the floating inputs
+   first.
+
+Trim runs outside sign-off drew another sample
+   ngspice without the kit's HSPICE compatibility (``set ngbehavior=hsa``)
+   read the models differently, and the same seed gave another mismatch
+   sample. Code 0 of tt sample 4 at 1.62 V and 0 C read +4.6 mV against
+   -3.8 mV with the kit's initialisation. The trim bench now refuses to run
+   without that mode, and its ngspice test loads the kit's spinit.
+
 Controller and co-simulation
 ----------------------------
 
