@@ -147,7 +147,11 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
-        text = self.run("set num_threads=1", "save v(out)")
+        try:
+            text = self.run("set num_threads=1", "save v(out)")
+        except BenchError:
+            self.close()
+            raise
 
         # The kit's models need ngspice's HSPICE compatibility, which the kit's spinit sets.
         if "Compatibility modes selected: hs" not in text:
@@ -181,9 +185,12 @@ class Session:
 
     def close(self):
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+        self.process.wait()
 
 
 class Comparator:
@@ -251,12 +258,15 @@ class Comparator:
             side = trim.below_or_above(decided)
             changed = changed or len(set(decided)) > 1
 
-            # Move a ramp that missed the trip point by its width, and one that ends inside a mixed
-            # band by half its width, so that the next ramp holds the whole band.
+            # Move a ramp that missed the trip point by its width, and widen one that ends inside a
+            # band of mixed decisions by its width on that side, so that a later ramp holds the band.
             width = high - low
-            shift = width - step if len(set(decided)) == 1 else width / 2
-            if side:
-                low, high = low + side * shift, high + side * shift
+            if side and len(set(decided)) == 1:
+                low, high = low + side * (width - step), high + side * (width - step)
+            elif side < 0:
+                low -= width
+            elif side > 0:
+                high += width
             else:
                 result = trim.trip_point(levels, decided)
                 if levels[1] - levels[0] > 1.01 * step:

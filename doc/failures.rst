@@ -101,6 +101,15 @@ Trim runs outside sign-off drew another sample
    -3.8 mV with the kit's initialisation. The trim bench now refuses to run
    without that mode, and its ngspice test loads the kit's spinit.
 
+Trim ramps swung between two windows
+   At fast, 85 C and 1.98 V the comparator's decisions alternated over a
+   band of about 0.7 mV (sample 6 of the fast corner read 1, 0, 1 from
+   -3.36 mV in 0.5 mV steps), because a high decision raises the next trip
+   point. A ramp that ended inside the band was moved by half its width and
+   came back, and the run stopped after eight ramps. The bench now widens
+   such a ramp on the open side until it holds the whole band, and the trip
+   point is the centre of the band.
+
 Controller and co-simulation
 ----------------------------
 

@@ -93,3 +93,26 @@ def test_a_point_reached_in_process_matches_a_fresh_load(tmp_path):
     moved = trip_mv(tmp_path / "moved", 5, (1.8, 27), (1.62, 0))
     print(f"trip points {fresh:.4f} mV loaded at 1.62 V and 0 C, {moved:.4f} mV moved there")
     assert moved == pytest.approx(fresh, abs=0.13)
+
+
+def test_a_failed_simulation_stops_the_bench(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no comparator here\n")
+    deck = tmp_path / "trim.sp"
+    bench.write_deck(deck, header(tmp_path, 5, 1.8, 27), empty)
+    with open(tmp_path / "ngspice.log", "w") as log:
+        with pytest.raises(bench.BenchError) as caught:
+            bench.Session(deck, tmp_path, log)
+    print(caught.value)
+
+
+def test_the_bench_refuses_ngspice_without_the_kit_mode(tmp_path, monkeypatch):
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    (plain / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(plain))
+    deck = tmp_path / "trim.sp"
+    bench.write_deck(deck, header(tmp_path, 5, 1.8, 27), NETLIST)
+    with open(tmp_path / "ngspice.log", "w") as log:
+        with pytest.raises(bench.BenchError, match="compatibility"):
+            bench.Session(deck, tmp_path, log)
