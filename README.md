@@ -44,14 +44,21 @@ every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
 | codes_n1: 8 windows at N = 1 | at most 1.5 LSB | 0.53 | 0.53 | 1.02 | met |
 | codes_n2: 6 windows at N = 2 | at most 1.5 LSB | 0.71 | 0.46 | 0.71 | met on the schematic array |
 | codes_n4: 4 windows at N = 4 | at most 1.5 LSB | 0.53 | 0.53 | 0.70 | met on the schematic array |
-| trim_range: smaller end of the trim range | at least 45 mV | 47.75 | 48.25 | 47.0 | met |
-| offset_untrimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C (reported) | none | | | | -16.6 to 18.1 mV over all corners |
-| offset_trimmed | at most 5 mV | | | | open: the trim search is not built yet |
+| trim_range: smaller end of the trim range | at least 45 mV | 47.55 | 47.55 | 47.05 | met |
+| offset_untrimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C (reported) | none | -15.9 to 17.1 | -15.7 to 16.7 | -16.1 to 17.8 | reported |
+| offset_trimmed: the same runs, code searched at 1.8 V and 27 C | at most 5 mV | 3.23 | 3.31 | 3.02 | met |
 | subset_weights: 20 mismatch samples | at most 0.8 % | 0.072 | | | met on the schematic array |
 | ripple: largest code shift, 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 1 | met |
 | power: VDDA and the three reference pins, N = 1 | at most 200 uW | 125.7 | | | met |
 | sndr, agreement, ncc | | | | | open: the model is not built yet |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route, logic_power | | | | | open: the logic bench and the flow are not built yet |
+
+The three trim rows come from later runs of the trim bench alone at each
+corner (`signoff sim signoff/okeweave.toml trim --corner tt`, then slow and
+fast), also on the schematic. The trimmed offset is the worst of 64 runs a
+corner. Its nominal residual stays within half a trim step (1.56 mV), and the
+comparator's own offset moves by up to 2.4 mV between 1.8 V, 27 C and the ends
+of supply and temperature, most for the largest offsets.
 
 In the same run the power splits into 116 uW from VDDA, 9.0 uW from VREFP,
 0.6 uW from VCM and none from VREFN. Block runs at tt on the schematic
@@ -115,10 +122,13 @@ minutes. The CPU times below come from the clean-clone run.
 | modes | 2.33 us | 11.3 min | 1 |
 | ripple | 2 x 0.93 us | 13.8 min | 3 |
 | power | 1.16 us | 8.4 min | 1 |
-| trim | 10 short transients a code | 6 s | 195 |
+| trim | 10 to 15 transients, 43 to 88 frames of 10 ns | 8.3 s at tt, 10.6 s at slow, 9.6 s at fast (separate runs, 3 jobs at once) | 195 |
 | weights | 0.25 us, array alone | about 3 s | 20, and 20 more for the fault |
 
 The cost follows the conversions more than the simulated time: about 45 s a
 conversion and 15 s a slot without one, so the rate runs from 0.14 us per
-CPU-minute at N = 1 to 0.29 us at N = 4. The whole run needs about 140
+CPU-minute at N = 1 to 0.29 us at N = 4. The whole run needed about 140
 CPU-minutes, and the clean-clone run of `.ci/run` took 30 minutes on 8 cores.
+That run had the earlier trim bench at 6 s a run, so the trim search adds
+about 12 CPU-minutes to it. A trim frame costs about 0.2 s of CPU, most of it
+in the edges of the refresh, trim step and clock.
