@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from okeweave import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlists" / "comparator.spice"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
@@ -116,3 +118,60 @@ def test_the_bench_refuses_ngspice_without_the_kit_mode(tmp_path, monkeypatch):
     with open(tmp_path / "ngspice.log", "w") as log:
         with pytest.raises(bench.BenchError, match="compatibility"):
             bench.Session(deck, tmp_path, log)
+
+
+class ModelComparator(bench.Comparator):
+    """Comparator model in place of ngspice: offset falling 3.2 mV a code, and a decision
+    after a high one needing the input memory volts higher."""
+
+    def __init__(self, offset_mv, memory_mv=0.0):
+        super().__init__(session=None, folder=None)
+        self.offset = offset_mv * 1e-3
+        self.memory = memory_mv * 1e-3
+        self.supply = 1.8
+
+    def trip_of(self, code):
+        return self.offset - code * 3.2e-3
+
+    def _transient(self, code, levels):
+        decided, previous = [], 0
+        for level in levels:
+            previous = int(level > self.trip_of(code) + previous * self.memory)
+            decided.append(previous)
+        self.transients += 1
+        self.frames += len(levels)
+        return decided
+
+
+@pytest.mark.parametrize("offset_mv, code", [(7.3, 2), (8.3, 3), (-20.0, -6), (0.4, 0), (-1.3, 0)])
+def test_search_picks_the_nearest_code(offset_mv, code):
+    model = ModelComparator(offset_mv)
+    chosen, residual, inside = bench.search(model)
+    assert (chosen, inside) == (code, True)
+    assert residual == pytest.approx(model.trip_of(code), abs=0.26e-3)
+
+
+@pytest.mark.parametrize("offset_mv, code", [(60.0, 15), (-55.0, -15)])
+def test_an_offset_outside_the_range_keeps_the_end_code_and_its_residual(offset_mv, code):
+    model = ModelComparator(offset_mv)
+    chosen, residual, inside = bench.search(model)
+    assert (chosen, residual, inside) == (code, None, False)
+    offsets = bench.measure(model, chosen, residual)
+    assert offsets[code] == pytest.approx(model.trip_of(code), abs=0.13e-3)
+    assert abs(offsets[code]) > 6e-3
+
+
+def test_measure_finds_every_trip_point_through_a_band_of_mixed_decisions():
+    model = ModelComparator(12.0, memory_mv=0.7)
+    code, residual, inside = bench.search(model)
+    offsets = bench.measure(model, code, residual)
+    for key in (code, 0, 15, -15):
+        assert offsets[key] == pytest.approx(model.trip_of(key) + 0.35e-3, abs=0.6e-3)
+    assert trim.trim_range(offsets[0], offsets[15], offsets[-15]) == pytest.approx(48e-3, abs=1e-3)
+
+
+def test_a_comparator_that_never_changes_fails():
+    model = ModelComparator(0.0)
+    model._transient = lambda code, levels: [1] * len(levels)
+    with pytest.raises(bench.BenchError, match="never changes"):
+        model.trip(0, -1e-3, 1e-3)
