@@ -70,7 +70,7 @@ rt2 t2_src t2 1k
 rt1 t1_src t1 1k
 rt0 t0_src t0 1k
 
-* frame: track, hold, step the trim, compare, then release all three together
+* frame: hold the inputs, step the trim, compare, drop the step and clock, then refresh
 vrst rst_src 0 {rst}
 rrst rst_src rst 50
 vstep ts_src 0 {step}
