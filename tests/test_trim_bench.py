@@ -1,0 +1,177 @@
+"""Trim bench tests in ngspice: one mismatch sample across processes and points."""
+
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+from okeweave import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlists" / "comparator.spice"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+          "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+          "continuous/models_fet.spice", "continuous/models_bjt.spice",
+          "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+          "continuous/models_capacitors.spice", "corners/tt.spice",
+          "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+          "rescap/res_typical__cap_typical__lin.spice"]
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+def header(folder, seed, supply, temperature):
+    """Typical models with mismatch on, one seed, one supply and temperature."""
+    lines = [".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {PDK / 'libs.tech' / 'combined' / model}" for model in MODELS]
+    lines += [f".option seed={seed} klu", f".temp {temperature}", f".param vdd={supply}"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def trip_mv(folder, seed, load_point, point):
+    """Trip point at code 0 of one sample, from a process loaded at one point and measured at another."""
+    folder.mkdir()
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make netlists"
+    deck = folder / "trim.sp"
+    bench.write_deck(deck, header(folder, seed, *load_point), NETLIST)
+    print(f"seed {seed}, loaded at {load_point}, measured at {point}: ngspice in {folder}")
+    with open(folder / "ngspice.log", "w") as log:
+        session = bench.Session(deck, folder, log)
+        try:
+            comparator = bench.Comparator(session, folder)
+            comparator.set_point(*point)
+            return comparator.trip(0, -10e-3, 10e-3).volts * 1e3
+        finally:
+            session.close()
+
+
+@pytest.fixture(scope="module", autouse=True)
+def kit_init(tmp_path_factory):
+    """The kit's ngspice initialisation, as the sign-off runs have it."""
+    folder = tmp_path_factory.mktemp("spiceinit")
+    spinit = PDK / "libs.tech" / "ngspice" / "spinit"
+    (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
+    saved = os.environ.get("SPICE_USERINIT_DIR")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    yield
+    if saved is None:
+        del os.environ["SPICE_USERINIT_DIR"]
+    else:
+        os.environ["SPICE_USERINIT_DIR"] = saved
+
+
+@pytest.fixture(scope="module")
+def first(tmp_path_factory):
+    return trip_mv(tmp_path_factory.mktemp("trim") / "first", 5, (1.8, 27), (1.8, 27))
+
+
+def test_two_processes_with_one_seed_draw_one_sample(first, tmp_path):
+    second = trip_mv(tmp_path / "second", 5, (1.8, 27), (1.8, 27))
+    print(f"trip points {first:.4f} and {second:.4f} mV")
+    assert second == first
+
+
+def test_another_seed_draws_another_sample(first, tmp_path):
+    other = trip_mv(tmp_path / "other", 6, (1.8, 27), (1.8, 27))
+    print(f"trip points {first:.4f} and {other:.4f} mV")
+    assert abs(other - first) > 0.5
+
+
+def test_a_point_reached_in_process_matches_a_fresh_load(tmp_path):
+    fresh = trip_mv(tmp_path / "fresh", 5, (1.62, 0), (1.62, 0))
+    moved = trip_mv(tmp_path / "moved", 5, (1.8, 27), (1.62, 0))
+    print(f"trip points {fresh:.4f} mV loaded at 1.62 V and 0 C, {moved:.4f} mV moved there")
+    assert moved == pytest.approx(fresh, abs=0.13)
+
+
+def test_a_failed_simulation_stops_the_bench(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no comparator here\n")
+    deck = tmp_path / "trim.sp"
+    bench.write_deck(deck, header(tmp_path, 5, 1.8, 27), empty)
+    with open(tmp_path / "ngspice.log", "w") as log:
+        with pytest.raises(bench.BenchError) as caught:
+            bench.Session(deck, tmp_path, log)
+    print(caught.value)
+
+
+def test_the_bench_refuses_ngspice_without_the_kit_mode(tmp_path, monkeypatch):
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    (plain / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(plain))
+    deck = tmp_path / "trim.sp"
+    bench.write_deck(deck, header(tmp_path, 5, 1.8, 27), NETLIST)
+    with open(tmp_path / "ngspice.log", "w") as log:
+        with pytest.raises(bench.BenchError, match="compatibility"):
+            bench.Session(deck, tmp_path, log)
+
+
+class ModelComparator(bench.Comparator):
+    """Comparator model in place of ngspice: offset falling 3.2 mV a code, and a decision
+    after a high one needing the input memory volts higher."""
+
+    def __init__(self, offset_mv, memory_mv=0.0):
+        super().__init__(session=None, folder=None)
+        self.offset = offset_mv * 1e-3
+        self.memory = memory_mv * 1e-3
+        self.supply = 1.8
+
+    def trip_of(self, code):
+        return self.offset - code * 3.2e-3
+
+    def _transient(self, code, levels):
+        decided, previous = [], 0
+        for level in levels:
+            previous = int(level > self.trip_of(code) + previous * self.memory)
+            decided.append(previous)
+        self.transients += 1
+        self.frames += len(levels)
+        return decided
+
+
+@pytest.mark.parametrize("offset_mv, code", [(7.3, 2), (8.3, 3), (-20.0, -6), (0.4, 0), (-1.3, 0)])
+def test_search_picks_the_nearest_code(offset_mv, code):
+    model = ModelComparator(offset_mv)
+    chosen, residual, inside = bench.search(model)
+    assert (chosen, inside) == (code, True)
+    assert residual == pytest.approx(model.trip_of(code), abs=0.26e-3)
+
+
+@pytest.mark.parametrize("offset_mv, code", [(60.0, 15), (-55.0, -15)])
+def test_an_offset_outside_the_range_keeps_the_end_code_and_its_residual(offset_mv, code):
+    model = ModelComparator(offset_mv)
+    chosen, residual, inside = bench.search(model)
+    assert (chosen, residual, inside) == (code, None, False)
+    offsets = bench.measure(model, chosen, residual)
+    assert offsets[code] == pytest.approx(model.trip_of(code), abs=0.13e-3)
+    assert abs(offsets[code]) > 6e-3
+
+
+def test_measure_finds_every_trip_point_through_a_band_of_mixed_decisions():
+    model = ModelComparator(12.0, memory_mv=0.7)
+    code, residual, inside = bench.search(model)
+    offsets = bench.measure(model, code, residual)
+    for key in (code, 0, 15, -15):
+        assert offsets[key] == pytest.approx(model.trip_of(key) + 0.35e-3, abs=0.6e-3)
+    assert trim.trim_range(offsets[0], offsets[15], offsets[-15]) == pytest.approx(48e-3, abs=1e-3)
+
+
+def test_a_comparator_that_never_changes_fails():
+    model = ModelComparator(0.0)
+    model._transient = lambda code, levels: [1] * len(levels)
+    with pytest.raises(bench.BenchError, match="never changes"):
+        model.trip(0, -1e-3, 1e-3)
