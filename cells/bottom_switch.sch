@@ -63,7 +63,7 @@ N 20 200 60 200 {lab=VDDA}
 C {lab_pin.sym} 60 200 0 1 {name=l8 lab=VDDA}
 T {sample gate p, minimum LVT at its shortest length} 90 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MRP
-W=0.6
+W=1.2
 L=0.35
 nf=1
 mult=1
@@ -83,10 +83,10 @@ N -20 400 -60 400 {lab=UB}
 C {lab_pin.sym} -60 400 0 0 {name=l11 lab=UB}
 N 20 400 60 400 {lab=VDDA}
 C {lab_pin.sym} 60 400 0 1 {name=l12 lab=VDDA}
-T {VREFP, p only, sized for the 2.2 ns settle at slow} 90 360 0 0 0.2 0.2 {}
+T {VREFP, p only, on-resistance matched to MRN so a common-mode kick on TC stays common mode} 90 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MRN
 W=0.42
-L=0.15
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,7 +105,7 @@ N -20 600 -60 600 {lab=D}
 C {lab_pin.sym} -60 600 0 0 {name=l15 lab=D}
 N 20 600 60 600 {lab=VSS}
 C {lab_pin.sym} 60 600 0 1 {name=l16 lab=VSS}
-T {VREFN, n only, full VDDA of overdrive} 90 560 0 0 0.2 0.2 {}
+T {VREFN, n only, long so its on-resistance matches MRP at every corner} 90 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MCG
 W=0.42
 L=0.15
