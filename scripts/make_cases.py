@@ -33,6 +33,26 @@ def rows_for_windows(modes, rng):
     return rows
 
 
+def place_range_ends(rows, ends, rng):
+    """Move the windows named in ends to within 2 LSB of either end of the range.
+
+    ends maps a window index to +1 (top end) or -1 (bottom end). Each sample of
+    such a window gets x = p y, with p its slot's LFSR sign, so the window's
+    (1/N)-weighted sum is y whatever the signs.
+    """
+    modes = [mode for _, _, mode in rows]
+    slot_signs = ideal.signs(len(rows) - 1)
+    placed = dict((slot, value) for slot, value, _ in rows)
+    for window in ideal.windows(modes):
+        if window.index not in ends:
+            continue
+        y = ends[window.index] * float(rng.uniform(frame.FULL_SCALE - 2 * frame.LSB, frame.FULL_SCALE))
+        for slot in window.slots:
+            placed[slot] = round(slot_signs[slot] * y, 7)
+        assert abs(ideal.window_value(window, placed, slot_signs) - y) < 1e-6
+    return [(slot, placed[slot], mode) for slot, _, mode in rows]
+
+
 def main():
     CASES.mkdir(parents=True, exist_ok=True)
     title = "written by scripts/make_cases.py"
@@ -42,13 +62,18 @@ def main():
     write_case(CASES / "modes.csv", rows_for_windows(modes, np.random.default_rng(1101)),
                f"{title}, seed 1101: windows N = 1, 1, 2, 2, 4, 4, 1, 4, 2 and one in mode 3")
 
-    # staircases in one mode
-    for name, size, count, seed in (("convert_n1", 1, 8, 1102),
-                                    ("convert_n2", 2, 6, 1103),
-                                    ("convert_n4", 4, 4, 1104)):
+    # staircases in one mode, some windows moved to the ends of the range
+    for name, size, count, seed, ends in (("convert_n1", 1, 8, 1102, {2: 1, 3: -1, 6: -1, 7: 1}),
+                                          ("convert_n2", 2, 6, 1103, {1: 1, 4: -1}),
+                                          ("convert_n4", 4, 4, 1104, {1: 1, 2: -1})):
         rows = rows_for_windows([MODE_OF_SIZE[size]] * count, np.random.default_rng(seed))
+        rows = place_range_ends(rows, ends, np.random.default_rng(seed + 100))
+        top = " and ".join(str(index) for index, side in ends.items() if side > 0)
+        bottom = " and ".join(str(index) for index, side in ends.items() if side < 0)
         write_case(CASES / f"{name}.csv", rows,
-                   f"{title}, seed {seed}: {count} windows of N = {size}, random staircase")
+                   f"{title}, seed {seed}: {count} windows of N = {size}, random staircase, "
+                   f"except windows {top} with y within 2 LSB of +1.2 V and {bottom} within 2 LSB of -1.2 V "
+                   f"(x = p y, seed {seed + 100})")
 
     # code 224 for p = +1 and code 31 for p = -1
     x = (224 - 127.5) * frame.LSB
