@@ -86,7 +86,7 @@ C {lab_pin.sym} 60 400 0 1 {name=l12 lab=VDDA}
 T {VREFP, p only, on-resistance matched to MRN so a common-mode kick on TC stays common mode} 90 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MRN
 W=0.42
-L=0.8
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

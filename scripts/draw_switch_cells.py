@@ -129,7 +129,7 @@ def bottom_switch():
              "VREFP, p only, on-resistance matched to MRN so a common-mode kick on TC stays common mode",
              l=0.35, model=lvt_p),
         nfet("MRN", "BOT", "D", "VREFN", 0.42,
-             "VREFN, n only, long so its on-resistance matches MRP at every corner", l=0.8, model=lvt_n),
+             "VREFN, n only, long so its on-resistance matches MRP at every corner", l=0.7, model=lvt_n),
         nfet("MCG", "BOT", "CM", "CMX", 0.42, "VCM, group half of the series pair", model=lvt_n),
         nfet("MCS", "CMX", "CMS", "VCM", 0.42, "VCM, subset half of the series pair", model=lvt_n),
     ]
