@@ -246,8 +246,9 @@ def switch_driver():
         for name, request in (("UP", f"UP{g}"), ("DN", f"DN{g}")):
             devices += nand2(f"{name}GB{g}", f"{name}GB{g}", f"CM{g}_OFF", request,
                              1.2 * scale, 0.84 * scale, f"low only once CM is low, drives {load} VREFP p gates")
-            devices += inverter(f"{name}G{g}", f"{name}G{g}", f"{name}GB{g}", 1.0 * scale, 1.2 * scale,
-                                f"follows {name}GB, so {name}G low means both reference gates are off, drives {load} VREFN n gates")
+            devices += inverter(f"{name}G{g}", f"{name}G{g}", f"{name}GB{g}", 1.8 * scale, 1.6 * scale,
+                                f"follows {name}GB, so {name}G low means both reference gates are off, drives {load} "
+                                "VREFN n gates, whose long channel needs the stronger pull-down to keep the gap before CM")
 
     # trim step and comparator clock, as before
     devices += inverter("TRIMGA", "TRIMG_B", "TRIM_STEP", 0.42, 0.84,
