@@ -28,6 +28,44 @@ Simulation limited by the print step
    reltol = 1e-3 with KLU took convert_n1 from 24.8 to 7.5 minutes with the
    same eight codes.
 
+Range-end codes lost to the comparator kick
+   At fast, inputs within about 1 % of full scale lost one code at N = 1, and
+   sums of full-scale samples at N = 4 came out 1.4 LSB from ideal. Each
+   comparison kicked both comparator nodes up in common mode as the input
+   pair's channels formed, by 23 mV (tt) and 45 mV (fast) at the decision
+   instant. The bottom plates on VREFP followed the kick about three times as
+   far as those on VREFN, because the PMOS reference switch had about five
+   times the on-resistance of the NMOS one (switch_on at slow), so the kick
+   left a differential error whose sign followed the DAC state. The kick bench
+   read 0.10 LSB of it at slow, 0.36 LSB at tt and 0.58 LSB at fast, against
+   0.1 LSB for injection and kickback in the code-error budget. The convert
+   tables had stopped at 1.1 V, and the trim bench decides from a fresh
+   operating point, so neither showed it. The VREFP and VREFN switches now
+   have nearly equal on-resistance (PMOS W = 1.2 um, NMOS L = 0.7 um), so the
+   kick stays common mode, and the convert tables hold windows within 2 LSB of
+   both ends of the range. The kick bench now reads 0.006 LSB at tt, 0.001 LSB
+   at slow and 0.038 LSB at fast, and convert_n1, convert_n2 and convert_n4
+   keep every code within 0.71 LSB at all three corners, the range-end windows
+   included.
+
+Kick neutraliser cost trim range and power
+   Two PMOS channels on the comparator nodes, inverted during reset and
+   emptied by a clock inverter as the tail turned on, cancelled most of the
+   kick. With a W = 2 um pull-down they emptied within 200 ps, while the input
+   pair's channels were still forming, so the nodes dipped 45 mV before the
+   decision and the kick bench still read 0.37 LSB at fast. A W = 0.5 um
+   pull-down left 0.04 LSB at fast, but the channels added about 80 fF to each
+   comparator node during reset. The trim bench forces its input there, so its
+   range fell from 47.75 to 45.0 mV at tt, and the comparator took 47.4 uW
+   against 30.4 uW (comparator_timing at tt). The neutraliser was removed, and
+   the matched reference switches carry the fix alone.
+
+Figures lost between transients
+   The kick bench runs one transient a DAC state. Vectors made by ``let``
+   belong to the plot of the analysis that was current, so the first state's
+   figures were gone after the second transient. The bench keeps them in
+   ``set`` variables.
+
 Measures in a netlist were not vectors
    ``.meas`` lines in the netlist are not available to ``let`` in the
    control block, so the weight arithmetic failed. The measures moved into
@@ -46,6 +84,13 @@ Tracking limited by the top-plate switch
    The 1.2 V bottom-plate step kicks the top plate, and a W = 1 um top
    switch with about 1 V of gate drive at slow pulled it back to VCM only
    after 36.5 ns against 28 ns. The top switches are now W = 4 um.
+
+Reference gates crowded the VCM enable at fast
+   The 0.7 um VREFN switches put about five times the gate area on UPGg and
+   DNGg, so those lines fell more slowly and the group VCM enable rose only
+   6 ps after them at fast (switch_driver). The UPG and DNG inverters now
+   have 1.8 and 1.6 times the group scale in n and p, and the smallest group
+   gap at fast is 31 ps.
 
 Request delay came out inverted
    The request delay chain had an odd number of inversions, so CMPCLK was

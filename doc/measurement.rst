@@ -23,6 +23,8 @@ Case tables
 
 A case table tests/cases/NAME.csv holds one row a slot under the header ``slot,x,mode``. Lines starting with # are comments. The first row is slot -1, whose mode sets window 0's N and whose x is unused, and the slots follow without a gap. x is the differential input in volts, within +-1.2 V, and mode is the value of the mode pins (0 to 3). Every window whose converting slot lies inside the table is planned. scripts/make_cases.py writes the committed tables from fixed seeds.
 
+The convert tables hold random staircases with some windows moved to within 2 LSB of either end of the range, where the held charge and the comparator kick matter most. The title line of each table names those windows. For such a window the script draws y from its own seed and gives every sample x = p y, with p from the LFSR, so the window's (1/N)-weighted sum is y whatever the signs. At N = 2 and N = 4 these are sums of full-scale samples.
+
 Stimulus
 --------
 
