@@ -32,6 +32,8 @@ The cell is sized for one 9.25 fF unit. You instantiate it with m equal to the n
 
 The VCM switch is two LVT NMOS in series, so a node rests at VCM only when its group is at VCM and its subset is not sampling. The cell contains no logic, and the break-before-make between its switches comes from switch_driver.
 
+The VREFP switch (PMOS, W = 1.2 um, L = 0.35 um) and the VREFN switch (NMOS, W = 0.42 um, L = 0.7 um) are sized for nearly equal on-resistance, not for speed. Every comparison kicks both comparator nodes in common mode, and a bottom plate follows that kick in proportion to its switch's resistance. With equal resistance the P and N plates follow alike whatever the DAC state, so the kick stays common mode. The earlier pair (PMOS 0.6/0.35, NMOS 0.42/0.15) differed by a factor of five and turned the kick into up to 0.58 LSB of differential error at fast. The kick testbench measures what is left. Keep the two resistances equal when you resize either switch.
+
 The level above wires each node as follows, for DAC group g and subset k.
 
 | Port | P side | N side |
@@ -85,6 +87,8 @@ For DAC group g, CMg is a NOR of UPg, DNg, UPGg and DNGg. It falls as soon as UP
 
 In each NOR the feedback inputs sit next to VDDA. Placed next to the output, the precharged nodes of the stack lift the output before the other path is off, which the fast corner showed as an overlap of up to 71 ps.
 
+The UPGg and DNGg inverters pull down with 1.8 times the group scale, because the long-channel VREFN switches load them about five times as much as minimum-length gates would. A slower fall of UPGg would let CMg rise only a few picoseconds after it at the fast corner.
+
 The switch_driver testbench checks every pair with a gate counting as off below 0.25 V for an NMOS and above 0.95 V for a PMOS. No PMOS switch has its source above 1.2 V, so 0.95 V leaves 0.25 V of margin.
 
 ### Comparator request and joins
@@ -101,20 +105,22 @@ All figures come from the schematic. Each row names its testbench; the command i
 
 | Figure | Bench | slow, 1.595 V | tt | fast | Limit |
 |---|---|---|---|---|---|
-| MSB group (four 16-unit nodes) VCM to VREFP, settled to 0.4% of the top-plate step, from the UP6 edge (ns) | switch_settle | 0.74 | 1.15 | 0.95 | 2.2 at slow |
-| same step, N side to VREFN (ns) | switch_settle | 0.77 | 0.52 | 0.41 | 2.2 at slow |
-| 16-unit group VCM to VREFP, same measure, from the UP4 edge (ns) | switch_settle | 1.04 | 1.12 | 0.90 | 2.2 at slow |
-| whole array from a full-scale sample to VCM, same measure, from the SAMPLE edge (ns) | switch_settle | 2.47 | 1.30 | 0.96 | 5.7 at slow |
-| input_switch and 32 sample gates with their W=4 top-plate switches, full-scale step to 0.1 LSB (ns) | switch_track | 9.7 | 4.7 | 2.4 | 28 at slow |
-| same subset with its top plates held at VCM (ns) | switch_track | 5.7 | 3.8 | 1.7 | |
-| UP6 to UPGB6 and UPG6, DN6 to DNGB6 and DNG6, launching edge (ns) | switch_driver | 0.69 | 0.48 | 0.39 | |
-| worst delay of any output, either edge (ns) | switch_driver | 1.30 | 0.82 | 0.61 | |
-| smallest break-before-make gap (ps) | switch_driver | 117 | 47 | 10 | above 0 |
+| MSB group (four 16-unit nodes) VCM to VREFP, settled to 0.4% of the top-plate step, from the UP6 edge (ns) | switch_settle | 0.74 | 0.95 | 0.97 | 2.2 at slow |
+| same step, N side to VREFN (ns) | switch_settle | 1.08 | 1.10 | 1.00 | 2.2 at slow |
+| 16-unit group VCM to VREFP, same measure, from the UP4 edge (ns) | switch_settle | 1.06 | 1.06 | 0.96 | 2.2 at slow |
+| whole array from a full-scale sample to VCM, same measure, from the SAMPLE edge (ns) | switch_settle | 2.53 | 1.31 | 0.97 | 5.7 at slow |
+| input_switch and 32 sample gates with their W=4 top-plate switches, full-scale step to 0.1 LSB (ns) | switch_track | 9.7 | 4.8 | 2.4 | 28 at slow |
+| same subset with its top plates held at VCM (ns) | switch_track | 5.8 | 3.8 | 1.8 | |
+| UP6 to UPGB6 and UPG6, DN6 to DNGB6 and DNG6, launching edge (ns) | switch_driver | 0.82 | 0.57 | 0.47 | |
+| worst delay of any output, either edge (ns) | switch_driver | 1.38 | 0.90 | 0.70 | |
+| smallest break-before-make gap (ps) | switch_driver | 118 | 47 | 9 | above 0 |
 | CMP_REQ to CMPCLK, rising and falling edge (ns) | switch_driver | 2.59, 2.60 | 1.80, 1.77 | 1.50, 1.44 | 2.6 at slow |
 | CMPCLK high and low time (ns) | switch_driver | 3.13, 3.12 | 3.09, 3.16 | 3.07, 3.18 | at least 2.5 |
 | smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.29 | 1.44 | 1.56 | |
 | charge taken from TC when the join closes, each side (fC) | switch_driver | 41 | 50 | 59 | |
-| switch driver power, one N = 1 slot (uW) | switch_power | | 91.6 | | 80 (share of the analog budget) |
+| comparator kick left at the decision instant, the part whose sign follows the DAC state (LSB) | kick | 0.002 | 0.006 | 0.038 | 0.1 (share of the code-error budget) |
+| common-mode kick on TC at the decision instant (mV) | kick | 6.5 | 21.9 | 42.8 | |
+| switch driver power, one N = 1 slot (uW) | switch_power | | 101.6 | | 80 (share of the analog budget) |
 
 The 5.7 ns for the VCM step is the time from the sample gate opening (cycle 0 falling) to the first decision (cycle 1 rising plus the 2.6 ns request delay).
 
@@ -122,6 +128,6 @@ The DC on-conductance of every signal switch at slow and 1.595 V is in the summa
 
 ## Known limits
 
-The switch driver power at tt is 91.6 uW, which is 11.6 uW over its 80 uW share. Nearly all of it is gate charge of the switches and their wiring, because the unit cells draw nothing from VDDA. The comparator clock chain is a large part, since it toggles 16 times a slot into 60 fF of clock load and wiring.
+The switch driver power at tt is 101.6 uW, which is 21.6 uW over its 80 uW share. Nearly all of it is gate charge of the switches and their wiring, because the unit cells draw nothing from VDDA. The comparator clock chain is a large part, since it toggles 16 times a slot into 60 fF of clock load and wiring. The reference switches sized for equal on-resistance added 10 uW (91.6 uW before).
 
 The break-before-make gaps are smallest at the fast corner, where the feedback gates switch at half of a 1.98 V supply.
