@@ -125,9 +125,11 @@ def bottom_switch():
         nfet("MSN", "BOT", "SG", "BUS", 0.42, "sample gate n, minimum LVT", model=lvt_n),
         pfet("MSP", "BOT", "SGB", "BUS", 0.42,
              "sample gate p, minimum LVT at its shortest length", l=0.35, model=lvt_p),
-        pfet("MRP", "BOT", "UB", "VREFP", 0.6,
-             "VREFP, p only, sized for the 2.2 ns settle at slow", l=0.35, model=lvt_p),
-        nfet("MRN", "BOT", "D", "VREFN", 0.42, "VREFN, n only, full VDDA of overdrive", model=lvt_n),
+        pfet("MRP", "BOT", "UB", "VREFP", 1.2,
+             "VREFP, p only, on-resistance matched to MRN so a common-mode kick on TC stays common mode",
+             l=0.35, model=lvt_p),
+        nfet("MRN", "BOT", "D", "VREFN", 0.42,
+             "VREFN, n only, long so its on-resistance matches MRP at every corner", l=0.7, model=lvt_n),
         nfet("MCG", "BOT", "CM", "CMX", 0.42, "VCM, group half of the series pair", model=lvt_n),
         nfet("MCS", "CMX", "CMS", "VCM", 0.42, "VCM, subset half of the series pair", model=lvt_n),
     ]
@@ -244,8 +246,9 @@ def switch_driver():
         for name, request in (("UP", f"UP{g}"), ("DN", f"DN{g}")):
             devices += nand2(f"{name}GB{g}", f"{name}GB{g}", f"CM{g}_OFF", request,
                              1.2 * scale, 0.84 * scale, f"low only once CM is low, drives {load} VREFP p gates")
-            devices += inverter(f"{name}G{g}", f"{name}G{g}", f"{name}GB{g}", 1.0 * scale, 1.2 * scale,
-                                f"follows {name}GB, so {name}G low means both reference gates are off, drives {load} VREFN n gates")
+            devices += inverter(f"{name}G{g}", f"{name}G{g}", f"{name}GB{g}", 1.8 * scale, 1.6 * scale,
+                                f"follows {name}GB, so {name}G low means both reference gates are off, drives {load} "
+                                "VREFN n gates, whose long channel needs the stronger pull-down to keep the gap before CM")
 
     # trim step and comparator clock, as before
     devices += inverter("TRIMGA", "TRIMG_B", "TRIM_STEP", 0.42, 0.84,
