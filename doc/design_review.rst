@@ -164,7 +164,10 @@ specification. That round added the cases below.
        plates, which follow it further through the VREFP switches than through
        the VREFN switches, so about 0.6 LSB of differential error followed the
        DAC state.
-     - KICK_FIX
+     - The VREFP and VREFN bottom-plate switches are matched in
+       on-resistance, so the bottom plates of both sides follow the kick
+       alike and it stays common mode. The group gate drivers were
+       strengthened to keep their break-before-make gap.
      - kick bench (comparator on the joined array in both DAC states) at every
        corner; convert_n1, convert_n2 and convert_n4 with windows within
        2 LSB of both ends of the range.

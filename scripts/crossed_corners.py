@@ -41,6 +41,7 @@ FIGURES = (
     ("comparator_timing", "decision_time_ns", "max", 2.0, "bit-loop budget"),
     ("comparator_timing", "decision_time_1mv_ns", "max", None, ""),
     ("comparator_timing", "power_uw", "max", None, ""),
+    ("kick", "kick_state_lsb", "absmax", 0.1, "code-error budget"),
     ("trim", "offset_trimmed_mv", "absmax", 5.0, "specification"),
     ("trim", "trim_range_mv", "min", 45.0, "specification"),
     ("weights", "weight_error_pct", "max", 0.8, "specification"),
