@@ -210,7 +210,7 @@ def switch_driver():
                         "input stage on VDDA, one small load on the controller")
     devices += inverter("RSTG", "RSTG", "RSTG_B", 0.42, 0.84, "two W=0.5 reset switches and wire")
     devices += inverter("JB", "JOIN_B", "JOIN", 0.84, 1.68, "drives both bootstraps' precharge gates")
-    devices += inverter("JD", "JOIN_D", "JOIN_B", 0.42, 0.84, "drives both bootstraps' enable gates")
+    devices += inverter("JD", "JOIN_D", "JOIN_B", 0.84, 1.68, "drives both bootstraps' enable and lift gates")
     for side in ("P", "N"):
         bottom, top, gate, join, middle = f"CB{side}", f"CT{side}", f"PG{side}", f"JOIN{side}", f"MID{side}"
         devices += [
@@ -226,8 +226,11 @@ def switch_driver():
             nfet(f"MPB{side}", gate, join, bottom, 0.42,
                  "keeps MGT's gate on the bottom plate so its Vgs stays at -VDDA"),
             pfet(f"MPU{side}", gate, "JOIN_D", "VDDA", 0.42, "turns MGT off while JOIN is low"),
-            nfet(f"MOC{side}", join, "VDDA", middle, 0.42, "cascode, keeps the boosted gate off MOF's drain"),
-            nfet(f"MOF{side}", middle, "JOIN_B", "VSS", 0.42, "pulls the join gate to VSS while JOIN is low"),
+            nfet(f"MOC{side}", join, "VDDA", middle, 1, "cascode, keeps the boosted gate off MOF's drain"),
+            nfet(f"MOF{side}", middle, "JOIN_B", "VSS", 1,
+                 "holds the join gate at VSS against the array's tc_reset and top-plate edges"),
+            nfet(f"MLF{side}", "VDDA", "JOIN_D", join, 6,
+                 "lifts the join gate from VDDA at turn-on, so the bottom plate stays above VSS until MIN conducts"),
         ]
 
     # DAC groups with their VCM enable
@@ -251,13 +254,20 @@ def switch_driver():
     devices += inverter("TRIMGA", "TRIMG_B", "TRIM_STEP", 0.42, 0.84,
                         "input stage on VDDA, one small load on the controller")
     devices += inverter("TRIMG", "TRIMG", "TRIMG_B", 0.84, 1.68, "comparator trim step input, about 20 fF")
-    chain = "long channel sets 2.6 ns for the chain at slow and 1.595 V, wider p on odd stages balances the two edges"
-    devices += [nfet("MNRQ0", "RQ1", "CMP_REQ", "VSS", 0.42, chain, l=1.08),
-                pfet("MPRQ0", "RQ1", "CMP_REQ", "VDDA", 1.1, chain, l=1.08),
-                nfet("MNRQ1", "RQ2", "RQ1", "VSS", 0.42, chain, l=1.08),
-                pfet("MPRQ1", "RQ2", "RQ1", "VDDA", 0.84, chain, l=1.08),
-                nfet("MNRQ2", "CMPCLK_B", "RQ2", "VSS", 0.42, chain, l=1.08),
-                pfet("MPRQ2", "CMPCLK_B", "RQ2", "VDDA", 1.1, chain, l=1.08)]
+    # Request delay: three current-starved stages. The starving devices sit at the
+    # rails with static gates, so their channel charge never reaches a stage output.
+    # Long-channel inverters in their place kick each node about 0.5 V past a rail.
+    for stage, (output, input_) in enumerate((("RQ1", "CMP_REQ"), ("RQ2", "RQ1"), ("CMPCLK_B", "RQ2"))):
+        devices += [
+            nfet(f"MNRQ{stage}", output, input_, f"{output}_N", 0.42, "switch, short so it couples little into the output"),
+            nfet(f"MNLQ{stage}", f"{output}_N", "VDDA", "VSS", 0.42,
+                 "starves the falling edge, 2.6 ns for the chain at slow and 1.595 V", l=0.85),
+            pfet(f"MPRQ{stage}", output, input_, f"{output}_P", 0.84, "switch, short so it couples little into the output"),
+            pfet(f"MPLQ{stage}", f"{output}_P", "VSS", "VDDA", 0.64,
+                 "starves the rising edge, balanced against the falling one", l=0.2),
+            nfet(f"MNCQ{stage}", "VSS", output, "VSS", 2, "gate load, inverted while the node is high, damps coupling there", l=0.5),
+            pfet(f"MPCQ{stage}", "VDDA", output, "VDDA", 2, "gate load, inverted while the node is low, damps coupling there", l=0.5),
+        ]
     devices += inverter("CK", "CMPCLK", "CMPCLK_B", 0.84, 1.68, "drives the comparator clock, about 40 fF")
 
     write("switch_driver", pins, devices)
