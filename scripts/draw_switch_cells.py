@@ -257,16 +257,21 @@ def switch_driver():
     # Request delay: three current-starved stages. The starving devices sit at the
     # rails with static gates, so their channel charge never reaches a stage output.
     # Long-channel inverters in their place kick each node about 0.5 V past a rail.
-    for stage, (output, input_) in enumerate((("RQ1", "CMP_REQ"), ("RQ2", "RQ1"), ("CMPCLK_B", "RQ2"))):
+    # The first stage takes the controller's sharp edge, so it gets the heavier load.
+    stages = (("RQ1", "CMP_REQ", 0.85, 0.64, 0.2, 2), ("RQ2", "RQ1", 1.8, 0.42, 0.32, 1),
+              ("CMPCLK_B", "RQ2", 1.8, 0.42, 0.32, 1))
+    for stage, (output, input_, n_length, p_width, p_length, load) in enumerate(stages):
         devices += [
             nfet(f"MNRQ{stage}", output, input_, f"{output}_N", 0.42, "switch, short so it couples little into the output"),
             nfet(f"MNLQ{stage}", f"{output}_N", "VDDA", "VSS", 0.42,
-                 "starves the falling edge, 2.6 ns for the chain at slow and 1.595 V", l=0.85),
+                 "starves the falling edge, 2.6 ns for the chain at slow and 1.595 V", l=n_length),
             pfet(f"MPRQ{stage}", output, input_, f"{output}_P", 0.84, "switch, short so it couples little into the output"),
-            pfet(f"MPLQ{stage}", f"{output}_P", "VSS", "VDDA", 0.64,
-                 "starves the rising edge, balanced against the falling one", l=0.2),
-            nfet(f"MNCQ{stage}", "VSS", output, "VSS", 2, "gate load, inverted while the node is high, damps coupling there", l=0.5),
-            pfet(f"MPCQ{stage}", "VDDA", output, "VDDA", 2, "gate load, inverted while the node is low, damps coupling there", l=0.5),
+            pfet(f"MPLQ{stage}", f"{output}_P", "VSS", "VDDA", p_width,
+                 "starves the rising edge, balanced against the falling one", l=p_length),
+            nfet(f"MNCQ{stage}", "VSS", output, "VSS", load,
+                 "gate load, inverted while the node is high, damps coupling there", l=0.5),
+            pfet(f"MPCQ{stage}", "VDDA", output, "VDDA", load,
+                 "gate load, inverted while the node is low, damps coupling there", l=0.5),
         ]
     devices += inverter("CK", "CMPCLK", "CMPCLK_B", 0.84, 1.68, "drives the comparator clock, about 40 fF")
 
