@@ -56,6 +56,38 @@ Join conductance read low in the sweep
    sensed devices at +1 mV and -1 mV and the difference of their currents
    removed it.
 
+Request delay chain swung past the rails
+   The device_voltages run at fast (ff, 1.98 V, 85 C) found RQ1, RQ2 and
+   CMPCLK_B of the long-channel request chain (L = 1.08 um) swinging from
+   about -0.49 to 2.50 V, which put 2.50 V across MNRQ1's gate and source
+   and MNRQ0's drain and source. At each edge the long devices moved their
+   channel charge and gate-drain charge onto the small next-stage load. Each
+   stage is now a minimum-length switch pair at the output with static-gate
+   starving devices at the rails and MOS gate loads on the output. No chain
+   device now sees more than 2.04 V in the device_voltages run. The delay
+   holds 2.60 ns at slow and 1.595 V but tracks the corners more steeply
+   than before (1.36 ns against 1.50 ns at fast). In a testbench of the
+   chain alone its supply current at tt is 6 % higher.
+
+Join bootstrap's bottom plate fell below VSS
+   At turn-on the bootstrap capacitor's top plate charged the join gates
+   while the bottom plate floated, so the bottom plate and MGT's gate fell
+   to the junction clamp at about -0.6 V. MPU saw 2.60 V from drain to
+   source and MPE 2.58 V from gate to source at fast, and the clamp's
+   current came from the substrate. An NMOS from VDDA (MLF, W = 6 um) now
+   lifts the join gates as the top plate is connected, and the bottom plate
+   stays above -0.05 V in the switch_driver and device_voltages runs at
+   fast. The smallest boost
+   rose from 1.29 to 1.32 V at slow, and the charge taken from TC fell from
+   41 to 32 fC at slow and from 59 to 37 fC at fast.
+
+Join gates kicked below VSS while JOIN was low
+   With the bootstrap fixed, the device_voltages run showed both join gates
+   at -0.15 V when top[3] opened. The drawn array's extraction has 5.4 fF
+   from JOINP to TOPG3, and a W = 0.42 um cascode and pull-down in series
+   held the gates. Both are now W = 1 um, and the join gates stay above
+   -0.09 V. The rest of the kick belongs to the array's wiring.
+
 Comparator
 ----------
 
@@ -79,6 +111,24 @@ Input offset underestimated from four samples
 Trim bench refresh too weak
    A W = 4 NMOS refresh switch reached only 2 mV of a 4.7 mV input in 1.8 ns
    at slow. The bench refresh is an LVT NMOS of W = 20.
+
+XA and XB fell below VSS at the clock edge
+   When CLK rises, the tail turns on and the input pair's channel forms
+   within about 50 ps. The pair (16/0.7 um) drew its channel charge from XA
+   and XB, which the W = 0.5 um resets could not hold, so both fell to the
+   junction clamp at -0.55 V in the comparator_timing run at fast. That put
+   2.62 V across MINM's drain and bulk and MLPB's source and bulk in the
+   device_voltages run. The XA and XB resets are now W = 2 um and are
+   released two inverter delays after the tail turns on, and the dip is
+   50 mV in the comparator_timing run at fast and 110 mV in the
+   device_voltages run. Wider resets alone, or a slower tail edge alone,
+   left the dip at -0.52 V. The decision time at slow and 1.595 V went from
+   1.13 to 1.16 ns, and the trim range fell by one 0.25 mV measurement step
+   at every corner (48.0, 47.5 and 46.75 mV at slow, tt and fast). Over the
+   16 mismatch samples of the trim bench at fast, the untrimmed offset's
+   sigma went from 6.2 to 7.6 mV to 6.2 to 8.0 mV across the four supply
+   and temperature ends. The comparator's power at tt rose from 30.4 to
+   34.1 uW, because the tail conducts into the resets during the delay.
 
 Controller and co-simulation
 ----------------------------

@@ -57,9 +57,9 @@ every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
 
 In the same run the power splits into 116 uW from VDDA, 9.0 uW from VREFP,
 0.6 uW from VCM and none from VREFN. Block runs at tt on the schematic
-(`signoff sim signoff/okeweave.toml BENCH --corner tt`) put 91.6 uW of it in the
+(`signoff sim signoff/okeweave.toml BENCH --corner tt`) put 93.2 uW of it in the
 switch drivers and boosted joins (switch_power bench), over their 80 uW share of
-the budget, and 30.4 uW in the comparator (comparator_timing bench). At fast the quiet ripple run
+the budget, and 34.1 uW in the comparator (comparator_timing bench). At fast the quiet ripple run
 reads code 223 where 224 is ideal, so its 1 LSB shift is a conversion moving
 back to 224.
 

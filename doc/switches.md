@@ -8,7 +8,7 @@ The unit cells hold switches only, so the array costs few MOSFET instances. This
 |---|---|---|
 | bottom_switch | 6 | 42 instances, one for each node of either side |
 | input_switch | 8 | 4 instances, one for each subset |
-| switch_driver | 304 | 1 instance |
+| switch_driver | 318 | 1 instance |
 
 Every switch on the driven side uses nfet_01v8_lvt and pfet_01v8_lvt, because at the slow corner the standard-Vt thresholds add up to about the supply and a standard transmission gate has a dead band near 0.9 V. The driver bank uses standard-Vt devices on VDDA.
 
@@ -89,11 +89,17 @@ The switch_driver testbench checks every pair with a gate counting as off below 
 
 ### Comparator request and joins
 
-CMPCLK is CMP_REQ delayed by a long-channel inverter chain on VDDA. Its delay is set to 2.6 ns at the slow corner and 1.595 V, which covers the driver, the DAC settling to 0.25 LSB and the allowed skew between request and DAC outputs. Because the chain uses the same standard-Vt devices as the drivers, the delay shrinks with them at the faster corners.
+CMPCLK is CMP_REQ delayed by three current-starved inverters and an output inverter on VDDA. Its delay is set to 2.6 ns at the slow corner and 1.595 V, which covers the driver, the DAC settling to 0.25 LSB and the allowed skew between request and DAC outputs. Each stage has a minimum-length switch pair at its output and a starving device between each switch and its rail, with its gate on the opposite rail. Each output also carries an NMOS and a PMOS gate load, 2/0.5 um on the first stage, which takes the controller's sharp edge, and 1/0.5 um on the other two. Because the chain uses the same standard-Vt devices as the drivers, the delay shrinks with them at the faster corners, though by more than the earlier long-channel chain did (1.36 ns at fast against 1.50 ns). The MSB group settles 0.95 ns after the UP6 edge at fast, so the request still leaves about 0.3 ns of margin after its 0.1 ns of skew.
 
-Each side has one bootstrap for its four joins. While JOIN is low, the join gates are held at VSS and the bootstrap capacitor (a 10 x 10 um cap_mim_m3_1, about 0.2 pF) is charged to VDDA. While JOIN is high, the capacitor is placed between TC and the join gates, so the gates sit about VDDA above TC and follow it. The pull-down of the join gates has a cascode with its gate on VDDA, and the PMOS that connects the capacitor to the gates has its gate held on the bottom plate, so that both stay within about VDDA across their terminals. The join devices and the bootstrap's input device still see the boosted gate against the substrate, which the topology does not avoid.
+Note that the starving devices must not sit at the output. A long-channel device whose channel connects to a stage output, as in a plain long-channel inverter, moves its channel charge onto that node at every edge, and the earlier chain built that way swung RQ1, RQ2 and CMPCLK_B from about -0.49 to 2.50 V at fast.
 
-Note that the bootstrap takes charge from TC when the join closes, because the bottom plate and the gate parasitics rise from 0 V to the level of TC. The charge is the same on both sides, so it moves the common mode of the comparator input and not the differential signal.
+Each side has one bootstrap for its four joins. While JOIN is low, the join gates are held at VSS and the bootstrap capacitor (a 10 x 10 um cap_mim_m3_1, about 0.2 pF) is charged to VDDA. While JOIN is high, the capacitor is placed between TC and the join gates, so the gates sit about VDDA above TC and follow it. The pull-down of the join gates has a cascode with its gate on VDDA, and the PMOS that connects the capacitor to the gates has its gate held on the bottom plate, so that both stay within about VDDA across their terminals.
+
+When JOIN rises, an NMOS from VDDA with its gate on the delayed JOIN (MLF, W = 6 um) first lifts the join gates towards VDDA minus a threshold, while the capacitor's top plate is connected to them. The bottom plate therefore stays near VSS until the input device (MIN) conducts and pulls it up to TC. Without the lift, the bottom plate floats while the top plate charges the join gates, and it falls to the junction clamp at about -0.6 V, which puts about 2.5 V across the devices on that node. Once the gates are above VDDA, the lift device is off, because its gate and its VDDA terminal are at the same level.
+
+The bootstrap takes charge from TC when the join closes, because the bottom plate rises from 0 V to the level of TC. The charge is the same on both sides, so it moves the common mode of the comparator input and not the differential signal.
+
+The cascode (MOC) and the lift device (MLF) have a diffusion on the boosted gate node, so their junctions to the substrate see TC plus the boost, up to 2.44 V in the device_voltages run at fast. The join devices and the bootstrap's input device see the boosted gate against the substrate too. The topology does not avoid either, short of an isolated well.
 
 ## Results
 
@@ -109,12 +115,12 @@ All figures come from the schematic. Each row names its testbench; the command i
 | same subset with its top plates held at VCM (ns) | switch_track | 5.7 | 3.8 | 1.7 | |
 | UP6 to UPGB6 and UPG6, DN6 to DNGB6 and DNG6, launching edge (ns) | switch_driver | 0.69 | 0.48 | 0.39 | |
 | worst delay of any output, either edge (ns) | switch_driver | 1.30 | 0.82 | 0.61 | |
-| smallest break-before-make gap (ps) | switch_driver | 117 | 47 | 10 | above 0 |
-| CMP_REQ to CMPCLK, rising and falling edge (ns) | switch_driver | 2.59, 2.60 | 1.80, 1.77 | 1.50, 1.44 | 2.6 at slow |
-| CMPCLK high and low time (ns) | switch_driver | 3.13, 3.12 | 3.09, 3.16 | 3.07, 3.18 | at least 2.5 |
-| smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.29 | 1.44 | 1.56 | |
-| charge taken from TC when the join closes, each side (fC) | switch_driver | 41 | 50 | 59 | |
-| switch driver power, one N = 1 slot (uW) | switch_power | | 91.6 | | 80 (share of the analog budget) |
+| smallest break-before-make gap (ps) | switch_driver | 118 | 46 | 9 | above 0 |
+| CMP_REQ to CMPCLK, rising and falling edge (ns) | switch_driver | 2.60, 2.59 | 1.72, 1.66 | 1.36, 1.27 | 2.6 at slow |
+| CMPCLK high and low time (ns) | switch_driver | 3.11, 3.14 | 3.07, 3.18 | 3.03, 3.22 | at least 2.5 |
+| smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.32 | 1.49 | 1.64 | |
+| charge taken from TC when the join closes, each side (fC) | switch_driver | 32 | 35 | 37 | |
+| switch driver power, one N = 1 slot (uW) | switch_power | | 93.2 | | 80 (share of the analog budget) |
 
 The 5.7 ns for the VCM step is the time from the sample gate opening (cycle 0 falling) to the first decision (cycle 1 rising plus the 2.6 ns request delay).
 
@@ -122,6 +128,15 @@ The DC on-conductance of every signal switch at slow and 1.595 V is in the summa
 
 ## Known limits
 
-The switch driver power at tt is 91.6 uW, which is 11.6 uW over its 80 uW share. Nearly all of it is gate charge of the switches and their wiring, because the unit cells draw nothing from VDDA. The comparator clock chain is a large part, since it toggles 16 times a slot into 60 fF of clock load and wiring.
+The switch driver power at tt is 93.2 uW, which is 13.2 uW over its 80 uW share. Nearly all of it is gate charge of the switches and their wiring, because the unit cells draw nothing from VDDA. The comparator clock chain is a large part, since it toggles 16 times a slot into 60 fF of clock load and wiring.
 
 The break-before-make gaps are smallest at the fast corner, where the feedback gates switch at half of a 1.98 V supply.
+
+The device_voltages testbench (`signoff sim signoff/okeweave.toml device_voltages --corner fast`, one N = 4 window at ff, 1.98 V and 85 C, on the schematic with the extracted array) still finds devices of the driver above 1.98 V across a pair of terminals other than gate and bulk. The largest are these.
+
+| Devices | Largest voltage (V) | Cause |
+|---|---|---|
+| MOCP, MOCN, MLFP, MLFN | 2.44 (drain or source to bulk) | their diffusion on the boosted join gate, against the substrate |
+| CM NOR gates and their flag inverters, SN NOR gates | 2.11 | edge overshoot of rail-to-rail gates at 1.98 V |
+| MGT, MPB, MCHP, MPE | 2.07 | join gates coupled to -0.09 V through 5.4 fF to TOPG3 in the drawn array |
+| request delay chain | 2.04 | edge coupling through the switch pair of the first stage |
