@@ -76,17 +76,16 @@ Join bootstrap's bottom plate fell below VSS
    source and MPE 2.58 V from gate to source at fast, and the clamp's
    current came from the substrate. An NMOS from VDDA (MLF, W = 6 um) now
    lifts the join gates as the top plate is connected, and the bottom plate
-   stays above -0.05 V in the switch_driver and device_voltages runs at
-   fast. The smallest boost
-   rose from 1.29 to 1.32 V at slow, and the charge taken from TC fell from
-   41 to 32 fC at slow and from 59 to 37 fC at fast.
+   stays above -0.06 V in the switch_driver and device_voltages runs at
+   fast. The smallest boost rose from 1.29 to 1.31 V at slow, and the charge
+   taken from TC fell from 41 to 33 fC at slow and from 59 to 39 fC at fast.
 
 Join gates kicked below VSS while JOIN was low
    With the bootstrap fixed, the device_voltages run showed both join gates
    at -0.15 V when top[3] opened. The drawn array's extraction has 5.4 fF
    from JOINP to TOPG3, and a W = 0.42 um cascode and pull-down in series
-   held the gates. Both are now W = 1 um, and the join gates stay above
-   -0.09 V. The rest of the kick belongs to the array's wiring.
+   held the gates. Both are now W = 2 um, and the join gates stay above
+   -0.05 V. The rest of the kick belongs to the array's wiring.
 
 Comparator
 ----------
@@ -125,10 +124,11 @@ XA and XB fell below VSS at the clock edge
    left the dip at -0.52 V. The decision time at slow and 1.595 V went from
    1.13 to 1.16 ns, and the trim range fell by one 0.25 mV measurement step
    at every corner (48.0, 47.5 and 46.75 mV at slow, tt and fast). Over the
-   16 mismatch samples of the trim bench at fast, the untrimmed offset's
-   sigma went from 6.2 to 7.6 mV to 6.2 to 8.0 mV across the four supply
-   and temperature ends. The comparator's power at tt rose from 30.4 to
-   34.1 uW, because the tail conducts into the resets during the delay.
+   16 mismatch samples of the trim bench at fast and the four supply and
+   temperature ends, the sigma of the untrimmed offset ranges from 6.2 to
+   8.0 mV, against 6.2 to 7.6 mV before. The comparator's power at tt rose
+   from 30.4 to 34.1 uW, because the tail conducts into the resets during
+   the delay.
 
 Controller and co-simulation
 ----------------------------

@@ -99,7 +99,7 @@ When JOIN rises, an NMOS from VDDA with its gate on the delayed JOIN (MLF, W = 6
 
 The bootstrap takes charge from TC when the join closes, because the bottom plate rises from 0 V to the level of TC. The charge is the same on both sides, so it moves the common mode of the comparator input and not the differential signal.
 
-The cascode (MOC) and the lift device (MLF) have a diffusion on the boosted gate node, so their junctions to the substrate see TC plus the boost, up to 2.44 V in the device_voltages run at fast. The join devices and the bootstrap's input device see the boosted gate against the substrate too. The topology does not avoid either, short of an isolated well.
+The cascode (MOC) and the lift device (MLF) have a diffusion on the boosted gate node, so their junctions to the substrate see TC plus the boost, up to 2.43 V in the device_voltages run at fast. The join devices and the bootstrap's input device see the boosted gate against the substrate too. The topology does not avoid either, short of an isolated well.
 
 ## Results
 
@@ -118,8 +118,8 @@ All figures come from the schematic. Each row names its testbench; the command i
 | smallest break-before-make gap (ps) | switch_driver | 118 | 46 | 9 | above 0 |
 | CMP_REQ to CMPCLK, rising and falling edge (ns) | switch_driver | 2.60, 2.59 | 1.72, 1.66 | 1.36, 1.27 | 2.6 at slow |
 | CMPCLK high and low time (ns) | switch_driver | 3.11, 3.14 | 3.07, 3.18 | 3.03, 3.22 | at least 2.5 |
-| smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.32 | 1.49 | 1.64 | |
-| charge taken from TC when the join closes, each side (fC) | switch_driver | 32 | 35 | 37 | |
+| smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.31 | 1.49 | 1.63 | |
+| charge taken from TC when the join closes, each side (fC) | switch_driver | 33 | 36 | 39 | |
 | switch driver power, one N = 1 slot (uW) | switch_power | | 93.2 | | 80 (share of the analog budget) |
 
 The 5.7 ns for the VCM step is the time from the sample gate opening (cycle 0 falling) to the first decision (cycle 1 rising plus the 2.6 ns request delay).
@@ -136,7 +136,7 @@ The device_voltages testbench (`signoff sim signoff/okeweave.toml device_voltage
 
 | Devices | Largest voltage (V) | Cause |
 |---|---|---|
-| MOCP, MOCN, MLFP, MLFN | 2.44 (drain or source to bulk) | their diffusion on the boosted join gate, against the substrate |
+| MOCP, MOCN, MLFP, MLFN | 2.43 (drain or source to bulk) | their diffusion on the boosted join gate, against the substrate |
 | CM NOR gates and their flag inverters, SN NOR gates | 2.11 | edge overshoot of rail-to-rail gates at 1.98 V |
-| MGT, MPB, MCHP, MPE | 2.07 | join gates coupled to -0.09 V through 5.4 fF to TOPG3 in the drawn array |
+| MPE, MPB, MGT | 2.05 | MGT's gate lifted 65 mV above VDDA by the enable edge, and the join gates pulled to -0.05 V through 5.4 fF to TOPG3 in the drawn array |
 | request delay chain | 2.04 | edge coupling through the switch pair of the first stage |
