@@ -107,7 +107,7 @@ The cascode (MOC) and the lift device (MLF) have a diffusion on the boosted gate
 
 ## Results
 
-All figures come from the schematic. Each row names its testbench; the command is `signoff sim signoff/okeweave.toml BENCH --corner CORNER`, with `--at vdd=1.595` at slow. The switch_settle, switch_driver and switch_power testbenches load the driver with the whole array: 21 nodes a side with their unit capacitors, four input switches and the top-plate switches.
+All figures come from the schematic of the switches and the comparator, with the extracted array where a testbench holds cdac_array. Each row names its testbench; the command is `signoff sim signoff/okeweave.toml BENCH --corner CORNER`, with `--at vdd=1.595` at slow, run on the merged design of this release. The switch_settle, switch_driver and switch_power testbenches load the driver with the whole array: 21 nodes a side with their unit capacitors, four input switches and the top-plate switches.
 
 | Figure | Bench | slow, 1.595 V | tt | fast | Limit |
 |---|---|---|---|---|---|
@@ -124,9 +124,9 @@ All figures come from the schematic. Each row names its testbench; the command i
 | CMPCLK high and low time (ns) | switch_driver | 3.11, 3.14 | 3.07, 3.18 | 3.03, 3.22 | at least 2.5 |
 | smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.31 | 1.49 | 1.63 | |
 | charge taken from TC when the join closes, each side (fC) | switch_driver | 33 | 36 | 39 | |
-| comparator kick left at the decision instant, the part whose sign follows the DAC state (LSB) | kick | 0.002 | 0.006 | 0.038 | 0.1 (share of the code-error budget) |
-| common-mode kick on TC at the decision instant (mV) | kick | 6.5 | 21.9 | 42.8 | |
-| switch driver power, one N = 1 slot (uW) | switch_power | | 101.6 | | 80 (share of the analog budget) |
+| comparator kick left at the decision instant, the part whose sign follows the DAC state (LSB) | kick | 0.003 | 0.007 | 0.037 | 0.1 (share of the code-error budget) |
+| common-mode kick on TC at the decision instant (mV) | kick | 7.7 | 22.6 | 42.1 | |
+| switch driver power, one N = 1 slot (uW) | switch_power | | 103.6 | | 80 (share of the analog budget) |
 
 The 5.7 ns for the VCM step is the time from the sample gate opening (cycle 0 falling) to the first decision (cycle 1 rising plus the 2.6 ns request delay).
 
@@ -134,15 +134,17 @@ The DC on-conductance of every signal switch at slow and 1.595 V is in the summa
 
 ## Known limits
 
-POWER_PARAGRAPH
+The switch driver power at tt is 103.6 uW, which is 23.6 uW over its 80 uW share. Nearly all of it is gate charge of the switches and their wiring, because the unit cells draw nothing from VDDA. The comparator clock chain is a large part, since it toggles 16 times a slot into 60 fF of clock load and wiring. The reference switches sized for equal on-resistance added about 10 uW, and the starved request chain and the join lift about 2 uW.
 
 The break-before-make gaps are smallest at the fast corner, where the feedback gates switch at half of a 1.98 V supply.
 
-The device_voltages testbench (`signoff sim signoff/okeweave.toml device_voltages --corner fast`, one N = 4 window at ff, 1.98 V and 85 C, on the schematic with the extracted array) still finds devices of the driver above 1.98 V across a pair of terminals other than gate and bulk. The largest are these.
+The device_voltages testbench (`signoff sim signoff/okeweave.toml device_voltages --corner fast`, one N = 4 window at ff, 1.98 V and 85 C, on the schematic with the extracted array) still finds 526 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk. Most exceed it by less than 50 mV. The largest are these.
 
 | Devices | Largest voltage (V) | Cause |
 |---|---|---|
-| MOCP, MOCN, MLFP, MLFN | 2.43 (drain or source to bulk) | their diffusion on the boosted join gate, against the substrate |
-| CM NOR gates and their flag inverters, SN NOR gates | 2.11 | edge overshoot of rail-to-rail gates at 1.98 V |
-| MPE, MPB, MGT | 2.05 | MGT's gate lifted 65 mV above VDDA by the enable edge, and the join gates pulled to -0.05 V through 5.4 fF to TOPG3 in the drawn array |
+| MOCP, MOCN, MLFP, MLFN (switch_driver) | 2.43 (drain or source to bulk) | their diffusion on the boosted join gate, against the substrate |
+| VREFP and sample gates of the bottom switches (MRP, MSP) | 2.14 (drain to bulk) | bottom plates pushed about 0.16 V below VSS by the top-plate steps, against the n-well at VDDA |
+| CM NOR gates and their flag inverters, SN NOR gates (switch_driver) | 2.11 | edge overshoot of rail-to-rail gates at 1.98 V |
+| comparator latch and input pair | 2.08 | what remains of the XA and XB dip, and latch edges |
+| MPE, MPB, MGT (switch_driver) | 2.05 | MGT's gate lifted 65 mV above VDDA by the enable edge, and the join gates pulled to -0.05 V through 5.4 fF to TOPG3 in the drawn array |
 | request delay chain | 2.04 | edge coupling through the switch pair of the first stage |
