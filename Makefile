@@ -83,6 +83,7 @@ test:
 
 signoff: all
 	signoff run signoff/cdac_array.toml
+	signoff run signoff/crossed.toml
 	signoff run signoff/okeweave.toml
 
 check: all test signoff

@@ -69,7 +69,7 @@ def configuration():
 def figures_of(folder):
     """Every 'name = number' line of the run logs below folder, by name."""
     found = {}
-    for log in [*folder.rglob("run.log"), *folder.rglob("post.log")]:
+    for log in [*folder.rglob("run.log"), *folder.rglob("post.log"), *folder.rglob("command.log")]:
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE_LINE.match(line)
             if match:
