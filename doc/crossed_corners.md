@@ -53,11 +53,11 @@ The figures come from `make crossed` on the merged design of this release: the s
 | weights | weight_error_pct | at most 0.8 | 0.03943 | 0.0396 | 0.03919 | 0.0392 | 0.03887 | 0.03913 | 0.04081 | 0.03784 |
 | convert_n1 | code_error_lsb | at most 1.5 | 0.5923 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 |
 
-Every conversion came out, with no sign error, at every crossing. The worst code errors equal those at the signed-off corners because every code was the ideal one, and the figure is the quantisation of the stimulus.
+Every conversion came out, with no sign error, at every crossing. convert_n1 gave the same eight codes at seven of the eight crossings, so the worst code error repeats there. It comes from a window whose ideal value lies near a boundary between two codes.
 
 ## What failed
 
-- The weights testbench first drove the join gates with VDD rather than at the bootstrap's level. At fs_1v62_0c one of four samples then read 0.98 % against the specification's 0.8 %, because a top plate near 1.1 V left its join with little gate drive. The testbench now drives the joins as the macro does (about 0.8 VDDA above TC), and the same crossing reads 0.039 %. The case is kept as the row subset_weights of signoff/crossed.toml, which CI runs with 20 samples.
+- The weights testbench first drove the join gates with VDD rather than at the bootstrap's level. At fs_1v62_0c the worst of four samples then read 0.98 % against the specification's 0.8 %, because a top plate near 1.1 V left its join with little gate drive. The testbench now drives the joins as the macro does (about 0.8 VDDA above TC), and the same crossing reads 0.039 %. The case is kept as the row subset_weights of signoff/crossed.toml, which CI runs with 20 samples.
 - At fs_1v62_85c the part of the comparator kick that follows the DAC state is 0.111 LSB, against the 0.1 LSB share that the code-error budget gives injection and kickback. The VREFP and VREFN bottom-plate switches are matched at the signed-off corners, and fast NMOS with slow PMOS unbalances them. The codes are unaffected at that crossing (0.57 LSB). The figure is listed in signoff/pending.
 
 ## Device voltages
