@@ -188,7 +188,7 @@ floats or is held at VCM and later let go. There are three such cases:
 Each femtofarad on one side moves that side's joined node by at most
 0.6 V × 1 fF / 1.30 pF = 0.46 mV, which is 0.049 LSB. The two sides add in the
 worst case, so a coupling drawn alike on both sides costs about 0.1 LSB per
-femtofarad, as architecture.md says.
+femtofarad, as the architecture (section "Drawn array") says.
 
 Terms that the extraction cannot show, from the layout's dimensions:
 
