@@ -30,64 +30,48 @@ runs in Icarus through ngspice's d_cosim.
 
 ## Results
 
-Except for subset_weights, every figure in this section comes from the
-schematic: the leaf netlists that xschem writes, with kit junction areas and
-the estimated wire loads of the SPICE levels. cdac_array is now drawn
-(doc/cdac_array.md) and the whole-converter benches simulate its extraction,
-but the rows other than subset_weights have not been rerun on it yet. The table was made by the whole
-`signoff run` of `make check` on a clean clone (the run that CI repeats), at the
-corners that the row names. The whole-converter rows run with the controller in co-simulation,
-every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
-0.4 ns) and the comparator request 0.1 ns earlier.
+The table below comes from one run of `.ci/run` on a clean clone (the `signoff run` of every configuration that `make check` makes), at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns) and the comparator request 0.1 ns earlier.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| function_typical: modes bench, worst code error (10 windows, every mode change, mode 3) | at most 1.5 LSB | 0.59 | | | met |
-| codes_n1: 8 windows at N = 1 | at most 1.5 LSB | 0.53 | 0.53 | 1.02 | met |
-| codes_n2: 6 windows at N = 2 | at most 1.5 LSB | 0.71 | 0.46 | 0.71 | met on the schematic array |
-| codes_n4: 4 windows at N = 4 | at most 1.5 LSB | 0.53 | 0.53 | 0.70 | met on the schematic array |
-| trim_range: smaller end of the trim range | at least 45 mV | 47.55 | 47.55 | 47.05 | met |
-| offset_untrimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C (reported) | none | -15.9 to 17.1 | -15.7 to 16.7 | -16.1 to 17.8 | reported |
-| offset_trimmed: the same runs, code searched at 1.8 V and 27 C | at most 5 mV | 3.23 | 3.31 | 3.02 | met |
-| subset_weights: 20 mismatch samples | at most 0.8 % | 0.046 | 0.045 | 0.047 | met on the extracted array (`signoff run signoff/cdac_array.toml`) |
-| ripple: largest code shift, 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 1 | met |
-| power: VDDA and the three reference pins, N = 1 | at most 200 uW | 125.7 | | | met |
-| sndr, agreement, ncc | | | | | open: the model is not built yet |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route, logic_power | | | | | open: the logic bench and the flow are not built yet |
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical: modes bench, worst code error (10 windows, every mode change, mode 3) | at most 1.5 LSB | 0.47 | | | extracted array | met |
+| codes_n1: 8 windows at N = 1, four of them within 2 LSB of the range ends | at most 1.5 LSB | 0.57 | 0.57 | 0.57 | extracted array | met |
+| codes_n2: 6 windows at N = 2, two at the range ends | at most 1.5 LSB | 0.62 | 0.62 | 0.70 | extracted array | met |
+| codes_n4: 4 windows at N = 4, two at the range ends | at most 1.5 LSB | 0.87 | 0.87 | 0.87 | extracted array | met |
+| offset_trimmed: 16 samples at 1.62 and 1.98 V and 0 and 85 C, code searched at 1.8 V and 27 C | at most 5 mV | 3.73 | 3.81 | 3.19 | schematic | met |
+| offset_untrimmed: the same runs (reported) | none | -16.7 to 17.9 | -16.0 to 16.7 | -17.3 to 18.8 | schematic | reported |
+| trim_range: smaller end of the trim range | at least 45 mV | 47.55 | 47.55 | 47.05 | schematic | met |
+| subset_weights (okeweave): 20 mismatch samples | at most 0.8 % | 0.046 | | | extracted array | met |
+| subset_weights (cdac_array): 20 mismatch samples at each corner | at most 0.8 % | 0.046 | 0.045 | 0.047 | extracted array | met |
+| ripple: largest code shift, 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 0 | extracted array | met |
+| power: VDDA and the three reference pins, N = 1 | at most 200 uW | 151.8 | | | extracted array | met |
+| kick_state: comparator kick that follows the DAC state (reported) | 0.1 LSB budget share | 0.007 | 0.002 | 0.037 | extracted array | printed |
+| sndr, agreement, ncc | | | | | | open: the model is not built yet |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route, logic_power | | | | | | open: the logic bench and the flow are not built yet |
 
-The three trim rows come from later runs of the trim bench alone at each
-corner (`signoff sim signoff/okeweave.toml trim --corner tt`, then slow and
-fast), also on the schematic. The trimmed offset is the worst of 64 runs a
-corner. Its nominal residual stays within half a trim step (1.56 mV), and the
-comparator's own offset moves by up to 2.4 mV between 1.8 V, 27 C and the ends
-of supply and temperature, most for the largest offsets.
+signoff/cdac_array.toml ends in SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. Its extraction holds 1436 fF of wiring capacitance, and the hand bound of its cross-subset coupling is 0.13 LSB at N = 2 (doc/cdac_array.md). signoff/crossed.toml ends in SIGNOFF PASS, with subset_weights at 0.27 % over 20 samples at fs, 1.62 V and 0 C. signoff/okeweave.toml ends in SIGNOFF OPEN, and every row that it leaves open is listed in signoff/pending.
 
-In the same run the power splits into 116 uW from VDDA, 9.0 uW from VREFP,
-0.6 uW from VCM and none from VREFN. Block runs at tt on the schematic
-(`signoff sim signoff/okeweave.toml BENCH --corner tt`) put 93.2 uW of it in the
-switch drivers and boosted joins (switch_power bench), over their 80 uW share of
-the budget, and 34.1 uW in the comparator (comparator_timing bench). At fast the quiet ripple run
-reads code 223 where 224 is ideal, so its 1 LSB shift is a conversion moving
-back to 224.
+![cdac_array layout](doc/plots/cdac_array.png)
 
-The drawn array passes DRC in Magic's full rules and in the kit's KLayout
-deck, and LVS matches its schematic. Its extraction holds 1436 fF of wiring
-capacitance. The hand bound of its cross-subset coupling is 0.13 LSB at N = 2
-(doc/cdac_array.md).
+In the same run the power at N = 1 splits into 134.4 uW from VDDA, 16.3 uW from VREFP, 1.1 uW from VCM and none from VREFN. Block runs at tt (`signoff sim signoff/okeweave.toml BENCH --corner tt`, doc/switches.md) put 103.6 uW of it in the switch drivers and boosted joins (switch_power bench), over their 80 uW share of the budget, and 34.1 uW in the comparator (comparator_timing bench).
 
-signoff/pending lists every row that is not met yet and every part that is not
-built yet, each with its reason. The planted fault dummy_at_vcm (tests/faults)
-wires subset D's dummy unit to VCM inside the array, in the schematic and in the
-layout script, and fails subset_weights.
-The layout fault strap_over_c widens the B strap over subset C's units in
-place of a shield. LVS still matches, and subset_weights fails on the
-extraction.
+The crossed corners (slow against fast devices, supply and temperature against the process, and the passives at their opposite ends) are recorded in doc/crossed_corners.md, with the device voltages of one N = 4 window at fast. Both are make targets outside CI (`make crossed`, `make device-voltages`).
+
+signoff/pending lists every row that is not met yet and every part that is not built yet, each with its reason. The planted fault dummy_at_vcm (tests/faults) wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.38 % in the clean-clone run). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield. LVS still matches, and subset_weights fails on the extraction (0.96 to 1.45 %).
+
+### Known limits
+
+- On the extracted array the range-end windows convert about 0.3 to 0.4 LSB toward the centre of the range, at every corner, where the schematic array converts them ideally (convert_n4 at tt: 0.87 LSB on the extraction against 0.37 LSB with `--schematic`).
+- The device_voltages run at fast finds 526 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk, most of them by less than 50 mV of edge overshoot, and at most 2.43 V on the junctions of the devices that sit on the boosted join gates (doc/switches.md, signoff/pending).
+- At fs, 1.62 V and 85 C the comparator kick that follows the DAC state is 0.111 LSB, over the 0.1 LSB share of the code-error budget, while the codes there stay within 0.57 LSB (doc/crossed_corners.md).
+- The switch drivers take 103.6 uW at tt against an 80 uW share of the power budget.
+- A high comparator decision raises the next trip point by up to 0.7 mV (fast, 85 C, 1.98 V), so the trim bench takes the centre of the band of mixed decisions.
 
 ## Set-up
 
 You need the tools of this machine on PATH: ngspice 45 with d_cosim and Icarus
 support, xschem, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy
-and pytest, and the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default, with
+and pytest, Magic, Netgen and KLayout for the drawn array, and the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default, with
 `PDK=sky130A`). Sign-off uses the `signoff` command, which this project needs
 and does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failure is listed in
@@ -98,8 +82,9 @@ The two commands are these.
 | Command | What it does |
 |---|---|
 | `make sim` | builds everything and runs the modes bench at typical, then prints the codes of all three modes against the ideal |
-| `make check` | builds everything, runs the unit tests with pytest, then `signoff run signoff/cdac_array.toml` and `signoff run signoff/okeweave.toml` |
-| `make layout` | draws cdac_array with layout/cdac_array.tcl into build/layout/cdac_array.gds (part of `make all`) |
+| `make check` | builds everything, runs the unit tests with pytest, then `signoff run` on signoff/cdac_array.toml, signoff/crossed.toml and signoff/okeweave.toml |
+
+Other targets are `make layout` (draws cdac_array into build/layout/cdac_array.gds, part of `make all`), `make crossed` and `make device-voltages` (records outside CI, doc/crossed_corners.md), `make unit-check` and `make plot-layout` (doc/cdac_array.md).
 
 CI runs `.ci/run`, which installs what it uses, runs `make check` and prints
 signoff/pending.
@@ -114,34 +99,29 @@ signoff/pending.
 | rtl/ | okeweave_ctrl |
 | benches/ | ngspice decks, the co-simulation wrapper and the shared bench sources |
 | okeweave/ | Python stimulus and measurement code used by the benches |
-| scripts/ | drawing scripts for generated schematics, the case writer and plot scripts |
+| scripts/ | drawing scripts for generated schematics, the case writer, the crossed-corner runner and plot scripts |
 | tests/ | pytest tests, case tables (tests/cases) and planted faults (tests/faults) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (okeweave, cdac_array and the mended crossing in crossed), the locked limits and the pending list |
 | doc/ | design notes, the design review, failures and attempts |
 
 ## Simulation time
 
-The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU.
-The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in
-their own decks. Two runs of `signoff sim signoff/okeweave.toml convert_n1 --corner tt` on the
-schematic, one at each tolerance, gave the same eight codes in 7.5 and 24.8
-minutes. The CPU times below come from the clean-clone run.
+The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, kick, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a sine, because it only feeds the controller's bridge, and the edges of a pulse source made more than a quarter of all time steps breakpoints. convert_n1 at tt on the schematic array gave the same eight codes with either clock, in 4.8 and 6.0 CPU-minutes.
 
-| Bench | Simulated time | CPU time a run, tt (clean-clone run, 8 jobs at once) | Runs in CI |
-|---|---|---|---|
-| convert_n1 | 0.93 us | 6.8 min | 3 |
-| convert_n2 | 1.33 us | 6.5 min | 3 |
-| convert_n4 | 1.73 us | 6.1 min | 3 |
-| modes | 2.33 us | 11.3 min | 1 |
-| ripple | 2 x 0.93 us | 13.8 min | 3 |
-| power | 1.16 us | 8.4 min | 1 |
-| trim | 10 to 15 transients, 43 to 88 frames of 10 ns | 8.3 s at tt, 10.6 s at slow, 9.6 s at fast (separate runs, 3 jobs at once) | 195 |
-| weights | 0.25 us, array alone | 4.7 s on the extraction (slow) | 20 (okeweave) and 60 (cdac_array), and again under each fault |
+The clean-clone run of `.ci/run` took 16.5 minutes on 8 cores and 95 CPU-minutes in all (user and system time of the whole script). The table gives each bench's time a run in that run, taken from its run folder, with one run a core, so the wall time of a run stands for its CPU time.
 
-The cost follows the conversions more than the simulated time: about 45 s a
-conversion and 15 s a slot without one, so the rate runs from 0.14 us per
-CPU-minute at N = 1 to 0.29 us at N = 4. The whole run needed about 140
-CPU-minutes, and the clean-clone run of `.ci/run` took 30 minutes on 8 cores.
-That run had the earlier trim bench at 6 s a run, so the trim search adds
-about 12 CPU-minutes to it. A trim frame costs about 0.2 s of CPU, most of it
-in the edges of the refresh, trim step and clock.
+| Bench | Simulated time | Time a run (clean-clone run) | Runs in CI | Total |
+|---|---|---|---|---|
+| convert_n1 | 0.93 us | 3.1 min | 3 | 9.3 min |
+| convert_n2 | 1.33 us | 2.9 min | 3 | 8.7 min |
+| convert_n4 | 1.73 us | 2.5 min | 3 | 7.4 min |
+| modes | 2.33 us | 5.0 min | 1 | 5.0 min |
+| ripple | 2 x 0.93 us | 6.3 min | 3 | 18.8 min |
+| power | 1.16 us | 4.0 min | 1 | 4.0 min |
+| kick | 15 ns, comparator on the joined array | 31 s | 3 | 1.5 min |
+| trim | 10 to 15 transients, 43 to 88 frames of 10 ns | 8.2 s | 195 | 26.6 min |
+| weights (okeweave) | 0.25 us, extracted array alone | 4.0 s | 20, and 20 under dummy_at_vcm | 2.6 min, fault runs counted at the same time a run |
+| weights (cdac_array) | the same | 4.4 s | 60, and 60 under strap_over_c | 8.8 min, likewise |
+| weights (crossed) | the same | 3.9 s | 20 | 1.3 min |
+
+The rest of the 95 CPU-minutes goes to the unit tests (37 s), the layout, DRC, LVS and extraction, and the post scripts. By the CPU total, a machine with 2 cores needs about 50 minutes for the same work.
