@@ -198,11 +198,15 @@ foreach net $bnets {
 
 # ---------------------------------------------------------------- top plates
 # met3 buses north of the ring; straps land by via3, risers leave by via3
-# The buses of C and D (columns 4 to 11) lie south of a VCM shield bus, those
-# of A and B (sampled in the other slot at N = 2) north of it. The straps of A
-# and B rise from the outer columns, clear of the C and D buses, and only the
-# four C and D risers cross the A and B buses.
-set tnets {TPC TPD TNC TND VCM TPA TPB TNA TNB}
+# The buses of C and D (columns 4 to 11) lie south of the A and B buses. At
+# N = 4 every subset samples in its own slot, so a VCM bus separates each
+# subset's pair of buses from the next; side by side, two subsets' buses
+# coupled by 1 to 4 fF and cost the range ends 0.3 LSB. The P and N buses of
+# one subset may touch, because their charge is taken at the same instant.
+# D lies south of C and B south of A, so that no C strap crosses a D bus and
+# only the A strap of column 14 crosses a B bus. The risers of D, B and C
+# still cross the buses north of them.
+set tnets {TPD TND VCM TPC TNC VCM TPB TNB VCM TPA TNA}
 # switch slices sit in the gaps between columns; gap g has its riser at 2.9 + 3.8 g
 set slicegap {TPA 0 TPB 1 TPC 4 TPD 5 TNC 6 TND 7 RSTP 8 RSTN 9 TNA 13 TNB 14}
 proc gapx {g} { return [expr {1.53 + 3.8*$g}] }
@@ -241,8 +245,8 @@ foreach net $tnets {
 }
 
 # ---------------------------------------------------------------- switches
-set Ysw 78.0
-set Yl 83.0
+set Ysw 80.0
+set Yl 85.0
 # TCP and TCN each run between two VCM lines, away from the gate lines, so
 # that a gate edge reaches both alike (the gate strips cross both)
 set lines {VCM TCP VCM1 TCN VCM2 TOPG0 TOPG1 TOPG2 TOPG3 JOINP JOINN RSTG}
