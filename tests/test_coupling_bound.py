@@ -28,6 +28,35 @@ def test_wrong_slot(a, b, side):
     assert coupling_bound.wrong_slot(x, y) == side
 
 
+@pytest.mark.parametrize("a, b, side", [
+    ("TPA", "TPB", "P"),     # every subset in its own slot at N = 4
+    ("TNA", "TPB", "P"),
+    ("TNC", "TND", "N"),
+    ("TNA", "TPA", None),    # one subset, one instant
+    ("TCP", "TPC", "P"),     # C moves before the converting slot
+    ("TCP", "TPD", None),
+])
+def test_wrong_slot_n4(a, b, side):
+    x, y = sorted((a, b))
+    assert coupling_bound.wrong_slot(x, y, 4) == side
+
+
+def test_signed_bound_n4(tmp_path, capsys):
+    netlist = tmp_path / "cdac_array.spice"
+    netlist.write_text(
+        ".subckt cdac_array TPA TPB TNA TNB\n"
+        "C0 TPA TPB 3f\n"
+        "C1 TNA TPB 2f\n"
+        "C2 TNA TNB 1f\n"
+        ".ends\n")
+    assert coupling_bound.main(["x", str(netlist)]) == 0
+    out = capsys.readouterr().out
+    # A moves: 3 fF and 1 fF onto its own sides, 2 fF onto the other side
+    assert "moving subset A: +2.00 fF net over both sides" in out
+    per_ff = 0.6e-15 / 1.3e-12 / 9.375e-3
+    assert f"with the sides' signs: 2.60 fF, {2.6 * per_ff:.3f} LSB at N = 4" in out
+
+
 def test_values_and_bound(tmp_path, capsys):
     netlist = tmp_path / "cdac_array.spice"
     netlist.write_text(
