@@ -318,3 +318,36 @@ Schematic fault no longer reached the benches
    makes the same change in the layout script too: the unit's plate goes up
    to the VCM shield by a via3, and the via2 to its track is left out. The
    patched copy passes DRC and LVS, and the fault reads 2.36 % at tt.
+
+Range-end codes lost to the top-plate buses at N = 4
+   On the extracted array, convert_n4 read 254 and 2 for the windows at y =
+   +1.19409 V and -1.18420 V, where the schematic array reads the ideal 255
+   and 1 (code_error_lsb 0.87 against 0.37 at tt). That is a gain about 0.3 %
+   low. The buses of A and B, and those of C and D, ran side by side in the
+   order TPA TPB TNA TNB, which coupled TNA to TNB by 3.9 fF, TPA to TPB by
+   3.0 fF and TNC to TND by 1.5 fF. The buses had been placed for N = 2, where
+   those pairs sample in the same slot. At N = 4 every subset samples in its
+   own slot. A's top plate moves when its bottom plates return to VCM, while
+   B's is still held at VCM, so B keeps a charge against A's sample and the
+   range ends move toward the centre. The couplings between the P and N top
+   plates of one subset (5 to 5.6 fF) were the other large terms. They are
+   taken at one instant and only load the difference. Runs of convert_n4 at tt
+   on edited copies of the extraction, each named by a scratch configuration
+   in place of the layout key, showed it. The unedited copy reads 254 and 2.
+   With all 28 top-to-top capacitors removed, and with only the 24 between
+   different subsets removed, the range-end windows read 255 and 1, and both
+   runs gave the same four codes. The charges that the couplings left on the
+   top plates, taken from the simulated top-plate voltages, come to 0.24 LSB
+   toward the centre at both range ends, mostly on side N. The buses now lie
+   in pairs, the P and N bus of one subset side by side, with a VCM bus
+   between each pair and the next (D, C, B and A from the array outwards), and
+   the cell is 2 um taller. No coupling between top plates of different
+   subsets is above 0.73 fF, and the bound of the cross-slot coupling with the
+   sides' signs is 0.13 LSB at N = 4. On the extraction, convert_n4 now reads
+   255 and 1 at the range ends at tt and slow. Its code_error_lsb of 0.63
+   there comes from window 0 (y = -0.18630 V, 107 for 108), which reads the
+   same in both runs without the top-plate couplings. At fast the range ends
+   read 254 and 2 (0.87), as they do on the schematic array and on the
+   extraction without any coupling between top plates of different subsets, so
+   that loss does not come from the array. convert_n2 reads 0.62 at tt and
+   slow and 0.70 at fast, the same as before the change at tt.

@@ -49,7 +49,7 @@ every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and
 | trim_range: smaller end of the trim range | at least 45 mV | 47.55 | 47.55 | 47.05 | met |
 | offset_untrimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C (reported) | none | -15.9 to 17.1 | -15.7 to 16.7 | -16.1 to 17.8 | reported |
 | offset_trimmed: the same runs, code searched at 1.8 V and 27 C | at most 5 mV | 3.23 | 3.31 | 3.02 | met |
-| subset_weights: 20 mismatch samples | at most 0.8 % | 0.046 | 0.045 | 0.047 | met on the extracted array (`signoff run signoff/cdac_array.toml`) |
+| subset_weights: 20 mismatch samples | at most 0.8 % | 0.043 | 0.043 | 0.044 | met on the extracted array (`signoff run signoff/cdac_array.toml`) |
 | ripple: largest code shift, 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 1 | met |
 | power: VDDA and the three reference pins, N = 1 | at most 200 uW | 125.7 | | | met |
 | sndr, agreement, ncc | | | | | open: the model is not built yet |
@@ -71,9 +71,10 @@ reads code 223 where 224 is ideal, so its 1 LSB shift is a conversion moving
 back to 224.
 
 The drawn array passes DRC in Magic's full rules and in the kit's KLayout
-deck, and LVS matches its schematic. Its extraction holds 1436 fF of wiring
-capacitance. The hand bound of its cross-subset coupling is 0.13 LSB at N = 2
-(doc/cdac_array.md).
+deck, and LVS matches its schematic. Its extraction holds 1449 fF of wiring
+capacitance. With the sides' signs, the bound of its cross-subset coupling is
+0.07 LSB at N = 2 and 0.13 LSB at N = 4 ("The drawn capacitor array", section
+"Cross-subset coupling: the hand bound").
 
 signoff/pending lists every row that is not met yet and every part that is not
 built yet, each with its reason. The planted fault dummy_at_vcm (tests/faults)

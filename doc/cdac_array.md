@@ -21,7 +21,7 @@ scripts/plot_cdac_array.py draws the picture from the built GDS
 |---|---|---|
 | `make layout` | writes build/layout/cdac_array.gds (part of `make all`; the GDS is never committed) | 2 s |
 | `signoff extract signoff/cdac_array.toml cdac_array` | LVS match and capacitance extraction, written to build/extracted/cdac_array.spice | 3 s |
-| `signoff run signoff/cdac_array.toml` | DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, subset_weights at three corners with 20 samples each, and the fault | 2 min on 8 cores, 8.5 CPU-minutes |
+| `signoff run signoff/cdac_array.toml` | DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, subset_weights at three corners with 20 samples each, and the fault | 3.3 min with `-j 3`, 9.1 CPU-minutes |
 | `signoff sim signoff/cdac_array.toml weights --corner slow` | the weights bench on the extraction alone | 50 s |
 | `make unit-check` | extracts one unit with and without a strap (see below) | 2 s |
 | `python3 scripts/coupling_bound.py` | the cross-slot coupling bound in LSB, from the extraction and the hand terms | 1 s |
@@ -44,11 +44,11 @@ the capm of unit (column 0, row 0).
 | South ring row | -4.6 to -1.8 | dummy units on a met3 ring (VCM) |
 | Units | 0 to 62 | 16 columns at 3.8 um and 16 rows at 4.0 um, with 2 x 2 um capm |
 | North ring row | 63.8 to 66.6 | dummy units; the straps cross them beside the dummies' contacts |
-| Top-plate buses | 67.6 to 76.2 | met3: TPC TPD TNC TND, then a VCM shield bus, then TPA TPB TNA TNB |
-| Tap and switches | 76.2 to 82.5 | substrate tap to VSS, then 18 nfet_01v8 |
-| Gate and TC lines | 83.0 to 89.9 | met2: VCM TCP VCM TCN VCM TOPG0..3 JOINP JOINN RSTG |
+| Top-plate buses | 67.6 to 78.2 | met3: TPD TND, VCM, TPC TNC, VCM, TPB TNB, VCM, TPA TNA |
+| Tap and switches | 78.2 to 84.5 | substrate tap to VSS, then 18 nfet_01v8 |
+| Gate and TC lines | 85.0 to 91.9 | met2: VCM TCP VCM TCN VCM TOPG0..3 JOINP JOINN RSTG |
 
-The cell is 67.8 x 111.9 um (7588 um²).
+The cell is 67.8 x 113.9 um (7724 um²).
 
 ### Units and spacing
 
@@ -103,11 +103,17 @@ subset (11.45 fF a subset and side).
 A strap is 0.71 um wide and covers only its own column's contacts, so it
 crosses no unit of another subset. North of row 15 it narrows to 0.6 um, passes
 over the north dummy unit beside that unit's contact, and lands by via3 on its
-met3 bus. The buses of C and D (columns 4 to 11) lie nearest the array. A VCM
-bus follows, then the buses of A and B. The A and B straps rise from the outer
-columns and cross no C or D bus. Only the four C and D risers cross the A and
-B buses, and the buses are 0.3 um wide there. Each bus rises to its top[k] and
-join pair on a 0.4 um met4 riser that ends in a via stack down to met1.
+met3 bus. The buses lie in pairs, the P and N bus of one subset side by side,
+with a VCM bus between each pair and the next. At N = 4 every subset samples
+in its own slot, so no bus may run beside a bus of another subset (see the
+bound below). The P and N buses of one subset take their charge at the same
+instant and may touch. From the array outwards the pairs are D, C, B and A.
+The C and D buses span only columns 4 to 11, so the A and B straps rise
+outside them, and with D nearest the array no C strap crosses a D bus. With
+B south of A, only the A strap of column 14 crosses a B bus. The risers of D,
+C and B still cross the buses north of them, and the buses are 0.3 um wide
+there. Each bus rises to its top[k] and join pair on a 0.4 um met4 riser that
+ends in a via stack down to met1.
 
 ### Switches
 
@@ -136,10 +142,12 @@ on VCM, which signoff's LVS drops, so the schematic does not list them.
 | Magic DRC, full rules | 0 |
 | KLayout DRC, kit deck | 0 |
 | LVS | match, unique |
-| Wiring capacitance (pex, cdac_array.wiring_fF) | 1436 fF |
+| Wiring capacitance (pex, cdac_array.wiring_fF) | 1449 fF |
 | of which each subset's strap over its own plates (an artefact, see below) | 11.45 fF a subset and side, 91.6 fF in all |
 | extracted bottom plate of one subset to the top plate of another, wrong slot | 0.004 fF (BPC16 to TPB) |
-| top plate to top plate or to TC, wrong slot | 1.29 fF on side P, 1.09 fF on side N (list from scripts/coupling_bound.py) |
+| top plate to top plate or to TC, wrong slot at N = 2 | 1.36 fF on side P, 1.09 fF on side N (list from scripts/coupling_bound.py) |
+| the same at N = 4, where every subset has its own slot | 2.75 fF on side P, 2.78 fF on side N, none above 0.73 fF |
+| top plate to top plate of the same subset, other side | 5.4 to 8.8 fF (TND-TPD to TNA-TPA), no term |
 
 Most of the wiring capacitance lies between nodes that are driven. The
 bottom-plate tracks couple to each other and to the substrate (up to 16 fF
@@ -173,68 +181,89 @@ different slots (see below).
 
 ## Cross-subset coupling: the hand bound
 
-At N = 2, A and B sample in slot 1 and C and D in slot 2. A coupling puts a
-term of the wrong slot's sample into y when one end moves while the other end
-floats or is held at VCM and later let go. There are three such cases:
+At N = 2, A and B sample in slot 1 and C and D in slot 2. At N = 4 each subset
+samples in its own slot, A first. A coupling puts a term of another slot's
+sample into y when one end moves while the other end floats or is held at VCM
+and later let go. There are three such cases, for any two subsets of
+different slots:
 
-1. A bottom plate of C or D couples to a top plate of A or B, which floats
-   from slot 1 on.
-2. A top plate of A or B couples to a top plate of C or D. A's top plate moves
-   when its bottom plates return to VCM in cycle 1. C's top plate is still held
-   at VCM and keeps the charge when it opens.
-3. A top plate of A or B couples to TC, which tc_reset holds until the
-   converting slot.
+1. A bottom plate of the later subset couples to a top plate of the earlier
+   one, which floats from its own slot on.
+2. A top plate of the earlier subset couples to a top plate of the later one.
+   The earlier top plate moves when its bottom plates return to VCM in
+   cycle 1. The later one is still held at VCM and keeps the charge when it
+   opens.
+3. A top plate of a subset that samples before the converting slot couples to
+   TC, which tc_reset holds until that slot.
 
-Each femtofarad on one side moves that side's joined node by at most
-0.6 V × 1 fF / 1.30 pF = 0.46 mV, which is 0.049 LSB. The two sides add in the
-worst case, so a coupling drawn alike on both sides costs about 0.1 LSB per
-femtofarad, as the architecture (section "Drawn array") says.
+A coupling between two plates of the same side gives the term the sign that
+opposes the earlier sample, so at the ends of the range it reads as a gain
+loss. Each femtofarad on one side moves that side's
+joined node by at most 0.6 V × 1 fF / 1.30 pF = 0.46 mV, which is 0.049 LSB.
+The worst case adds every term of both sides, so a coupling drawn alike on
+both sides costs about 0.1 LSB per femtofarad, as the architecture (section
+"Drawn array") says. The P and N top plates of one subset move in opposite
+directions, so a coupling from one subset's P plate to another subset's N
+plate subtracts. Only the sign of each subset's sample is free, and the bound
+with the sides' signs adds the net of each moving subset's terms. A coupling
+between the P and N top plates of one subset is taken at one instant and only
+loads the difference, so it is no term at all. "Design failures", section
+"Drawn array", gives the run that shows it.
 
 Terms that the extraction cannot show, from the layout's dimensions:
 
 - Straps over units of another subset: none. Every strap covers only its own
   column's contact half, and the narrow runs north cross only dummy units,
   whose plates are both on VCM. 0 fF.
-- Capm edges across the B|C boundaries. This is the only boundary where two
-  subsets of different slots meet, at columns 3|4 and 11|12 on side P. There
-  the edge of one column's capm faces the other column's met3 plate across
-  s = 1.6 um, over 16 units × 2 um = 32 um of edge at each boundary. Without
-  shielding, coplanar strips of about 2 um at that gap couple by
-  ε_ox·K(k′)/K(k) ≈ 0.059 fF/um (k = s/(s + 2w)). That gives 1.9 fF a boundary
-  and 3.8 fF a side, as an upper bound. The VCM shield lies 0.39 um above the
-  met3 over the whole gap, and the capm's own plate reaches 0.2 um beyond it
-  below. Above a ground plane at height h, coplanar conductors at gap s ≫ h
-  couple by about (ε/π)·(2h/s)² = 0.0021 fF/um. Both boundaries then give
-  0.13 fF, or 0.15 fF a side rounded up, and it is counted for both sides. For
-  comparison, Magic reports the same shield cutting a met4 strap's coupling to
-  the neighbouring met3 from 0.37 fF to 0.004 fF.
+- Capm edges across the boundaries of two subsets. At N = 2 these are only
+  the B|C boundaries at columns 3|4 and 11|12, on side P. At N = 4 every
+  boundary of two subsets counts: 1|2, 3|4 and 5|6 and their mirrors, two on
+  side P and four on side N. At such a boundary the edge of one column's capm
+  faces the other column's met3 plate across s = 1.6 um, over
+  16 units × 2 um = 32 um of edge. Without shielding, coplanar strips of about
+  2 um at that gap couple by ε_ox·K(k′)/K(k) ≈ 0.059 fF/um
+  (k = s/(s + 2w)), which gives 1.9 fF a boundary as an upper bound. The VCM
+  shield lies 0.39 um above the met3 over the whole gap, and the capm's own
+  plate reaches 0.2 um beyond it below. Above a ground plane at height h,
+  coplanar conductors at gap s ≫ h couple by about (ε/π)·(2h/s)² =
+  0.0021 fF/um, so 0.065 fF a boundary. The bound counts 0.15 fF a side at
+  N = 2 and 0.3 fF a side at N = 4. For comparison, Magic reports the same
+  shield cutting a met4 strap's coupling to the neighbouring met3 from
+  0.37 fF to 0.004 fF.
 
 Terms that the extraction shows, with metal only and no capm between, so they
-hold in silicon too (the largest first):
+hold in silicon too (the largest first, at N = 4):
 
-| Coupling | fF |
-|---|---|
-| TPB to TPC (bus ends and the 3\|4 boundary) | 0.256 |
-| TCN to TNB, TCP to TPA and TPB, TCN to TNA (the join slices) | 0.22 each |
-| TNB to TND, TPC, TNC, TPD (C and D risers over the TNB bus) | 0.11 each |
-| other A or B top plates to C or D top plates (risers over buses) | 0.07 each, 12 pairs |
+| Coupling | fF | Where |
+|---|---|---|
+| TNA to TNB | 0.73 | the A strap of column 14 over the TNB bus, beside the TNB riser |
+| TNC to TPD, TNC to TND, TPC to TPD | 0.47, 0.40, 0.28 | D risers over the C buses |
+| TPB to TPC | 0.33 | bus ends and the 3\|4 boundary (also at N = 2) |
+| TNA to TPB, TNB to TPA, TPA to TPB | 0.29, 0.26, 0.14 | B risers over the A buses |
+| TCP and TCN to the top plates of their side | 0.22 each | the join slices |
+| other pairs of subsets | 0.07 to 0.11 each | risers over buses |
 
-| Part of the bound | fF, both sides |
-|---|---|
-| extracted, side P | 1.29 |
-| extracted, side N | 1.09 |
-| hand: capm edges, 0.15 a side | 0.30 |
-| hand: straps over other subsets | 0 |
-| **total** | **2.68 fF, 0.13 LSB** |
+`python3 scripts/coupling_bound.py` lists them all and sums them:
+
+| Part of the bound | N = 2 | N = 4 |
+|---|---|---|
+| extracted, side P | 1.36 fF | 2.75 fF |
+| extracted, side N | 1.09 fF | 2.78 fF |
+| hand: capm edges, both sides | 0.30 fF | 0.60 fF |
+| hand: straps over other subsets | 0 | 0 |
+| **worst case, every term adding** | **2.75 fF, 0.135 LSB** | **6.12 fF, 0.302 LSB** |
+| **with the sides' signs** | **1.40 fF, 0.069 LSB** | **2.59 fF, 0.128 LSB** |
 
 The code-error budget holds 0.3 LSB for subset weights and cross-subset
-coupling. The subset weights on the extraction take up to 0.047 %, so
-ε·1.13 V = 0.06 LSB. The coupling bound adds 0.13 LSB, for 0.19 LSB in all.
-The model should carry the coupling as a wrong-slot term of 0.13 LSB at full
-scale at N = 2, and less at N = 4, where each term lands on one subset of
-four. The benches cannot show this term. The weights bench opens all top
-plates at once, so it sees only case 1, and the whole-converter benches see
-the metal part only.
+coupling. The subset weights on the extraction take up to 0.044 %, so
+ε·1.13 V = 0.05 LSB. With the sides' signs the coupling adds 0.07 LSB at
+N = 2 and 0.13 LSB at N = 4, for at most 0.18 LSB in all. The worst case, which
+ignores the signs, would be 0.35 LSB at N = 4. The model should carry the
+coupling as a wrong-slot term of 0.07 LSB at full scale at N = 2 and 0.13 LSB
+at N = 4. The weights bench cannot show this term, because it opens all top
+plates at once and sees only case 1. The whole-converter benches see the
+metal part. Their range-end windows at N = 4 lost 0.3 to 0.4 LSB to it before
+the buses were separated.
 
 ## Subset weights on the extraction
 
@@ -249,16 +278,16 @@ NMOS that holds the capacitor under TC (1.8 kΩ), after a 0.3 ns edge, with
 
 | Corner | Worst of 20 samples | Least |
 |---|---|---|
-| tt | 0.046 % | 0.006 % |
-| slow | 0.045 % | 0.006 % |
-| fast | 0.047 % | 0.006 % |
+| tt | 0.043 % | 0.007 % |
+| slow | 0.043 % | 0.007 % |
+| fast | 0.044 % | 0.008 % |
 
 The limit is 0.8 %. On the schematic array the same bench gives 0.069 %
 worst at slow. With VDD on the join gates, 7 of 60 schematic runs missed the
 limit. One run takes 4.7 s of CPU on the extraction (ngspice, slow, one
-sample). The 60 runs of the row took 54 s on 8 cores, and the whole
-`signoff run signoff/cdac_array.toml` with the fault took 2 minutes
-(8.5 CPU-minutes).
+sample). With `-j 3` the 60 runs of the row took 99 s, and the whole
+`signoff run signoff/cdac_array.toml -j 3` with the fault took 3.3 minutes
+(9.1 CPU-minutes).
 
 ## The planted fault
 
@@ -267,7 +296,7 @@ over the free halves of the B and C columns, in place of the VCM shield, as a
 designer might do to lower the strap's resistance. The patched script still
 builds, passes DRC in both decks, and matches in LVS, because the strap is
 only wire of TPB. The extraction then holds 14.3 fF from BPC to TPB, and
-subset_weights reads 0.96 to 1.45 % in all 60 runs (limit 0.8 %). In silicon
+subset_weights reads 0.94 to 1.46 % in all 60 runs (limit 0.8 %). In silicon
 the same strap would couple B's top plate to C's capm, a wrong-slot term of
 about 0.7 LSB at N = 2.
 
@@ -276,11 +305,9 @@ about 0.7 LSB at N = 2.
 - The extracted units are 4.5 % larger than the kit's. This is the
   strap-over-capm artefact above, and it is the same on every unit.
 - The capm-edge term is a hand estimate. No field solver was run.
-- Top plates couple by 4 to 6 fF between the two sides of the same subset,
-  and by up to 5 fF between A and B or between C and D. Both pairs sample in
-  the same slot. The first is a differential load on the joined nodes, and the
-  second only moves charge between plates that are joined. Neither adds a
-  wrong-slot term.
+- Top plates couple by 5.4 to 8.8 fF between the two sides of the same
+  subset, whose buses lie side by side. That is a differential load on the
+  joined nodes and adds no term.
 - The gate-line couplings of TCP and TCN differ by 0.19 fF (JOIN) and
   0.14 fF (RSTG). That is a fixed offset of well under 0.1 LSB, which the trim
   takes out.
