@@ -350,4 +350,12 @@ Range-end codes lost to the top-plate buses at N = 4
    read 254 and 2 (0.87), as they do on the schematic array and on the
    extraction without any coupling between top plates of different subsets, so
    that loss does not come from the array. convert_n2 reads 0.62 at tt and
-   slow and 0.70 at fast, the same as before the change at tt.
+   slow and 0.70 at fast, the same as before the change at tt. The range ends
+   keep little margin on the extraction. On the changed layout at tt, removing
+   the capacitance from each top plate to VCM and VSS (17 to 23 fF a plate)
+   brings back 254 and 2, and removing the straps over their own plates (the
+   extraction artefact) gives 255 and 2. Capacitance to a fixed node, or to a
+   node that both samples and switches, should cancel from the gain, so a part
+   of the range-end error that follows the top plates' total capacitance is
+   not explained yet. Removing the couplings to the gate lines, or giving the
+   array's switches the schematic's junction areas, moved no code.
