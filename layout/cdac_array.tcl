@@ -204,8 +204,8 @@ foreach net $bnets {
 # coupled by 1 to 4 fF and cost the range ends 0.3 LSB. The P and N buses of
 # one subset may touch, because their charge is taken at the same instant.
 # D lies south of C and B south of A, so that no C strap crosses a D bus and
-# only the A strap of column 14 crosses a B bus. The risers of D, B and C
-# still cross the buses north of them.
+# only the A strap of column 14 crosses a B bus. The risers of D, C and B
+# still cross the buses north of them, on 0.3 um bus sections.
 set tnets {TPD TND VCM TPC TNC VCM TPB TNB VCM TPA TNA}
 # switch slices sit in the gaps between columns; gap g has its riser at 2.9 + 3.8 g
 set slicegap {TPA 0 TPB 1 TPC 4 TPD 5 TNC 6 TND 7 RSTP 8 RSTN 9 TNA 13 TNB 14}
@@ -245,6 +245,7 @@ foreach net $tnets {
 }
 
 # ---------------------------------------------------------------- switches
+# switch row and lines clear of the eleven buses (the last ends at 78.2)
 set Ysw 80.0
 set Yl 85.0
 # TCP and TCN each run between two VCM lines, away from the gate lines, so
