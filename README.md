@@ -37,19 +37,19 @@ The table below comes from one run of `.ci/run` on a clean clone (the `signoff r
 | function_typical: modes bench, worst code error (10 windows, every mode change, mode 3) | at most 1.5 LSB | 0.47 | | | extracted array | met |
 | codes_n1: 8 windows at N = 1, four of them within 2 LSB of the range ends | at most 1.5 LSB | 0.57 | 0.57 | 0.57 | extracted array | met |
 | codes_n2: 6 windows at N = 2, two at the range ends | at most 1.5 LSB | 0.62 | 0.62 | 0.70 | extracted array | met |
-| codes_n4: 4 windows at N = 4, two at the range ends | at most 1.5 LSB | 0.87 | 0.87 | 0.87 | extracted array | met |
+| codes_n4: 4 windows at N = 4, two at the range ends | at most 1.5 LSB | 0.63 | 0.63 | 0.87 | extracted array | met |
 | offset_trimmed: 16 samples at 1.62 and 1.98 V and 0 and 85 C, code searched at 1.8 V and 27 C | at most 5 mV | 3.73 | 3.81 | 3.19 | schematic | met |
 | offset_untrimmed: the same runs (reported) | none | -16.7 to 17.9 | -16.0 to 16.7 | -17.3 to 18.8 | schematic | reported |
 | trim_range: smaller end of the trim range | at least 45 mV | 47.55 | 47.55 | 47.05 | schematic | met |
-| subset_weights (okeweave): 20 mismatch samples | at most 0.8 % | 0.046 | | | extracted array | met |
-| subset_weights (cdac_array): 20 mismatch samples at each corner | at most 0.8 % | 0.046 | 0.045 | 0.047 | extracted array | met |
+| subset_weights (okeweave): 20 mismatch samples | at most 0.8 % | 0.043 | | | extracted array | met |
+| subset_weights (cdac_array): 20 mismatch samples at each corner | at most 0.8 % | 0.043 | 0.043 | 0.044 | extracted array | met |
 | ripple: largest code shift, 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 0 | extracted array | met |
 | power: VDDA and the three reference pins, N = 1 | at most 200 uW | 151.8 | | | extracted array | met |
 | kick_state: comparator kick that follows the DAC state (reported) | 0.1 LSB budget share | 0.007 | 0.002 | 0.037 | extracted array | printed |
 | sndr, agreement, ncc | | | | | | open: the model is not built yet |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route, logic_power | | | | | | open: the logic bench and the flow are not built yet |
 
-signoff/cdac_array.toml ends in SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. Its extraction holds 1436 fF of wiring capacitance, and the hand bound of its cross-subset coupling is 0.13 LSB at N = 2 (doc/cdac_array.md). signoff/crossed.toml ends in SIGNOFF PASS, with subset_weights at 0.27 % over 20 samples at fs, 1.62 V and 0 C. signoff/okeweave.toml ends in SIGNOFF OPEN, and every row that it leaves open is listed in signoff/pending.
+signoff/cdac_array.toml ends in SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. Its extraction holds 1449 fF of wiring capacitance, and the hand bound of its cross-slot coupling is 0.07 LSB at N = 2 and 0.13 LSB at N = 4 (doc/cdac_array.md). signoff/crossed.toml ends in SIGNOFF PASS, with subset_weights at 0.045 % over 20 samples at fs, 1.62 V and 0 C. signoff/okeweave.toml ends in SIGNOFF OPEN, and every row that it leaves open is listed in signoff/pending.
 
 ![cdac_array layout](doc/plots/cdac_array.png)
 
@@ -57,7 +57,7 @@ In the same run the power at N = 1 splits into 134.4 uW from VDDA, 16.3 uW from 
 
 The crossed corners (slow against fast devices, supply and temperature against the process, and the passives at their opposite ends) are recorded in doc/crossed_corners.md, with the device voltages of one N = 4 window at fast. Both are make targets outside CI (`make crossed`, `make device-voltages`).
 
-signoff/pending lists every row that is not met yet and every part that is not built yet, each with its reason. The planted fault dummy_at_vcm (tests/faults) wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.38 % in the clean-clone run). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield. LVS still matches, and subset_weights fails on the extraction (0.96 to 1.45 %).
+signoff/pending lists every row that is not met yet and every part that is not built yet, each with its reason. The planted fault dummy_at_vcm (tests/faults) wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 % in the clean-clone run). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield. LVS still matches, and subset_weights fails on the extraction (0.94 to 1.46 %).
 
 ### Known limits
 
@@ -108,20 +108,20 @@ signoff/pending.
 
 The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, kick, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a sine, because it only feeds the controller's bridge, and the edges of a pulse source made more than a quarter of all time steps breakpoints. convert_n1 at tt on the schematic array gave the same eight codes with either clock, in 4.8 and 6.0 CPU-minutes.
 
-The clean-clone run of `.ci/run` took 16.5 minutes on 8 cores and 95 CPU-minutes in all (user and system time of the whole script). The table gives each bench's time a run in that run, taken from its run folder, with one run a core, so the wall time of a run stands for its CPU time.
+The clean-clone run of `.ci/run` took 20.4 minutes on 8 cores and 117 CPU-minutes in all (user and system time of the whole script). The table gives each bench's time a run in that run, taken from its run folder, with one run a core, so the wall time of a run stands for its CPU time.
 
 | Bench | Simulated time | Time a run (clean-clone run) | Runs in CI | Total |
 |---|---|---|---|---|
-| convert_n1 | 0.93 us | 3.1 min | 3 | 9.3 min |
-| convert_n2 | 1.33 us | 2.9 min | 3 | 8.7 min |
-| convert_n4 | 1.73 us | 2.5 min | 3 | 7.4 min |
-| modes | 2.33 us | 5.0 min | 1 | 5.0 min |
-| ripple | 2 x 0.93 us | 6.3 min | 3 | 18.8 min |
-| power | 1.16 us | 4.0 min | 1 | 4.0 min |
-| kick | 15 ns, comparator on the joined array | 31 s | 3 | 1.5 min |
-| trim | 10 to 15 transients, 43 to 88 frames of 10 ns | 8.2 s | 195 | 26.6 min |
-| weights (okeweave) | 0.25 us, extracted array alone | 4.0 s | 20, and 20 under dummy_at_vcm | 2.6 min, fault runs counted at the same time a run |
-| weights (cdac_array) | the same | 4.4 s | 60, and 60 under strap_over_c | 8.8 min, likewise |
-| weights (crossed) | the same | 3.9 s | 20 | 1.3 min |
+| convert_n1 | 0.93 us | 4.0 min | 3 | 11.9 min |
+| convert_n2 | 1.33 us | 3.7 min | 3 | 11.1 min |
+| convert_n4 | 1.73 us | 3.2 min | 3 | 9.6 min |
+| modes | 2.33 us | 6.4 min | 1 | 6.4 min |
+| ripple | 2 x 0.93 us | 8.3 min | 3 | 24.9 min |
+| power | 1.16 us | 5.2 min | 1 | 5.2 min |
+| kick | 15 ns, comparator on the joined array | 40 s | 3 | 2.0 min |
+| trim | 10 to 15 transients, 43 to 88 frames of 10 ns | 9.4 s | 195 | 30.6 min |
+| weights (okeweave) | 0.25 us, extracted array alone | 4.2 s | 20, and 20 under dummy_at_vcm | 2.8 min, fault runs counted at the same time a run |
+| weights (cdac_array) | the same | 4.8 s | 60, and 60 under strap_over_c | 9.6 min, likewise |
+| weights (crossed) | the same | 4.6 s | 20 | 1.5 min |
 
-The rest of the 95 CPU-minutes goes to the unit tests (37 s), the layout, DRC, LVS and extraction, and the post scripts. By the CPU total, a machine with 2 cores needs about 50 minutes for the same work.
+The rest of the 117 CPU-minutes goes to the unit tests (44 s), the layout, DRC, LVS and extraction, and the post scripts. By the CPU total, a machine with 2 cores needs about 60 minutes for the same work. An earlier clean-clone run, before the top-plate buses of the array were separated, took 16.5 minutes and 95 CPU-minutes. The trim bench, whose circuit is the same in both, took 8.2 s a run there and 9.4 s here, so part of the difference is the machine.
