@@ -27,7 +27,7 @@ tctrl is the controller's clock-to-output bound that the co-simulation bridges w
 
 ## Results
 
-The figures come from `make crossed` on the merged design of this release: the switches, the input switches, the driver and the comparator as schematics, and the extracted array. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
+The figures come from `make crossed`, with the switches, the input switches, the driver and the comparator as schematics and the array extracted. kick, convert_n1 and weights were run on the final design. The other rows were run just before the array's top-plate buses were separated (doc/failures.rst), a change that their testbenches do not reach or reach only through the array's wiring. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
 
 | Bench | Figure | Bound | ss_1v98_0c | ff_1v62_85c | sf_1v62_0c | sf_1v62_85c | fs_1v62_0c | fs_1v62_85c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -47,28 +47,28 @@ The figures come from `make crossed` on the merged design of this release: the s
 | comparator_timing | decision_time_ns | at most 2 | 0.6914 | 0.7526 | 1.044 | 0.9114 | 0.8982 | 0.8649 | 1.101 | 0.5371 |
 | comparator_timing | decision_time_1mv_ns |  | 0.7758 | 0.8237 | 1.216 | 1.011 | 1.057 | 0.958 | 1.34 | 0.5749 |
 | comparator_timing | power_uw |  | 41.03 | 29.72 | 20.24 | 24.37 | 26.93 | 31.11 | 21.72 | 51.48 |
-| kick | kick_state_lsb | at most 0.1 | -0.05105 | 0.05514 | -0.01219 | 0.008533 | 0.0438 | 0.1114 | 0.002814 | 0.04083 |
+| kick | kick_state_lsb | at most 0.1 | -0.0507 | 0.05478 | -0.01218 | 0.008656 | 0.04386 | 0.1106 | 0.002806 | 0.04068 |
 | trim | offset_trimmed_mv | at most 5 | 2.063 | 1.939 | 1.813 | 1.813 | 1.522 | 1.522 | 1.813 | 1.939 |
 | trim | trim_range_mv | at least 45 | 46.55 | 47.05 | 46.55 | 46.55 | 47.05 | 47.05 | 45.55 | 48.05 |
-| weights | weight_error_pct | at most 0.8 | 0.03943 | 0.0396 | 0.03919 | 0.0392 | 0.03887 | 0.03913 | 0.04081 | 0.03784 |
-| convert_n1 | code_error_lsb | at most 1.5 | 0.5923 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 |
+| weights | weight_error_pct | at most 0.8 | 0.03935 | 0.03929 | 0.03924 | 0.03961 | 0.04047 | 0.04002 | 0.04093 | 0.03853 |
+| convert_n1 | code_error_lsb | at most 1.5 | 0.5923 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5923 |
 
-Every conversion came out, with no sign error, at every crossing. convert_n1 gave the same eight codes at seven of the eight crossings, so the worst code error repeats there. It comes from a window whose ideal value lies near a boundary between two codes.
+Every conversion came out, with no sign error, at every crossing. convert_n1 gave the same worst code error at six of the eight crossings. It comes from a window whose ideal value lies near a boundary between two codes.
 
 ## What failed
 
-- The weights testbench first drove the join gates with VDD rather than at the bootstrap's level. At fs_1v62_0c the worst of four samples then read 0.98 % against the specification's 0.8 %, because a top plate near 1.1 V left its join with little gate drive. The testbench now drives the joins as the macro does (about 0.8 VDDA above TC), and the same crossing reads 0.039 %. The case is kept as the row subset_weights of signoff/crossed.toml, which CI runs with 20 samples.
-- At fs_1v62_85c the part of the comparator kick that follows the DAC state is 0.111 LSB, against the 0.1 LSB share that the code-error budget gives injection and kickback. The VREFP and VREFN bottom-plate switches are matched at the signed-off corners, and fast NMOS with slow PMOS unbalances them. The codes are unaffected at that crossing (0.57 LSB). The figure is listed in signoff/pending.
+- The weights testbench first drove the join gates with VDD rather than at the bootstrap's level. At fs_1v62_0c the worst of four samples then read 0.98 % against the specification's 0.8 %, because a top plate near 1.1 V left its join with little gate drive. The testbench now drives the joins as the macro does (about 0.8 VDDA above TC), and the same crossing reads 0.040 % over four samples. The case is kept as the row subset_weights of signoff/crossed.toml, which CI runs with 20 samples (0.045 % in the clean-clone run).
+- At fs_1v62_85c the part of the comparator kick that follows the DAC state is 0.111 LSB (0.1106 in the final run), against the 0.1 LSB share that the code-error budget gives injection and kickback. The VREFP and VREFN bottom-plate switches are matched at the signed-off corners, and fast NMOS with slow PMOS unbalances them. The codes are unaffected at that crossing (0.57 LSB). The figure is listed in signoff/pending.
 
 ## Device voltages
 
 `make device-voltages` runs `signoff sim signoff/okeweave.toml device_voltages --corner fast`: the whole converter over the arming slot and one N = 4 window at ff, 1.98 V and 85 C, with every node voltage written to a raw file. The post script (`okeweave/devices.py`) walks the netlist for every kit MOSFET and prints the largest magnitude across each pair of its terminals (gate-source, gate-drain, drain-source, drain-bulk and source-bulk). A device above 1.98 V across any of these pairs is a design failure.
 
-The first run found 422 of 701 devices above 1.98 V, and the worst near 2.6 V. The comparator request delay chain swung 0.5 V past both rails, the join bootstrap's capacitor fell to the junction clamp at turn-on, and the comparator's XA and XB nodes dipped to -0.6 V at each clock edge. All three were fixed (doc/failures.rst). The run on the merged design gives the figures below. 526 of 719 devices still exceed 1.98 V, most of them by less than 50 mV of edge overshoot, and they are listed in signoff/pending and in the switch guide.
+The first run found 422 of 701 devices above 1.98 V, and the worst near 2.6 V. The comparator request delay chain swung 0.5 V past both rails, the join bootstrap's capacitor fell to the junction clamp at turn-on, and the comparator's XA and XB nodes dipped to -0.6 V at each clock edge. All three were fixed (doc/failures.rst). The run on the merged design gives the figures below. 524 of 719 devices still exceed 1.98 V, most of them by less than 50 mV of edge overshoot, and they are listed in signoff/pending and in the switch guide.
 
 | Figure | Value (V) |
 |---|---|
-| largest gate-source | 2.106 |
-| largest gate-drain | 2.141 |
-| largest drain-source | 2.104 |
-| largest drain-bulk or source-bulk | 2.428 |
+| largest gate-source | 2.088 |
+| largest gate-drain | 2.149 |
+| largest drain-source | 2.086 |
+| largest drain-bulk or source-bulk | 2.425 |

@@ -138,12 +138,12 @@ The switch driver power at tt is 103.6 uW, which is 23.6 uW over its 80 uW share
 
 The break-before-make gaps are smallest at the fast corner, where the feedback gates switch at half of a 1.98 V supply.
 
-The device_voltages testbench (`signoff sim signoff/okeweave.toml device_voltages --corner fast`, one N = 4 window at ff, 1.98 V and 85 C, on the schematic with the extracted array) still finds 526 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk. Most exceed it by less than 50 mV. The largest are these.
+The device_voltages testbench (`signoff sim signoff/okeweave.toml device_voltages --corner fast`, one N = 4 window at ff, 1.98 V and 85 C, on the schematic with the extracted array) still finds 524 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk. Most exceed it by less than 50 mV. The largest are these.
 
 | Devices | Largest voltage (V) | Cause |
 |---|---|---|
 | MOCP, MOCN, MLFP, MLFN (switch_driver) | 2.43 (drain or source to bulk) | their diffusion on the boosted join gate, against the substrate |
-| VREFP and sample gates of the bottom switches (MRP, MSP) | 2.14 (drain to bulk) | bottom plates pushed about 0.16 V below VSS by the top-plate steps, against the n-well at VDDA |
+| VREFP and sample gates of the bottom switches (MRP, MSP) | 2.15 (drain to bulk and gate to drain) | bottom plates pushed about 0.16 V below VSS by the top-plate steps, against the n-well at VDDA |
 | CM NOR gates and their flag inverters, SN NOR gates (switch_driver) | 2.11 | edge overshoot of rail-to-rail gates at 1.98 V |
 | comparator latch and input pair | 2.08 | what remains of the XA and XB dip, and latch edges |
 | MPE, MPB, MGT (switch_driver) | 2.05 | MGT's gate lifted 65 mV above VDDA by the enable edge, and the join gates pulled to -0.05 V through 5.4 fF to TOPG3 in the drawn array |
