@@ -106,7 +106,7 @@ signoff/pending.
 
 ## Simulation time
 
-The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, kick, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a sine, because it only feeds the controller's bridge, and the edges of a pulse source made more than a quarter of all time steps breakpoints. convert_n1 at tt on the schematic array gave the same eight codes with either clock, in 4.8 and 6.0 CPU-minutes.
+The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a sine, because it only feeds the controller's bridge, and the edges of a pulse source made more than a quarter of all time steps breakpoints. convert_n1 at tt on the schematic array gave the same eight codes with either clock, in 4.8 and 6.0 CPU-minutes.
 
 The clean-clone run of `.ci/run` took 20.4 minutes on 8 cores and 117 CPU-minutes in all (user and system time of the whole script). The table gives each bench's time a run in that run, taken from its run folder, with one run a core, so the wall time of a run stands for its CPU time.
 
