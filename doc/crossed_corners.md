@@ -27,7 +27,7 @@ tctrl is the controller's clock-to-output bound that the co-simulation bridges w
 
 ## Results
 
-The figures come from `make crossed`, with the switches, the input switches, the driver and the comparator as schematics and the array extracted. kick, convert_n1 and weights were run on the final design. The other rows were run just before the array's top-plate buses were separated (doc/failures.rst), a change that their testbenches do not reach or reach only through the array's wiring. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
+The figures come from `make crossed`, with the switches, the input switches, the driver and the comparator as schematics and the array extracted. kick, convert_n1 and weights were run on the final design. The other rows were run just before the array's top-plate buses were separated (doc/failures.rst), a change that their testbenches do not contain, because they load the switches with kit capacitor units of their own or hold no array. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
 
 | Bench | Figure | Bound | ss_1v98_0c | ff_1v62_85c | sf_1v62_0c | sf_1v62_85c | fs_1v62_0c | fs_1v62_85c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
