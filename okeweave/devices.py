@@ -79,7 +79,7 @@ def instance_fields(line):
     return tokens[0], positional[:-1], positional[-1]
 
 
-def mosfets(lines, top_prefix=""):
+def mosfets(lines):
     """Every kit MOSFET below the top level, with its terminals as full node names."""
     subcircuits = {}
     top = []
@@ -113,7 +113,7 @@ def mosfets(lines, top_prefix=""):
                     raise DeviceError(f"{prefix}{name}: {len(full)} nodes for {len(ports)} ports of {subcircuit}")
                 expand(inner, dict(zip(ports, full)), f"{prefix}{name}.", depth + 1)
 
-    expand(top, {}, top_prefix, 0)
+    expand(top, {}, "", 0)
     return found
 
 
