@@ -63,7 +63,7 @@ N 20 200 60 200 {lab=VDDA}
 C {lab_pin.sym} 60 200 0 1 {name=l8 lab=VDDA}
 T {sample gate p, minimum LVT at its shortest length} 90 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MRP
-W=1.2
+W=1.1
 L=0.35
 nf=1
 mult=1
@@ -83,7 +83,7 @@ N -20 400 -60 400 {lab=UB}
 C {lab_pin.sym} -60 400 0 0 {name=l11 lab=UB}
 N 20 400 60 400 {lab=VDDA}
 C {lab_pin.sym} 60 400 0 1 {name=l12 lab=VDDA}
-T {VREFP, p only, on-resistance matched to MRN so a common-mode kick on TC stays common mode} 90 360 0 0 0.2 0.2 {}
+T {VREFP, p only, on-resistance near MRN's so a common-mode kick on TC stays common mode, set between the fs and ss crossings} 90 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MRN
 W=0.42
 L=0.7

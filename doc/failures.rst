@@ -48,6 +48,15 @@ Range-end codes lost to the comparator kick
    keep every code within 0.71 LSB at all three corners, the range-end windows
    included.
 
+Kick followed the DAC state at the fs crossing
+   With the VREFP switch at W = 1.2 um, the kick bench read 0.111 LSB at fs,
+   1.62 V and 85 C (make crossed), over the 0.1 LSB share for injection and
+   kickback. Slow PMOS with fast NMOS made the VREFP switch the slower of the
+   pair there, while ss at 1.98 V and 0 C leaned the other way (-0.051 LSB).
+   A 1.3 um switch made fs_1v62_85c worse (0.127 LSB). The switch is now
+   1.1 um, and the kick bench reads 0.092 LSB at fs_1v62_85c, -0.081 LSB at
+   ss_1v98_0c and within 0.04 LSB at every other crossing and corner.
+
 Kick neutraliser cost trim range and power
    Two PMOS channels on the comparator nodes, inverted during reset and
    emptied by a clock inverter as the tail turned on, cancelled most of the

@@ -125,9 +125,9 @@ def bottom_switch():
         nfet("MSN", "BOT", "SG", "BUS", 0.42, "sample gate n, minimum LVT", model=lvt_n),
         pfet("MSP", "BOT", "SGB", "BUS", 0.42,
              "sample gate p, minimum LVT at its shortest length", l=0.35, model=lvt_p),
-        pfet("MRP", "BOT", "UB", "VREFP", 1.2,
-             "VREFP, p only, on-resistance matched to MRN so a common-mode kick on TC stays common mode",
-             l=0.35, model=lvt_p),
+        pfet("MRP", "BOT", "UB", "VREFP", 1.1,
+             "VREFP, p only, on-resistance near MRN's so a common-mode kick on TC stays common mode, "
+             "set between the fs and ss crossings", l=0.35, model=lvt_p),
         nfet("MRN", "BOT", "D", "VREFN", 0.42,
              "VREFN, n only, long so its on-resistance matches MRP at every corner", l=0.7, model=lvt_n),
         nfet("MCG", "BOT", "CM", "CMX", 0.42, "VCM, group half of the series pair", model=lvt_n),

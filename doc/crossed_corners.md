@@ -27,7 +27,7 @@ tctrl is the controller's clock-to-output bound that the co-simulation bridges w
 
 ## Results
 
-The figures come from `make crossed`, with the switches, the input switches, the driver and the comparator as schematics and the array extracted. kick, convert_n1 and weights were run on the final design. The other rows were run just before the array's top-plate buses were separated (doc/failures.rst), a change that their testbenches do not contain, because they load the switches with kit capacitor units of their own or hold no array. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
+The figures come from `make crossed`, with the switches, the input switches, the driver and the comparator as schematics and the array extracted. The kick row was run after the VREFP switch was narrowed to 1.1 um, with `signoff sim` of the kick testbench at every crossing. convert_n1 and weights were run on the design just before that change and were not run again at the crossings. The other rows were run just before the array's top-plate buses were separated (doc/failures.rst), a change that their testbenches do not contain, because they load the switches with kit capacitor units of their own or hold no array. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
 
 | Bench | Figure | Bound | ss_1v98_0c | ff_1v62_85c | sf_1v62_0c | sf_1v62_85c | fs_1v62_0c | fs_1v62_85c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures come from `make crossed`, with the switches, the input switches, the
 | comparator_timing | decision_time_ns | at most 2 | 0.6914 | 0.7526 | 1.044 | 0.9114 | 0.8982 | 0.8649 | 1.101 | 0.5371 |
 | comparator_timing | decision_time_1mv_ns |  | 0.7758 | 0.8237 | 1.216 | 1.011 | 1.057 | 0.958 | 1.34 | 0.5749 |
 | comparator_timing | power_uw |  | 41.03 | 29.72 | 20.24 | 24.37 | 26.93 | 31.11 | 21.72 | 51.48 |
-| kick | kick_state_lsb | at most 0.1 | -0.0507 | 0.05478 | -0.01218 | 0.008656 | 0.04386 | 0.1106 | 0.002806 | 0.04068 |
+| kick | kick_state_lsb | at most 0.1 | -0.08147 | 0.03896 | -0.01862 | -0.0024 | 0.02734 | 0.09176 | -0.008149 | 0.005461 |
 | trim | offset_trimmed_mv | at most 5 | 2.063 | 1.939 | 1.813 | 1.813 | 1.522 | 1.522 | 1.813 | 1.939 |
 | trim | trim_range_mv | at least 45 | 46.55 | 47.05 | 46.55 | 46.55 | 47.05 | 47.05 | 45.55 | 48.05 |
 | weights | weight_error_pct | at most 0.8 | 0.03935 | 0.03929 | 0.03924 | 0.03961 | 0.04047 | 0.04002 | 0.04093 | 0.03853 |
@@ -58,7 +58,7 @@ Every conversion came out, with no sign error, at every crossing. convert_n1 gav
 ## What failed
 
 - The weights testbench first drove the join gates with VDD rather than at the bootstrap's level. At fs_1v62_0c the worst of four samples then read 0.98 % against the specification's 0.8 %, because a top plate near 1.1 V left its join with little gate drive. The testbench now drives the joins as the macro does (about 0.8 VDDA above TC), and the same crossing reads 0.040 % over four samples. The case is kept as the row subset_weights of signoff/crossed.toml, which CI runs with 20 samples (0.045 % in the clean-clone run).
-- At fs_1v62_85c the part of the comparator kick that follows the DAC state is 0.111 LSB (0.1106 in the final run), against the 0.1 LSB share that the code-error budget gives injection and kickback. The VREFP and VREFN bottom-plate switches are matched at the signed-off corners, and fast NMOS with slow PMOS unbalances them. The codes are unaffected at that crossing (0.57 LSB). The figure is listed in signoff/pending.
+- At fs_1v62_85c the part of the comparator kick that follows the DAC state was 0.111 LSB with the VREFP switch at W = 1.2 um, against the 0.1 LSB share that the code-error budget gives injection and kickback. Fast NMOS with slow PMOS left the VREFP switch slower than the VREFN switch, and the bottom plates on VREFP followed the kick further. The switch is now W = 1.1 um, which puts the fs and ss crossings at 0.092 and -0.081 LSB, and 1.3 um made fs_1v62_85c worse (0.127 LSB).
 
 ## Device voltages
 
