@@ -136,7 +136,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l43 sig_type=std_logic lab=TPA}
 C {lab_pin.sym} -20 400 0 0 {name=l44 sig_type=std_logic lab=TOPG0}
 C {lab_pin.sym} 20 430 0 0 {name=l45 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 400 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 140 400 0 0 {name=MJPA L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 400 0 0 {name=MJPA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 370 0 0 {name=l47 sig_type=std_logic lab=TPA}
 C {lab_pin.sym} 120 400 0 0 {name=l48 sig_type=std_logic lab=JOINP}
 C {lab_pin.sym} 160 430 0 0 {name=l49 sig_type=std_logic lab=TCP}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 320 370 0 0 {name=l51 sig_type=std_logic lab=TPB}
 C {lab_pin.sym} 280 400 0 0 {name=l52 sig_type=std_logic lab=TOPG1}
 C {lab_pin.sym} 320 430 0 0 {name=l53 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 320 400 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 440 400 0 0 {name=MJPB L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 400 0 0 {name=MJPB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 370 0 0 {name=l55 sig_type=std_logic lab=TPB}
 C {lab_pin.sym} 420 400 0 0 {name=l56 sig_type=std_logic lab=JOINP}
 C {lab_pin.sym} 460 430 0 0 {name=l57 sig_type=std_logic lab=TCP}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l59 sig_type=std_logic lab=TPC}
 C {lab_pin.sym} 580 400 0 0 {name=l60 sig_type=std_logic lab=TOPG2}
 C {lab_pin.sym} 620 430 0 0 {name=l61 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 620 400 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 740 400 0 0 {name=MJPC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 400 0 0 {name=MJPC L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 370 0 0 {name=l63 sig_type=std_logic lab=TPC}
 C {lab_pin.sym} 720 400 0 0 {name=l64 sig_type=std_logic lab=JOINP}
 C {lab_pin.sym} 760 430 0 0 {name=l65 sig_type=std_logic lab=TCP}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 920 370 0 0 {name=l67 sig_type=std_logic lab=TPD}
 C {lab_pin.sym} 880 400 0 0 {name=l68 sig_type=std_logic lab=TOPG3}
 C {lab_pin.sym} 920 430 0 0 {name=l69 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 920 400 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MJPD L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MJPD L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 0 {name=l71 sig_type=std_logic lab=TPD}
 C {lab_pin.sym} 1020 400 0 0 {name=l72 sig_type=std_logic lab=JOINP}
 C {lab_pin.sym} 1060 430 0 0 {name=l73 sig_type=std_logic lab=TCP}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l76 sig_type=std_logic lab=RSTG}
 C {lab_pin.sym} 1220 430 0 0 {name=l77 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1220 400 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {MT: top[k] to VCM, W=4 so the top plate settles back to VCM within the 28 ns tracking window at slow; standard Vt to keep the held charge} 0 470 0 0 0.25 0.25 {}
-T {MJ: join, W=2 with its gate boosted to TC + VDDA, about 0.6 kohm over 0.03 to 1.17 V at slow; standard Vt to keep the held charge} 0 500 0 0 0.25 0.25 {}
+T {MJ: join, W=1 with its gate boosted to TC + VDDA, about 1.2 kohm over 0.03 to 1.17 V at slow; narrow because its channel charge, formed at the level of the held plates, follows the signal at N = 2 and 4; standard Vt to keep the held charge} 0 500 0 0 0.25 0.25 {}
 T {MR: tc_reset, W=0.5 because it only resets the comparator node and its wiring} 0 530 0 0 0.25 0.25 {}
 T {N side units, 2 x 2 um cap_mim_m3_1 (9.25 fF): 128 units make about 1.2 pF a side} 0 550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CNA16[15:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l121 sig_type=std_logic lab=TNA}
 C {lab_pin.sym} -20 900 0 0 {name=l122 sig_type=std_logic lab=TOPG0}
 C {lab_pin.sym} 20 930 0 0 {name=l123 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 900 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 140 900 0 0 {name=MJNA L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 900 0 0 {name=MJNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 870 0 0 {name=l125 sig_type=std_logic lab=TNA}
 C {lab_pin.sym} 120 900 0 0 {name=l126 sig_type=std_logic lab=JOINN}
 C {lab_pin.sym} 160 930 0 0 {name=l127 sig_type=std_logic lab=TCN}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 320 870 0 0 {name=l129 sig_type=std_logic lab=TNB}
 C {lab_pin.sym} 280 900 0 0 {name=l130 sig_type=std_logic lab=TOPG1}
 C {lab_pin.sym} 320 930 0 0 {name=l131 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 320 900 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 440 900 0 0 {name=MJNB L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 900 0 0 {name=MJNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 870 0 0 {name=l133 sig_type=std_logic lab=TNB}
 C {lab_pin.sym} 420 900 0 0 {name=l134 sig_type=std_logic lab=JOINN}
 C {lab_pin.sym} 460 930 0 0 {name=l135 sig_type=std_logic lab=TCN}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 620 870 0 0 {name=l137 sig_type=std_logic lab=TNC}
 C {lab_pin.sym} 580 900 0 0 {name=l138 sig_type=std_logic lab=TOPG2}
 C {lab_pin.sym} 620 930 0 0 {name=l139 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 620 900 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 740 900 0 0 {name=MJNC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 900 0 0 {name=MJNC L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 870 0 0 {name=l141 sig_type=std_logic lab=TNC}
 C {lab_pin.sym} 720 900 0 0 {name=l142 sig_type=std_logic lab=JOINN}
 C {lab_pin.sym} 760 930 0 0 {name=l143 sig_type=std_logic lab=TCN}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 920 870 0 0 {name=l145 sig_type=std_logic lab=TND}
 C {lab_pin.sym} 880 900 0 0 {name=l146 sig_type=std_logic lab=TOPG3}
 C {lab_pin.sym} 920 930 0 0 {name=l147 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 920 900 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 900 0 0 {name=MJND L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 900 0 0 {name=MJND L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 870 0 0 {name=l149 sig_type=std_logic lab=TND}
 C {lab_pin.sym} 1020 900 0 0 {name=l150 sig_type=std_logic lab=JOINN}
 C {lab_pin.sym} 1060 930 0 0 {name=l151 sig_type=std_logic lab=TCN}
@@ -289,5 +289,5 @@ C {lab_pin.sym} 1180 900 0 0 {name=l154 sig_type=std_logic lab=RSTG}
 C {lab_pin.sym} 1220 930 0 0 {name=l155 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1220 900 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {MT: top[k] to VCM, W=4 so the top plate settles back to VCM within the 28 ns tracking window at slow; standard Vt to keep the held charge} 0 970 0 0 0.25 0.25 {}
-T {MJ: join, W=2 with its gate boosted to TC + VDDA, about 0.6 kohm over 0.03 to 1.17 V at slow; standard Vt to keep the held charge} 0 1000 0 0 0.25 0.25 {}
+T {MJ: join, W=1 with its gate boosted to TC + VDDA, about 1.2 kohm over 0.03 to 1.17 V at slow; narrow because its channel charge, formed at the level of the held plates, follows the signal at N = 2 and 4; standard Vt to keep the held charge} 0 1000 0 0 0.25 0.25 {}
 T {MR: tc_reset, W=0.5 because it only resets the comparator node and its wiring} 0 1030 0 0 0.25 0.25 {}

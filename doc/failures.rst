@@ -110,23 +110,22 @@ Join conductance read low in the sweep
    sensed devices at +1 mV and -1 mV and the difference of their currents
    removed it.
 
-Range-end codes at fast lost to the join lift
+Range-end codes at fast lost to the joins' channel charge
    After the join lift (MLF, W = 6 um) went into the bootstraps, convert_n4
    at fast read 254 and 2 for the windows at y = +1.19409 V and -1.18420 V,
-   where 255 and 1 are ideal (code_error_lsb 0.87 against 0.37), on the
-   schematic array as on the extracted one. Runs of convert_n4 at fast with
-   ``--schematic`` on copies of the design found the cause. The earlier
-   switch_driver restored 255 and 1, and so did the earlier bootstrap with
-   the starved request chain kept, while the earlier chain with the new
-   bootstrap did not. Of the bootstrap's changes, the narrower pull-down
-   (MOC and MOF back to 0.42 um) and the smaller JOIN_D inverter each left
-   254 and 2, and a 2 um lift restored 255 at the top end only. The lift
-   closes the joins before the bootstrap's bottom plate has reached TC, so
-   that plate's charge is likely drawn from the joined top plates at their
-   own, signal-dependent level. It is not mended yet. The lift stays,
-   because it removes 2.5 V from MPU and MPE, and codes_n4 keeps 0.63 LSB of
-   margin to the specification's 1.5 LSB. The miss of the held-charge budget
-   (no code lost at either range end at fast) is listed in signoff/pending.
+   where 255 and 1 are ideal (code_error_lsb 0.87), on the schematic array
+   as on the extracted one. Bisection on copies of the design first pointed
+   at the lift, but removing it restored only the bottom end, and neither a
+   bootstrap bottom plate precharged to TC nor a larger bootstrap capacitor
+   helped (doc/attempts/range_end_fast.md). Saved waveforms showed the top
+   window's last residue 0.36 LSB short at tt and 0.54 LSB short at fast,
+   with no droop on the held plates. At N = 2 and 4 the held top plates sit
+   up to 0.5 V from VCM when the joins close, so the joins' channels form at
+   a level that follows the signal and change again as the conversion
+   returns the comparator nodes to VCM. The joins are now W = 1 um, in the
+   schematic and the layout. convert_n4 at fast reads 255 and 1 on the
+   extraction, and codes_n1 and codes_n4 at slow, where the joins conduct
+   least, keep 0.57 and 0.63 LSB.
 
 Request delay chain swung past the rails
    The device_voltages run at fast (ff, 1.98 V, 85 C) found RQ1, RQ2 and

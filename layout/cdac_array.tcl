@@ -20,7 +20,7 @@
 #    contacts, so it crosses only units of its own subset. North of the grid it
 #    narrows, passes over the dummy row and lands by via3 on the met3 bus of its
 #    net; a met4 riser takes each bus up to the switches at the north edge.
-#  - Switches (nfet_01v8, L = 0.15): top[k] W = 4, join W = 2, tc_reset
+#  - Switches (nfet_01v8, L = 0.15): top[k] W = 4, join W = 1, tc_reset
 #    W = 0.5, in a row along the north edge with a substrate tap to VSS.
 
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
@@ -289,7 +289,7 @@ foreach sub {A B C D} kk {0 1 2 3} {
         up [expr {$x-0.03}] [expr {$x+0.26}] $Ysw VCM
         up [expr {$x+0.44}] [expr {$x+0.74}] $yg TOPG$kk
         # join, mirrored: T | JOINs | TC
-        set yg [nfet [expr {$x+1.6}] $Ysw 2.0]
+        set yg [nfet [expr {$x+1.6}] $Ysw 1.0]
         # its gate strip steps west, away from the TC strip
         R m1 [expr {$x+1.3}] $yg [expr {$x+1.6+0.72}] [expr {$yg+0.32}]
         up [expr {$x+1.3}] [expr {$x+1.6}] $yg JOIN$side

@@ -43,13 +43,13 @@ for row, side in enumerate('PN'):
         lines.append(f'C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y2} 0 0 {{name=MT{side}{subset} L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}}')
         lab(x + 20, y2 - 30, f'T{side}{subset}'); lab(x - 20, y2, f'TOPG{k}'); lab(x + 20, y2 + 30, 'VCM'); lab(x + 20, y2, 'VSS')
         x += 140
-        lines.append(f'C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y2} 0 0 {{name=MJ{side}{subset} L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}}')
+        lines.append(f'C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y2} 0 0 {{name=MJ{side}{subset} L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}}')
         lab(x + 20, y2 - 30, f'T{side}{subset}'); lab(x - 20, y2, f'JOIN{side}'); lab(x + 20, y2 + 30, f'TC{side}'); lab(x + 20, y2, 'VSS')
         x += 160
     lines.append(f'C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y2} 0 0 {{name=MR{side} L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}}')
     lab(x + 20, y2 - 30, f'TC{side}'); lab(x - 20, y2, 'RSTG'); lab(x + 20, y2 + 30, 'VCM'); lab(x + 20, y2, 'VSS')
     lines.append(f'T {{MT: top[k] to VCM, W=4 so the top plate settles back to VCM within the 28 ns tracking window at slow; standard Vt to keep the held charge}} 0 {y2 + 70} 0 0 0.25 0.25 {{}}')
-    lines.append(f'T {{MJ: join, W=2 with its gate boosted to TC + VDDA, about 0.6 kohm over 0.03 to 1.17 V at slow; standard Vt to keep the held charge}} 0 {y2 + 100} 0 0 0.25 0.25 {{}}')
+    lines.append(f'T {{MJ: join, W=1 with its gate boosted to TC + VDDA, about 1.2 kohm over 0.03 to 1.17 V at slow; narrow because its channel charge, formed at the level of the held plates, follows the signal at N = 2 and 4; standard Vt to keep the held charge}} 0 {y2 + 100} 0 0 0.25 0.25 {{}}')
     lines.append(f'T {{MR: tc_reset, W=0.5 because it only resets the comparator node and its wiring}} 0 {y2 + 130} 0 0 0.25 0.25 {{}}')
 OUTPUT.write_text('\n'.join(lines) + '\n')
 print(f'wrote {OUTPUT}')

@@ -61,9 +61,7 @@ signoff/pending lists every row that is not met yet and every part that is not b
 
 ### Known limits
 
-- At fast, convert_n4 loses one code at both range ends (254 and 2 for 255 and 1) on the schematic and the extracted array alike. Runs with parts of the design restored trace it to the join lift that keeps the bootstraps within their voltages (doc/failures.rst), and it is listed in signoff/pending. codes_n4 still meets the specification's 1.5 LSB.
 - The device_voltages run at fast finds 524 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk, most of them by less than 50 mV of edge overshoot, and at most 2.43 V on the junctions of the devices that sit on the boosted join gates (doc/switches.md, signoff/pending).
-- At fs, 1.62 V and 85 C the comparator kick that follows the DAC state is 0.111 LSB, over the 0.1 LSB share of the code-error budget, while the codes there stay within 0.57 LSB (doc/crossed_corners.md).
 - The switch drivers take 103.6 uW at tt against an 80 uW share of the power budget.
 - A high comparator decision raises the next trip point by up to 0.7 mV (fast, 85 C, 1.98 V), so the trim bench takes the centre of the band of mixed decisions.
 

@@ -118,7 +118,7 @@ ends in a via stack down to met1.
 ### Switches
 
 Each top plate has one slice: top[k] (W = 4, VCM | TOPGk | T) and its join
-(W = 2, T | JOINs | TCs) share a met1 bar on T. tc_reset (W = 0.5,
+(W = 1, T | JOINs | TCs) share a met1 bar on T. tc_reset (W = 0.5,
 VCM | RSTG | TCs) has one slice a side. Every device is nfet_01v8 with
 L = 0.15. The slices sit in the gaps between columns: A and B at the outer
 gaps 0, 1, 13 and 14, C and D at gaps 4 to 7, and tc_reset at gaps 8 and 9.

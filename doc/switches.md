@@ -67,7 +67,7 @@ Inputs are VDDD-level controller outputs and outputs swing on VDDA. Every output
 | SAMPLE0 to SAMPLE3 | SG0 to SG3, SGB0 to SGB3 | sample gates of 64 units (both sides of one subset) |
 | SAMPLE0 to SAMPLE3 | CMS0 to CMS3 | subset halves of 64 VCM switches |
 | SIGN0 to SIGN3 | SP0 to SP3, SPB0 to SPB3, SN0 to SN3, SNB0 to SNB3 | one input_switch |
-| JOIN | JOINP, JOINN | boosted gates of four nfet_01v8 W=2 joins a side |
+| JOIN | JOINP, JOINN | boosted gates of four nfet_01v8 W=1 joins a side |
 | TC_RESET | RSTG | two nfet_01v8 W=0.5 |
 | UP0 to UP6 | UPG0 to UPG6, UPGB0 to UPGB6 | VREFN n gates of 2^g N-side units, VREFP p gates of 2^g P-side units |
 | DN0 to DN6 | DNG0 to DNG6, DNGB0 to DNGB6 | VREFN n gates of 2^g P-side units, VREFP p gates of 2^g N-side units |
