@@ -270,20 +270,20 @@ xrstp TCP RSTG vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xrstn TCN RSTG vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * joins and the array: each subset top plate has 300 fF to its bottom plates, which the bench moves
-xjp0 tpp0 JOINP TCP vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn0 tpn0 JOINN TCN vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjp0 tpp0 JOINP TCP vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjn0 tpn0 JOINN TCN vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap0 tpp0 botp sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 m=4
 xcan0 tpn0 botn sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 m=4
-xjp1 tpp1 JOINP TCP vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn1 tpn1 JOINN TCN vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjp1 tpp1 JOINP TCP vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjn1 tpn1 JOINN TCN vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap1 tpp1 botp sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 m=4
 xcan1 tpn1 botn sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 m=4
-xjp2 tpp2 JOINP TCP vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn2 tpn2 JOINN TCN vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjp2 tpp2 JOINP TCP vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjn2 tpn2 JOINN TCN vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap2 tpp2 botp sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 m=4
 xcan2 tpn2 botn sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 m=4
-xjp3 tpp3 JOINP TCP vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn3 tpn3 JOINN TCN vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjp3 tpp3 JOINP TCP vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjn3 tpn3 JOINN TCN vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap3 tpp3 botp sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 m=4
 xcan3 tpn3 botn sky130_fd_pr__cap_mim_m3_1 w=5.56 l=5.56 m=4
 * comparator input and trim capacitors on TC

@@ -65,13 +65,13 @@ vjp_e jp_c jp_b1 {-dv}
 ejn jn_b1 0 jtcn 0 1
 vjn_d jn_b jn_b1 {dv}
 vjn_e jn_c jn_b1 {-dv}
-xjp0 jp_b joinp jtcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjp1 jp_c joinp jtcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn0 jn_b joinn jtcn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn1 jn_c joinn jtcn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjp0 jp_b joinp jtcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjp1 jp_c joinp jtcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjn0 jn_b joinn jtcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjn1 jn_c joinn jtcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the other two joins a side and 20 fF of wiring
-xjp2 jtcp joinp jtcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xjn2 jtcn joinn jtcn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xjp2 jtcp joinp jtcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xjn2 jtcn joinn jtcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 cjp joinp 0 20f
 cjn joinn 0 20f
 

@@ -107,26 +107,26 @@ The cascode (MOC) and the lift device (MLF) have a diffusion on the boosted gate
 
 ## Results
 
-All figures come from the schematic of the switches and the comparator, with the extracted array where a testbench holds cdac_array. Each row names its testbench; the command is `signoff sim signoff/okeweave.toml BENCH --corner CORNER`, with `--at vdd=1.595` at slow, run on the merged design of this release. The switch_settle, switch_driver and switch_power testbenches load the driver with the whole array: 21 nodes a side with their unit capacitors, four input switches and the top-plate switches.
+All figures come from the schematic of the switches and the comparator, with the extracted array where a testbench holds cdac_array. Each row names its testbench; the command is `signoff sim signoff/okeweave.toml BENCH --corner CORNER`, with `--at vdd=1.595` at slow, run after the VREFP switch went to 1.1 um and the joins to 1 um. The switch_settle, switch_driver and switch_power testbenches load the driver with the whole array: 21 nodes a side with their unit capacitors, four input switches and the top-plate switches.
 
 | Figure | Bench | slow, 1.595 V | tt | fast | Limit |
 |---|---|---|---|---|---|
-| MSB group (four 16-unit nodes) VCM to VREFP, settled to 0.4% of the top-plate step, from the UP6 edge (ns) | switch_settle | 0.74 | 0.95 | 0.97 | 2.2 at slow |
-| same step, N side to VREFN (ns) | switch_settle | 1.08 | 1.10 | 1.00 | 2.2 at slow |
-| 16-unit group VCM to VREFP, same measure, from the UP4 edge (ns) | switch_settle | 1.06 | 1.06 | 0.96 | 2.2 at slow |
-| whole array from a full-scale sample to VCM, same measure, from the SAMPLE edge (ns) | switch_settle | 2.53 | 1.31 | 0.97 | 5.7 at slow |
+| MSB group (four 16-unit nodes) VCM to VREFP, settled to 0.4% of the top-plate step, from the UP6 edge (ns) | switch_settle | 0.73 | 0.97 | 0.95 | 2.2 at slow |
+| same step, N side to VREFN (ns) | switch_settle | 1.07 | 1.10 | 0.99 | 2.2 at slow |
+| 16-unit group VCM to VREFP, same measure, from the UP4 edge (ns) | switch_settle | 1.05 | 1.06 | 0.95 | 2.2 at slow |
+| whole array from a full-scale sample to VCM, same measure, from the SAMPLE edge (ns) | switch_settle | 2.52 | 1.31 | 0.97 | 5.7 at slow |
 | input_switch and 32 sample gates with their W=4 top-plate switches, full-scale step to 0.1 LSB (ns) | switch_track | 9.7 | 4.8 | 2.4 | 28 at slow |
 | same subset with its top plates held at VCM (ns) | switch_track | 5.8 | 3.8 | 1.8 | |
-| UP6 to UPGB6 and UPG6, DN6 to DNGB6 and DNG6, launching edge (ns) | switch_driver | 0.82 | 0.57 | 0.47 | |
-| worst delay of any output, either edge (ns) | switch_driver | 1.38 | 0.90 | 0.70 | |
-| smallest break-before-make gap (ps) | switch_driver | 118 | 47 | 9 | above 0 |
+| UP6 to UPGB6 and UPG6, DN6 to DNGB6 and DNG6, launching edge (ns) | switch_driver | 0.81 | 0.56 | 0.47 | |
+| worst delay of any output, either edge (ns) | switch_driver | 1.36 | 0.87 | 0.68 | |
+| smallest break-before-make gap (ps) | switch_driver | 118 | 46 | 9 | above 0 |
 | CMP_REQ to CMPCLK, rising and falling edge (ns) | switch_driver | 2.60, 2.59 | 1.72, 1.66 | 1.36, 1.27 | 2.6 at slow |
 | CMPCLK high and low time (ns) | switch_driver | 3.11, 3.14 | 3.07, 3.18 | 3.03, 3.22 | at least 2.5 |
-| smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.31 | 1.49 | 1.63 | |
-| charge taken from TC when the join closes, each side (fC) | switch_driver | 33 | 36 | 39 | |
-| comparator kick left at the decision instant, the part whose sign follows the DAC state (LSB) | kick | 0.003 | 0.007 | 0.037 | 0.1 (share of the code-error budget) |
-| common-mode kick on TC at the decision instant (mV) | kick | 7.7 | 22.6 | 42.1 | |
-| switch driver power, one N = 1 slot (uW) | switch_power | | 103.6 | | 80 (share of the analog budget) |
+| smallest join gate over TC, TC from 0.03 to 1.13 V (V) | switch_driver | 1.33 | 1.51 | 1.66 | |
+| charge taken from TC when the join closes, each side (fC) | switch_driver | 34 | 38 | 43 | |
+| comparator kick left at the decision instant, the part whose sign follows the DAC state (LSB) | kick | -0.004 | -0.014 | 0.005 | 0.1 (share of the code-error budget) |
+| common-mode kick on TC at the decision instant (mV) | kick | 9.8 | 27.2 | 49.3 | |
+| switch driver power, one N = 1 slot (uW) | switch_power | | 102.7 | | 80 (share of the analog budget) |
 
 The 5.7 ns for the VCM step is the time from the sample gate opening (cycle 0 falling) to the first decision (cycle 1 rising plus the 2.6 ns request delay).
 
@@ -134,7 +134,7 @@ The DC on-conductance of every signal switch at slow and 1.595 V is in the summa
 
 ## Known limits
 
-The switch driver power at tt is 103.6 uW, which is 23.6 uW over its 80 uW share. Nearly all of it is gate charge of the switches and their wiring, because the unit cells draw nothing from VDDA. The comparator clock chain is a large part, since it toggles 16 times a slot into 60 fF of clock load and wiring. The reference switches sized for equal on-resistance added about 10 uW, and the starved request chain and the join lift about 2 uW.
+The switch driver power at tt is 102.7 uW, which is 22.7 uW over its 80 uW share. Nearly all of it is gate charge of the switches and their wiring, because the unit cells draw nothing from VDDA. The comparator clock chain is a large part, since it toggles 16 times a slot into 60 fF of clock load and wiring. The reference switches sized for equal on-resistance added about 10 uW, and the starved request chain and the join lift about 2 uW.
 
 The break-before-make gaps are smallest at the fast corner, where the feedback gates switch at half of a 1.98 V supply.
 
