@@ -61,7 +61,7 @@ signoff/pending lists every row that is not met yet and every part that is not b
 
 ### Known limits
 
-- The device_voltages run at fast finds 524 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk, most of them by less than 50 mV of edge overshoot, and at most 2.43 V on the junctions of the devices that sit on the boosted join gates (doc/switches.md, signoff/pending).
+- The device_voltages run at fast finds 524 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk, most of them by less than 50 mV of edge overshoot, and at most 2.45 V on the junctions of the devices that sit on the boosted join gates (doc/switches.md, signoff/pending).
 - The switch drivers take 103.6 uW at tt against an 80 uW share of the power budget.
 - A high comparator decision raises the next trip point by up to 0.7 mV (fast, 85 C, 1.98 V), so the trim bench takes the centre of the band of mixed decisions.
 

@@ -64,11 +64,11 @@ Every conversion came out, with no sign error, at every crossing. convert_n1 gav
 
 `make device-voltages` runs `signoff sim signoff/okeweave.toml device_voltages --corner fast`: the whole converter over the arming slot and one N = 4 window at ff, 1.98 V and 85 C, with every node voltage written to a raw file. The post script (`okeweave/devices.py`) walks the netlist for every kit MOSFET and prints the largest magnitude across each pair of its terminals (gate-source, gate-drain, drain-source, drain-bulk and source-bulk). A device above 1.98 V across any of these pairs is a design failure.
 
-The first run found 422 of 701 devices above 1.98 V, and the worst near 2.6 V. The comparator request delay chain swung 0.5 V past both rails, the join bootstrap's capacitor fell to the junction clamp at turn-on, and the comparator's XA and XB nodes dipped to -0.6 V at each clock edge. All three were fixed (doc/failures.rst). The run on the merged design gives the figures below. 524 of 719 devices still exceed 1.98 V, most of them by less than 50 mV of edge overshoot, and they are listed in signoff/pending and in the switch guide.
+The first run found 422 of 701 devices above 1.98 V, and the worst near 2.6 V. The comparator request delay chain swung 0.5 V past both rails, the join bootstrap's capacitor fell to the junction clamp at turn-on, and the comparator's XA and XB nodes dipped to -0.6 V at each clock edge. All three were fixed (doc/failures.rst). The run after the VREFP switch and the joins were narrowed gives the figures below. 524 of 719 devices still exceed 1.98 V, most of them by less than 50 mV of edge overshoot, and they are listed in signoff/pending and in the switch guide.
 
 | Figure | Value (V) |
 |---|---|
 | largest gate-source | 2.088 |
-| largest gate-drain | 2.149 |
+| largest gate-drain | 2.151 |
 | largest drain-source | 2.086 |
-| largest drain-bulk or source-bulk | 2.425 |
+| largest drain-bulk or source-bulk | 2.449 |

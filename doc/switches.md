@@ -103,7 +103,7 @@ When JOIN rises, an NMOS from VDDA with its gate on the delayed JOIN (MLF, W = 6
 
 The bootstrap takes charge from TC when the join closes, because the bottom plate rises from 0 V to the level of TC. The charge is the same on both sides, so it moves the common mode of the comparator input and not the differential signal.
 
-The cascode (MOC) and the lift device (MLF) have a diffusion on the boosted gate node, so their junctions to the substrate see TC plus the boost, up to 2.43 V in the device_voltages run at fast. The join devices and the bootstrap's input device see the boosted gate against the substrate too. The topology does not avoid either, short of an isolated well.
+The cascode (MOC) and the lift device (MLF) have a diffusion on the boosted gate node, so their junctions to the substrate see TC plus the boost, up to 2.45 V in the device_voltages run at fast. The join devices and the bootstrap's input device see the boosted gate against the substrate too. The topology does not avoid either, short of an isolated well.
 
 ## Results
 
@@ -142,7 +142,7 @@ The device_voltages testbench (`signoff sim signoff/okeweave.toml device_voltage
 
 | Devices | Largest voltage (V) | Cause |
 |---|---|---|
-| MOCP, MOCN, MLFP, MLFN (switch_driver) | 2.43 (drain or source to bulk) | their diffusion on the boosted join gate, against the substrate |
+| MOCP, MOCN, MLFP, MLFN (switch_driver) | 2.45 (drain or source to bulk) | their diffusion on the boosted join gate, against the substrate |
 | VREFP and sample gates of the bottom switches (MRP, MSP) | 2.15 (drain to bulk and gate to drain) | bottom plates pushed about 0.16 V below VSS by the top-plate steps, against the n-well at VDDA |
 | CM NOR gates and their flag inverters, SN NOR gates (switch_driver) | 2.11 | edge overshoot of rail-to-rail gates at 1.98 V |
 | comparator latch and input pair | 2.08 | what remains of the XA and XB dip, and latch edges |
