@@ -13,7 +13,7 @@ RTL := $(wildcard rtl/*.sv)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.csv)))
 STIMULI := $(CASES:%=$(BUILD)/stimulus/%.src)
 
-.PHONY: all netlists rtl stimulus layout unit-check plot-layout sim check test signoff crossed device-voltages clean
+.PHONY: all netlists rtl model stimulus layout unit-check plot-layout sim check test signoff crossed device-voltages clean
 
 all: netlists rtl stimulus layout
 
@@ -57,6 +57,13 @@ rtl: $(BUILD)/rtl/okeweave_cosim.vvp
 $(BUILD)/rtl/okeweave_cosim.vvp: $(RTL) benches/cosim/okeweave_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s okeweave_cosim $^
+
+# controller and real-number model in Icarus
+model: $(BUILD)/model/model_tb.vvp
+
+$(BUILD)/model/model_tb.vvp: $(RTL) model/okeweave_model.sv model/model_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s model_tb $^
 
 # filesource inputs from the case tables
 stimulus: $(STIMULI)
