@@ -15,7 +15,7 @@ STIMULI := $(CASES:%=$(BUILD)/stimulus/%.src)
 
 .PHONY: all netlists rtl model stimulus layout unit-check plot-layout sim check test signoff crossed device-voltages clean
 
-all: netlists rtl stimulus layout
+all: netlists rtl model stimulus layout
 
 # leaf cells from xschem
 netlists: $(NETLISTS)
