@@ -116,38 +116,46 @@ module model_tb;
     $display("model_tb: %0d points from %s", times.size(), source);
   endtask
 
-  function automatic real between(input real a, input real b, input real share);
-    return a + (b - a) * share;
+  // linear interpolation of the table, for times that only increase
+  int segment = 0;
+
+  function real table_value(input real at, input bit negative);
+    real share;
+    while (segment + 2 < times.size() && times[segment + 1] <= at) segment++;
+    if (at <= times[0]) return negative ? inns[0] : inps[0];
+    if (at >= times[times.size() - 1]) return negative ? inns[times.size() - 1] : inps[times.size() - 1];
+    share = (at - times[segment]) / (times[segment + 1] - times[segment]);
+    if (negative) return inns[segment] + (inns[segment + 1] - inns[segment]) * share;
+    return inps[segment] + (inps[segment + 1] - inps[segment]) * share;
   endfunction
 
-  // Drive the inputs as held steps on a grid inside every segment that moves,
-  // each step at its midpoint's value, so the steps add no delay.
+  // Drive the inputs in held steps of one grid while any subset tracks, each
+  // at its midpoint's value so that the steps add no delay. The model ignores
+  // its inputs while nothing tracks, and this keeps the run short.
   initial begin
     read_source();
+    forever begin
+      real middle;
+      wait (sample_pin != 4'b0000);
+      middle = $realtime + grid / 2.0;
+      inp = table_value(middle, 1'b0);
+      inn = table_value(middle, 1'b1);
+      #(grid);
+    end
+  end
+
+  // mode pins at the midpoint of every table segment where they change
+  initial begin
+    logic [1:0] level;
+    wait (times.size() > 1);
+    mode = {mode1s[0] > 0.5, mode0s[0] > 0.5};
     for (int i = 0; i + 1 < times.size(); i++) begin
-      real start, span, share;
-      int pieces;
-      start = times[i];
-      span = times[i + 1] - start;
-      if (inps[i] == inps[i + 1] && inns[i] == inns[i + 1] &&
-          mode1s[i] == mode1s[i + 1] && mode0s[i] == mode0s[i + 1])
-        pieces = 1;
-      else
-        pieces = int'($ceil(span / grid));
-      for (int j = 0; j < pieces; j++) begin
-        real at;
-        at = start + span * j / pieces;
-        if (at > $realtime) #(at - $realtime);
-        share = (j + 0.5) / pieces;
-        inp = between(inps[i], inps[i + 1], share);
-        inn = between(inns[i], inns[i + 1], share);
-        mode = {between(mode1s[i], mode1s[i + 1], share) > 0.5,
-                between(mode0s[i], mode0s[i + 1], share) > 0.5};
+      level = {mode1s[i] + mode1s[i + 1] > 1.0, mode0s[i] + mode0s[i + 1] > 1.0};
+      if (level != mode) begin
+        if (times[i] > $realtime) #(times[i] - $realtime);
+        mode = level;
       end
     end
-    if (times[times.size() - 1] > $realtime) #(times[times.size() - 1] - $realtime);
-    inp = inps[times.size() - 1];
-    inn = inns[times.size() - 1];
   end
 
   // report conversions at the time valid reaches the pins

@@ -57,27 +57,13 @@ module okeweave_model (
   int  seen [0:COUNT-1];
 
   real c_p [0:NODES-1], c_n [0:NODES-1];
+  int  subset_of [0:NODES-1], group_of [0:NODES-1];
+  real group_p [0:6], group_n [0:6], dummy_p, dummy_n, array_p, array_n;
   real c_tcp, c_tcn, c_cross;
   real track_tau0, track_tau1, track_tau2;
   real pedestal0, pedestal1, pedestal2;
   real offset, memory, noise_rms, settle_residue;
   int  seed;
-
-  // node i belongs to subset node_subset(i) and DAC group node_group(i), -1 for the dummy
-  function automatic int node_subset(input int i);
-    return i == 20 ? 3 : i / 5;
-  endfunction
-
-  function automatic int node_group(input int i);
-    if (i == 20) return -1;
-    case (i % 5)
-      0: return 6;
-      1: return 5;
-      2: return 4;
-      3: return 3;
-      default: return i < 10 ? 2 : (i < 15 ? 1 : 0);
-    endcase
-  endfunction
 
   function automatic string trimmed(input string text);
     int first, last;
@@ -156,6 +142,37 @@ module okeweave_model (
       c_p[i] = value[i];
       c_n[i] = value[NODES + i];
     end
+
+    // node i of a subset: 16, 8, 4, 2 and 1 units, then subset D's dummy
+    for (int i = 0; i < NODES; i++) begin
+      subset_of[i] = i == 20 ? 3 : i / 5;
+      case (i % 5)
+        0: group_of[i] = 6;
+        1: group_of[i] = 5;
+        2: group_of[i] = 4;
+        3: group_of[i] = 3;
+        default: group_of[i] = i < 10 ? 2 : (i < 15 ? 1 : 0);
+      endcase
+    end
+    group_of[20] = -1;
+
+    // capacitance of each DAC group, the dummy and the whole side
+    for (int g = 0; g < 7; g++) begin
+      group_p[g] = 0.0;
+      group_n[g] = 0.0;
+    end
+    array_p = 0.0;
+    array_n = 0.0;
+    for (int i = 0; i < NODES; i++) begin
+      if (group_of[i] >= 0) begin
+        group_p[group_of[i]] += c_p[i];
+        group_n[group_of[i]] += c_n[i];
+      end
+      array_p += c_p[i];
+      array_n += c_n[i];
+    end
+    dummy_p = c_p[20];
+    dummy_n = c_n[20];
     c_tcp = value[42];
     c_tcn = value[43];
     c_cross = value[44];
@@ -194,32 +211,39 @@ module okeweave_model (
   logic [3:0] top_held = 4'hF, sample_held = 4'h0, sign_held = 4'h0;
   real last_time = 0.0;
 
-  function automatic real tau(input real v);
+  function real tau(input real v);
     return track_tau0 + track_tau1 * (v - 0.6) + track_tau2 * (v - 0.6) ** 2;
   endfunction
 
-  function automatic real pedestal(input real v);
+  function real pedestal(input real v);
     return pedestal0 + pedestal1 * (v - 0.6) + pedestal2 * (v - 0.6) ** 2;
   endfunction
 
-  function automatic real follow(input real state, input real target, input real step);
+  // share of a bottom plate's distance to v left after a step of this length
+  function real decay(input real v, input real step);
     real constant;
-    constant = tau(target);
-    if (constant < 0.0) $fatal(1, "model: tracking constant %g s at %g V is negative", constant, target);
-    if (constant == 0.0) return target;
-    return target + (state - target) * $exp(-step / constant);
+    constant = tau(v);
+    if (constant < 0.0) $fatal(1, "model: tracking constant %g s at %g V is negative", constant, v);
+    if (constant == 0.0) return 0.0;
+    return $exp(-step / constant);
   endfunction
 
-  task automatic advance(input real now);
-    real step;
+  task advance(input real now);
+    real step, left_p, left_n, target;
     step = now - last_time;
     if (step <= 0.0) return;
+    last_time = now;
+    if (sample_held == 4'b0000) return;
+
+    left_p = decay(inp_held, step);
+    left_n = decay(inn_held, step);
     for (int k = 0; k < 4; k++)
       if (sample_held[k] === 1'b1) begin
-        bottom_p[k] = follow(bottom_p[k], sign_held[k] ? inp_held : inn_held, step);
-        bottom_n[k] = follow(bottom_n[k], sign_held[k] ? inn_held : inp_held, step);
+        target = sign_held[k] ? inp_held : inn_held;
+        bottom_p[k] = target + (bottom_p[k] - target) * (sign_held[k] ? left_p : left_n);
+        target = sign_held[k] ? inn_held : inp_held;
+        bottom_n[k] = target + (bottom_n[k] - target) * (sign_held[k] ? left_n : left_p);
       end
-    last_time = now;
   endtask
 
   // Charge held on each subset's top plates, and the other subsets' bottom
@@ -229,7 +253,7 @@ module okeweave_model (
   real open_time [0:3];
   real window_start = -1.0;
 
-  task automatic hold_charge(input int k, input real now);
+  task hold_charge(input int k, input real now);
     real stored_p, stored_n;
     stored_p = VCM;
     stored_n = VCM;
@@ -240,7 +264,7 @@ module okeweave_model (
     charge_p[k] = 0.0;
     charge_n[k] = 0.0;
     for (int i = 0; i < NODES; i++)
-      if (node_subset(i) == k) begin
+      if (subset_of[i] == k) begin
         charge_p[k] += c_p[i] * (VCM - stored_p);
         charge_n[k] += c_n[i] * (VCM - stored_n);
       end
@@ -251,8 +275,15 @@ module okeweave_model (
     open_time[k] = now;
   endtask
 
+  // input steps
+  always @(INP, INN) begin
+    advance($realtime * 1e-12);
+    inp_held = INP;
+    inn_held = INN;
+  end
+
   // sampling events
-  always @(INP, INN, TOP, SAMPLE, SIGN) begin
+  always @(TOP, SAMPLE, SIGN) begin
     real now;
     now = $realtime * 1e-12;
     advance(now);
@@ -263,8 +294,6 @@ module okeweave_model (
         bottom_n[k] = VCM;
       end
     end
-    inp_held = INP;
-    inn_held = INN;
     top_held = TOP;
     sample_held = SAMPLE;
     sign_held = SIGN;
@@ -295,32 +324,56 @@ module okeweave_model (
 
   always @(negedge JOIN) window_start = $realtime * 1e-12;
 
-  // bottom-plate voltage of node i for a DAC state; the N side moves the other way
-  function automatic real plate(input int side, input int i, input logic [6:0] up, input logic [6:0] dn);
+  // v(TCN) - v(TCP) by charge conservation on the joined nodes; the N side
+  // moves the other way
+  function real difference(input logic [6:0] up, input logic [6:0] dn);
+    real driven_p, driven_n, level_p, level_n;
     int k, g;
-    k = node_subset(i);
-    g = node_group(i);
-    if (sample_held[k] === 1'b1) return side == 0 ? bottom_p[k] : bottom_n[k];
-    if (g < 0) return VCM;
-    if (up[g] === 1'b1) return side == 0 ? VREFP : VREFN;
-    if (dn[g] === 1'b1) return side == 0 ? VREFN : VREFP;
-    return VCM;
-  endfunction
-
-  // v(TCN) - v(TCP) by charge conservation on the joined nodes
-  function automatic real difference(input logic [6:0] up, input logic [6:0] dn);
-    real driven_p, driven_n, total_p, total_n;
     driven_p = cross_total * VCM;
     driven_n = cross_total * VCM;
-    total_p = c_tcp + cross_total;
-    total_n = c_tcn + cross_total;
-    for (int i = 0; i < NODES; i++) begin
-      driven_p += c_p[i] * plate(0, i, up, dn);
-      driven_n += c_n[i] * plate(1, i, up, dn);
-      total_p += c_p[i];
-      total_n += c_n[i];
+
+    // every subset held: the DAC groups and the dummy
+    if (sample_held == 4'b0000) begin
+      driven_p += dummy_p * VCM;
+      driven_n += dummy_n * VCM;
+      for (int group = 0; group < 7; group++) begin
+        level_p = VCM;
+        level_n = VCM;
+        if (up[group] === 1'b1) begin
+          level_p = VREFP;
+          level_n = VREFN;
+        end else if (dn[group] === 1'b1) begin
+          level_p = VREFN;
+          level_n = VREFP;
+        end
+        driven_p += group_p[group] * level_p;
+        driven_n += group_n[group] * level_n;
+      end
     end
-    return (joined_n + driven_n) / total_n - (joined_p + driven_p) / total_p;
+
+    // a subset still on its bus: node by node
+    else
+      for (int i = 0; i < NODES; i++) begin
+        k = subset_of[i];
+        g = group_of[i];
+        level_p = VCM;
+        level_n = VCM;
+        if (sample_held[k] === 1'b1) begin
+          level_p = bottom_p[k];
+          level_n = bottom_n[k];
+        end else if (g >= 0 && up[g] === 1'b1) begin
+          level_p = VREFP;
+          level_n = VREFN;
+        end else if (g >= 0 && dn[g] === 1'b1) begin
+          level_p = VREFN;
+          level_n = VREFP;
+        end
+        driven_p += c_p[i] * level_p;
+        driven_n += c_n[i] * level_n;
+      end
+
+    return (joined_n + driven_n) / (array_n + c_tcn + cross_total)
+           - (joined_p + driven_p) / (array_p + c_tcp + cross_total);
   endfunction
 
   // Settling: the last DAC step is short of its final value by settle_residue

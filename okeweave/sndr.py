@@ -2,12 +2,24 @@
 
 import math
 
+from pathlib import Path
+
 import numpy as np
 
+from okeweave import frame
 from okeweave.frame import LSB
 
 SAMPLES = 4096
 SIGNAL_BIN = 819
+
+# Input tone: -0.5 dBFS of the differential full scale, 819 cycles in 4096 slots
+BACKOFF_DB = -0.5
+AMPLITUDE = frame.FULL_SCALE * 10 ** (BACKOFF_DB / 20)
+FREQUENCY = SIGNAL_BIN / (SAMPLES * frame.T_SLOT)
+PHASE = 0.7
+
+# A 2 ns table keeps linear interpolation within 0.01 LSB of the sine
+SOURCE_STEP = 2e-9
 
 # The fundamental must lie within this angle of the phase that the input had
 PHASE_TOLERANCE = math.radians(60)
@@ -69,3 +81,23 @@ def sndr_db(samples, signal_bin=SIGNAL_BIN, expected_phase=None):
 def measure(codes, signs, expected_phase=None):
     """SNDR in dB of N = 1 conversions, reconstructed with their own signs."""
     return sndr_db(reconstruct(codes, signs), expected_phase=expected_phase)
+
+
+def tone(times, phase=PHASE):
+    """Differential input at each time, with the given phase at slot 0's sampling edge."""
+    return AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (np.asarray(times) - frame.t0(0)) + phase)
+
+
+def write_tone_source(path, phase=PHASE, step=SOURCE_STEP):
+    """Filesource table of the tone at N = 1 over SAMPLES slots; returns the stop time."""
+    stop = frame.stop_time(SAMPLES - 1)
+    times = np.arange(0.0, stop + frame.T_SLOT + step / 2, step)
+    x = tone(times, phase)
+    table = np.column_stack([times, frame.VCM + x / 2, frame.VCM - x / 2,
+                             np.zeros_like(times), np.zeros_like(times)])
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    header = (f"tone: {AMPLITUDE:.6f} V differential peak at {FREQUENCY:.2f} Hz, N = 1, "
+              f"{SAMPLES} slots, stop at {stop:.6e}\ntime INP INN MODE1 MODE0")
+    np.savetxt(path, table, fmt=["%.9e", "%.8f", "%.8f", "%.4f", "%.4f"], header=header)
+    return stop
