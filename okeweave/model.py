@@ -115,7 +115,7 @@ def compile_model(folder):
 
 
 def tctrl_from_environment():
-    value = os.environ.get("SIGNOFF_TCTRL")
+    value = os.environ.get("SIGNOFF_TCTRL") or os.environ.get("SIGNOFF_tctrl")
     return float(value) if value else DEFAULT_TCTRL
 
 

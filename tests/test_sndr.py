@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from okeweave import ideal, sndr
+from okeweave import frame, ideal, sndr
 from okeweave.frame import LSB
 
 AMPLITUDE = 1.2 * 10 ** (-0.5 / 20)
@@ -91,3 +91,25 @@ def test_bad_records_fail(codes, signs, message):
 def test_silence_fails():
     with pytest.raises(sndr.SndrError, match="must both be positive"):
         sndr.sndr_db(np.zeros(sndr.SAMPLES))
+
+
+def test_tone_source(tmp_path):
+    path = tmp_path / "tone.src"
+    stop = sndr.write_tone_source(path)
+    table = np.loadtxt(path)
+    assert stop == pytest.approx(frame.stop_time(sndr.SAMPLES - 1))
+    assert table[-1, 0] >= stop
+    assert np.all(table[:, 3:] == 0)
+    assert np.allclose(table[:, 1] + table[:, 2], 2 * frame.VCM, atol=2e-8)
+    assert sndr.FREQUENCY == pytest.approx(1.9995e6, abs=100)
+
+    # linear interpolation of the table against the sine, between and at the sampling edges
+    times = np.concatenate([np.linspace(0, stop, 200_001), frame.t0(np.arange(sndr.SAMPLES))])
+    x = np.interp(times, table[:, 0], table[:, 1] - table[:, 2])
+    error = np.max(np.abs(x - sndr.tone(times)))
+    print(f"table within {error / LSB:.4f} LSB of the sine")
+    assert error < 0.02 * LSB
+
+    # slot 0 starts at the tone's phase, at the stated amplitude
+    assert sndr.tone(frame.t0(0)) == pytest.approx(sndr.AMPLITUDE * math.sin(sndr.PHASE))
+    assert 20 * math.log10(sndr.AMPLITUDE / frame.FULL_SCALE) == pytest.approx(-0.5)

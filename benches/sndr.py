@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Okeweave SNDR bench on the model"""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from okeweave import frame, model, sndr  # noqa: E402
+
+SEED = 4099
+
+UNITS = {"c_": "F", "track_tau": "s", "pedestal": "V", "offset": "V", "memory": "V", "noise_rms": "V"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def unit(name):
+    for prefix, symbol in UNITS.items():
+        if name.startswith(prefix):
+            return symbol
+    return ""
+
+
+def print_params(params):
+    print("model parameters:")
+    for name in model.PARAMETERS:
+        print(f"  {name:<16} {params[name]:>12.5g} {unit(name)}")
+
+
+def measured_params(folder):
+    """Every model parameter from the block benches at this corner, with the worst trimmed offset."""
+    try:
+        from okeweave import blocks
+    except ImportError as error:
+        raise BenchError(f"okeweave.blocks cannot be imported ({error})") from None
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    return blocks.measure(folder / "blocks", header, netlist, offset="worst")
+
+
+def check_conversions(conversions):
+    if len(conversions) != sndr.SAMPLES:
+        raise BenchError(f"{len(conversions)} conversions, expected {sndr.SAMPLES}")
+    for slot, conversion in enumerate(conversions):
+        earliest, latest = frame.valid_window_fs(slot)
+        if not earliest <= round(conversion.time * 1e15) < latest:
+            raise BenchError(f"conversion {slot} came at {conversion.time * 1e9:.3f} ns, "
+                             f"outside slot {slot}'s cycle 10")
+        if conversion.signs not in (0, 1):
+            raise BenchError(f"conversion {slot} has signs {conversion.signs:04b}, not an N = 1 word")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="SNDR of the model at N = 1")
+    parser.add_argument("--params", type=Path,
+                        help="run on this parameter file in place of the block benches")
+    options = parser.parse_args(argv)
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    started = time.process_time()
+
+    # parameters of this corner
+    params_path = folder / "model_params.txt"
+    if options.params:
+        print(f"sndr: parameters from {options.params}", flush=True)
+        params = model.read_params(options.params)
+        origin = f"copied from {options.params}"
+    else:
+        print(f"sndr: block benches at {corner}", flush=True)
+        params = measured_params(folder)
+        origin = f"block benches at corner {corner}, worst trimmed offset"
+    model.write_params(params_path, params, f"{origin}\nwritten by benches/sndr.py")
+    print_params(params)
+
+    # tone and model run
+    source = folder / "tone.src"
+    stop = sndr.write_tone_source(source)
+    print(f"sndr: {sndr.SAMPLES} slots of {sndr.AMPLITUDE:.4f} V at {sndr.FREQUENCY / 1e6:.6f} MHz, "
+          f"model seed {SEED}", flush=True)
+    before = time.time()
+    conversions = model.run(params_path, source, folder / "model", SEED, stop)
+    print(f"sndr: model ran in {time.time() - before:.1f} s", flush=True)
+
+    check_conversions(conversions)
+    codes = np.array([conversion.code for conversion in conversions])
+    signs = np.array([conversion.signs for conversion in conversions])
+    figure = sndr.measure(codes, signs, expected_phase=sndr.PHASE)
+
+    children = os.times()
+    cpu = time.process_time() - started + children.children_user + children.children_system
+    print(f"sndr: {cpu:.1f} s of CPU")
+    print(f"sndr_db = {figure:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BenchError, model.ModelError, sndr.SndrError) as error:
+        sys.exit(f"error: {error}")
