@@ -129,18 +129,29 @@ module model_tb;
     return inps[segment] + (inps[segment + 1] - inps[segment]) * share;
   endfunction
 
-  // Drive the inputs in held steps of one grid while any subset tracks, each
-  // at its midpoint's value so that the steps add no delay. The model ignores
-  // its inputs while nothing tracks, and this keeps the run short.
+  // Drive the inputs in held steps while any subset tracks, each at its
+  // midpoint's value so that the steps add no delay. The steps are one grid
+  // long over the last FINE_SPAN before every sampling instant (T0 + tctrl)
+  // and COARSE elsewhere, whose error has decayed by the sampling instant.
+  // The model ignores its inputs while nothing tracks. Both keep the run short.
+  localparam int FINE_SPAN = 16000;
+  localparam int COARSE = 2000;
+  localparam int FIRST_T0 = 50050;
+
   initial begin
     read_source();
     forever begin
-      real middle;
+      real now, phase, fine_start, next;
       wait (sample_pin != 4'b0000);
-      middle = $realtime + grid / 2.0;
-      inp = table_value(middle, 1'b0);
-      inn = table_value(middle, 1'b1);
-      #(grid);
+      now = $realtime;
+      phase = now - (FIRST_T0 + tctrl - FINE_SPAN - grid / 2.0);
+      phase = phase - T_SLOT * $floor(phase / T_SLOT);
+      fine_start = now - phase;
+      if (phase < FINE_SPAN + grid) next = now + grid;
+      else next = fine_start + T_SLOT < now + COARSE ? fine_start + T_SLOT : now + COARSE;
+      inp = table_value((now + next) / 2.0, 1'b0);
+      inn = table_value((now + next) / 2.0, 1'b1);
+      #(next - now);
     end
   end
 

@@ -212,11 +212,11 @@ module okeweave_model (
   real last_time = 0.0;
 
   function real tau(input real v);
-    return track_tau0 + track_tau1 * (v - 0.6) + track_tau2 * (v - 0.6) ** 2;
+    return track_tau0 + (v - 0.6) * (track_tau1 + (v - 0.6) * track_tau2);
   endfunction
 
   function real pedestal(input real v);
-    return pedestal0 + pedestal1 * (v - 0.6) + pedestal2 * (v - 0.6) ** 2;
+    return pedestal0 + (v - 0.6) * (pedestal1 + (v - 0.6) * pedestal2);
   endfunction
 
   // share of a bottom plate's distance to v left after a step of this length
