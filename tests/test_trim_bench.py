@@ -1,12 +1,12 @@
 """Trim bench tests in ngspice: one mismatch sample across processes and points."""
 
-import importlib.util
 import os
 from pathlib import Path
 
 import pytest
 
 from okeweave import trim
+from okeweave import trim_bench as bench
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlists" / "comparator.spice"
@@ -18,16 +18,6 @@ MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.s
           "continuous/models_capacitors.spice", "corners/tt.spice",
           "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
           "rescap/res_typical__cap_typical__lin.spice"]
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
 
 
 def header(folder, seed, supply, temperature):
