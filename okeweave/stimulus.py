@@ -8,6 +8,9 @@ import numpy as np
 from okeweave import frame
 from okeweave.cases import read_case
 
+# 0.5 ns steps follow a 2 MHz, 1.2 V sine to within 6 uV between breakpoints
+SINE_STEP = 0.5e-9
+
 
 def _hold_points(case, before, after, ramp, value_of, start_value):
     """Breakpoints of a signal held per slot from T0 - before to T0 + after."""
@@ -19,6 +22,25 @@ def _hold_points(case, before, after, ramp, value_of, start_value):
     return points
 
 
+def _input_points(case):
+    """Breakpoints of x: held per slot, and sampled every SINE_STEP through a sine stretch."""
+    sine = case.sine
+    if sine is None:
+        return _hold_points(case, frame.X_HOLD_BEFORE, frame.X_HOLD_AFTER, frame.X_RAMP,
+                            lambda slot: case.x[slot], 0.0)
+    points = [(frame.t0(case.slots[0]) - frame.X_HOLD_BEFORE - frame.X_RAMP, 0.0)]
+    for slot in case.slots:
+        if slot == sine.first:
+            begin = frame.t0(sine.first) - frame.X_HOLD_BEFORE
+            end = frame.t0(sine.last) + frame.X_HOLD_AFTER
+            count = int(np.ceil((end - begin) / SINE_STEP))
+            points += [(time, float(sine.value(time))) for time in np.linspace(begin, end, count + 1)]
+        elif not sine.holds(slot):
+            points.append((frame.t0(slot) - frame.X_HOLD_BEFORE, case.x[slot]))
+            points.append((frame.t0(slot) + frame.X_HOLD_AFTER, case.x[slot]))
+    return points
+
+
 def _sample(points, times):
     t, v = zip(*points)
     return np.interp(times, t, v)
@@ -27,8 +49,7 @@ def _sample(points, times):
 def waveforms(case):
     """Breakpoint times and INP, INN, MODE1, MODE0 at each of them."""
     first_mode = case.modes[0]
-    x_points = _hold_points(case, frame.X_HOLD_BEFORE, frame.X_HOLD_AFTER, frame.X_RAMP,
-                            lambda slot: case.x[slot], 0.0)
+    x_points = _input_points(case)
     mode_points = {
         bit: _hold_points(case, frame.MODE_HOLD_BEFORE, frame.MODE_HOLD_AFTER, frame.MODE_RAMP,
                           lambda slot, bit=bit: (case.modes[slot + 1] >> bit) & 1,

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from okeweave import frame, ideal  # noqa: E402
-from okeweave.cases import write_case  # noqa: E402
+from okeweave.cases import Sine, write_case  # noqa: E402
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 X_LIMIT = 1.1
@@ -74,6 +74,18 @@ def main():
                    f"{title}, seed {seed}: {count} windows of N = {size}, random staircase, "
                    f"except windows {top} with y within 2 LSB of +1.2 V and {bottom} within 2 LSB of -1.2 V "
                    f"(x = p y, seed {seed + 100})")
+
+    # model against transistors: N = 2 with a stretch of windows on a 2 MHz sine
+    seed = 1105
+    rows = rows_for_windows([MODE_OF_SIZE[2]] * 8, np.random.default_rng(seed))
+    rows = place_range_ends(rows, {1: 1, 6: -1}, np.random.default_rng(seed + 100))
+    sine = Sine(amplitude=1.1, frequency=2e6, phase=0.3, first=4, last=11)
+    rows = [(slot, round(float(sine.value(frame.t0(slot))), 7) if sine.holds(slot) else value, mode)
+            for slot, value, mode in rows]
+    write_case(CASES / "agreement.csv", rows,
+               f"{title}, seed {seed}: 8 windows of N = 2, random staircase, except windows 1 with "
+               f"y within 2 LSB of +1.2 V and 6 within 2 LSB of -1.2 V (x = p y, seed {seed + 100}) "
+               f"and windows 2 to 5 (slots 4 to 11) on a 1.1 V, 2 MHz sine", sine)
 
     # code 224 for p = +1 and code 31 for p = -1
     x = (224 - 127.5) * frame.LSB
