@@ -64,6 +64,7 @@ SUPPLY_ENDS = (1.62, 1.98)
 TEMPERATURE_ENDS = (0.0, 85.0)
 SAMPLES = 16
 
+CROSS_PAIRS = 4
 AC_FREQUENCY = 1e6
 BOLTZMANN = 1.380649e-23
 
@@ -268,7 +269,11 @@ def capacitances(folder, header, netlist, ledger):
 
 
 def cross_coupling(folder, netlist):
-    """Half the N = 2 cross-slot bound with the sides' signs, taken for each side (F)."""
+    """Cross-slot coupling of one pair of subsets on one side (F).
+
+    The N = 2 bound with the sides' signs covers both sides and the four pairs of an earlier
+    and a later subset (A and B sample before C and D), and the model adds c_cross for each
+    such pair on each side."""
     folder.mkdir(parents=True, exist_ok=True)
     extraction = folder / "cdac_array.spice"
     extraction.write_text("\n".join(subckt_text(netlist, "cdac_array")) + "\n")
@@ -281,9 +286,11 @@ def cross_coupling(folder, netlist):
     if not match:
         raise BlockError(f"{COUPLING.name} printed no bound at N = 2")
     total = float(match.group(1)) * 1e-15
-    print(f"cross-slot coupling: {total * 1e15:.2f} fF over both sides at N = 2 "
-          f"({COUPLING.name}, the hand bound of the array's layout notes)", flush=True)
-    return total / 2
+    share = total / (2 * CROSS_PAIRS)
+    print(f"cross-slot coupling: {total * 1e15:.2f} fF over both sides and {CROSS_PAIRS} pairs "
+          f"at N = 2 ({COUPLING.name}, the hand bound), {share * 1e15:.3f} fF a pair and side",
+          flush=True)
+    return share
 
 
 # tracking and pedestal
@@ -839,10 +846,13 @@ def measure(folder, header, netlist, offset):
     params.update(track_parameters(rows))
     params["noise_rms"] = noise(folder / "noise", header, netlist, point["vdd"], ledger)
     params["settle_residue"] = settle(folder / "settle", header, netlist, point["vdd"], ledger)
-    params["offset"], params["memory"] = nominal_offset(folder / "offset", header, netlist, point,
-                                                        ledger)
-    if offset == "worst":
-        params["offset"] = worst_offset(folder / "worst", header, netlist, point, ledger)
+    try:
+        params["offset"], params["memory"] = nominal_offset(folder / "offset", header, netlist,
+                                                            point, ledger)
+        if offset == "worst":
+            params["offset"] = worst_offset(folder / "worst", header, netlist, point, ledger)
+    except (trim_bench.BenchError, trim.TrimError) as error:
+        raise BlockError(f"offset bench: {error}") from None
 
     missing = [name for name in PARAMETERS if name not in params]
     if missing:

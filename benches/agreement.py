@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Okeweave model against transistors"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from okeweave import blocks, frame, ideal, measure, model  # noqa: E402
+from okeweave.cases import CaseError, read_case  # noqa: E402
+from okeweave.measure import MeasureError  # noqa: E402
+from okeweave.vcd import VcdError  # noqa: E402
+
+DECK = ROOT / "benches" / "agreement.sp"
+CASE = ROOT / "tests" / "cases" / "agreement.csv"
+SOURCE = ROOT / "build" / "stimulus" / "agreement.src"
+MODEL_SEED = 1
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return Path(value)
+
+
+def expand(text):
+    """The deck with $ROOT filled in and the project's own includes inlined."""
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and Path(match.group(1)).is_file():
+            lines.append(expand(Path(match.group(1)).read_text()))
+        elif match:
+            raise BenchError(f"{match.group(1)} is not a file")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def stop_time():
+    match = re.search(r"^tran\s+\S+\s+(\S+)n\s*$", DECK.read_text(), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{DECK} holds no 'tran STEP STOPn' line")
+    return float(match.group(1)) * 1e-9
+
+
+def cpu():
+    used = os.times()
+    return used.children_user + used.children_system
+
+
+def transistors(folder, header, netlist):
+    """Conversions of the whole converter with the extracted array, one ngspice run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    body = expand(DECK.read_text())
+    title, _, rest = body.partition("\n")
+    deck = folder / "run.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n")
+    print(f"transistors: ngspice in {folder}", flush=True)
+    start = cpu()
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    seconds = cpu() - start
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if "error" in line.lower() or "mismatched" in line]
+    vcd = folder / "okeweave.vcd"
+    if done.returncode != 0 or errors or not vcd.is_file():
+        first = errors[0] if errors else f"exit {done.returncode}"
+        raise BenchError(f"ngspice run in {folder} failed: {first}")
+    print(f"transistors: {seconds:.1f} s of ngspice CPU", flush=True)
+    return measure.read_conversions(vcd), seconds
+
+
+def check_count(label, conversions, windows):
+    if len(conversions) != len(windows):
+        raise BenchError(f"{label}: {len(conversions)} conversions, {len(windows)} planned")
+
+
+def check_slots(label, times_fs, windows):
+    for window, time_fs in zip(windows, times_fs):
+        earliest, latest = frame.valid_window_fs(window.converting_slot)
+        if not earliest <= time_fs < latest:
+            raise BenchError(f"{label}: window {window.index} converted at {time_fs} fs, outside "
+                             f"its converting slot {window.converting_slot}")
+
+
+def rms_difference(first, second):
+    """Root mean square of the code differences of two runs, conversion by conversion."""
+    if len(first) != len(second) or not first:
+        raise BenchError(f"cannot compare {len(first)} codes with {len(second)}")
+    return math.sqrt(sum((a - b) ** 2 for a, b in zip(first, second)) / len(first))
+
+
+def main():
+    folder = environment("SIGNOFF_DIR").resolve()
+    header = environment("SIGNOFF_HEADER").resolve()
+    netlist = environment("SIGNOFF_NETLIST").resolve()
+    case = read_case(CASE)
+    windows = case.windows()
+    if not SOURCE.is_file():
+        raise BenchError(f"{SOURCE} is missing: run make stimulus")
+    stop = stop_time()
+
+    # transistors with the extracted array, no mismatch, trim code 0
+    circuit, circuit_cpu = transistors(folder / "transistors", header, netlist)
+    check_count("transistors", circuit, windows)
+    check_slots("transistors", [conversion.time_fs for conversion in circuit], windows)
+
+    # parameters from the block benches, then the model on the same stimulus
+    start = cpu()
+    params = blocks.measure(folder / "blocks", header, netlist, "nominal")
+    blocks_cpu = cpu() - start
+    params_path = folder / "model.params"
+    model.write_params(params_path, params, "written by benches/agreement.py from the block "
+                       f"benches at {os.environ.get('SIGNOFF_CORNER')}, nominal offset")
+    start = cpu()
+    modelled = model.run(params_path, SOURCE, folder / "model", MODEL_SEED, stop)
+    model_cpu = cpu() - start
+    print("\n".join(model.used_params(folder / "model")), flush=True)
+    check_count("model", modelled, windows)
+    check_slots("model", [round(conversion.time / frame.FS) for conversion in modelled], windows)
+
+    # codes side by side
+    slot_signs = ideal.signs(case.last_slot + 1)
+    print(f"{'window':>6} {'slots':>6} {'on':>5} {'y/V':>9} {'ideal':>5} {'circuit':>7} "
+          f"{'model':>5} {'diff':>5}")
+    for window, ours, theirs in zip(windows, circuit, modelled):
+        signs = ideal.signs_word(ideal.window_signs(window, slot_signs))
+        if ours.signs != signs or theirs.signs != signs:
+            raise BenchError(f"window {window.index}: signs {ours.signs:04b} on transistors and "
+                             f"{theirs.signs:04b} on the model, {signs:04b} planned")
+        y = ideal.window_value(window, case.x, slot_signs)
+        on = "sine" if case.sine and all(case.sine.holds(slot) for slot in window.slots) else "held"
+        print(f"{window.index:>6} {window.first_slot:>3}-{window.converting_slot:<2} {on:>5} "
+              f"{y:>9.5f} {ideal.ideal_code(y):>5} {ours.code:>7} {theirs.code:>5} "
+              f"{theirs.code - ours.code:>+5d}")
+    rms = rms_difference([c.code for c in circuit], [c.code for c in modelled])
+    print(f"cpu: transistors {circuit_cpu:.1f} s, block benches {blocks_cpu:.1f} s, "
+          f"model {model_cpu:.1f} s", flush=True)
+    print(f"conversions = {len(circuit)}")
+    print(f"rms_lsb = {rms:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, blocks.BlockError, model.ModelError, CaseError, MeasureError,
+            VcdError) as error:
+        sys.exit(f"error: {error}")
