@@ -536,8 +536,8 @@ def integration_window(times, clock, drain_a, drain_b, out_a, out_b, supply):
     return begin, end, hold
 
 
-def noise_deck(header, stage, hold):
-    lines = ["Okeweave comparator input stage noise", f".include {header}",
+def noise_deck(header, netlist, stage, hold):
+    lines = ["Okeweave comparator input stage noise", f".include {header}", f".include {netlist}",
              "vdda vdda 0 {vdd}", "vcm cm 0 0.6",
              "* differential input source, split about the common mode",
              "vd d 0 dc 0 ac 1", "einp inp cm d 0 0.5", "einm inm cm d 0 -0.5",
@@ -583,7 +583,7 @@ def noise(folder, header, netlist, supply, ledger):
     noise_folder = folder / "noise"
     noise_folder.mkdir(parents=True, exist_ok=True)
     deck = noise_folder / "noise.sp"
-    deck.write_text(noise_deck(noise_header(header, noise_folder), stage, hold))
+    deck.write_text(noise_deck(noise_header(header, noise_folder), netlist, stage, hold))
     text = run_deck(deck, "noise", ledger)
     if "Using KLU" in text:
         raise BlockError("the noise bench ran with KLU")
