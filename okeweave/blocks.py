@@ -4,11 +4,12 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from okeweave import trim, trim_bench
+from okeweave import model, trim, trim_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CDAC = ROOT / "spice" / "cdac.sp"
@@ -861,3 +862,28 @@ def measure(folder, header, netlist, offset):
         print(f"cpu {bench}: {seconds:.1f} s", flush=True)
     print(f"cpu block benches: {ledger.total():.1f} s ({offset} offset)", flush=True)
     return {name: params[name] for name in PARAMETERS}
+
+
+def main(argv):
+    """python3 -m okeweave.blocks OUT.params nominal|worst, inside a sign-off command bench."""
+    if len(argv) != 2 or argv[1] not in OFFSET_MODES:
+        print("usage: python3 -m okeweave.blocks OUT.params nominal|worst")
+        return 2
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"error: {', '.join(missing)} not set")
+    folder, header, netlist = (Path(os.environ[name]) for name in names)
+    try:
+        params = measure(folder / "blocks", header, netlist, argv[1])
+        model.write_params(argv[0], params, f"written by okeweave/blocks.py at "
+                           f"{os.environ.get('SIGNOFF_CORNER')}, {argv[1]} offset")
+    except (BlockError, model.ModelError) as error:
+        sys.exit(f"error: {error}")
+    for name in PARAMETERS:
+        print(f"{name} = {params[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
