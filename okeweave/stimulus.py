@@ -64,6 +64,9 @@ def waveforms(case):
         times.update(t for t, _ in points if 0.0 < t < end)
     times = np.array(sorted(times))
 
+    # Drop a breakpoint within 1 fs of the one before, which the file would write twice
+    times = times[np.concatenate(([True], np.diff(times) > frame.FS))]
+
     x = _sample(x_points, times)
     return (times, frame.VCM + x / 2, frame.VCM - x / 2,
             _sample(mode_points[1], times), _sample(mode_points[0], times))
@@ -72,8 +75,13 @@ def waveforms(case):
 def write_source(case, path):
     times, inp, inn, mode1, mode0 = waveforms(case)
     lines = [f"# {case.name}: time INP INN MODE1 MODE0, stop at {frame.stop_time(case.last_slot):.6e}"]
+    previous = None
     for row in zip(times, inp, inn, mode1, mode0):
-        lines.append(f"{row[0]:.9e} {row[1]:.8f} {row[2]:.8f} {row[3]:.4f} {row[4]:.4f}")
+        time = f"{row[0]:.9e}"
+        if previous is not None and float(time) <= previous:
+            raise ValueError(f"{case.name}: time {time} s does not increase in the stimulus")
+        previous = float(time)
+        lines.append(f"{time} {row[1]:.8f} {row[2]:.8f} {row[3]:.4f} {row[4]:.4f}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

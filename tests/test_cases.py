@@ -187,3 +187,12 @@ def test_the_agreement_table_holds_its_sine_stretch():
     values = [ideal.window_value(window, case.x, slot_signs) for window in windows]
     assert max(values) >= frame.FULL_SCALE - 2 * frame.LSB
     assert min(values) <= -frame.FULL_SCALE + 2 * frame.LSB
+
+
+def test_written_sine_stimulus_has_rising_times(tmp_path):
+    case = read_case(ROOT / "tests" / "cases" / "agreement.csv")
+    path = tmp_path / "agreement.src"
+    write_source(case, path)
+    times = [float(line.split()[0]) for line in path.read_text().splitlines()[1:]]
+    print(f"{len(times)} breakpoints")
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
