@@ -51,6 +51,7 @@ T_REFERENCE = 45e-9
 T_END = 52e-9
 
 # settling bench: group 6 steps at T_UP6, the request leaves 0.1 ns earlier
+T_TOP_PIN = 3e-9
 T_UP6 = 20e-9
 REQUEST_SKEW = 0.1e-9
 T_SETTLED = 30e-9
@@ -644,7 +645,7 @@ def settle_deck(header, netlist, request):
               "vinn inn_src 0 0.6", "rinn inn_src inn 50", "",
               "* controller levels with 100 ps edges from 100 ohm: sample, join, then group 6",
               "* with the request 0.1 ns ahead of it",
-              f"vtop top_src 0 {step(vddd, 0, 3e-9)}",
+              f"vtop top_src 0 {step(vddd, 0, T_TOP_PIN)}",
               f"vsample sample_src 0 {step(vddd, 0, 6.125e-9)}",
               f"vjoin join_src 0 {step(0, vddd, 6.125e-9)}",
               f"vreset reset_src 0 {step(vddd, 0, 3e-9)}",
@@ -673,9 +674,9 @@ def settle_deck(header, netlist, request):
             + ["trim_step", "cmp_req", "decision", "0", "0", "0", "0", "0", "vdda", "0"])
     lines += ["* the analog core, trim code 0", "xcore " + " ".join(core) + " okeweave_core", ""]
     lines += [".control", "set num_threads=1", "set wr_singlescale",
-              "save v(xcore.tcp) v(xcore.tcn) v(xcore.cmpclk)",
+              "save v(xcore.tcp) v(xcore.tcn) v(xcore.cmpclk) v(xcore.topg0)",
               f"tran 5p {number(T_SETTLED)} 0 20p",
-              "wrdata settle.txt v(xcore.tcp) v(xcore.tcn) v(xcore.cmpclk)",
+              "wrdata settle.txt v(xcore.tcp) v(xcore.tcn) v(xcore.cmpclk) v(xcore.topg0)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -689,8 +690,21 @@ def settle(folder, header, netlist, supply, ledger):
         deck = run / "settle.sp"
         deck.write_text(settle_deck(header, netlist, request))
         run_deck(deck, "settle", ledger)
-        waves[request] = read_columns(run / "settle.txt", 4)
-    return settle_figure(waves[True], waves[False], supply)
+        waves[request] = read_columns(run / "settle.txt", 5)
+    sampling_delay(waves[False], supply)
+    return settle_figure(waves[True][:4], waves[False][:4], supply)
+
+
+def sampling_delay(wave, supply):
+    """Delay from the TOP pin's edge to the top-plate switch gate's midpoint (printed only)."""
+    times, gate = wave[0], wave[4]
+    falling = np.nonzero((gate[:-1] >= supply / 2) & (gate[1:] < supply / 2))[0]
+    if falling.size == 0:
+        raise BlockError("settling bench: the top-plate gate never falls")
+    delay = times[falling[0]] - (T_TOP_PIN + EDGE / 2)
+    print(f"sampling: the top-plate gate falls {delay * 1e9:.3f} ns after the TOP pin "
+          "(not a model parameter)", flush=True)
+    return delay
 
 
 def settle_figure(with_request, without_request, supply):

@@ -274,3 +274,12 @@ def test_track_table_reads_back(tmp_path):
     rows = [("p", 0.0, 3.4e-10, 9.6e-3), ("n", 1.2, 8.8e-10, 9.7e-3)]
     blocks.write_track_table(tmp_path / "track.csv", rows, "test table")
     assert blocks.read_track_table(tmp_path / "track.csv") == rows
+
+
+def test_sampling_delay_reads_the_gate_edge():
+    times = np.linspace(0, 10e-9, 10001)
+    gate = np.where(times < blocks.T_TOP_PIN + 0.65e-9, 1.8, 0.0)
+    wave = (times, gate, gate, gate, gate)
+    assert blocks.sampling_delay(wave, 1.8) == pytest.approx(0.6e-9, abs=2e-12)
+    with pytest.raises(BlockError, match="never falls"):
+        blocks.sampling_delay((times, gate, gate, gate, np.full_like(times, 1.8)), 1.8)
