@@ -42,7 +42,10 @@ def measured_params(folder):
         raise BenchError(f"okeweave.blocks cannot be imported ({error})") from None
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    return blocks.measure(folder / "blocks", header, netlist, offset="nominal")
+    try:
+        return blocks.measure(folder / "blocks", header, netlist, offset="nominal")
+    except blocks.BlockError as error:
+        raise BenchError(f"block benches: {error}") from None
 
 
 def check_conversions(conversions, windows):
