@@ -1,0 +1,185 @@
+# The real-number model (okeweave_model)
+
+okeweave_model is a SystemVerilog model of the analog core with the ports of
+okeweave_core, so that the unchanged controller drives it in Icarus. It takes
+real inputs for INP, INN, the references and the supplies (Icarus 13 accepts
+real ports), and it returns DECISION. The model is written as its equations,
+with no synthesisable structure, and is in model/okeweave_model.sv.
+
+## What it models
+
+Each subset has one bottom-plate state a side. While SAMPLE[k] is high, the
+state follows the subset's bus through a first-order step whose time constant
+depends on the single-ended input v:
+
+tau(v) = track_tau0 + track_tau1 (v − 0.6) + track_tau2 (v − 0.6)²
+
+SIGN[k] puts INP on the P bus of subset k and INN on its N bus, or crosses
+them. When TOP[k] falls, the subset's top plates float, and the model keeps
+their charge, Σ C_i (VCM − v_b − pedestal(v)), over the subset's own nodes.
+The pedestal has the same polynomial form as the tracking constant. When
+SAMPLE[k] rises again, the bottom plates start from VCM.
+
+When JOIN rises, the held charges, the charge c_tcp·VCM (or c_tcn·VCM) that
+tc_reset left on the rest of the comparator node, and the cross-slot terms are
+summed on each side. At each comparison the node voltage follows from charge
+conservation over the 21 bottom-plate capacitances of the side, each at the
+level that its DAC group takes:
+
+| Node state | P side | N side |
+|---|---|---|
+| UP[g] high | VREFP | VREFN |
+| DN[g] high | VREFN | VREFP |
+| neither, and the dummy (bpdx, bndx) | VCM | VCM |
+| SAMPLE[k] high | the tracked state | the tracked state |
+
+The groups are those of spice/cdac.sp: the 16-unit nodes form group 6, the 8, 4
+and 2-unit nodes groups 5, 4 and 3, the single-unit nodes of A and B group 2,
+that of C group 1 and bpd1 group 0.
+
+The comparator decides v(TCN) − v(TCP) against its trip point. The trip point
+is offset + memory after a decision of 1 and offset − memory after a decision
+of 0. A Gaussian noise sample of noise_rms, drawn with $dist_normal from the
+seed, is added at every decision. The last DAC step before a comparison is
+taken short of its final value by settle_residue of its size. Because the DAC
+and the sampled charge share the same joined capacitance, c_tcp and c_tcn
+cancel from the code and only refer the offset and the noise to the input (a
+ratio of Σ C_i / (Σ C_i + c_tcp)).
+
+c_cross is a capacitance from each later-slot subset's bottom plates to each
+earlier subset's top plate, on each side, for every pair of subsets whose
+sampling instants differ by more than 1 ns. It keeps the charge that it took
+when the earlier subset floated, and its far end is taken at VCM while the
+window converts. At N = 2 there are four such pairs a side and at N = 4 six.
+
+## Timing
+
+The model reacts to its pins, so the controller's timing applies unchanged.
+
+| Event | Pin | Model |
+|---|---|---|
+| sampling instant | TOP[k] falls (cycle 0 rising) | charge of subset k held |
+| sample switch opens | SAMPLE[k] falls (cycle 0 falling) | bottom plates leave the bus |
+| join | JOIN rises (cycle 0 falling of a converting slot) | charges summed |
+| comparison | CMP_REQ rises (cycles 1 to 8) | decided 2 ns later, which stands for the macro's request delay |
+| decision | DECISION | 1 ns after the comparison, so 3 ns after CMP_REQ |
+| tracking starts | SAMPLE[k] rises (cycle 11 falling) | bottom plates from VCM |
+
+The decision must reach the controller before the next rising edge of clk_bit,
+6.25 ns after the request, so the controller's output delay must stay below
+about 3 ns.
+
+## Parameters
+
+The parameter file holds one `name = value` a line in SI units, and `#` starts
+a comment. Every name below must appear exactly once. The model stops with
+$fatal on a missing file, or on a missing, unknown, repeated or malformed
+parameter, and prints every value that it uses as `model: NAME = VALUE`.
+
+| Name | Meaning | Unit |
+|---|---|---|
+| c_bpa16 to c_bpa1, c_bpb16 to c_bpb1, c_bpc16 to c_bpc1, c_bpd16 to c_bpd1, c_bpdx | each P-side bottom-plate node's capacitance to its subset's top plate | F |
+| c_bna16 to c_bndx | the same on the N side | F |
+| c_tcp, c_tcn | the rest of the capacitance on each joined comparator node (top-plate parasitics, wiring, comparator input) | F |
+| c_cross | coupling from a later-slot subset's bottom plates to an earlier subset's top plate, each pair and side | F |
+| track_tau0, track_tau1, track_tau2 | tracking constant through the input and sample gates | s, s/V, s/V² |
+| pedestal0, pedestal1, pedestal2 | error stored on a bottom plate at the sampling instant | V, V/V, V/V² |
+| offset | trip point of v(TCN) − v(TCP) | V |
+| memory | half the change of the trip point between a previous decision of 1 and of 0 | V |
+| noise_rms | input-referred rms noise at the comparator's inputs, an estimate from .noise | V |
+| settle_residue | share of the last DAC step still unsettled at the comparison | 1 |
+
+Capacitances, noise_rms and track_tau0 must not be negative, and
+settle_residue must lie from 0 to below 1. A tracking constant that turns
+negative at some input stops the run. A tracking constant of 0 tracks
+instantly.
+
+## Running the model
+
+`make model` compiles the controller, the model and model/model_tb.sv into
+build/model/model_tb.vvp. The testbench uses the clocks and reset of the
+whole-converter benches, VREFP = 1.2 V, VCM = 0.6 V, VREFN = 0 V, trim code 0,
+and delays every controller output by tctrl. It reads a filesource table (time,
+INP, INN, MODE1, MODE0 a line, as okeweave/stimulus.py writes it), interpolates
+it linearly, and prints `CONV time code signs` for each conversion at the time
+that valid reaches the pins.
+
+| Plusarg | Meaning |
+|---|---|
+| +model_params=FILE | parameter file |
+| +model_seed=N | noise seed |
+| +source=FILE | filesource table |
+| +stop_ps=N | end of the run |
+| +tctrl_ps=N | controller output delay (700 unless given) |
+| +grid_ps=N | input step before a sampling instant (250 unless given) |
+
+The testbench holds the inputs in steps while a subset tracks, each step at
+the value of its midpoint. The steps are one grid long over the last 16 ns
+before every sampling instant and 2 ns long elsewhere, and the inputs are
+not updated while nothing tracks. A run of 4096 slots at N = 1 takes about
+25 s of CPU. On the 2 MHz tone of the sndr bench, a 50 ps grid and the
+250 ps grid gave SNDR within 0.02 dB.
+
+From Python you use okeweave.model:
+
+```python
+from okeweave import model
+conversions = model.run("params.txt", "case.src", "build/run", seed=1, stop_time=1.35e-6)
+```
+
+run compiles into the folder that you give, takes tctrl from SIGNOFF_TCTRL
+when it is set, and returns each conversion's code, signs word and valid time.
+read_params and write_params read and write parameter files with the same
+checks as the model. tests/cases/model_params_tt.txt holds a hand estimate of
+the tt parameters, taken from the figures of the README and the design notes.
+It is not a measurement, and it lets you run the model without the block
+benches.
+
+## Benches on the model
+
+The block benches of okeweave.blocks measure every parameter at the sign-off
+corner, inside the command bench that uses them.
+
+| Bench | Row | What it runs |
+|---|---|---|
+| sndr | sndr | worst trimmed offset, 4096 slots at N = 1 of a −0.5 dBFS tone with 819 cycles (1.9995 MHz), seed 4099 |
+| ncc | ncc | nominal offset, 24 synthetic echo traces of 200 samples at N = 2, seed 4111 |
+
+The sndr bench writes the tone as a table with a 2 ns step, which keeps linear
+interpolation within 0.01 LSB of the sine. Each conversion is reconstructed as
+p (code − 127.5) LSB with its own sign, and the SNDR is the power of bin 819
+of a 4096-point FFT against every other bin except DC. The measure also checks
+that the fundamental lies within 60 degrees of the input's phase, which a
+swapped sign would break.
+
+The ncc bench builds each trace from 3 to 6 pulses at random sample delays and
+amplitudes (a Gaussian-modulated 2 MHz cosine, 50 % wide at −6 dB) and scales
+it to a 1.0 V peak. The traces run back to back through the model at N = 2.
+Each trace is recovered by scikit-learn's ElasticNet (alpha 1e-4, l1_ratio
+0.9) on a dictionary of the pulse at every sample shift, seen through the
+measurement matrix that the conversions' own signs give. The figure is the
+median of the normalised cross-correlation at zero lag between each recovered
+trace and its true samples.
+
+Both benches take `--params FILE` to run on a given parameter file in place of
+the block benches, for example:
+
+```
+SIGNOFF_DIR=build/sndr python3 benches/sndr.py --params tests/cases/model_params_tt.txt
+```
+
+On the hand estimate this gave sndr_db = 44.40 and median_ncc = 0.9998 (model,
+hand parameters, not a sign-off figure).
+
+## What the model leaves out
+
+- The trim inputs and TRIM_STEP. The offset parameter is the offset with the
+  trim that the bench applies.
+- VDDA and VSS. Supply ripple and the supply's effect on timing are not
+  modelled.
+- Droop and leakage of held charge, the comparator's kick on the joined nodes,
+  and charge injection other than the pedestal.
+- Settling of the return to VCM after sampling, and the subset buses' own
+  capacitance.
+- Sampling (kT/C) noise and any noise other than the comparator's.
+- Metastability. The decision always arrives 3 ns after the request.
