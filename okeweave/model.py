@@ -1,6 +1,5 @@
 """Okeweave real-number model in Icarus."""
 
-import math
 import os
 import re
 import shutil
@@ -28,6 +27,9 @@ UNITS = {"a16": 16, "a8": 8, "a4": 4, "a2": 2, "a1": 2,
          "b16": 16, "b8": 8, "b4": 4, "b2": 2, "b1": 2,
          "c16": 16, "c8": 8, "c4": 4, "c2": 2, "c1": 2,
          "d16": 16, "d8": 8, "d4": 4, "d2": 2, "d1": 1, "dx": 1}
+
+# a value as the model's %g reads it, with nothing after it
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 DEFAULT_TCTRL = 0.7e-9
 GRID = 0.25e-9
@@ -70,13 +72,9 @@ def read_params(path):
         if name in params:
             raise ModelError(f"{path}:{number}: parameter '{name}' given twice "
                              f"(first on line {lines[name]})")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: malformed value '{value}' for {name}") from None
-        if not math.isfinite(number_value):
+        if not NUMBER.fullmatch(value):
             raise ModelError(f"{path}:{number}: malformed value '{value}' for {name}")
-        params[name] = number_value
+        params[name] = float(value)
         lines[name] = number
     missing = [name for name in PARAMETERS if name not in params]
     if missing:

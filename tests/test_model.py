@@ -77,6 +77,10 @@ BAD_FILES = {
                         "malformed value '0.1x' for settle_residue"),
     "no equals": (lambda lines: lines[:-1] + ["settle_residue 0.1"], "expected 'name = value'"),
     "no value": (lambda lines: lines[:-1] + ["settle_residue ="], "expected 'name = value'"),
+    "not a number": (lambda lines: lines[:-1] + ["settle_residue = nan"],
+                     "malformed value 'nan' for settle_residue"),
+    "two numbers": (lambda lines: lines[:-1] + ["settle_residue = 0.1 0.2"],
+                    "malformed value '0.1 0.2' for settle_residue"),
 }
 
 
