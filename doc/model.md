@@ -171,6 +171,26 @@ SIGNOFF_DIR=build/sndr python3 benches/sndr.py --params tests/cases/model_params
 On the hand estimate this gave sndr_db = 44.40 and median_ncc = 0.9998 (model,
 hand parameters, not a sign-off figure).
 
+## Results
+
+The table comes from `signoff sim signoff/okeweave.toml BENCH --corner tt`.
+The block benches ran on the extracted array with the other blocks as
+schematics, and the figures are the model's. The CPU time is that of the whole
+command, most of it in the block benches.
+
+| Bench | Corner | Offset used | Figure | Limit | CPU time |
+|---|---|---|---|---|---|
+| sndr | tt | −3.73 mV, worst trimmed (sample 8, 1.98 V, 85 C) | 43.31 dB | at least 43 dB | 335 s (319 s block benches, 14 s model) |
+| ncc | tt | 0.04 mV, nominal | 0.9999 (lowest trace 0.9990) | at least 0.95 (stretch) | 115 s (94 s block benches, 18 s model) |
+
+In the sndr run the block benches gave c_tcp = 301 fF against 1229 fF of
+bottom-plate capacitance a side. The comparator's trip point is therefore
+attenuated by 0.80 on its way to the input, and the worst trimmed offset of
+3.73 mV is 4.64 mV at the input. Turned into noise by the sign, it is the
+largest term of the SNDR and leaves 0.3 dB of margin at tt. The other
+measured terms are small: noise_rms 0.39 mV, memory 0.03 mV and
+settle_residue 0.26 %.
+
 ## What the model leaves out
 
 - The trim inputs and TRIM_STEP. The offset parameter is the offset with the
