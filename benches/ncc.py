@@ -79,8 +79,8 @@ def main(argv):
         params = measured_params(folder)
         origin = f"block benches at corner {corner}, nominal offset"
     model.write_params(params_path, params, f"{origin}\nwritten by benches/ncc.py")
-    for name in model.PARAMETERS:
-        print(f"  {name:<16} {params[name]:>12.5g}")
+    print("model parameters:")
+    print("\n".join(model.describe(params)))
 
     # echo traces and model run
     traces = ncc.make_traces(TRACE_SEED)

@@ -16,9 +16,6 @@ from okeweave import frame, model, sndr  # noqa: E402
 
 SEED = 4099
 
-UNITS = {"c_": "F", "track_tau": "s", "pedestal": "V", "offset": "V", "memory": "V", "noise_rms": "V"}
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -28,19 +25,6 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
-
-
-def unit(name):
-    for prefix, symbol in UNITS.items():
-        if name.startswith(prefix):
-            return symbol
-    return ""
-
-
-def print_params(params):
-    print("model parameters:")
-    for name in model.PARAMETERS:
-        print(f"  {name:<16} {params[name]:>12.5g} {unit(name)}")
 
 
 def measured_params(folder):
@@ -90,7 +74,8 @@ def main(argv):
         params = measured_params(folder)
         origin = f"block benches at corner {corner}, worst trimmed offset"
     model.write_params(params_path, params, f"{origin}\nwritten by benches/sndr.py")
-    print_params(params)
+    print("model parameters:")
+    print("\n".join(model.describe(params)))
 
     # tone and model run
     source = folder / "tone.src"

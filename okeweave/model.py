@@ -47,6 +47,17 @@ class Conversion:
     time: float
 
 
+SYMBOLS = {"track_tau0": "s", "track_tau1": "s/V", "track_tau2": "s/V^2",
+           "pedestal0": "V", "pedestal1": "", "pedestal2": "1/V",
+           "offset": "V", "memory": "V", "noise_rms": "V", "settle_residue": ""}
+
+
+def describe(params):
+    """One line a parameter, with its unit, in the model's order."""
+    return [f"  {name:<16} {params[name]:>12.5g} {SYMBOLS.get(name, 'F')}".rstrip()
+            for name in PARAMETERS]
+
+
 def ideal_params(unit=9.3e-15):
     """Equal units, no parasitic, no offset, noise, memory or residue, instant tracking."""
     params = {f"c_{node}": UNITS[node[2:]] * unit for node in NODES}

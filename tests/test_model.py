@@ -13,29 +13,34 @@ from okeweave.frame import LSB
 # Time from the start of tracking (cycle 11 falling) to the sampling instant at N = 1
 TRACK_TIME = 28.125e-9
 
-SIDE_UNITS = 128
-
-
 def total_capacitance(params):
     return sum(params[f"c_{node}"] for node in model.NODES if node.startswith("bp"))
 
 
-def centre_case(window_modes, seed, margin=0):
-    """A case whose windows put y on random code centres; returns the case and its targets."""
+def random_codes(count, seed, margin=0):
     rng = np.random.default_rng(seed)
+    return [int(code) for code in rng.integers(margin, 256 - margin, count)]
+
+
+def centre_case(window_modes, targets):
+    """A case whose windows put y on the centres of the target codes, each sample p y."""
     slot_signs = ideal.signs(4 * len(window_modes) + 4)
-    x, modes, targets = {-1: 0.0}, [window_modes[0]], []
+    x, modes = {-1: 0.0}, [window_modes[0]]
     slot = 0
-    for index, mode in enumerate(window_modes):
+    for index, (mode, code) in enumerate(zip(window_modes, targets)):
         following = window_modes[index + 1] if index + 1 < len(window_modes) else mode
-        code = int(rng.integers(margin, 256 - margin))
-        y = (code - 127.5) * LSB
-        targets.append(code)
         for _ in range(ideal.window_size(mode)):
-            x[slot] = slot_signs[slot] * y
+            x[slot] = slot_signs[slot] * (code - 127.5) * LSB
             modes.append(following)
             slot += 1
-    return Case("centres", list(range(-1, slot)), x, modes), targets
+    return Case("centres", list(range(-1, slot)), x, modes)
+
+
+def n1_case(values):
+    """N = 1 slots whose signed samples p x are the given values."""
+    slot_signs = ideal.signs(len(values) + 4)
+    x = {-1: 0.0, **{slot: slot_signs[slot] * value for slot, value in enumerate(values)}}
+    return Case("n1", list(range(-1, len(values))), x, [0] * (len(values) + 1))
 
 
 def run_case(case, params, folder, seed=1, **options):
@@ -112,7 +117,7 @@ def image(tmp_path_factory):
 
 
 def model_messages(image, params_path, folder):
-    case, _ = centre_case([0], 1)
+    case = centre_case([0], [100])
     source = folder / "case.src"
     stimulus.write_source(case, source)
     done = subprocess.run(["vvp", "-n", str(image), f"+model_params={params_path}", "+model_seed=1",
@@ -149,25 +154,12 @@ def test_model_prints_every_parameter(image, tmp_path):
                                           [0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0]],
                          ids=["n1", "n2", "n4", "mode3", "every_pair"])
 def test_ideal_parameters_give_ideal_codes(tmp_path, window_modes):
-    case, targets = centre_case(window_modes, seed=300 + len(window_modes))
-    targets[0], targets[-1] = 0, 255
-    case, targets = centre_case_with(case, window_modes, targets)
+    targets = [0] + random_codes(len(window_modes) - 2, seed=300 + len(window_modes)) + [255]
+    case = centre_case(window_modes, targets)
     conversions = run_case(case, model.ideal_params(), tmp_path)
     check_windows(case, conversions)
     assert [conversion.code for conversion in conversions] == targets
     print(f"{len(targets)} codes match")
-
-
-def centre_case_with(case, window_modes, targets):
-    """The same windows with the given target codes."""
-    slot_signs = ideal.signs(len(case.slots) + 4)
-    x = dict(case.x)
-    slot = 0
-    for mode, code in zip(window_modes, targets):
-        for _ in range(ideal.window_size(mode)):
-            x[slot] = slot_signs[slot] * (code - 127.5) * LSB
-            slot += 1
-    return Case(case.name, case.slots, x, case.modes), targets
 
 
 @pytest.mark.parametrize("mode", [0, 1, 2])
@@ -175,7 +167,8 @@ def test_parasitic_cancels_and_refers_offset(tmp_path, mode):
     params = model.ideal_params()
     params["c_tcp"] = params["c_tcn"] = 0.25 * total_capacitance(params)
     attenuation = 1 / 1.25
-    case, targets = centre_case([mode] * 6, seed=310 + mode, margin=4)
+    targets = random_codes(6, seed=310 + mode, margin=4)
+    case = centre_case([mode] * 6, targets)
 
     conversions = run_case(case, params, tmp_path / "plain")
     assert [conversion.code for conversion in conversions] == targets
@@ -194,7 +187,8 @@ def reference_codes(values, offset=0.0, memory=0.0, residue=0.0):
         dac, code, step = 0.0, 0, 0.0
         for bit in range(7, -1, -1):
             trip = offset + (memory if last else -memory)
-            decision = int((y - dac) - residue * -step > trip)
+            # the last step is short by the residue, so y - dac reads high by residue * step
+            decision = int((y - dac) + residue * step > trip)
             last = decision
             code |= decision << bit
             if bit:
@@ -207,10 +201,7 @@ def reference_codes(values, offset=0.0, memory=0.0, residue=0.0):
 def test_memory_and_residue_follow_the_reference(tmp_path):
     rng = np.random.default_rng(320)
     values = rng.uniform(-1.15, 1.15, 24)
-    case = Case("random", list(range(-1, 24)), {-1: 0.0, **{slot: 0.0 for slot in range(24)}}, [0] * 25)
-    slot_signs = ideal.signs(30)
-    x = {-1: 0.0, **{slot: slot_signs[slot] * values[slot] for slot in range(24)}}
-    case = Case("random", case.slots, x, case.modes)
+    case = n1_case(values)
 
     params = model.ideal_params()
     params.update(memory=0.7 * LSB, settle_residue=0.2, offset=-0.3 * LSB)
@@ -224,11 +215,7 @@ def test_memory_and_residue_follow_the_reference(tmp_path):
 
 
 def test_noise_spreads_codes_with_its_seed(tmp_path):
-    slots = 96
-    y = 10 * LSB
-    slot_signs = ideal.signs(slots + 4)
-    case = Case("noise", list(range(-1, slots)),
-                {-1: 0.0, **{slot: slot_signs[slot] * y for slot in range(slots)}}, [0] * (slots + 1))
+    case = n1_case([10 * LSB] * 96)
     params = model.ideal_params()
     params["noise_rms"] = LSB
 
@@ -249,21 +236,17 @@ def test_tracking_constant_and_pedestal(tmp_path):
     params = model.ideal_params()
     params["track_tau0"] = 10e-9
     settled = 1 - math.exp(-TRACK_TIME / 10e-9)
-    values = [(code - 127.5) * LSB / settled for code in (20, 60, 100, 160, 200, 236)]
-    slot_signs = ideal.signs(10)
-    case = Case("track", list(range(-1, 6)),
-                {-1: 0.0, **{slot: slot_signs[slot] * value for slot, value in enumerate(values)}}, [0] * 7)
+    codes = [20, 60, 100, 160, 200, 236]
+    case = n1_case([(code - 127.5) * LSB / settled for code in codes])
     conversions = run_case(case, params, tmp_path / "track")
-    assert [conversion.code for conversion in conversions] == [20, 60, 100, 160, 200, 236]
+    assert [conversion.code for conversion in conversions] == codes
 
     # a linear pedestal is a gain on the differential sample; a constant one cancels
     params = model.ideal_params()
     params.update(pedestal0=5e-3, pedestal1=-0.04)
-    values = [(code - 127.5) * LSB / 0.96 for code in (20, 60, 100, 160, 200, 236)]
-    case = Case("pedestal", case.slots,
-                {-1: 0.0, **{slot: slot_signs[slot] * value for slot, value in enumerate(values)}}, [0] * 7)
+    case = n1_case([(code - 127.5) * LSB / 0.96 for code in codes])
     conversions = run_case(case, params, tmp_path / "pedestal")
-    assert [conversion.code for conversion in conversions] == [20, 60, 100, 160, 200, 236]
+    assert [conversion.code for conversion in conversions] == codes
     print("tracking and pedestal land on the expected centres")
 
 
@@ -272,18 +255,14 @@ def test_cross_slot_coupling(tmp_path):
     total = total_capacitance(params)
     params["c_cross"] = 0.02 * total / 4
     window_count = 6
-    case, targets = centre_case([1] * window_count, seed=330, margin=8)
+    targets = random_codes(window_count, seed=330, margin=8)
+    case = centre_case([1] * window_count, targets)
     slot_signs = ideal.signs(2 * window_count + 4)
+    x = case.x
 
     # The later subsets C and D track slot 0's input with slot 1's sign while A and B
     # float. Four pairs of c_cross then add 0.02 of p1 x0 to y, and the DAC and the
     # sample share the same joined capacitance.
-    x = dict(case.x)
-    for window in range(window_count):
-        first = 2 * window
-        x[first] = slot_signs[first] * (targets[window] - 127.5) * LSB
-        x[first + 1] = slot_signs[first + 1] * (targets[window] - 127.5) * LSB
-    case = Case(case.name, case.slots, x, case.modes)
     expected = []
     for window in range(window_count):
         first = 2 * window
