@@ -190,8 +190,9 @@ module okeweave_model (
     for (int p = 0; p <= 45; p++)
       if (value[p] < 0.0) $fatal(1, "model: %s = %g must not be negative", NAMES[p], value[p]);
     if (noise_rms < 0.0) $fatal(1, "model: noise_rms = %g must not be negative", noise_rms);
-    if (settle_residue < 0.0 || settle_residue >= 1.0)
-      $fatal(1, "model: settle_residue = %g is outside 0 to 1", settle_residue);
+    // a negative residue is an overshoot
+    if (settle_residue <= -1.0 || settle_residue >= 1.0)
+      $fatal(1, "model: settle_residue = %g is outside -1 to 1", settle_residue);
   endtask
 
   initial begin

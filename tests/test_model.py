@@ -198,16 +198,17 @@ def reference_codes(values, offset=0.0, memory=0.0, residue=0.0):
     return codes
 
 
-def test_memory_and_residue_follow_the_reference(tmp_path):
+@pytest.mark.parametrize("residue", [0.2, -0.2], ids=["short", "overshoot"])
+def test_memory_and_residue_follow_the_reference(tmp_path, residue):
     rng = np.random.default_rng(320)
     values = rng.uniform(-1.15, 1.15, 24)
     case = n1_case(values)
 
     params = model.ideal_params()
-    params.update(memory=0.7 * LSB, settle_residue=0.2, offset=-0.3 * LSB)
+    params.update(memory=0.7 * LSB, settle_residue=residue, offset=-0.3 * LSB)
     conversions = run_case(case, params, tmp_path)
     check_windows(case, conversions)
-    expected = reference_codes(values, offset=-0.3 * LSB, memory=0.7 * LSB, residue=0.2)
+    expected = reference_codes(values, offset=-0.3 * LSB, memory=0.7 * LSB, residue=residue)
     plain = [ideal.ideal_code(value) for value in values]
     assert [conversion.code for conversion in conversions] == expected
     assert expected != plain
@@ -273,3 +274,9 @@ def test_cross_slot_coupling(tmp_path):
     assert [conversion.code for conversion in conversions] == expected
     assert expected != targets
     print(f"coupling moves {sum(a != b for a, b in zip(expected, targets))} of {window_count} codes")
+
+
+def test_model_refuses_a_residue_of_a_whole_step(image, tmp_path):
+    path = write_lines(tmp_path / "p.txt", ideal_lines()[:-1] + ["settle_residue = -1"])
+    code, text = model_messages(image, path, tmp_path)
+    assert code != 0 and "settle_residue = -1 is outside -1 to 1" in text

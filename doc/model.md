@@ -90,7 +90,7 @@ parameter, and prints every value that it uses as `model: NAME = VALUE`.
 | settle_residue | share of the last DAC step still unsettled at the comparison | 1 |
 
 Capacitances, noise_rms and track_tau0 must not be negative, and
-settle_residue must lie from 0 to below 1. A tracking constant that turns
+settle_residue must lie between −1 and 1, a negative share being an overshoot. A tracking constant that turns
 negative at some input stops the run. A tracking constant of 0 tracks
 instantly.
 
