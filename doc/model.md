@@ -33,9 +33,9 @@ level that its DAC group takes:
 | neither, and the dummy (bpdx, bndx) | VCM | VCM |
 | SAMPLE[k] high | the tracked state | the tracked state |
 
-The groups are those of spice/cdac.sp: the 16-unit nodes form group 6, the 8, 4
-and 2-unit nodes groups 5, 4 and 3, the single-unit nodes of A and B group 2,
-that of C group 1 and bpd1 group 0.
+The groups are wired as in the cdac subcircuit. The 16-unit nodes form group
+6, the 8, 4 and 2-unit nodes groups 5, 4 and 3, the two-unit nodes bpa1 and
+bpb1 group 2, bpc1 group 1 and the single unit bpd1 group 0.
 
 The comparator decides v(TCN) − v(TCP) against its trip point. The trip point
 is offset + memory after a decision of 1 and offset − memory after a decision
