@@ -173,23 +173,27 @@ hand parameters, not a sign-off figure).
 
 ## Results
 
-The table comes from `signoff sim signoff/okeweave.toml BENCH --corner tt`.
+The table comes from `signoff sim signoff/okeweave.toml BENCH --corner CORNER`.
 The block benches ran on the extracted array with the other blocks as
 schematics, and the figures are the model's. The CPU time is that of the whole
 command, most of it in the block benches.
 
 | Bench | Corner | Offset used | Figure | Limit | CPU time |
 |---|---|---|---|---|---|
-| sndr | tt | −3.73 mV, worst trimmed (sample 8, 1.98 V, 85 C) | 43.31 dB | at least 43 dB | 335 s (319 s block benches, 14 s model) |
-| ncc | tt | 0.04 mV, nominal | 0.9999 (lowest trace 0.9990) | at least 0.95 (stretch) | 115 s (94 s block benches, 18 s model) |
+| sndr | tt | −3.73 mV, worst trimmed (sample 8, 1.98 V, 85 C) | 43.31 dB | at least 43 dB | 335 s (319 s block benches) |
+| sndr | slow | +3.81 mV (sample 13, 1.98 V, 85 C) | 43.21 dB | at least 43 dB | 327 s (304 s block benches) |
+| sndr | fast | +3.19 mV (sample 13, 1.98 V, 85 C) | 44.02 dB | at least 43 dB | 338 s (315 s block benches) |
+| ncc | tt | 0.04 mV, nominal | 0.9999 (lowest trace 0.9990) | at least 0.95 (stretch) | 115 s (94 s block benches) |
 
-In the sndr run the block benches gave c_tcp = 301 fF against 1229 fF of
-bottom-plate capacitance a side. The comparator's trip point is therefore
-attenuated by 0.80 on its way to the input, and the worst trimmed offset of
-3.73 mV is 4.64 mV at the input. Turned into noise by the sign, it is the
-largest term of the SNDR and leaves 0.3 dB of margin at tt. The other
-measured terms are small: noise_rms 0.39 mV, memory 0.03 mV and
-settle_residue 0.26 %.
+The model itself ran for 14 to 21 s in each of these. In the tt run the block
+benches gave c_tcp = 301 fF against 1229 fF of bottom-plate capacitance a
+side (330 fF at slow). The comparator's trip point is therefore attenuated by
+0.80 on its way to the input, and the worst trimmed offset of 3.73 mV is
+4.64 mV at the input (4.84 mV at slow). Turned into noise by the sign, it is
+the largest term of the SNDR and leaves 0.2 to 0.3 dB of margin at tt and
+slow. The other measured terms are small at tt (noise_rms 0.39 mV, memory
+0.03 mV, settle_residue 0.26 %). At slow the settling bench measured an
+overshoot (settle_residue −0.58 %) and a memory of −1.17 mV.
 
 ## What the model leaves out
 
