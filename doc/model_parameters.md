@@ -1,0 +1,68 @@
+# Model parameters from the block benches
+
+The real-number model of the analog core (okeweave_model) takes every number it uses from a parameter file, and okeweave/blocks.py writes that file from transistor benches of the blocks. `measure(folder, header, netlist, offset)` runs the benches one ngspice process at a time at the corner that the sign-off environment names (SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_TCTRL). Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the array is the extraction of the drawn cdac_array and the other blocks are their schematics. Each bench works in its own subfolder and shares nothing with the others, and a failed simulation or an unread result stops the run with a message that names the bench.
+
+Inside a command bench of signoff/okeweave.toml you can also run the benches alone:
+
+    python3 -m okeweave.blocks OUT.params nominal     # or worst
+
+The figures below come from the agreement bench at tt (`signoff sim signoff/okeweave.toml agreement --corner tt`), whose block benches ran on the extracted array with schematic switches, drivers and comparator. The worst offset comes from `python3 -m okeweave.blocks` with the header and netlist of the same run.
+
+| Parameter | What the bench measures | tt |
+|---|---|---|
+| c_bpa16 to c_bndx | each bottom-plate node's capacitance to its joined comparator node | 153.41 fF (16 units) to 9.59 fF (1 unit), 1229.18 fF a side |
+| c_tcp, c_tcn | the rest of each joined node: top-plate parasitics, joins, TC wiring, comparator input and trim capacitors | 301.24 fF, 299.64 fF |
+| c_cross | cross-slot coupling of one pair of subsets on one side | 0.175 fF |
+| track_tau0, 1, 2 | tracking constant of a bottom plate, quadratic in v − 0.6 V | 0.412 ns, 0.459 ns/V, 0.613 ns/V² |
+| pedestal0, 1, 2 | error stored on a bottom plate at the sampling instant | 9.594 mV, −0.014 mV/V, 0.235 mV/V² |
+| offset | comparator trip point, v(TCN) − v(TCP), trim code 0 | +0.039 mV (nominal), −3.73 mV (worst) |
+| memory | half the trip shift between a previous decision of 1 and of 0 | 0.029 mV |
+| noise_rms | input-referred rms noise of the comparator, an estimate from .noise | 0.393 mV |
+| settle_residue | share of the group 6 step still unsettled when the delayed request fires | 0.259 % |
+
+The block benches take 85 s of CPU at tt with the nominal offset, of which 29 s is the tracking bench and 41 s the settling bench. The worst offset adds 253 s.
+
+## Array capacitances
+
+The capacitance bench is exact for the extraction, because it measures the netlist instead of reading it. It instantiates cdac_array with every bottom-plate node and both TC nodes on their own 0.6 V source, the joins closed (their gates at VDDA + 0.6 V), the top-plate switches and tc_reset open, and the comparator in reset at trim code 0. The TC wire loads of spice/cdac.sp are added. One AC run at 1 MHz per node drives that node alone, and the current into its side's TC source gives its capacitance. Two more runs drive each TC node, and c_tcp and c_tcn are the totals less the bottom-plate nodes of that side. Note that the comparator's input capacitance is taken in reset, and it changes during evaluation.
+
+## Cross-slot coupling
+
+c_cross is not simulated. It is the hand bound of the array's layout notes (doc/cdac_array.md, section "Cross-subset coupling: the hand bound"), which scripts/coupling_bound.py adds up from the cdac_array subcircuit of the netlist. Its N = 2 figure with the sides' signs (1.40 fF) covers both sides and the four pairs of an earlier and a later subset, and the model adds c_cross once for each pair on each side, so c_cross is that figure divided by eight.
+
+## Tracking and pedestal
+
+The tracking bench drives the whole cdac level (input switches, bottom switches and the array) with its switch gates at VDDA and 100 ps edges, and the input from 50 Ω with references behind 5 Ω and 200 pF, as in the whole-converter benches. Every subset tracks on its straight path, so the input carries the load of all four, as at N = 1. Subset A's 16-unit node is probed on both sides. The bench runs once for each input level (0 to 1.2 V in 0.15 V steps). Each run has four phases:
+
+1. The input steps by 50 mV towards the level at 1 ns, and the path tracks until 31 ns.
+2. The top plates open at 31 ns, which is the sampling instant, and the sample gates at 34 ns.
+3. The bottom plates go to VCM at 37 ns.
+4. At 45 ns they step to VREFP or VREFN, whichever brings the top plate back towards VCM.
+
+The tracking constant is the integral of the sampled voltage's (bottom minus top plate) shortfall after the step, divided by the step. For a single pole this is its time constant, and for any linear path it is the lag with which a ramp is followed, which is the error that a moving input sees. The pedestal compares the top plate's move when the bottom plates go to VCM with its move on the reference step, which scales it by the same capacitive divider. The charge stored at the sampling instant, as an equivalent bottom-plate voltage, less the input level, is the pedestal.
+
+Each input level gives a point on each side (v and 1.2 V − v), and the quadratics are least-squares fits to the 18 points. The tracking constant runs from 0.34 ns at 0 V to 0.90 ns at 1.2 V. It rises steeply above 0.9 V, so the quadratic misses the bench by up to 82 ps (at 1.05 V). The pedestal is 9.5 to 9.8 mV on both sides. It is the top-plate switch's charge, the same on both sides, so it cancels from the differential code. tests/test_blocks.py checks that the fit reproduces the committed points of tests/cases/track_tt.txt (written by scripts/track_points.py from this bench at tt) within 0.1 ns and 0.2 mV.
+
+## Comparator noise
+
+ngspice has no periodic noise analysis, so noise_rms is an estimate, and the bench prints it as one. A transient of the comparator with balanced inputs first finds the integration window of the input pair: it opens when the pair's drains leave their reset and closes when the output nodes start to rise (110 ps at tt). The noise bench then takes the input pair and its tail device from the comparator's netlist, holds the pair's drains at their mean voltage over that window (0.64 V), and runs .noise from 1 kHz to 1 THz on the differential input. The pair integrates its noise current over the window, which weights the input-referred density by sinc²(πfT), so white noise S gives S/(2T). The density is 6.76 nV/√Hz at 1 GHz.
+
+Because KLU breaks .noise, the bench uses a copy of the header with KLU taken out of its options. The run fails unless both input devices make noise, they make at least half of the total, and no device gives negative or undefined noise. At tt the pair makes all of it and the tail, which is common mode, none. The latch devices are not in the estimate.
+
+## Settling residue
+
+The settling bench runs okeweave_core with controller-level inputs from 100 Ω and 100 ps edges, as the switch_settle bench does. The top plates sample a zero input, the join closes, and group 6 steps at 20 ns with the comparator request 0.1 ns earlier. A first run finds the instant at which the delayed request (CMPCLK) crosses half the supply, 1.40 ns after UP6 at tt. A second run without the request gives the settled TC difference at 30 ns, free of the comparator's kick. The residue is the part of the 465 mV step still missing at the first run's instant, 0.26 % at tt (0.13 LSB).
+
+The same run prints the delay from the TOP pin's edge to the midpoint of the top-plate gate. The model has no parameter for it, and it moves the sampling instant of the transistors later than the model's.
+
+## Offset and memory
+
+The comparator benches use the trim bench's deck and search (okeweave/trim_bench.py), in which the comparator sees the array's capacitance and its inputs are refreshed every 10 ns frame.
+
+With `offset = "nominal"` one run of the header as given, at trim code 0, measures the trip point by a ramp, as the trim bench does, and then by bisection to 0.02 mV after a forcing frame at +20 mV (a decision of 1) and at −20 mV (a decision of 0). offset is the mean of the two and memory half their difference. At tt the trip points are +0.068 mV after a 1 and +0.010 mV after a 0, and the ramp gives +0.125 mV with its 0.25 mV steps.
+
+With `offset = "worst"` the bench runs the 16 mismatch samples of the offset_trimmed row. Each sample's header is the given header with only the mismatch switch, the seed, the temperature and the supply changed. The run is loaded at 1.62 V and 0 °C, the trim code is searched at 1.8 V and 27 °C with the nearest code, exactly as benches/trim.py does, and the trimmed trip point is measured at both supply ends and both temperature ends with the code held. offset is the trip point of largest magnitude, with its sign. At tt every one of the 64 trip points equals the trim bench's figure for the same sample and point to its printed precision, and the largest is −3.73 mV (sample 8, code −4, 1.98 V and 85 °C). One search per sample makes this 253 s of CPU against 586 s for the trim bench's 64 runs.
+
+## Agreement
+
+The agreement bench (benches/agreement.py, row agreement) runs the whole converter with the extracted array and the model on one N = 2 stimulus, tests/cases/agreement.csv. It holds eight windows: windows 1 and 6 lie within 2 LSB of the range ends, and windows 2 to 5 (slots 4 to 11) sample a 1.1 V, 2 MHz sine that moves through each sampling instant. Both sides have no mismatch and trim code 0, so the model takes the nominal offset. The transistor run is benches/agreement.sp, one ngspice run with the controller in co-simulation. The bench checks that both give every planned conversion in its slot and with the planned signs, prints each pair of codes, and prints rms_lsb, the rms of their difference.
