@@ -283,3 +283,30 @@ def test_sampling_delay_reads_the_gate_edge():
     assert blocks.sampling_delay(wave, 1.8) == pytest.approx(0.6e-9, abs=2e-12)
     with pytest.raises(BlockError, match="never falls"):
         blocks.sampling_delay((times, gate, gate, gate, np.full_like(times, 1.8)), 1.8)
+
+
+class MemoryComparator:
+    """Comparator stand-in whose trip point moves by the memory after a high decision."""
+
+    def __init__(self, offset, memory):
+        self.offset, self.memory = offset, memory
+
+    def decide_after(self, code, previous, level):
+        first = int(previous > self.offset)
+        return first, int(level > self.offset + (self.memory if first else -self.memory))
+
+
+@pytest.mark.parametrize("offset, memory", [(0.4e-3, 0.3e-3), (-1.2e-3, 0.05e-3), (2e-3, -0.2e-3)])
+def test_trip_after_each_decision(offset, memory):
+    comparator = MemoryComparator(offset, memory)
+    high = blocks.trip_after(comparator, blocks.FORCE, 1)
+    low = blocks.trip_after(comparator, -blocks.FORCE, 0)
+    assert high == pytest.approx(offset + memory, abs=blocks.MEMORY_RESOLUTION)
+    assert low == pytest.approx(offset - memory, abs=blocks.MEMORY_RESOLUTION)
+
+
+def test_trip_after_fails_outside_its_span():
+    with pytest.raises(BlockError, match="outside"):
+        blocks.trip_after(MemoryComparator(8e-3, 0.0), -blocks.FORCE, 0)
+    with pytest.raises(BlockError, match="forcing frame"):
+        blocks.trip_after(MemoryComparator(30e-3, 0.0), blocks.FORCE, 1)

@@ -165,3 +165,21 @@ def test_a_comparator_that_never_changes_fails():
     model._transient = lambda code, levels: [1] * len(levels)
     with pytest.raises(bench.BenchError, match="never changes"):
         model.trip(0, -1e-3, 1e-3)
+
+
+def test_stepped_levels_hold_through_each_refresh():
+    points = bench.stepped_points([1e-3, -2e-3, 3e-3])
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+    def level_at(time):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        raise AssertionError(f"no level at {time}")
+
+    # each frame's level holds from the previous release to its own hold, and past its decision
+    for frame, level in enumerate([1e-3, -2e-3, 3e-3]):
+        start = frame * bench.FRAME + (bench.RELEASE - bench.FRAME if frame else 0.0)
+        for time in (max(start, 0.0), frame * bench.FRAME + bench.HOLD, frame * bench.FRAME + bench.SAMPLE):
+            assert level_at(time) == pytest.approx(level)
