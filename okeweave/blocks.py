@@ -56,8 +56,8 @@ T_UP6 = 20e-9
 REQUEST_SKEW = 0.1e-9
 T_SETTLED = 30e-9
 
-# comparator memory: the forcing frame's level and the bisection's resolution
-FORCE = 20e-3
+# comparator memory: the forcing frames' levels and the bisection's resolution
+FORCES = (10e-3, 20e-3)
 MEMORY_SPAN = 5e-3
 MEMORY_RESOLUTION = 0.02e-3
 
@@ -753,6 +753,24 @@ def trip_after(comparator, previous_level, expected):
     return (low + high) / 2
 
 
+def settled_trip(comparator, decision):
+    """Trip point after a decision, free of what the forcing frame leaves on the inputs.
+
+    The 5 ns refresh leaves part of the forcing frame's level on the floating inputs (about
+    6 % at slow), which shifts the trip point in proportion to the forcing level. A line
+    through the trip points of two forcing levels gives the trip point whose forcing frame
+    sat at the trip point itself."""
+    sign = 1 if decision else -1
+    levels = [sign * force for force in FORCES]
+    near, far = (trip_after(comparator, level, decision) for level in levels)
+    slope = (far - near) / (levels[1] - levels[0])
+    settled = (near - slope * levels[0]) / (1 - slope)
+    print(f"  after {decision}: {near * 1e3:+.4f} mV forced from {sign * FORCES[0] * 1e3:+.0f} mV, "
+          f"{far * 1e3:+.4f} mV from {sign * FORCES[1] * 1e3:+.0f} mV, {settled * 1e3:+.4f} mV "
+          "without", flush=True)
+    return settled
+
+
 def nominal_offset(folder, header, netlist, point, ledger):
     """Trip point by a ramp, and after a decision of 1 and of 0, trim code 0."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -766,8 +784,8 @@ def nominal_offset(folder, header, netlist, point, ledger):
             comparator = trim_bench.Comparator(session, folder)
             comparator.set_point(point["vdd"], point["temp"])
             ramp = comparator.trip(0, -2e-3, 2e-3)
-            after_high = trip_after(comparator, FORCE, 1)
-            after_low = trip_after(comparator, -FORCE, 0)
+            after_high = settled_trip(comparator, 1)
+            after_low = settled_trip(comparator, 0)
         finally:
             session.close()
     ledger.add("offset", children_cpu() - start)

@@ -288,25 +288,33 @@ def test_sampling_delay_reads_the_gate_edge():
 class MemoryComparator:
     """Comparator stand-in whose trip point moves by the memory after a high decision."""
 
-    def __init__(self, offset, memory):
-        self.offset, self.memory = offset, memory
+    def __init__(self, offset, memory, residue=0.0):
+        self.offset, self.memory, self.residue = offset, memory, residue
 
     def decide_after(self, code, previous, level):
         first = int(previous > self.offset)
-        return first, int(level > self.offset + (self.memory if first else -self.memory))
+        seen = level + self.residue * (previous - level)
+        return first, int(seen > self.offset + (self.memory if first else -self.memory))
 
 
 @pytest.mark.parametrize("offset, memory", [(0.4e-3, 0.3e-3), (-1.2e-3, 0.05e-3), (2e-3, -0.2e-3)])
 def test_trip_after_each_decision(offset, memory):
     comparator = MemoryComparator(offset, memory)
-    high = blocks.trip_after(comparator, blocks.FORCE, 1)
-    low = blocks.trip_after(comparator, -blocks.FORCE, 0)
+    high = blocks.trip_after(comparator, 20e-3, 1)
+    low = blocks.trip_after(comparator, -20e-3, 0)
     assert high == pytest.approx(offset + memory, abs=blocks.MEMORY_RESOLUTION)
     assert low == pytest.approx(offset - memory, abs=blocks.MEMORY_RESOLUTION)
 
 
+@pytest.mark.parametrize("residue", [0.0, 0.06, 0.15])
+def test_settled_trip_takes_out_the_forcing_frames_residue(residue):
+    comparator = MemoryComparator(0.3e-3, 0.2e-3, residue)
+    assert blocks.settled_trip(comparator, 1) == pytest.approx(0.5e-3, abs=blocks.MEMORY_RESOLUTION)
+    assert blocks.settled_trip(comparator, 0) == pytest.approx(0.1e-3, abs=blocks.MEMORY_RESOLUTION)
+
+
 def test_trip_after_fails_outside_its_span():
     with pytest.raises(BlockError, match="outside"):
-        blocks.trip_after(MemoryComparator(8e-3, 0.0), -blocks.FORCE, 0)
+        blocks.trip_after(MemoryComparator(8e-3, 0.0), -20e-3, 0)
     with pytest.raises(BlockError, match="forcing frame"):
-        blocks.trip_after(MemoryComparator(30e-3, 0.0), blocks.FORCE, 1)
+        blocks.trip_after(MemoryComparator(30e-3, 0.0), 20e-3, 1)
