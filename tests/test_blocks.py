@@ -318,3 +318,19 @@ def test_trip_after_fails_outside_its_span():
         blocks.trip_after(MemoryComparator(8e-3, 0.0), -20e-3, 0)
     with pytest.raises(BlockError, match="forcing frame"):
         blocks.trip_after(MemoryComparator(30e-3, 0.0), 20e-3, 1)
+
+
+def test_cross_coupling_shares_the_bound_over_pairs_and_sides(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other A B\nC9 TPA BPC16 5f\n.ends\n"
+                       ".subckt cdac_array TCP TCN TPA TPB TPC TPD BPC16\n"
+                       "C1 TPA BPC16 1f\nC2 TPA BPA16 3f\n.ends cdac_array\n")
+    # 1 fF of wrong-slot coupling and the 0.3 fF of hand terms, over 4 pairs and 2 sides
+    assert blocks.cross_coupling(tmp_path / "coupling", netlist) == pytest.approx(1.3e-15 / 8)
+
+
+def test_cross_coupling_needs_the_array(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other A B\n.ends\n")
+    with pytest.raises(BlockError, match="cdac_array"):
+        blocks.cross_coupling(tmp_path / "coupling", netlist)
