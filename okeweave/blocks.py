@@ -57,9 +57,12 @@ REQUEST_SKEW = 0.1e-9
 T_SETTLED = 30e-9
 
 # comparator memory: the forcing frames' levels and the bisection's resolution
-FORCES = (10e-3, 20e-3)
-MEMORY_SPAN = 5e-3
-MEMORY_RESOLUTION = 0.02e-3
+# The forcing frame leaves a share of its distance from the next level on the floating
+# inputs (about 6 % at slow, where the 5 ns refresh is weakest), so it sits close to the
+# trip point: 2 mV shifts a trip point by at most about 0.12 mV.
+FORCE = 2e-3
+MEMORY_SPAN = 2e-3
+MEMORY_RESOLUTION = 0.01e-3
 
 # worst offset: supply and temperature ends, mismatch samples
 SUPPLY_ENDS = (1.62, 1.98)
@@ -732,15 +735,15 @@ def settle_figure(with_request, without_request, supply):
 # comparator offset and memory
 
 
-def trip_after(comparator, previous_level, expected):
-    """Trip point at code 0 when the frame before decided `expected`, by bisection."""
+def trip_after(comparator, previous_level, expected, centre=0.0):
+    """Trip point at code 0 when the frame before decided `expected`, by bisection about centre."""
     def decide(level):
         first, second = comparator.decide_after(0, previous_level, level)
         if first != expected:
             raise BlockError(f"the forcing frame at {previous_level * 1e3:+.1f} mV decided {first}")
         return second
 
-    low, high = -MEMORY_SPAN, MEMORY_SPAN
+    low, high = centre - MEMORY_SPAN, centre + MEMORY_SPAN
     if decide(low) or not decide(high):
         raise BlockError(f"the trip point after a decision of {expected} lies outside "
                          f"{low * 1e3:+.1f} to {high * 1e3:+.1f} mV")
@@ -751,24 +754,6 @@ def trip_after(comparator, previous_level, expected):
         else:
             low = middle
     return (low + high) / 2
-
-
-def settled_trip(comparator, decision):
-    """Trip point after a decision, free of what the forcing frame leaves on the inputs.
-
-    The 5 ns refresh leaves part of the forcing frame's level on the floating inputs (about
-    6 % at slow), which shifts the trip point in proportion to the forcing level. A line
-    through the trip points of two forcing levels gives the trip point whose forcing frame
-    sat at the trip point itself."""
-    sign = 1 if decision else -1
-    levels = [sign * force for force in FORCES]
-    near, far = (trip_after(comparator, level, decision) for level in levels)
-    slope = (far - near) / (levels[1] - levels[0])
-    settled = (near - slope * levels[0]) / (1 - slope)
-    print(f"  after {decision}: {near * 1e3:+.4f} mV forced from {sign * FORCES[0] * 1e3:+.0f} mV, "
-          f"{far * 1e3:+.4f} mV from {sign * FORCES[1] * 1e3:+.0f} mV, {settled * 1e3:+.4f} mV "
-          "without", flush=True)
-    return settled
 
 
 def nominal_offset(folder, header, netlist, point, ledger):
@@ -784,8 +769,8 @@ def nominal_offset(folder, header, netlist, point, ledger):
             comparator = trim_bench.Comparator(session, folder)
             comparator.set_point(point["vdd"], point["temp"])
             ramp = comparator.trip(0, -2e-3, 2e-3)
-            after_high = settled_trip(comparator, 1)
-            after_low = settled_trip(comparator, 0)
+            after_high = trip_after(comparator, ramp.volts + FORCE, 1, ramp.volts)
+            after_low = trip_after(comparator, ramp.volts - FORCE, 0, ramp.volts)
         finally:
             session.close()
     ledger.add("offset", children_cpu() - start)

@@ -300,24 +300,17 @@ class MemoryComparator:
 @pytest.mark.parametrize("offset, memory", [(0.4e-3, 0.3e-3), (-1.2e-3, 0.05e-3), (2e-3, -0.2e-3)])
 def test_trip_after_each_decision(offset, memory):
     comparator = MemoryComparator(offset, memory)
-    high = blocks.trip_after(comparator, 20e-3, 1)
-    low = blocks.trip_after(comparator, -20e-3, 0)
+    high = blocks.trip_after(comparator, offset + 2e-3, 1, offset)
+    low = blocks.trip_after(comparator, offset - 2e-3, 0, offset)
     assert high == pytest.approx(offset + memory, abs=blocks.MEMORY_RESOLUTION)
     assert low == pytest.approx(offset - memory, abs=blocks.MEMORY_RESOLUTION)
 
 
-@pytest.mark.parametrize("residue", [0.0, 0.06, 0.15])
-def test_settled_trip_takes_out_the_forcing_frames_residue(residue):
-    comparator = MemoryComparator(0.3e-3, 0.2e-3, residue)
-    assert blocks.settled_trip(comparator, 1) == pytest.approx(0.5e-3, abs=blocks.MEMORY_RESOLUTION)
-    assert blocks.settled_trip(comparator, 0) == pytest.approx(0.1e-3, abs=blocks.MEMORY_RESOLUTION)
-
-
 def test_trip_after_fails_outside_its_span():
     with pytest.raises(BlockError, match="outside"):
-        blocks.trip_after(MemoryComparator(8e-3, 0.0), -20e-3, 0)
+        blocks.trip_after(MemoryComparator(3e-3, 0.0), -2e-3, 0)
     with pytest.raises(BlockError, match="forcing frame"):
-        blocks.trip_after(MemoryComparator(30e-3, 0.0), 20e-3, 1)
+        blocks.trip_after(MemoryComparator(3e-3, 0.0), 2e-3, 1)
 
 
 def test_cross_coupling_shares_the_bound_over_pairs_and_sides(tmp_path):
