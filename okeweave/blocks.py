@@ -56,10 +56,13 @@ T_UP6 = 20e-9
 REQUEST_SKEW = 0.1e-9
 T_SETTLED = 30e-9
 
-# comparator memory: the forcing frame's level and the bisection's resolution
-FORCE = 20e-3
-MEMORY_SPAN = 5e-3
-MEMORY_RESOLUTION = 0.02e-3
+# comparator memory: the forcing frames' levels and the bisection's resolution
+# The forcing frame leaves a share of its distance from the next level on the floating
+# inputs (about 6 % at slow, where the 5 ns refresh is weakest), so it sits close to the
+# trip point: 2 mV shifts a trip point by at most about 0.12 mV.
+FORCE = 2e-3
+MEMORY_SPAN = 2e-3
+MEMORY_RESOLUTION = 0.01e-3
 
 # worst offset: supply and temperature ends, mismatch samples
 SUPPLY_ENDS = (1.62, 1.98)
@@ -732,15 +735,15 @@ def settle_figure(with_request, without_request, supply):
 # comparator offset and memory
 
 
-def trip_after(comparator, previous_level, expected):
-    """Trip point at code 0 when the frame before decided `expected`, by bisection."""
+def trip_after(comparator, previous_level, expected, centre=0.0):
+    """Trip point at code 0 when the frame before decided `expected`, by bisection about centre."""
     def decide(level):
         first, second = comparator.decide_after(0, previous_level, level)
         if first != expected:
             raise BlockError(f"the forcing frame at {previous_level * 1e3:+.1f} mV decided {first}")
         return second
 
-    low, high = -MEMORY_SPAN, MEMORY_SPAN
+    low, high = centre - MEMORY_SPAN, centre + MEMORY_SPAN
     if decide(low) or not decide(high):
         raise BlockError(f"the trip point after a decision of {expected} lies outside "
                          f"{low * 1e3:+.1f} to {high * 1e3:+.1f} mV")
@@ -766,8 +769,8 @@ def nominal_offset(folder, header, netlist, point, ledger):
             comparator = trim_bench.Comparator(session, folder)
             comparator.set_point(point["vdd"], point["temp"])
             ramp = comparator.trip(0, -2e-3, 2e-3)
-            after_high = trip_after(comparator, FORCE, 1)
-            after_low = trip_after(comparator, -FORCE, 0)
+            after_high = trip_after(comparator, ramp.volts + FORCE, 1, ramp.volts)
+            after_low = trip_after(comparator, ramp.volts - FORCE, 0, ramp.volts)
         finally:
             session.close()
     ledger.add("offset", children_cpu() - start)

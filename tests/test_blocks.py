@@ -283,3 +283,47 @@ def test_sampling_delay_reads_the_gate_edge():
     assert blocks.sampling_delay(wave, 1.8) == pytest.approx(0.6e-9, abs=2e-12)
     with pytest.raises(BlockError, match="never falls"):
         blocks.sampling_delay((times, gate, gate, gate, np.full_like(times, 1.8)), 1.8)
+
+
+class MemoryComparator:
+    """Comparator stand-in whose trip point moves by the memory after a high decision."""
+
+    def __init__(self, offset, memory, residue=0.0):
+        self.offset, self.memory, self.residue = offset, memory, residue
+
+    def decide_after(self, code, previous, level):
+        first = int(previous > self.offset)
+        seen = level + self.residue * (previous - level)
+        return first, int(seen > self.offset + (self.memory if first else -self.memory))
+
+
+@pytest.mark.parametrize("offset, memory", [(0.4e-3, 0.3e-3), (-1.2e-3, 0.05e-3), (2e-3, -0.2e-3)])
+def test_trip_after_each_decision(offset, memory):
+    comparator = MemoryComparator(offset, memory)
+    high = blocks.trip_after(comparator, offset + 2e-3, 1, offset)
+    low = blocks.trip_after(comparator, offset - 2e-3, 0, offset)
+    assert high == pytest.approx(offset + memory, abs=blocks.MEMORY_RESOLUTION)
+    assert low == pytest.approx(offset - memory, abs=blocks.MEMORY_RESOLUTION)
+
+
+def test_trip_after_fails_outside_its_span():
+    with pytest.raises(BlockError, match="outside"):
+        blocks.trip_after(MemoryComparator(3e-3, 0.0), -2e-3, 0)
+    with pytest.raises(BlockError, match="forcing frame"):
+        blocks.trip_after(MemoryComparator(3e-3, 0.0), 2e-3, 1)
+
+
+def test_cross_coupling_shares_the_bound_over_pairs_and_sides(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other A B\nC9 TPA BPC16 5f\n.ends\n"
+                       ".subckt cdac_array TCP TCN TPA TPB TPC TPD BPC16\n"
+                       "C1 TPA BPC16 1f\nC2 TPA BPA16 3f\n.ends cdac_array\n")
+    # 1 fF of wrong-slot coupling and the 0.3 fF of hand terms, over 4 pairs and 2 sides
+    assert blocks.cross_coupling(tmp_path / "coupling", netlist) == pytest.approx(1.3e-15 / 8)
+
+
+def test_cross_coupling_needs_the_array(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other A B\n.ends\n")
+    with pytest.raises(BlockError, match="cdac_array"):
+        blocks.cross_coupling(tmp_path / "coupling", netlist)
