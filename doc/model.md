@@ -180,20 +180,20 @@ command, most of it in the block benches.
 
 | Bench | Corner | Offset used | Figure | Limit | CPU time |
 |---|---|---|---|---|---|
-| sndr | tt | −3.73 mV, worst trimmed (sample 8, 1.98 V, 85 C) | 43.31 dB | at least 43 dB | 335 s (319 s block benches) |
-| sndr | slow | +3.81 mV (sample 13, 1.98 V, 85 C) | 43.21 dB | at least 43 dB | 327 s (304 s block benches) |
-| sndr | fast | +3.19 mV (sample 13, 1.98 V, 85 C) | 44.02 dB | at least 43 dB | 338 s (315 s block benches) |
-| ncc | tt | 0.04 mV, nominal | 0.9999 (lowest trace 0.9990) | at least 0.95 (stretch) | 115 s (94 s block benches) |
+| sndr | tt | −3.73 mV, worst trimmed (sample 8, 1.98 V, 85 C) | 43.32 dB | at least 43 dB | 306 s (287 s block benches) |
+| sndr | slow | +3.81 mV (sample 13, 1.98 V, 85 C) | 43.33 dB | at least 43 dB | 302 s (285 s block benches) |
+| sndr | fast | +3.19 mV (sample 13, 1.98 V, 85 C) | 44.02 dB | at least 43 dB | 307 s (286 s block benches) |
+| ncc | tt | −0.02 mV, nominal | 1.0000 (lowest trace 0.9990) | at least 0.95 (stretch) | 92 s (71 s block benches) |
 
-The model itself ran for 14 to 21 s in each of these. In the tt run the block
+The model itself ran for 16 to 18 s in each of these. In the tt run the block
 benches gave c_tcp = 301 fF against 1229 fF of bottom-plate capacitance a
 side (330 fF at slow). The comparator's trip point is therefore attenuated by
 0.80 on its way to the input, and the worst trimmed offset of 3.73 mV is
 4.64 mV at the input (4.84 mV at slow). Turned into noise by the sign, it is
-the largest term of the SNDR and leaves 0.2 to 0.3 dB of margin at tt and
+the largest term of the SNDR and leaves about 0.3 dB of margin at tt and
 slow. The other measured terms are small at tt (noise_rms 0.39 mV, memory
-0.03 mV, settle_residue 0.26 %). At slow the settling bench measured an
-overshoot (settle_residue −0.58 %) and a memory of −1.17 mV.
+0.02 mV, settle_residue 0.26 %). At slow the settling bench measured an
+overshoot (settle_residue −0.58 %).
 
 ## What the model leaves out
 
