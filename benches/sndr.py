@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
 """Okeweave SNDR bench on the model"""
 
-import argparse
 import os
-import sys
-import time
-from pathlib import Path
 
-import numpy as np
+# keep the linear algebra on one thread
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import argparse  # noqa: E402
+import sys  # noqa: E402
+import time  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))

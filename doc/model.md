@@ -154,7 +154,8 @@ swapped sign would break.
 
 The ncc bench builds each trace from 3 to 6 pulses at random sample delays and
 amplitudes (a Gaussian-modulated 2 MHz cosine, 50 % wide at −6 dB) and scales
-it to a 1.0 V peak. The traces run back to back through the model at N = 2.
+it to a 1.0 V peak. The delays lie on the sample grid, so the dictionary holds
+every true pulse exactly, and what the figure loses comes from the conversion. The traces run back to back through the model at N = 2.
 Each trace is recovered by scikit-learn's ElasticNet (alpha 1e-4, l1_ratio
 0.9) on a dictionary of the pulse at every sample shift, seen through the
 measurement matrix that the conversions' own signs give. The figure is the
