@@ -1,12 +1,12 @@
 """Trim bench tests in ngspice: one mismatch sample across processes and points."""
 
-import importlib.util
 import os
 from pathlib import Path
 
 import pytest
 
 from okeweave import trim
+from okeweave import trim_bench as bench
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlists" / "comparator.spice"
@@ -18,16 +18,6 @@ MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.s
           "continuous/models_capacitors.spice", "corners/tt.spice",
           "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
           "rescap/res_typical__cap_typical__lin.spice"]
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
 
 
 def header(folder, seed, supply, temperature):
@@ -175,3 +165,21 @@ def test_a_comparator_that_never_changes_fails():
     model._transient = lambda code, levels: [1] * len(levels)
     with pytest.raises(bench.BenchError, match="never changes"):
         model.trip(0, -1e-3, 1e-3)
+
+
+def test_stepped_levels_hold_through_each_refresh():
+    points = bench.stepped_points([1e-3, -2e-3, 3e-3])
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+    def level_at(time):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        raise AssertionError(f"no level at {time}")
+
+    # each frame's level holds from the previous release to its own hold, and past its decision
+    for frame, level in enumerate([1e-3, -2e-3, 3e-3]):
+        start = frame * bench.FRAME + (bench.RELEASE - bench.FRAME if frame else 0.0)
+        for time in (max(start, 0.0), frame * bench.FRAME + bench.HOLD, frame * bench.FRAME + bench.SAMPLE):
+            assert level_at(time) == pytest.approx(level)
