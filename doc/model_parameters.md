@@ -15,12 +15,12 @@ The figures below come from the agreement bench at tt (`signoff sim signoff/okew
 | c_cross | cross-slot coupling of one pair of subsets on one side | 0.175 fF |
 | track_tau0, 1, 2 | tracking constant of a bottom plate, quadratic in v − 0.6 V | 0.412 ns, 0.459 ns/V, 0.613 ns/V² |
 | pedestal0, 1, 2 | error stored on a bottom plate at the sampling instant | 9.594 mV, −0.014 mV/V, 0.235 mV/V² |
-| offset | comparator trip point, v(TCN) − v(TCP), trim code 0 | +0.039 mV (nominal), −3.73 mV (worst) |
-| memory | half the trip shift between a previous decision of 1 and of 0 | 0.029 mV |
+| offset | comparator trip point, v(TCN) − v(TCP), trim code 0 | −0.016 mV (nominal), −3.73 mV (worst) |
+| memory | half the trip shift between a previous decision of 1 and of 0 | 0.020 mV |
 | noise_rms | input-referred rms noise of the comparator, an estimate from .noise | 0.393 mV |
 | settle_residue | share of the group 6 step still unsettled when the delayed request fires | 0.259 % |
 
-The block benches take 85 s of CPU at tt with the nominal offset, of which 29 s is the tracking bench and 41 s the settling bench. The worst offset adds 253 s.
+The block benches took 69 s of CPU at tt with the nominal offset in that run, of which 25 s is the tracking bench and 29 s the settling bench, and 297 s with the worst offset. The times vary by about a fifth with the load of the machine.
 
 ## Array capacitances
 
@@ -41,7 +41,7 @@ The tracking bench drives the whole cdac level (input switches, bottom switches 
 
 The tracking constant is the integral of the sampled voltage's (bottom minus top plate) shortfall after the step, divided by the step. For a single pole this is its time constant, and for any linear path it is the lag with which a ramp is followed, which is the error that a moving input sees. The pedestal compares the top plate's move when the bottom plates go to VCM with its move on the reference step, which scales it by the same capacitive divider. The charge stored at the sampling instant, as an equivalent bottom-plate voltage, less the input level, is the pedestal.
 
-Each input level gives a point on each side (v and 1.2 V − v), and the quadratics are least-squares fits to the 18 points. The tracking constant runs from 0.34 ns at 0 V to 0.90 ns at 1.2 V. It rises steeply above 0.9 V, so the quadratic misses the bench by up to 82 ps (at 1.05 V). The pedestal is 9.5 to 9.8 mV on both sides. It is the top-plate switch's charge, the same on both sides, so it cancels from the differential code. tests/test_blocks.py checks that the fit reproduces the committed points of tests/cases/track_tt.txt (written by scripts/track_points.py from this bench at tt) within 0.1 ns and 0.2 mV.
+Each input level gives a point on each side (v and 1.2 V − v), and the quadratics are least-squares fits to the 18 points. At tt the tracking constant runs from 0.34 ns at 0 V to 0.90 ns at 1.2 V. It rises steeply above 0.9 V, so the quadratic misses the bench by up to 82 ps (at 1.05 V). At slow the constant peaks at 2.35 ns at 0.9 V, where the NMOS and PMOS of the gates are both weak, and falls to 1.34 ns at 1.2 V. A quadratic cannot follow that peak and misses it by about 0.9 ns. The pedestal is 9.5 to 9.8 mV on both sides. It is the top-plate switch's charge, the same on both sides, so it cancels from the differential code. tests/test_blocks.py checks that the fit reproduces the committed points of tests/cases/track_tt.txt (written by scripts/track_points.py from this bench at tt) within 0.1 ns and 0.2 mV.
 
 ## Comparator noise
 
@@ -53,16 +53,27 @@ Because KLU breaks .noise, the bench uses a copy of the header with KLU taken ou
 
 The settling bench runs okeweave_core with controller-level inputs from 100 Ω and 100 ps edges, as the switch_settle bench does. The top plates sample a zero input, the join closes, and group 6 steps at 20 ns with the comparator request 0.1 ns earlier. A first run finds the instant at which the delayed request (CMPCLK) crosses half the supply, 1.40 ns after UP6 at tt. A second run without the request gives the settled TC difference at 30 ns, free of the comparator's kick. The residue is the part of the 465 mV step still missing at the first run's instant, 0.26 % at tt (0.13 LSB).
 
-The same run prints the delay from the TOP pin's edge to the midpoint of the top-plate gate. The model has no parameter for it, and it moves the sampling instant of the transistors later than the model's.
+At slow the step overshoots. The TC difference peaks 1.5 ns after UP6 about 20 mV above its final value, and the request fires 2.13 ns after UP6 while it is still 0.58 % of the step above it, so settle_residue is −0.58 %. The bench keeps the sign, and the model as it stands refuses a negative residue.
+
+The same run prints the delay from the TOP pin's edge to the midpoint of the top-plate gate (0.16 ns at tt, 0.22 ns at slow). The model has no parameter for it. A ramp of 10 mV/ns on okeweave_core at tt puts the transistors' sampling instant 0.33 ns before the TOP pin's edge, where the model's tracking constant puts it about 0.4 ns before.
 
 ## Offset and memory
 
 The comparator benches use the trim bench's deck and search (okeweave/trim_bench.py), in which the comparator sees the array's capacitance and its inputs are refreshed every 10 ns frame.
 
-With `offset = "nominal"` one run of the header as given, at trim code 0, measures the trip point by a ramp, as the trim bench does, and then by bisection to 0.02 mV after a forcing frame at +20 mV (a decision of 1) and at −20 mV (a decision of 0). offset is the mean of the two and memory half their difference. At tt the trip points are +0.068 mV after a 1 and +0.010 mV after a 0, and the ramp gives +0.125 mV with its 0.25 mV steps.
+With `offset = "nominal"` one run of the header as given, at trim code 0, measures the trip point by a ramp, as the trim bench does. It then finds the trip point by bisection to 0.01 mV in a second frame that follows a forcing frame 2 mV above the ramp's trip point (a decision of 1), and again after one 2 mV below it (a decision of 0). offset is the mean of the two and memory half their difference. The forcing frame sits close to the trip point because the 5 ns refresh leaves part of the previous level on the floating inputs, about 6 % at slow, so a forcing frame 20 mV away shifts the trip point by 1.2 mV there and hides the memory. At 2 mV the shift is at most about 0.12 mV, which is the resolution of memory.
 
-With `offset = "worst"` the bench runs the 16 mismatch samples of the offset_trimmed row. Each sample's header is the given header with only the mismatch switch, the seed, the temperature and the supply changed. The run is loaded at 1.62 V and 0 °C, the trim code is searched at 1.8 V and 27 °C with the nearest code, exactly as benches/trim.py does, and the trimmed trip point is measured at both supply ends and both temperature ends with the code held. offset is the trip point of largest magnitude, with its sign. At tt every one of the 64 trip points equals the trim bench's figure for the same sample and point to its printed precision, and the largest is −3.73 mV (sample 8, code −4, 1.98 V and 85 °C). One search per sample makes this 253 s of CPU against 586 s for the trim bench's 64 runs.
+At tt the ramp puts the trip point between 0 and 0.25 mV, and the bisections give +0.004 mV after a 1 and −0.035 mV after a 0. At slow (1.62 V and 0 °C) they give −0.137 mV and +0.082 mV, and the ramp −0.25 to 0 mV. Both memories are within the bench's resolution.
+
+With `offset = "worst"` the bench runs the 16 mismatch samples of the offset_trimmed row. Each sample's header is the given header with only the mismatch switch, the seed, the temperature and the supply changed. The run is loaded at 1.62 V and 0 °C, the trim code is searched at 1.8 V and 27 °C with the nearest code, exactly as benches/trim.py does, and the trimmed trip point is measured at both supply ends and both temperature ends with the code held. offset is the trip point of largest magnitude, with its sign. At tt every one of the 64 trip points equals the trim bench's figure for the same sample and point to its printed precision, and the largest is −3.73 mV (sample 8, code −4, 1.98 V and 85 °C). One search per sample makes the worst offset 237 s of CPU, against 586 s for `signoff sim signoff/okeweave.toml trim --corner tt`, whose 64 sample runs each search again.
 
 ## Agreement
 
 The agreement bench (benches/agreement.py, row agreement) runs the whole converter with the extracted array and the model on one N = 2 stimulus, tests/cases/agreement.csv. It holds eight windows: windows 1 and 6 lie within 2 LSB of the range ends, and windows 2 to 5 (slots 4 to 11) sample a 1.1 V, 2 MHz sine that moves through each sampling instant. Both sides have no mismatch and trim code 0, so the model takes the nominal offset. The transistor run is benches/agreement.sp, one ngspice run with the controller in co-simulation. The bench checks that both give every planned conversion in its slot and with the planned signs, prints each pair of codes, and prints rms_lsb, the rms of their difference.
+
+| Corner | rms_lsb | Windows that differ | CPU of the transistor run | CPU of the bench |
+|---|---|---|---|---|
+| tt | 0.61 LSB | 2, 3 and 4, each 1 LSB | 210 s | 278 s |
+| slow | not measured | | 233 s | |
+
+At tt the model gives the ideal code in every window, and the transistors give one code less in three of the four sine windows. The held windows agree, so the difference follows the moving input. At slow the transistor run completed, and the bench then stopped because the model refused the negative settle_residue.
