@@ -55,7 +55,7 @@ The settling bench runs okeweave_core with controller-level inputs from 100 Ω a
 
 At slow the step overshoots. The TC difference peaks 1.5 ns after UP6 about 20 mV above its final value, and the request fires 2.13 ns after UP6 while it is still 0.58 % of the step above it, so settle_residue is −0.58 %. The bench keeps the sign, and the model as it stands refuses a negative residue.
 
-The same run prints the delay from the TOP pin's edge to the midpoint of the top-plate gate (0.16 ns at tt, 0.22 ns at slow). The model has no parameter for it. A ramp of 10 mV/ns on okeweave_core at tt puts the transistors' sampling instant 0.33 ns before the TOP pin's edge, where the model's tracking constant puts it about 0.4 ns before.
+The same run prints the delay from the TOP pin's edge to the midpoint of the top-plate gate (0.16 ns at tt, 0.22 ns at slow). The model has no parameter for it.
 
 ## Offset and memory
 
