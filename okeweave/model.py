@@ -1,6 +1,5 @@
 """Okeweave real-number model in Icarus."""
 
-import math
 import os
 import re
 import shutil
@@ -29,6 +28,9 @@ UNITS = {"a16": 16, "a8": 8, "a4": 4, "a2": 2, "a1": 2,
          "c16": 16, "c8": 8, "c4": 4, "c2": 2, "c1": 2,
          "d16": 16, "d8": 8, "d4": 4, "d2": 2, "d1": 1, "dx": 1}
 
+# a value as the model's %g reads it, with nothing after it
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
 DEFAULT_TCTRL = 0.7e-9
 GRID = 0.25e-9
 TIMEOUT = 120
@@ -43,6 +45,17 @@ class Conversion:
     code: int
     signs: int
     time: float
+
+
+SYMBOLS = {"track_tau0": "s", "track_tau1": "s/V", "track_tau2": "s/V^2",
+           "pedestal0": "V", "pedestal1": "", "pedestal2": "1/V",
+           "offset": "V", "memory": "V", "noise_rms": "V", "settle_residue": ""}
+
+
+def describe(params):
+    """One line a parameter, with its unit, in the model's order."""
+    return [f"  {name:<16} {params[name]:>12.5g} {SYMBOLS.get(name, 'F')}".rstrip()
+            for name in PARAMETERS]
 
 
 def ideal_params(unit=9.3e-15):
@@ -70,13 +83,9 @@ def read_params(path):
         if name in params:
             raise ModelError(f"{path}:{number}: parameter '{name}' given twice "
                              f"(first on line {lines[name]})")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: malformed value '{value}' for {name}") from None
-        if not math.isfinite(number_value):
+        if not NUMBER.fullmatch(value):
             raise ModelError(f"{path}:{number}: malformed value '{value}' for {name}")
-        params[name] = number_value
+        params[name] = float(value)
         lines[name] = number
     missing = [name for name in PARAMETERS if name not in params]
     if missing:
@@ -115,7 +124,7 @@ def compile_model(folder):
 
 
 def tctrl_from_environment():
-    value = os.environ.get("SIGNOFF_TCTRL")
+    value = os.environ.get("SIGNOFF_TCTRL") or os.environ.get("SIGNOFF_tctrl")
     return float(value) if value else DEFAULT_TCTRL
 
 
