@@ -447,24 +447,24 @@ def read_track_table(path):
     if not path.is_file():
         raise BlockError(f"{path}: no such table")
     rows, header = [], None
-    for number_, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
         fields = [field.strip() for field in text.split(",")]
         if header is None:
             if fields != ["side", "level_v", "tau_s", "pedestal_v"]:
-                raise BlockError(f"{path}:{number_}: unexpected header {text}")
+                raise BlockError(f"{path}:{line_number}: unexpected header {text}")
             header = fields
             continue
         if len(fields) != 4 or fields[0] not in ("p", "n"):
-            raise BlockError(f"{path}:{number_}: malformed row {text}")
+            raise BlockError(f"{path}:{line_number}: malformed row {text}")
         try:
             values = [float(field) for field in fields[1:]]
         except ValueError:
-            raise BlockError(f"{path}:{number_}: {text} is not numeric") from None
+            raise BlockError(f"{path}:{line_number}: {text} is not numeric") from None
         if not all(math.isfinite(value) for value in values):
-            raise BlockError(f"{path}:{number_}: {text} is not finite")
+            raise BlockError(f"{path}:{line_number}: {text} is not finite")
         rows.append((fields[0], *values))
     if not rows:
         raise BlockError(f"{path}: no rows")
