@@ -53,7 +53,7 @@ Because KLU breaks .noise, the bench uses a copy of the header with KLU taken ou
 
 The settling bench runs okeweave_core with controller-level inputs from 100 Ω and 100 ps edges, as the switch_settle bench does. The top plates sample a zero input, the join closes, and group 6 steps at 20 ns with the comparator request 0.1 ns earlier. A first run finds the instant at which the delayed request (CMPCLK) crosses half the supply, 1.40 ns after UP6 at tt. A second run without the request gives the settled TC difference at 30 ns, free of the comparator's kick. The residue is the part of the 465 mV step still missing at the first run's instant, 0.26 % at tt (0.13 LSB).
 
-At slow the step overshoots. The TC difference peaks 1.5 ns after UP6 about 20 mV above its final value, and the request fires 2.13 ns after UP6 while it is still 0.58 % of the step above it, so settle_residue is −0.58 %. The bench keeps the sign, and the model as it stands refuses a negative residue.
+At slow the step overshoots. The TC difference peaks 1.5 ns after UP6 about 20 mV above its final value, and the request fires 2.13 ns after UP6 while it is still 0.58 % of the step above it, so settle_residue is −0.58 %. The bench keeps the sign, and the model takes a negative residue as an overshoot.
 
 The same run prints the delay from the TOP pin's edge to the midpoint of the top-plate gate (0.16 ns at tt, 0.22 ns at slow). The model has no parameter for it.
 
@@ -74,6 +74,6 @@ The agreement bench (benches/agreement.py, row agreement) runs the whole convert
 | Corner | rms_lsb | Windows that differ | CPU of the transistor run | CPU of the bench |
 |---|---|---|---|---|
 | tt | 0.61 LSB | 2, 3 and 4, each 1 LSB | 210 s | 278 s |
-| slow | not measured | | 233 s | |
+| slow | 0.50 LSB | 2 and 4, each 1 LSB | 225 s | 294 s |
 
-At tt the model gives the ideal code in every window, and the transistors give one code less in three of the four sine windows. The held windows agree, so the difference follows the moving input. At slow the transistor run completed, and the bench then stopped because the model refused the negative settle_residue.
+The model gives the ideal code in every window at both corners, and the transistors give one code less in two or three of the four sine windows. The held windows agree, so the difference follows the moving input. On the sine windows at tt the transistors' codes fit an input taken about 0.8 ns after T0 and the model's one taken before 0.46 ns.
