@@ -75,5 +75,6 @@ The agreement bench (benches/agreement.py, row agreement) runs the whole convert
 |---|---|---|---|---|
 | tt | 0.61 LSB | 2, 3 and 4, each 1 LSB | 210 s | 278 s |
 | slow | 0.50 LSB | 2 and 4, each 1 LSB | 225 s | 294 s |
+| fast | 0.35 LSB | 6, 1 LSB | 225 s | 304 s |
 
-The model gives the ideal code in every window at both corners, and the transistors give one code less in two or three of the four sine windows. The held windows agree, so the difference follows the moving input. On the sine windows at tt the transistors' codes fit an input taken about 0.8 ns after T0 and the model's one taken before 0.46 ns.
+The model gives the ideal code in every window at every corner. At tt and slow the transistors give one code less in two or three of the four sine windows, while the held windows agree, so that difference follows the moving input. On the sine windows at tt the transistors' codes fit an input taken about 0.8 ns after T0 and the model's one taken before 0.46 ns. At fast the sine windows agree, and the transistors give code 2 for code 1 at the bottom end of the range, the loss of a range-end code at fast that the README lists among the known limits.
