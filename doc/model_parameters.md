@@ -28,7 +28,7 @@ The capacitance bench is exact for the extraction, because it measures the netli
 
 ## Cross-slot coupling
 
-c_cross is not simulated. It is the hand bound of the array's layout notes (doc/cdac_array.md, section "Cross-subset coupling: the hand bound"), which scripts/coupling_bound.py adds up from the cdac_array subcircuit of the netlist. Its N = 2 figure with the sides' signs (1.40 fF) covers both sides and the four pairs of an earlier and a later subset, and the model adds c_cross once for each pair on each side, so c_cross is that figure divided by eight.
+c_cross is not simulated. It is the hand bound of "The drawn capacitor array", section "Cross-subset coupling: the hand bound", which scripts/coupling_bound.py adds up from the cdac_array subcircuit of the netlist. Its N = 2 figure with the sides' signs (1.40 fF) covers both sides and the four pairs of an earlier and a later subset, and the model adds c_cross once for each pair on each side, so c_cross is that figure divided by eight.
 
 ## Tracking and pedestal
 
@@ -77,4 +77,4 @@ The agreement bench (benches/agreement.py, row agreement) runs the whole convert
 | slow | 0.50 LSB | 2 and 4, each 1 LSB | 225 s | 294 s |
 | fast | 0.35 LSB | 6, 1 LSB | 225 s | 304 s |
 
-The model gives the ideal code in every window at every corner. At tt and slow the transistors give one code less in two or three of the four sine windows, while the held windows agree, so that difference follows the moving input. On the sine windows at tt the transistors' codes fit an input taken about 0.8 ns after T0 and the model's one taken before 0.46 ns. At fast the sine windows agree, and the transistors give code 2 for code 1 at the bottom end of the range, the loss of a range-end code at fast that the README lists among the known limits.
+The model gives the ideal code in every window at every corner. At tt and slow the transistors give one code less in two or three of the four sine windows, while the held windows agree, so that difference follows the moving input. On the sine windows at tt the transistors' codes fit an input taken about 0.8 ns after T0 and the model's one taken before 0.46 ns. At fast the sine windows agree, and the transistors give code 2 for code 1 at the bottom end of the range, a loss of a range-end code at fast like the one that the project's known limits list for N = 4.
