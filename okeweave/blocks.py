@@ -67,6 +67,7 @@ MEMORY_RESOLUTION = 0.01e-3
 # worst offset: supply and temperature ends, mismatch samples
 SUPPLY_ENDS = (1.62, 1.98)
 TEMPERATURE_ENDS = (0.0, 85.0)
+ENDS = tuple((supply, temperature) for temperature in TEMPERATURE_ENDS for supply in SUPPLY_ENDS)
 SAMPLES = 16
 
 CROSS_PAIRS = 4
@@ -806,33 +807,43 @@ def sample_header(header, folder, seed, supply, temperature):
     return path
 
 
+def sample_trips(folder, header, netlist, seed, ends):
+    """Trim code of one sample, searched once, and its trimmed trip point at each end.
+
+    The run is loaded at the first end, as the trim bench's run at that point is, so that
+    its figure there is the trim bench's own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sample = sample_header(header, folder, seed, *ends[0])
+    deck = folder / "trim.sp"
+    trim_bench.write_deck(deck, sample, netlist)
+    print(f"sample {seed}: loaded at {ends[0][0]} V, {ends[0][1]:g} C in {folder}", flush=True)
+    trips = {}
+    with open(folder / "ngspice.log", "w") as log:
+        session = trim_bench.Session(deck, folder, log)
+        try:
+            comparator = trim_bench.Comparator(session, folder)
+            comparator.set_point(trim_bench.SEARCH_VDD, trim_bench.SEARCH_TEMP)
+            code, residual, _ = trim_bench.search(comparator)
+            for supply, temperature in ends:
+                comparator.set_point(supply, temperature)
+                trips[(supply, temperature)] = trim_bench.trimmed_trip(comparator, code,
+                                                                       residual).volts
+                print(f"sample {seed} code {code:+d} at {supply} V, {temperature:g} C: "
+                      f"{trips[(supply, temperature)] * 1e3:+.4f} mV", flush=True)
+        finally:
+            session.close()
+    return code, trips
+
+
 def worst_offset(folder, header, netlist, point, ledger, samples=SAMPLES):
     """Largest trimmed offset over the samples and the supply and temperature ends."""
-    ends = [(supply, temperature) for temperature in TEMPERATURE_ENDS for supply in SUPPLY_ENDS]
     worst = None
     start = children_cpu()
     for seed in range(1, samples + 1):
-        run = folder / f"sample_{seed}"
-        run.mkdir(parents=True, exist_ok=True)
-        sample = sample_header(header, run, seed, *ends[0])
-        deck = run / "trim.sp"
-        trim_bench.write_deck(deck, sample, netlist)
-        print(f"sample {seed}: loaded at {ends[0][0]} V, {ends[0][1]:g} C in {run}", flush=True)
-        with open(run / "ngspice.log", "w") as log:
-            session = trim_bench.Session(deck, run, log)
-            try:
-                comparator = trim_bench.Comparator(session, run)
-                comparator.set_point(trim_bench.SEARCH_VDD, trim_bench.SEARCH_TEMP)
-                code, residual, inside = trim_bench.search(comparator)
-                for supply, temperature in ends:
-                    comparator.set_point(supply, temperature)
-                    trip = trim_bench.trimmed_trip(comparator, code, residual).volts
-                    print(f"sample {seed} code {code:+d} at {supply} V, {temperature:g} C: "
-                          f"{trip * 1e3:+.4f} mV", flush=True)
-                    if worst is None or abs(trip) > abs(worst[0]):
-                        worst = (trip, seed, supply, temperature, code)
-            finally:
-                session.close()
+        code, trips = sample_trips(folder / f"sample_{seed}", header, netlist, seed, ENDS)
+        for (supply, temperature), trip in trips.items():
+            if worst is None or abs(trip) > abs(worst[0]):
+                worst = (trip, seed, supply, temperature, code)
     ledger.add("offset", children_cpu() - start)
     trip, seed, supply, temperature, code = worst
     print(f"worst trimmed offset {trip * 1e3:+.4f} mV: sample {seed}, code {code:+d}, "

@@ -183,3 +183,34 @@ def test_stepped_levels_hold_through_each_refresh():
         start = frame * bench.FRAME + (bench.RELEASE - bench.FRAME if frame else 0.0)
         for time in (max(start, 0.0), frame * bench.FRAME + bench.HOLD, frame * bench.FRAME + bench.SAMPLE):
             assert level_at(time) == pytest.approx(level)
+
+
+def test_a_block_bench_sample_trips_where_the_trim_bench_does(tmp_path):
+    """The worst-offset bench searches once per sample and moves between points; its first
+    point must give the trim bench's own figure for that sample."""
+    from okeweave import blocks
+
+    nominal = header(tmp_path, 1, 1.8, 27)
+    nominal.write_text(nominal.read_text().replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"))
+    moved = tmp_path / "nominal.spice"
+    nominal.rename(moved)
+    code, trips = blocks.sample_trips(tmp_path / "block", moved, NETLIST, 5, [(1.62, 0.0)])
+
+    folder = tmp_path / "trim"
+    folder.mkdir()
+    deck = folder / "trim.sp"
+    bench.write_deck(deck, header(folder, 5, 1.62, 0), NETLIST)
+    with open(folder / "ngspice.log", "w") as log:
+        session = bench.Session(deck, folder, log)
+        try:
+            comparator = bench.Comparator(session, folder)
+            comparator.set_point(bench.SEARCH_VDD, bench.SEARCH_TEMP)
+            trim_code, residual, _ = bench.search(comparator)
+            comparator.set_point(1.62, 0.0)
+            offsets = bench.measure(comparator, trim_code, residual)
+        finally:
+            session.close()
+    print(f"block bench: code {code:+d}, {trips[(1.62, 0.0)] * 1e3:.4f} mV; trim bench: "
+          f"code {trim_code:+d}, {offsets[trim_code] * 1e3:.4f} mV")
+    assert code == trim_code
+    assert trips[(1.62, 0.0)] == offsets[trim_code]
