@@ -20,7 +20,7 @@ The figures below come from the agreement bench at tt (`signoff sim signoff/okew
 | noise_rms | input-referred rms noise of the comparator, an estimate from .noise | 0.393 mV |
 | settle_residue | share of the group 6 step still unsettled when the delayed request fires | 0.259 % |
 
-The block benches took 69 s of CPU at tt with the nominal offset in that run, of which 25 s is the tracking bench and 29 s the settling bench, and 297 s with the worst offset. The times vary by about a fifth with the load of the machine.
+The block benches took 69 s of CPU at tt with the nominal offset in that run, of which 25 s is the tracking bench and 29 s the settling bench, and 279 s with the worst offset in a run of `python3 -m okeweave.blocks` on the same header and netlist. The times vary by about a fifth with the load of the machine.
 
 ## Array capacitances
 
@@ -65,7 +65,7 @@ With `offset = "nominal"` one run of the header as given, at trim code 0, measur
 
 At tt the ramp puts the trip point between 0 and 0.25 mV, and the bisections give +0.004 mV after a 1 and −0.035 mV after a 0. At slow (1.62 V and 0 °C) they give −0.137 mV and +0.082 mV, and the ramp −0.25 to 0 mV. Both memories are within the bench's resolution.
 
-With `offset = "worst"` the bench runs the 16 mismatch samples of the offset_trimmed row. Each sample's header is the given header with only the mismatch switch, the seed, the temperature and the supply changed. The run is loaded at 1.62 V and 0 °C, the trim code is searched at 1.8 V and 27 °C with the nearest code, exactly as benches/trim.py does, and the trimmed trip point is measured at both supply ends and both temperature ends with the code held. offset is the trip point of largest magnitude, with its sign. At tt every one of the 64 trip points equals the trim bench's figure for the same sample and point to its printed precision, and the largest is −3.73 mV (sample 8, code −4, 1.98 V and 85 °C). One search per sample makes the worst offset 237 s of CPU, against 586 s for `signoff sim signoff/okeweave.toml trim --corner tt`, whose 64 sample runs each search again.
+With `offset = "worst"` the bench runs the 16 mismatch samples of the offset_trimmed row. Each sample's header is the given header with only the mismatch switch, the seed, the temperature and the supply changed. The run is loaded at 1.62 V and 0 °C, the trim code is searched at 1.8 V and 27 °C with the nearest code, exactly as benches/trim.py does, and the trimmed trip point is measured at both supply ends and both temperature ends with the code held. offset is the trip point of largest magnitude, with its sign. At tt every one of the 64 trip points equals the trim bench's figure for the same sample and point to its printed precision, and the largest is −3.73 mV (sample 8, code −4, 1.98 V and 85 °C). One search per sample keeps the comparator benches to 218 s of CPU with the worst offset, against 586 s for `signoff sim signoff/okeweave.toml trim --corner tt`, whose 64 sample runs each search again.
 
 ## Agreement
 
