@@ -96,6 +96,12 @@ def main(argv):
     signs = np.array([conversion.signs for conversion in conversions])
     figure = sndr.measure(codes, signs, expected_phase=sndr.PHASE)
 
+    # keep the codes for the datasheet's spectrum
+    with open(folder / "conversions.csv", "w") as table:
+        table.write("slot,code,signs\n")
+        for slot, conversion in enumerate(conversions):
+            table.write(f"{slot},{conversion.code},{conversion.signs}\n")
+
     children = os.times()
     cpu = time.process_time() - started + children.children_user + children.children_system
     print(f"sndr: {cpu:.1f} s of CPU")

@@ -80,10 +80,11 @@ def plot_spectrum(spec, out):
     codes_file = spec / "sndr" / "tt" / "conversions.csv"
     if not codes_file.is_file():
         raise PlotError(f"missing {codes_file}")
-    data = np.loadtxt(codes_file, delimiter=",", skiprows=1, usecols=(1, 2))
-    codes, signs = data[:, 0], data[:, 1]
-    samples = sndr.reconstruct(codes, signs)
-    spectrum = sndr.spectrum_db(samples)
+    data = np.loadtxt(codes_file, delimiter=",", skiprows=1, usecols=(1, 2), dtype=int)
+    samples = sndr.reconstruct(data[:, 0], data[:, 1])
+    power = sndr.spectrum(samples)
+    full_scale = 2 * (1.2 * sndr.SAMPLES / 2) ** 2
+    spectrum = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
     result = sndr.sndr_db(samples)
     frequency = np.arange(len(spectrum)) * 10e6 / sndr.SAMPLES / 1e6
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
