@@ -1,0 +1,30 @@
+# okeweave_ctrl on sky130hd, stock OpenROAD flow
+
+export DESIGN_NAME = okeweave_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(OKEWEAVE_ROOT)/rtl/okeweave_ctrl.sv
+export SDC_FILE = $(OKEWEAVE_ROOT)/flow/okeweave_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# Timing corners
+# The flow repairs setup at the slow Liberty corner and hold at the fast one.
+# Both lie outside the macro's 1.62 to 1.98 V and 0 to 85 C, and the cold slow
+# library is the slower one at 1.60 V (temperature inversion).
+SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# Repair after the tree with the SDC read again, from post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(OKEWEAVE_ROOT)/flow/post_cts.tcl
+export OKEWEAVE_SDC = $(SDC_FILE)
+
+# Two threads at most on a shared machine
+export NUM_CORES = 2

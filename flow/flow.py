@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Okeweave controller through the stock OpenROAD flow"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from okeweave import orfs  # noqa: E402
+
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "request_skew_slack_ns", "decision_slack_ns",
+           "logic_power_uw")
+
+
+def route_violations(work):
+    """Violations left by the detailed router, from its metrics and its own report."""
+    metrics = orfs.logs_dir(work) / "5_2_route.json"
+    if not metrics.is_file():
+        raise orfs.FlowError(f"no router metrics {metrics}")
+    count = json.loads(metrics.read_text()).get("detailedroute__route__drc_errors")
+    if count is None:
+        raise orfs.FlowError(f"{metrics} holds no detailedroute__route__drc_errors")
+    report = orfs.reports_dir(work) / "5_route_drc.rpt"
+    if report.is_file():
+        count = max(count, sum(1 for line in report.read_text().splitlines() if line.startswith("violation type")))
+    return int(count)
+
+
+def report(work, log):
+    """Slack at both corners and power at typical on the routed database."""
+    results = orfs.results_dir(work)
+    for name in ("6_final.odb", "6_final.spef"):
+        if not (results / name).is_file():
+            raise orfs.FlowError(f"the flow wrote no {results / name}")
+    env = orfs.environment()
+    env["OKEWEAVE_RESULTS"] = str(results)
+    env["OKEWEAVE_REPORTS"] = str(Path(work).parent)
+    before = os.times()
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit",
+                           str(ROOT / "flow" / "report.tcl")],
+                          capture_output=True, text=True, env=env)
+    after = os.times()
+    Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise orfs.FlowError(f"report failed ({done.returncode}), log {log}:\n" + done.stderr[-2000:])
+    figures = {}
+    for match in re.finditer(r"^okeweave: (\w+) = (\S+)$", done.stdout, re.M):
+        figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise orfs.FlowError(f"report printed no {', '.join(missing)}, log {log}")
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return figures, cpu
+
+
+def main():
+    out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    work = out / "orfs"
+
+    # Run the flow through routing and its final report
+    print(f"flow: {orfs.DESIGN} on {orfs.PLATFORM} in {work}", flush=True)
+    target = orfs.logs_dir(work) / "6_report.log"
+    flow_cpu = orfs.make(work, [target], out / "flow.log")
+    print(f"flow: routed in {flow_cpu / 60:.2f} CPU-minutes", flush=True)
+
+    # Judge the routed database
+    violations = route_violations(work)
+    figures, report_cpu = report(work, out / "report.log")
+
+    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    print(f"request_skew_slack_ns = {figures['request_skew_slack_ns']:.4f}")
+    print(f"decision_slack_ns = {figures['decision_slack_ns']:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"logic_power_uw = {figures['logic_power_uw']:.2f}")
+    print(f"cpu_minutes = {(flow_cpu + report_cpu) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except orfs.FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
