@@ -101,6 +101,16 @@ module reset_tb;
     count_unknown();
   end
 
+  // Dump the controller's nets once it runs, for the flow's power figure
+  initial begin
+    string path;
+    if ($value$plusargs("vcd=%s", path)) begin
+      #(FIRST_EDGE + T_SLOT);
+      $dumpfile(path);
+      $dumpvars(0, dut);
+    end
+  end
+
   initial begin
     #(FIRST_EDGE + SLOTS * T_SLOT);
     $display("samples = %0d", samples);

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okeweave import orfs  # noqa: E402
+from okeweave import logic, orfs  # noqa: E402
 
 FIGURES = ("setup_slack_ns", "hold_slack_ns", "request_skew_slack_ns", "decision_slack_ns",
            "logic_power_uw")
@@ -31,7 +31,22 @@ def route_violations(work):
     return int(count)
 
 
-def report(work, log):
+def activity(work, out):
+    """Switching activity of the routed netlist over the reset test's slots, as a VCD."""
+    netlist = orfs.results_dir(work) / "6_final.v"
+    if not netlist.is_file():
+        raise orfs.FlowError(f"the flow wrote no {netlist}")
+    image = logic.compile_bench("reset_tb", [*logic.cell_models(), netlist, logic.RESET_BENCH],
+                                out / "activity" / "reset_tb.vvp", netlist=True)
+    vcd = out / "activity" / "routed.vcd"
+    result = logic.run_bench(image, [f"+vcd={vcd}"], out / "activity" / "reset_tb.log",
+                             ("samples", "output_bits", "unknown_outputs"))
+    if result["unknown_outputs"] or not vcd.is_file():
+        raise orfs.FlowError(f"the routed netlist's activity run failed, log {out / 'activity'}")
+    return vcd
+
+
+def report(work, log, vcd):
     """Slack at both corners and power at typical on the routed database."""
     results = orfs.results_dir(work)
     for name in ("6_final.odb", "6_final.spef"):
@@ -39,7 +54,7 @@ def report(work, log):
             raise orfs.FlowError(f"the flow wrote no {results / name}")
     env = orfs.environment()
     env["OKEWEAVE_RESULTS"] = str(results)
-    env["OKEWEAVE_REPORTS"] = str(Path(work).parent)
+    env["OKEWEAVE_VCD"] = str(vcd)
     before = os.times()
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit",
                            str(ROOT / "flow" / "report.tcl")],
@@ -71,7 +86,8 @@ def main():
 
     # Judge the routed database
     violations = route_violations(work)
-    figures, report_cpu = report(work, out / "report.log")
+    vcd = activity(work, out)
+    figures, report_cpu = report(work, out / "report.log", vcd)
 
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
@@ -85,6 +101,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except orfs.FlowError as error:
+    except (orfs.FlowError, logic.LogicError) as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

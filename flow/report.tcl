@@ -5,6 +5,8 @@ set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set corners {slow fast}
 set request_lead 0.1
 
+source [file join [file dirname [info script]] skew.tcl]
+
 # Read the routed design at both timing corners and at typical for power
 define_corners slow fast typical
 read_liberty -corner slow $lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib
@@ -17,40 +19,6 @@ foreach corner {slow fast typical} {
 set ::clock_tree_built 1
 read_sdc $::env(OKEWEAVE_ROOT)/flow/okeweave_ctrl.sdc
 set_propagated_clock [all_clocks]
-
-# Latest or earliest arrival (ns) at ports, over paths launched by one clock edge
-proc port_arrival {corner edge ports transition side} {
-  set found {}
-  foreach port $ports {
-    set paths [find_timing_paths -${edge}_from [get_clocks clk_bit] -${transition}_to $port \
-                 -path_delay $side -scenes $corner -group_path_count 1000 -endpoint_path_count 50]
-    foreach path $paths {
-      lappend found [sta::time_sta_ui [$path data_arrival_time]]
-    }
-  }
-  if {![llength $found]} { return "" }
-  return [tcl::mathfunc::$side {*}$found]
-}
-
-# Request skew slack: the earliest rising cmp_req against the latest step
-# output launched by the same clock edge, less the allowed lead
-proc request_skew_slack {corner lead} {
-  set steps [get_ports {up[*] dn[*] sample[*] trim_step}]
-  set worst ""
-  foreach edge {rise fall} {
-    set request [port_arrival $corner $edge [get_ports cmp_req] rise min]
-    set step [port_arrival $corner $edge $steps rise max]
-    set step_fall [port_arrival $corner $edge $steps fall max]
-    if {$step_fall ne "" && ($step eq "" || $step_fall > $step)} { set step $step_fall }
-    if {$request eq "" || $step eq ""} continue
-    set slack [expr {$request - $step + $lead}]
-    puts [format "skew %s %s edge: earliest cmp_req %.3f, latest step %.3f, slack %.3f ns" \
-            $corner $edge $request $step $slack]
-    if {$worst eq "" || $slack < $worst} { set worst $slack }
-  }
-  if {$worst eq ""} { error "no launch edge reaches both cmp_req and the step outputs at $corner" }
-  return $worst
-}
 
 # Slack at each corner
 set setup {}
@@ -70,12 +38,8 @@ set decision_paths [find_timing_paths -from [get_ports decision] -path_delay max
 set decision_slack [sta::time_sta_ui [[lindex $decision_paths 0] slack]]
 report_checks -from [get_ports decision] -path_delay max -scenes slow -digits 3
 
-# Power at typical from the ports' own rates
-# clk_sample toggles twice a slot of 16 cycles and the decision about once in
-# two cycles of a converting slot; mode and rst_n are static.
-set_power_activity -input_ports [get_ports clk_sample] -activity 0.125
-set_power_activity -input_ports [get_ports decision] -activity 0.28
-set_power_activity -input_ports [get_ports {mode[*] rst_n}] -activity 0
+# Power at typical from the activity of a gate-level run of the routed netlist
+read_vcd -scope reset_tb/dut $::env(OKEWEAVE_VCD)
 report_power -scene typical
 set power [lindex [sta::design_power [sta::find_scene typical]] 3]
 
