@@ -85,6 +85,14 @@ crossed: all
 device-voltages: all
 	signoff sim signoff/okeweave.toml device_voltages --corner fast
 
+# controller through the stock OpenROAD flow into build/flow (doc/flow.md)
+flow:
+	$(PYTHON) flow/flow.py
+
+# controller logic bench and reset test on the RTL and the synthesised netlist, into build/logic
+logic:
+	$(PYTHON) benches/logic.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from okeweave import logic, orfs  # noqa: E402
 
-FIGURES = ("setup_slack_ns", "hold_slack_ns", "request_skew_slack_ns", "decision_slack_ns",
-           "logic_power_uw")
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "request_skew_slack_ns", "output_slack_ns",
+           "decision_slack_ns", "setup_slack_slow_hot_ns", "logic_power_uw")
 
 
 def route_violations(work):
@@ -89,10 +89,8 @@ def main():
     vcd = activity(work, out)
     figures, report_cpu = report(work, out / "report.log", vcd)
 
-    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
-    print(f"request_skew_slack_ns = {figures['request_skew_slack_ns']:.4f}")
-    print(f"decision_slack_ns = {figures['decision_slack_ns']:.4f}")
+    for name in FIGURES[:-1]:
+        print(f"{name} = {figures[name]:.4f}")
     print(f"route_violations = {violations}")
     print(f"logic_power_uw = {figures['logic_power_uw']:.2f}")
     print(f"cpu_minutes = {(flow_cpu + report_cpu) / 60:.2f}")
