@@ -65,3 +65,34 @@ Tests
 -----
 
 tests/test_ctrl.py compiles the controller with tests/ctrl_tb.sv in Icarus and runs it in the bench frame against a behavioural array and comparator. The testbench holds each subset's signed sample at its top-plate opening, joins them, and answers every request by comparing y with the DAC value that up and dn imply. It flags any unknown output from 1 ns on, a sample switch closed with a reference step, a request outside the join, and a sign change while a subset tracks. The test compares every code, signs word and valid time with okeweave.ideal over every ordered pair of modes, starting from reset in each mode, and over the modes case table.
+
+Logic bench
+-----------
+
+benches/logic_tb.sv runs the controller around the real-number model of the core (model/okeweave_model.sv) and checks it against its own ideal. benches/logic.py writes the model's parameter file for an ideal core (equal units, no parasitic, offset, noise, memory, residue or pedestal, and instant tracking), runs the testbench and the reset test on the RTL, synthesises the controller with the flow's own configuration (``make synth`` of the stock flow, in its own folder) and runs both again on 1_2_yosys.v with the kit's functional cell models. Every controller output reaches the model 0.7 ns after it changes. You run it with ``make logic`` or ``signoff sim signoff/okeweave.toml logic -j 2``.
+
+The testbench keeps its own sign sequence, b(s + 16) = b(s) xor b(s + 2) xor b(s + 3) xor b(s + 5) from the bits of 16'hACE1, and places windows by the rule of the architecture's Controller section. It runs four segments, each from a reset.
+
+======== ============================================= ==========================================================
+Segment  Window modes after the reset                   Reset that ends it
+======== ============================================= ==========================================================
+1        0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0              in the next window (N = 4), its second slot, cycle 7
+2        2 3 1 0                                        in the next window (N = 2), its converting slot, cycle 5
+3        1 2 0                                          in the next window (N = 1), cycle 9, one cycle before its code
+4        3 0 2 1                                        none
+======== ============================================= ==========================================================
+
+The first segment holds every ordered pair of modes, and the four segments start in each mode once. Each input sits at a code centre, and the samples of a window are chosen so that y lies at the centre of its code too, with codes 0 and 255 in turn. At every falling clk_bit edge the testbench compares valid, code and signs with its ideal, and in reset it also checks that every sample switch is open. A conversion that never arrives is a failure. It prints ``failures = N`` and ``checks = N``, and benches/logic.py fails when no check was made.
+
+benches/reset_tb.sv applies rst_n before the first clock edge, while every flop is unknown, releases it at 30 ns and runs twelve slots with a mode change every three slots and a pseudo-random decision. It counts the unknown (x or z) bits of all 43 outputs 30 ps after the reset is applied and 0.5 ns after every clk_bit edge, and prints ``unknown_outputs = N``.
+
+The bench prints failures and unknown_outputs as the worse of the two designs, and each design's own figures under their own names. One run of ``signoff sim signoff/okeweave.toml logic -j 2`` gave the figures below in 10 s (0.16 CPU-minutes).
+
+===================== ======= ======== ========================
+Design                Checks  Failures Unknown output bits
+===================== ======= ======== ========================
+RTL                   3489    0        0 of 17243
+synthesised netlist   3489    0        0 of 17243
+===================== ======= ======== ========================
+
+The planted fault tests/faults/lfsr_tap.patch takes one feedback tap of the LFSR from bit 4 in place of bit 5. On a patched copy the logic bench reports 506 failures on the RTL and the netlist alike. tests/test_logic_bench.py checks that the reset test counts every unknown bit, that the bench fails a controller that never converts, and that missing or garbled figures stop the run.

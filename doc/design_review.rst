@@ -42,8 +42,9 @@ covers the line, and says where that run is not built yet.
      - Every bit is one full cycle. The request leaves with the step and the
        macro delays it by the settle time. Every co-simulation bridge waits the
        corner's tctrl.
-     - convert_n1, convert_n2 and convert_n4 at slow with tctrl = 1.5 ns. The
-       flow's output constraint is not built yet.
+     - convert_n1, convert_n2 and convert_n4 at slow with tctrl = 1.5 ns;
+       flow_setup, whose SDC holds every output to 1.5 ns. The routed
+       controller misses it by 0.55 ns at slow (doc/flow.md).
    * - 4
      - serious
      - Offset becomes pseudo-random noise at N = 1 once the sign is applied. With
@@ -121,8 +122,9 @@ A second reading of the architecture added the cases below.
      - The request delay covers 0.1 ns of skew (2.6 ns at slow), and the
        co-simulation bridge of cmp_req leaves 0.1 ns ahead of the others.
      - convert_n1, convert_n2 and convert_n4 at every corner with the skewed
-       bridge. The flow's bound on the skew is not built yet and is listed in
-       signoff/pending.
+       bridge; the flow report's skew check (flow_hold, tests/test_flow_skew.py).
+       The routed controller's request leaves up to 0.88 ns ahead at slow
+       (doc/flow.md).
    * - 12
      - serious
      - Nothing checks that a decision arriving late in the cycle is still
@@ -130,8 +132,9 @@ A second reading of the architecture added the cases below.
        flow shows ample slack.
      - The co-simulation bridge of the decision waits 0.25 ns, so a decision
        later than 6.0 ns after the edge misses its capture.
-     - convert_n1, convert_n2 and convert_n4 at slow. The flow's input
-       constraint is not built yet and is listed in signoff/pending.
+     - convert_n1, convert_n2 and convert_n4 at slow; flow_setup, whose SDC
+       gives the decision 6.0 ns. The routed controller misses its capture by
+       1.16 ns at slow (doc/flow.md).
    * - 13
      - serious
      - A fixed 3 mV offset in the sndr bench is smaller than the trimmed
