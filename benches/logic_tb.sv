@@ -53,13 +53,13 @@ module logic_tb;
     .UP(up_pin), .DN(dn_pin), .TRIM_STEP(trim_step_pin), .CMP_REQ(cmp_req_pin), .DECISION(decision),
     .T4(1'b0), .T3(1'b0), .T2(1'b0), .T1(1'b0), .T0(1'b0), .VDDA(vdda), .VSS(vss));
 
-  // Plan: the window modes of each segment after its reset, and where a reset
-  // cuts its last window (slot -1 for none)
+  // Window modes of each segment after its reset, and where a reset cuts its
+  // last window (slot -1 for none)
   string segment_modes [SEGMENTS];
   int    cut_slot [SEGMENTS];
   int    cut_cycle [SEGMENTS];
 
-  initial begin
+  task automatic define_segments();
     segment_modes[0] = "001020311213223302";
     cut_slot[0] = 1;
     cut_cycle[0] = 7;
@@ -72,7 +72,7 @@ module logic_tb;
     segment_modes[3] = "3021";
     cut_slot[3] = -1;
     cut_cycle[3] = 0;
-  end
+  endtask
 
   function automatic int segment_mode(input int g, input int w);
     string text;
@@ -112,11 +112,11 @@ module logic_tb;
   // of x^16 + x^14 + x^13 + x^11 + 1, from the bits of the seed
   logic sign_bit [MAX_SLOTS + 16];
 
-  initial begin
+  task automatic make_sign_bits();
     for (int s = 0; s < 16; s++) sign_bit[s] = SEED[s];
     for (int s = 16; s < MAX_SLOTS + 16; s++)
       sign_bit[s] = sign_bit[s - 16] ^ sign_bit[s - 14] ^ sign_bit[s - 13] ^ sign_bit[s - 11];
-  end
+  endtask
 
   task automatic add_mode(input int at, input int value);
     mode_time[mode_count] = at;
@@ -137,6 +137,8 @@ module logic_tb;
   task automatic build_plan();
     int arming, first, size, target, spread, room, last_valid;
     int offset [4];
+    define_segments();
+    make_sign_bits();
     arming = 1;
     last_valid = 0;
     for (int s = 0; s < MAX_SLOTS; s++) slot_x[s] = 0.0;
