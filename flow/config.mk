@@ -12,9 +12,8 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # Timing corners
-# The flow repairs setup at the slow Liberty corner and hold at the fast one.
-# Both lie outside the macro's 1.62 to 1.98 V and 0 to 85 C, and the cold slow
-# library is the slower one at 1.60 V (temperature inversion).
+# Both libraries lie outside the macro's 1.62 to 1.98 V and 0 to 85 C. At
+# 1.60 V the cold slow library is the slower one (temperature inversion).
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
