@@ -62,5 +62,5 @@ The three setup groups and the skew are properties of the controller's structure
 
 - The worst setup path at slow runs from the cycle counter to the falling-edge flop of the request (a half cycle of 3.125 ns). At ss_n40C_1v60 a flop's clock-to-output alone is 1.0 to 1.4 ns.
 - up and dn pass through the XOR of a rising-edge and a falling-edge flop and the AND with the SAR bit before their output buffer, which comes to 2.1 ns at slow against 1.5 ns.
-- The decision goes through an input buffer and the enable multiplexer of a SAR bit flop, 0.9 ns plus a setup time of 0.36 ns at slow, against the 0.25 ns that the budget leaves. It misses by 0.11 ns at fast as well.
+- The decision goes through an input buffer and the enable multiplexer of a SAR bit flop, 0.9 ns plus a setup time of 0.36 ns at slow, against the 0.25 ns that the budget leaves. The SDC gives the decision its 6.0 ns at both corners, so it also misses by 0.11 ns at fast, where the request chain and the comparator are in fact faster. Even the flop's setup time alone exceeds 0.25 ns at slow.
 - cmp_req has one gate less than up and dn, so it leaves up to 0.88 ns ahead of them at slow and 0.19 ns at fast, against the 0.1 ns that the request delay covers.
