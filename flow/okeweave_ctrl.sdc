@@ -42,10 +42,11 @@ set_false_path -from [get_ports rst_n]
 # Controller outputs
 # Every output must settle within tctrl = 1.5 ns (slow corner) of the edge
 # that launched it. Outputs launch on both edges, so the budget is referred to
-# the next edge of either sense, half a cycle later.
+# the next edge of either sense, half a cycle later. The falling-edge delays
+# come last: a later -min without -add_delay removes them.
 set tctrl 1.5
 set outputs [all_outputs]
 set_output_delay {*}$outside -max [expr {$period / 2 - $tctrl}] $outputs
-set_output_delay {*}$outside -max [expr {$period / 2 - $tctrl}] -clock_fall -add_delay $outputs
 set_output_delay {*}$outside -min 0 $outputs
+set_output_delay {*}$outside -max [expr {$period / 2 - $tctrl}] -clock_fall -add_delay $outputs
 set_output_delay {*}$outside -min 0 -clock_fall -add_delay $outputs

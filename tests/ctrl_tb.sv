@@ -133,8 +133,10 @@ module ctrl_tb;
                $time, join_en, tc_reset, trim_step);
       errors++;
     end
-    threshold = dac_value();
-    #(DECISION_DELAY) decision = y > threshold;
+    // Read the DAC a picosecond later, once every output of this edge has
+    // settled in the zero-delay simulation
+    #1 threshold = dac_value();
+    #(DECISION_DELAY - 1) decision = y > threshold;
   end
 
   // rule checks on every edge after reset
