@@ -6,6 +6,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(OKEWEAVE_ROOT)/rtl/okeweave_ctrl.sv
 export SDC_FILE = $(OKEWEAVE_ROOT)/flow/okeweave_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
+
 # Kit cells for the decision capture and the step outputs
 export VERILOG_DEFINES = -D OKEWEAVE_CELLS
 export POST_SYNTH_TCL = $(OKEWEAVE_ROOT)/flow/dont_touch.tcl
@@ -16,6 +17,12 @@ export SKIP_GATE_CLONING = 1
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+export IO_CONSTRAINTS = $(OKEWEAVE_ROOT)/flow/pins.tcl
+
+# No port buffers
+# The decision has 0.25 ns for its capture and every output 1.5 ns, so the
+# ports drive and are driven by the cells of the logic itself.
+export DONT_BUFFER_PORTS = 1
 
 # Timing corners
 # Both libraries lie outside the macro's 1.62 to 1.98 V and 0 to 85 C. At
@@ -25,18 +32,6 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
-
-# No port buffers
-# The decision has 0.25 ns for its capture and every output 1.5 ns, so the
-# ports drive and are driven by the cells of the logic itself.
-export DONT_BUFFER_PORTS = 1
-
-# Clock tree
-# Sinks in clusters of up to 30, so that the tree has one level of leaf
-# buffers under its root. Every output's budget and the decision's capture
-# lose 10 % of the insertion delay to the derate.
-export CTS_CLUSTER_SIZE = 30
-export CTS_CLUSTER_DIAMETER = 60
 
 # Repair after the tree with the SDC read again, from post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1

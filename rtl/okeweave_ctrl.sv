@@ -65,7 +65,7 @@ module okeweave_ctrl (
   logic [3:0]  cycle;
   logic [1:0]  nlog, pos;
   logic [15:0] lfsr;
-  logic [7:0]  sar;
+  logic [7:0]  sar, sar_n;
   logic [3:0]  window_signs;
 
   // Every output that changes on both edges is one gate on a rising-edge flop
@@ -155,7 +155,6 @@ module okeweave_ctrl (
       tc_reset_cut_rise <= 1'b0;
       trim_rise         <= 1'b0;
       up_rise           <= 7'd0;
-      dn_rise           <= 7'd0;
       req_p             <= 1'b0;
     end else begin
       sample_q   <= clk_sample;
@@ -173,7 +172,6 @@ module okeweave_ctrl (
       tc_reset_cut_rise <= tc_reset_cut_rise & ~tc_reset_cut_fall;
       trim_rise         <= trim_rise & trim_live;
       up_rise           <= up_rise & up_live;
-      dn_rise           <= dn_rise & dn_live;
 
       if (armed) begin
 
@@ -193,14 +191,15 @@ module okeweave_ctrl (
         // cycles 2 to 8: launch the next group with the next request
         if (converting && cycle_next >= 4'd2 && cycle_next <= 4'd8) begin
           up_rise[4'd8 - cycle_next] <= 1'b1;
-          dn_rise[4'd8 - cycle_next] <= 1'b1;
           req_p <= ~req_n;
         end
 
         // cycle 10: code out, next window's mode, LFSR step
         if (cycle_next == 4'd10) begin
+          // The code takes the SAR bits' other output, which leaves the
+          // output that feeds up to its AND and its own multiplexer.
           if (converting) begin
-            code  <= sar;
+            code  <= ~sar_n;
             signs <= window_signs;
             valid <= 1'b1;
           end
@@ -221,11 +220,24 @@ module okeweave_ctrl (
   // Cycles 2 to 9 capture one decision each into the SAR bit that the cycle
   // selects. That flop alone holds the decision, and up, dn and the code
   // bit all come from it.
-  logic [7:0] capture, sar_n;
+  logic [7:0] capture, sar_hold;
+  logic [6:0] dn_rise_next;
 
   always_comb
     for (int b = 0; b < 8; b++)
       capture[b] = armed && converting && cycle_next == 4'(9 - b);
+
+  // A SAR bit clears while neither step of its group is on, so it can only
+  // rise at its capture. up then never glitches at that edge, and dn waits
+  // for the bit through a step flop that switches later than the bit's
+  // falling output.
+  always_comb begin
+    sar_hold[0] = sar[0] & (up_rise[0] | dn_rise[0]);
+    for (int b = 1; b < 8; b++)
+      sar_hold[b] = sar[b] & (up_rise[b - 1] | dn_rise[b - 1]);
+    for (int g = 0; g < 7; g++)
+      dn_rise_next[g] = (dn_rise[g] & dn_live[g]) | (armed && converting && cycle_next == 4'(8 - g));
+  end
 
   // falling-edge events of the next half cycle
   always_ff @(posedge clk_bit or negedge rst_sync_n)
@@ -242,7 +254,7 @@ module okeweave_ctrl (
       req_at_fall     <= converting_d && cycle_d >= 4'd1 && cycle_d <= 4'd8;
       release_at_fall <= cycle_d == 4'd10;
       track_at_fall   <= setup_d && cycle_d == 4'd11;
-      hold_mask       <= sampling_mask(nlog_d, pos_d);
+      hold_mask       <= starting_mask;
     end
 
   // falling-edge logic
@@ -299,11 +311,16 @@ module okeweave_ctrl (
   // dn each take the flop output of their own sense into a plain AND.
   for (genvar b = 0; b < 8; b++) begin : bit_capture
     logic next_n;
-    sky130_fd_sc_hd__mux2i_1 select (.A0(sar[b]), .A1(decision), .S(capture[b]), .Y(next_n));
+    sky130_fd_sc_hd__mux2i_1 select (.A0(sar_hold[b]), .A1(decision), .S(capture[b]), .Y(next_n));
     sky130_fd_sc_hd__dfxbp_1 held (.CLK(clk_bit), .D(next_n), .Q(sar_n[b]), .Q_N(sar[b]));
   end
 
+  // The dn step flop is the same cell as the SAR bit and drives dn from its
+  // inverted output, which switches after the bit's direct output. It needs
+  // no reset, because dn_live holds dn low until the first falling edge.
   for (genvar g = 0; g < 7; g++) begin : step
+    logic dn_idle;
+    sky130_fd_sc_hd__dfxbp_1 dn_step (.CLK(clk_bit), .D(~dn_rise_next[g]), .Q(dn_idle), .Q_N(dn_rise[g]));
     sky130_fd_sc_hd__and3_2 up_gate (.A(sar[g + 1]), .B(up_rise[g]), .C(up_live[g]), .X(up[g]));
     sky130_fd_sc_hd__and3_2 dn_gate (.A(sar_n[g + 1]), .B(dn_rise[g]), .C(dn_live[g]), .X(dn[g]));
   end
@@ -324,10 +341,11 @@ module okeweave_ctrl (
   sky130_fd_sc_hd__buf_1 request_delay (.A(req_n), .X(req_n_late));
   sky130_fd_sc_hd__xor2_2 request_gate (.A(req_p), .B(req_n_late), .X(cmp_req));
 `else
-  always_ff @(posedge clk_bit)
+  always_ff @(posedge clk_bit) begin
     for (int b = 0; b < 8; b++)
-      if (capture[b])
-        sar[b] <= decision;
+      sar[b] <= capture[b] ? decision : sar_hold[b];
+    dn_rise <= dn_rise_next;
+  end
 
   assign sar_n     = ~sar;
   assign up        = up_rise & up_live & ~sar_n[7:1];
