@@ -1,7 +1,7 @@
 Controller
 ==========
 
-okeweave_ctrl (rtl/okeweave_ctrl.sv) runs the slot frame, the SAR bit loop and the sign LFSR. It is clocked by clk_bit. Every event on a falling edge comes from a falling-edge flop, and every output that changes on both edges is the XOR of a rising-edge flop and a falling-edge flop, so only one flop toggles at each edge and the output does not glitch.
+okeweave_ctrl (rtl/okeweave_ctrl.sv) runs the slot frame, the SAR bit loop and the sign LFSR. It is clocked by clk_bit. Every event on a falling edge comes from a falling-edge flop whose condition is registered as a flag on the rising edge before, so no half-cycle path holds a counter, an adder or a compare. Every output comes straight from a flop or through one gate on flops of its own, as described under Output structure.
 
 Ports
 -----
@@ -39,6 +39,34 @@ In the converting slot the first request goes out at cycle 1, each of the cycles
 
 The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1, shifting toward bit 0) steps once per slot at cycle 10 from slot 0 on. At cycle 11 of the slot before a window, bit r of its state is the sign of the window's slot r.
 
+Output structure
+----------------
+
+An output that changes on one edge comes straight from a flop. An output that changes on both edges is one gate on a rising-edge flop and a falling-edge flop of its own. At every edge only one input of the gate moves, and the other input either passes the change or holds the output, so the output does not glitch. These flops all clear to 0 in reset, because a flop that sets is about 0.4 ns slower at ss_n40C_1v60. A live flop rests at 1, clears in reset and comes back at the first falling edge, while its rising-edge partner still holds the output low.
+
+=================== ====== ============================================== ==============================================
+Output              Gate   Rising-edge input                              Falling-edge input
+=================== ====== ============================================== ==============================================
+code, valid, signs, none   the output's own flop
+sign
+sample, join_en     none                                                  the output's own flop
+top[k], tc_reset    NOR2   top_cut_rise, tc_reset_cut_rise: set when the  top_cut_fall, tc_reset_cut_fall: follows the
+                           switch opens at cycle 0, cleared once the      rising input, cleared when the switch closes
+                           falling input has followed                     (cycle 11, cycle 10)
+trim_step           AND2   trim_rise: set at cycle 1                      trim_live: cleared at cycle 10
+up[g], dn[g]        AND3   up_rise, dn_rise: set when group g steps,      up_live, dn_live: cleared at cycle 10
+                           and the SAR bit g + 1
+cmp_req             XOR2   req_p                                          req_n, through a buffer
+=================== ====== ============================================== ==============================================
+
+The request pulses in each of the cycles 1 to 8, which no AND of two flops can follow, so it stays the XOR of two flops, of which exactly one toggles at each edge. The buffer delays the request's end so that a request that the timer sees leaving on a falling edge does not lead the steps that the same edge releases.
+
+Cycles 2 to 9 each capture one decision into the SAR bit that the cycle selects. The bit is an inverting multiplexer (sky130_fd_sc_hd__mux2i_1), which takes the decision on its fast input, into a flop with both outputs (sky130_fd_sc_hd__dfxbp_1). The flop holds the inverted decision, so up[g] takes the flop's inverted output Q_N, dn[g] and the code take its direct output Q, and no other flop sees the decision (design review, case 10). A single flop that captures a decision in every cycle was considered and not used: every step output would then have to hand over from that flop to a holding flop at the next rising edge, which races that flop's next capture and puts a second gate into the output's path.
+
+At the edge that captures a decision, the SAR bit and the step flops of its group change together. The SAR bit clears while neither step of its group is on, so at its capture it can only rise, and up[g] rises cleanly in either order. dn[g] must not rise before the bit's direct output has fallen, so dn_rise is the inverted output of a flop of the same cell as the SAR bit, which switches after the direct output. dn_rise needs no reset, because dn_live holds dn low until the first falling edge after reset.
+
+The RTL instantiates these kit cells when OKEWEAVE_CELLS is defined, which the flow's configuration does, because synthesis would otherwise map an AND of three as two gates and the SAR bit as an enable flop with 0.7 ns of setup at slow. Without the define the same logic is written as plain expressions, which the Icarus tests and the co-simulation use. The flow keeps the nets of these cells as they are (flow/dont_touch.tcl, doc/flow.md).
+
 Co-simulation
 -------------
 
@@ -64,7 +92,9 @@ A deck instantiates it like this, with the bridges' delays set explicitly::
 Tests
 -----
 
-tests/test_ctrl.py compiles the controller with tests/ctrl_tb.sv in Icarus and runs it in the bench frame against a behavioural array and comparator. The testbench holds each subset's signed sample at its top-plate opening, joins them, and answers every request by comparing y with the DAC value that up and dn imply. It flags any unknown output from 1 ns on, a sample switch closed with a reference step, a request outside the join, and a sign change while a subset tracks. The test compares every code, signs word and valid time with okeweave.ideal over every ordered pair of modes, starting from reset in each mode, and over the modes case table.
+tests/test_ctrl.py compiles the controller with tests/ctrl_tb.sv in Icarus and runs it in the bench frame against a behavioural array and comparator. The testbench holds each subset's signed sample at its top-plate opening, joins them, and answers every request by comparing y with the DAC value that up and dn imply. It flags any unknown output from 1 ns on, a sample switch closed with a reference step, a request outside the join, and a sign change while a subset tracks. The test compares every code, signs word and valid time with okeweave.ideal over every ordered pair of modes, starting from reset in each mode, and over the modes case table. The testbench reads the DAC value 1 ps after each request, once every output of that edge has settled in the zero-delay simulation.
+
+tests/test_ctrl_equivalence.py runs the controller beside tests/ctrl_reference.sv, the earlier structure in which every output that changes on both edges is the XOR of two flops, on the same random inputs. The testbench (tests/ctrl_equivalence_tb.sv) drives 400 slots in the bench frame with random modes, decisions and resets, then 400 slots of 2 to 32 cycles with a reset every 25 slots or so, and compares all 43 outputs 1 ps after every clock edge and in the middle of every phase. It runs three seeds on the plain RTL and one on the kit cells with the kit's functional models, and requires no mismatch. A controller that never releases group 0 gives mismatches, which shows that the comparison sees the ports.
 
 Logic bench
 -----------

@@ -71,10 +71,10 @@ module okeweave_ctrl (
   // Every output that changes on both edges is one gate on a rising-edge flop
   // and a falling-edge flop of its own. Each edge moves one input of the gate,
   // and the other input either lets the change through or holds the output,
-  // so the output does not glitch. Every one of these flops clears to 0,
-  // because a flop that sets is 0.4 ns slower at the slow corner. A live flop
-  // rests at 1 but clears in reset and comes back at the first falling edge,
-  // while its rising-edge partner still holds the output low.
+  // so the output does not glitch. These flops clear to 0 in reset, because
+  // a flop that sets is 0.4 ns slower at the slow corner. A live flop rests
+  // at 1 but clears in reset and comes back at the first falling edge, while
+  // its rising-edge partner still holds the output low.
   logic [3:0] top_cut_rise, top_cut_fall;
   logic       tc_reset_cut_rise, tc_reset_cut_fall;
   logic       trim_rise, trim_live;
@@ -137,20 +137,20 @@ module okeweave_ctrl (
   // rising-edge logic
   always_ff @(posedge clk_bit or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      sample_q      <= 1'b1;
-      armed         <= 1'b0;
-      arming        <= 1'b0;
-      setup         <= 1'b0;
-      converting    <= 1'b0;
-      cycle         <= 4'd15;
-      nlog          <= 2'd0;
-      pos           <= 2'd0;
-      lfsr          <= LFSR_SEED;
-      window_signs  <= 4'd0;
-      code          <= 8'd0;
-      valid         <= 1'b0;
-      signs         <= 4'd0;
-      sign          <= 4'd0;
+      sample_q          <= 1'b1;
+      armed             <= 1'b0;
+      arming            <= 1'b0;
+      setup             <= 1'b0;
+      converting        <= 1'b0;
+      cycle             <= 4'd15;
+      nlog              <= 2'd0;
+      pos               <= 2'd0;
+      lfsr              <= LFSR_SEED;
+      window_signs      <= 4'd0;
+      code              <= 8'd0;
+      valid             <= 1'b0;
+      signs             <= 4'd0;
+      sign              <= 4'd0;
       top_cut_rise      <= 4'd0;
       tc_reset_cut_rise <= 1'b0;
       trim_rise         <= 1'b0;
@@ -196,8 +196,8 @@ module okeweave_ctrl (
 
         // cycle 10: code out, next window's mode, LFSR step
         if (cycle_next == 4'd10) begin
-          // The code takes the SAR bits' other output, which leaves the
-          // output that feeds up to its AND and its own multiplexer.
+          // Read the code from the SAR bits' direct outputs, so that their
+          // inverted outputs drive only up's AND and their own multiplexer.
           if (converting) begin
             code  <= ~sar_n;
             signs <= window_signs;
@@ -231,13 +231,8 @@ module okeweave_ctrl (
   // rise at its capture. up then never glitches at that edge, and dn waits
   // for the bit through a step flop that switches later than the bit's
   // falling output.
-  always_comb begin
-    sar_hold[0] = sar[0] & (up_rise[0] | dn_rise[0]);
-    for (int b = 1; b < 8; b++)
-      sar_hold[b] = sar[b] & (up_rise[b - 1] | dn_rise[b - 1]);
-    for (int g = 0; g < 7; g++)
-      dn_rise_next[g] = (dn_rise[g] & dn_live[g]) | (armed && converting && cycle_next == 4'(8 - g));
-  end
+  assign sar_hold     = sar & {up_rise | dn_rise, up_rise[0] | dn_rise[0]};
+  assign dn_rise_next = (dn_rise & dn_live) | capture[7:1];
 
   // falling-edge events of the next half cycle
   always_ff @(posedge clk_bit or negedge rst_sync_n)

@@ -8,8 +8,11 @@ You run it with `make flow`, which works in build/flow, or with `signoff sim sig
 
 | Setting | Value |
 |---|---|
-| RTL reader | slang (`SYNTH_HDL_FRONTEND`) |
+| RTL reader | slang (`SYNTH_HDL_FRONTEND`), with `OKEWEAVE_CELLS` defined (`VERILOG_DEFINES`) |
+| Kept nets | flow/dont_touch.tcl after synthesis (`POST_SYNTH_TCL`), with `SKIP_PIN_SWAP` and `SKIP_GATE_CLONING` |
+| Port buffers | none (`DONT_BUFFER_PORTS = 1`) |
 | Floorplan | `CORE_UTILIZATION` 40 %, `PLACE_DENSITY` 0.60 |
+| Pins | decision, up, dn, cmp_req and trim_step on the bottom edge (flow/pins.tcl, `IO_CONSTRAINTS`) |
 | Timing corners | `CORNERS = slow fast`, sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 |
 | Hold repair | `HOLD_SLACK_MARGIN` 0.05 ns |
 | Repair after the clock tree | `SKIP_CTS_REPAIR_TIMING = 1`, and flow/post_cts.tcl reads the SDC again with `::clock_tree_built` set, repairs and legalises |
@@ -17,6 +20,10 @@ You run it with `make flow`, which works in build/flow, or with `signoff sim sig
 | Power | typical Liberty (tt_025C_1v80), 160 MHz |
 
 Neither slow library matches the macro's slow corner (ss, 1.62 V, 0 C). At 1.60 V the cold library is the slower one, because of temperature inversion, so the flow times ss_n40C_1v60, and the report also gives the setup slack with ss_100C_1v60 for comparison. Parasitics come from OpenRCX with the platform's one rule set, at every corner.
+
+With `OKEWEAVE_CELLS` defined, the RTL instantiates kit cells for the SAR bits and for the gates of the outputs that change on both edges (doc/controller.rst, Output structure). Synthesis would otherwise map a three-input AND as two gates and a SAR bit as an enable flop with 0.7 ns of setup at slow. flow/dont_touch.tcl keeps the nets of those cells, their flops and the request's delay buffer from repair, so that no buffer is placed between a flop, its gate and the port. Repair may still resize the cells. It would otherwise swap pins or clone gates on those nets, which stops the flow (ODB-0372), so both moves are off.
+
+No port is buffered. The decision port drives the eight SAR bit multiplexers directly, so its driver is the macro's own, which the SDC models as sky130_fd_sc_hd__buf_2. Each step output is driven by its gate, and each single-edge output by its flop.
 
 ## Constraints
 
@@ -34,33 +41,33 @@ flow/okeweave_ctrl.sdc holds the bounds below. Port delays count from the mean c
 | rst_n | false path | it only clears the two synchroniser flops |
 | Drive and load | sky130_fd_sc_hd__buf_2 on inputs, 10 fF on outputs | |
 
-Outputs launch on both clock edges, so the output budget is set as an output delay of T/2 − 1.5 ns on both edges, and each output is held to the next edge of either sense.
+Outputs launch on both clock edges, so the output budget is set as an output delay of T/2 − 1.5 ns on both edges, and each output is held to the next edge of either sense. The falling-edge output delays are set last. A `-min` output delay without `-add_delay` removes the delays of the other clock edge, and in the earlier order every output launched by a rising edge was held only to the next rising edge, a full cycle later.
 
 The request skew is checked by flow/skew.tcl in the report, not in the SDC. A `set_data_check` between two output ports pairs a rising-edge launch with the falling edge half a cycle before it, so its slack says nothing about a shared edge. The report instead takes, for each launching edge, the earliest rising cmp_req and the latest transition of up, dn, sample and trim_step, and the slack is their difference plus 0.1 ns. tests/test_flow_skew.py runs it on a small netlist with exact delays, where a request 0.2 ns early gives −0.1 ns and fails, and a request 0.05 ns early gives +0.05 ns. Because it is an earliest-arrival bound, its slack counts in flow.hold_slack_ns.
 
 ## Results
 
-These come from one run of `signoff sim signoff/okeweave.toml flow -j 2` on the routed database. The routed block has 92 flops in 6344 µm² of cells on a 106 µm by 106 µm die.
+These come from one run of `signoff sim signoff/okeweave.toml flow -j 2` on the routed database (run 6 of the setup attempts). The routed block has 115 flops in 6212 µm² of cells on a 112 µm by 112 µm die.
 
 | Figure | Slow (ss_n40C_1v60) | Fast (ff_n40C_1v95) | Row |
 |---|---|---|---|
-| Worst setup slack | −1.282 ns | −0.110 ns | flow_setup, missed |
-| Outputs against 1.5 ns | −0.552 ns | 0.869 ns | part of flow_setup |
-| Decision capture | −1.157 ns | −0.110 ns | part of flow_setup |
-| Worst hold slack | 0.190 ns | 0.140 ns | part of flow_hold |
-| Request skew | −0.877 ns | −0.192 ns | part of flow_hold, missed |
+| Worst setup slack | −0.743 ns | −0.006 ns | flow_setup, missed |
+| Outputs against 1.5 ns | −0.158 ns | 1.000 ns | part of flow_setup |
+| Decision capture | −0.743 ns | −0.006 ns | part of flow_setup |
+| Worst hold slack | 0.187 ns | 0.143 ns | part of flow_hold |
+| Request skew | −0.221 ns | −0.010 ns | part of flow_hold, missed |
 | Router violations | 0 | | flow_route, met |
-| Power at typical | 1457 µW | | logic_power, reported |
+| Power at typical | 2064 µW | | logic_power, reported |
 
-With ss_100C_1v60 the same database has a setup slack of −0.891 ns (outputs −0.397 ns, decision −0.891 ns). The run took 4.9 CPU-minutes, most of it in pin access and repair during global and detailed routing.
+With ss_100C_1v60 the same database has a setup slack of −0.580 ns (outputs −0.010 ns, decision −0.580 ns). The run took 6.2 CPU-minutes. The power comes from the activity of a gate-level run of the routed netlist (benches/reset_tb.sv, eleven slots with mode changes and pseudo-random decisions) at typical Liberty. Of the 2064 µW, the clock tree takes 52 % and the flops 40 %. The earlier structure used 1457 µW with 92 flops.
 
-The power comes from the activity of a gate-level run of the routed netlist (benches/reset_tb.sv, eleven slots with mode changes and pseudo-random decisions) at typical Liberty. Of the 1457 µW, the flops take 43 % and the clock tree 39 %.
+Every run made while closing the timing is listed with its figures in doc/attempts/flow_setup.md and doc/attempts/flow_hold.md. The figures move by a few tens of picoseconds from run to run with placement.
 
 ## Open findings
 
-The three setup groups and the skew are properties of the controller's structure and of the bit-loop budget, and the flow's repair does not close them.
+No internal path fails, and the register hold slack is positive. What remains is the bit loop at the ports.
 
-- The worst setup path at slow runs from the cycle counter to the falling-edge flop of the request (a half cycle of 3.125 ns). At ss_n40C_1v60 a flop's clock-to-output alone is 1.0 to 1.4 ns.
-- up and dn pass through the XOR of a rising-edge and a falling-edge flop and the AND with the SAR bit before their output buffer, which comes to 2.1 ns at slow against 1.5 ns.
-- The decision goes through an input buffer and the enable multiplexer of a SAR bit flop, 0.9 ns plus a setup time of 0.36 ns at slow, against the 0.25 ns that the budget leaves. The SDC gives the decision its 6.0 ns at both corners, so it also misses by 0.11 ns at fast, where the request chain and the comparator are in fact faster. Even the flop's setup time alone exceeds 0.25 ns at slow.
-- cmp_req has one gate less than up and dn, so it leaves up to 0.88 ns ahead of them at slow and 0.19 ns at fast, against the 0.1 ns that the request delay covers.
+- The decision's capture misses by 0.74 ns at slow. It meets 0.25 ns at fast only to within 0.02 ns, either way from run to run. A flop's setup time at slow alone (0.33 to 0.39 ns) exceeds the 0.25 ns window, and a later clock on the SAR bits would delay up and dn, which come from the same flops. The setup attempts give the numbers.
+- After a rising edge, up and dn reach 1.5 ns 0.16 ns late at slow, through the SAR flop or the step flop (0.9 to 1.0 ns) and an AND3 (0.46 to 0.49 ns), and cmp_req misses by 0.10 ns. After a falling edge cmp_req misses by 0.12 ns.
+- The request leaves up to 0.32 ns ahead of the steps at slow and 0.11 ns at fast, against 0.1 ns (skew slack −0.221 and −0.010 ns). The 5 % derate on the whole launch path, clock tree included, spreads the earliest request and the latest step by about 0.24 ns, so the request would need to be slower than every step by more than the 1.5 ns budget leaves. Releasing up, dn and trim_step at the rising edge of cycle 11 in place of the falling edge of cycle 10 would gain about 0.5 ns at the falling edge and 0.05 ns at the rising edge. That moves an event of the slot frame, so it is left to the architecture.
+- The clock tree takes 1.1 ns at slow (a clkbuf_16 root and 16 clkbuf_16 leaves), and 10 % of it is lost to the derate in every port budget. Clusters of up to 30 sinks left the tree unchanged.

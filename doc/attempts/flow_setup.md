@@ -1,0 +1,36 @@
+# Controller setup attempts
+
+These are the runs made to close flow_setup on the routed controller. Each is one run of `signoff sim signoff/okeweave.toml flow -j 2`, timed with ss_n40C_1v60 (slow) and ff_n40C_1v95 (fast), the 5 % derate and the SDC of the flow guide. The baseline is the run recorded in the flow guide before this work. The decision's capture was given up after the attempts below, and the analysis at the end explains why it cannot close at slow.
+
+## Runs
+
+| Run | Change | Setup slow | Setup fast | Outputs slow | Outputs fast | Decision slow | Decision fast |
+|---|---|---|---|---|---|---|---|
+| baseline | earlier structure: XOR outputs with an AND after them, enable multiplexer on the SAR bits, port buffers | −1.282 | −0.110 | −0.552 | 0.869 | −1.157 | −0.110 |
+| 1 | falling-edge conditions registered a half cycle ahead; every output that changes on both edges one gate on flops of its own; no port buffers (`DONT_BUFFER_PORTS`) | −0.669 | 0.004 | 0.018 | 1.041 | −0.669 | 0.004 |
+| 2 | kit cells in the RTL for the SAR bits (mux2i_1 into dfxbp_1) and the step gates; their nets and the decision kept from repair; output delays of the SDC in the corrected order | −0.787 | −0.021 | −0.121 | 1.005 | −0.787 | −0.021 |
+| 3 | up and dn as plain AND3 from the SAR flop's two outputs; buffer in the request's falling-edge path; decision net left to repair; clock-tree clusters of up to 30 sinks, which left the tree unchanged | −0.788 | −0.018 | −0.110 | 1.016 | −0.788 | −0.018 |
+| 4 | decision, up, dn, cmp_req and trim_step pins on one edge | −0.659 | 0.016 | −0.152 | 1.009 | −0.659 | 0.016 |
+| 5 | code read from the SAR flop's direct output | −0.993 | −0.010 | −0.091 | 1.010 | −0.757 | −0.010 |
+| 6 | SAR bits clear while their group is off, dn's step flop the same cell as the SAR bit, slot-edge mask registered from the start term | −0.743 | −0.006 | −0.158 | 1.000 | −0.743 | −0.006 |
+
+All figures are in ns. Run 6 is the committed design.
+
+The output figures of the baseline and of run 1 leave out every output launched by a rising edge. The SDC then set the falling-edge output delays before a `-min` output delay without `-add_delay`, which removed them, so those outputs were only held to the rising edge a full cycle later. Read with the corrected SDC, the database of run 1 gives −0.468 ns at slow.
+
+The half-cycle path of the baseline (cycle counter into the falling-edge request flop, −1.282 ns) is gone from run 1 on. Run 5 found a new full-cycle path from mode through the next window's size into the registered slot-edge mask (−0.993 ns). The mask now comes from the start term, which does not depend on mode, and run 6 no longer shows it.
+
+## Decision capture
+
+Four structures of the capture were tried.
+
+1. Run 1 left the SAR bits to synthesis, which mapped them to an enable flop (sky130_fd_sc_hd__edfxtp_1) with a setup time of 0.70 ns at slow. The slack was −0.669 ns at slow and 0.004 ns at fast.
+2. Run 2 built each SAR bit from an inverting multiplexer and a flop with both outputs, so that the decision passes one fast gate (0.21 to 0.27 ns at slow) before a setup time of 0.36 to 0.37 ns. With the decision net kept from repair, its wire to the eight multiplexers took 0.30 ns at slow, and the slack was −0.787 ns at slow and −0.021 ns at fast.
+3. Run 3 left the decision net to repair, which added no buffer. The slack stayed at −0.788 ns and −0.018 ns.
+4. Run 4 placed the decision pin beside the step outputs that the SAR bits drive, which cut the wire to 0.24 ns at slow and 0.09 ns at fast. The slack was −0.659 ns at slow and 0.016 ns at fast. Runs 5 and 6 with the same capture gave −0.757 and −0.743 ns at slow and −0.010 and −0.006 ns at fast.
+
+The capture cannot close at slow with up and dn held to 1.5 ns. The decision leaves 0.25 ns between its arrival and the capturing edge. At slow a flop's setup time alone is 0.33 to 0.39 ns, and the 5 % derate costs about 0.1 ns more, because the launching clock (late) and the capturing clock (early) share no credited path. A later clock on the SAR bits, up to the 0.3 ns that a port-path register may be offset, could pay for that, but up and dn come from the same flops and would be late by the same amount. Together the two budgets give 1.75 ns from the decision's arrival to the step outputs, while setup (0.37 ns), the input wire (at least 0.05 ns), the flop's clock-to-output (0.9 to 1.0 ns), one gate (0.46 ns) and the derate on both clock paths (0.2 ns) add up to about 2.0 ns.
+
+A single flop that captures the decision in every cycle, with the SAR bits copied from it, was considered and not run. Every step output would then switch from that flop to a holding flop at the next rising edge, at which the first flop captures again. That handover needs a second gate in the output's path and races at that edge.
+
+At fast the capture needs about 0.24 ns of the 0.25 ns, and the last runs fall within 0.02 ns of zero on either side with the same structure.
