@@ -42,28 +42,27 @@ The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1, shifting toward bit 0) s
 Output structure
 ----------------
 
-An output that changes on one edge comes straight from a flop. An output that changes on both edges is one gate on a rising-edge flop and a falling-edge flop of its own. At every edge only one input of the gate moves, and the other input either passes the change or holds the output, so the output does not glitch. These flops all clear to 0 in reset, because a flop that sets is about 0.4 ns slower at ss_n40C_1v60. A live flop rests at 1, clears in reset and comes back at the first falling edge, while its rising-edge partner still holds the output low.
+An output that changes on one edge comes straight from a flop. An output that changes on both edges is one gate on a rising-edge flop and a falling-edge flop of its own. At every edge only one input of the gate moves, and the other input either passes the change or holds the output, so the output does not glitch. These flops clear to 0 in reset (dn_rise aside, as explained below), because a flop that sets is about 0.4 ns slower at ss_n40C_1v60. A live flop rests at 1, clears in reset and comes back at the first falling edge, while its rising-edge partner still holds the output low.
 
-=================== ====== ============================================== ==============================================
-Output              Gate   Rising-edge input                              Falling-edge input
-=================== ====== ============================================== ==============================================
-code, valid, signs, none   the output's own flop
-sign
-sample, join_en     none                                                  the output's own flop
-top[k], tc_reset    NOR2   top_cut_rise, tc_reset_cut_rise: set when the  top_cut_fall, tc_reset_cut_fall: follows the
-                           switch opens at cycle 0, cleared once the      rising input, cleared when the switch closes
-                           falling input has followed                     (cycle 11, cycle 10)
-trim_step           AND2   trim_rise: set at cycle 1                      trim_live: cleared at cycle 10
-up[g], dn[g]        AND3   up_rise, dn_rise: set when group g steps,      up_live, dn_live: cleared at cycle 10
-                           and the SAR bit g + 1
-cmp_req             XOR2   req_p                                          req_n, through a buffer
-=================== ====== ============================================== ==============================================
+======================== ====== ============================================== ==============================================
+Output                   Gate   Rising-edge input                              Falling-edge input
+======================== ====== ============================================== ==============================================
+code, valid, signs, sign none   the output's own flop
+sample, join_en          none                                                  the output's own flop
+top[k], tc_reset         NOR2   top_cut_rise, tc_reset_cut_rise: set when the  top_cut_fall, tc_reset_cut_fall: follows the
+                                switch opens at cycle 0, cleared once the      rising input, cleared when the switch closes
+                                falling input has followed                     (cycle 11, cycle 10)
+trim_step                AND2   trim_rise: set at cycle 1                      trim_live: cleared at cycle 10
+up[g], dn[g]             AND3   up_rise, dn_rise: set when group g steps,      up_live, dn_live: cleared at cycle 10
+                                and the SAR bit g + 1
+cmp_req                  XOR2   req_p                                          req_n, through a buffer
+======================== ====== ============================================== ==============================================
 
 The request pulses in each of the cycles 1 to 8, which no AND of two flops can follow, so it stays the XOR of two flops, of which exactly one toggles at each edge. The buffer delays the request's end so that a request that the timer sees leaving on a falling edge does not lead the steps that the same edge releases.
 
-Cycles 2 to 9 each capture one decision into the SAR bit that the cycle selects. The bit is an inverting multiplexer (sky130_fd_sc_hd__mux2i_1), which takes the decision on its fast input, into a flop with both outputs (sky130_fd_sc_hd__dfxbp_1). The flop holds the inverted decision, so up[g] takes the flop's inverted output Q_N, dn[g] and the code take its direct output Q, and no other flop sees the decision (design review, case 10). A single flop that captures a decision in every cycle was considered and not used: every step output would then have to hand over from that flop to a holding flop at the next rising edge, which races that flop's next capture and puts a second gate into the output's path.
+Cycles 2 to 9 each capture one decision into the SAR bit that the cycle selects. The bit is an inverting multiplexer (sky130_fd_sc_hd__mux2i_1), which takes the decision on its fast input, into a flop with both outputs (sky130_fd_sc_hd__dfxbp_1). The flop holds the inverted decision, so up[g] takes the flop's inverted output Q_N, dn[g] and the code take its direct output Q, and no other flop sees the decision (design review, case 10). A single flop that captures a decision in every cycle was considered and not used. Every step output would then have to hand over from that flop to a holding flop at the next rising edge, which races that flop's next capture and puts a second gate into the output's path.
 
-At the edge that captures a decision, the SAR bit and the step flops of its group change together. The SAR bit clears while neither step of its group is on, so at its capture it can only rise, and up[g] rises cleanly in either order. dn[g] must not rise before the bit's direct output has fallen, so dn_rise is the inverted output of a flop of the same cell as the SAR bit, which switches after the direct output. dn_rise needs no reset, because dn_live holds dn low until the first falling edge after reset.
+At the edge that captures a decision, the SAR bit and the step flops of its group change together. The SAR bit clears while neither step of its group is on, so at its capture it can only rise, and up[g] rises cleanly in either order. dn[g] must not rise before the bit's direct output has fallen, so dn_rise is the inverted output of a flop of the same cell as the SAR bit, which switches after the direct output. In the routed block of the flow guide, dn_rise reaches dn's gate at least 0.020 ns (slow) and 0.009 ns (fast) after the bit's direct output, with the 5 % derate against it. dn_rise needs no reset, because dn_live holds dn low until the first falling edge after reset.
 
 The RTL instantiates these kit cells when OKEWEAVE_CELLS is defined, which the flow's configuration does, because synthesis would otherwise map an AND of three as two gates and the SAR bit as an enable flop with 0.7 ns of setup at slow. Without the define the same logic is written as plain expressions, which the Icarus tests and the co-simulation use. The flow keeps the nets of these cells as they are (flow/dont_touch.tcl, doc/flow.md).
 

@@ -44,7 +44,7 @@ covers the line, and says where that run is not built yet.
        corner's tctrl.
      - convert_n1, convert_n2 and convert_n4 at slow with tctrl = 1.5 ns;
        flow_setup, whose SDC holds every output to 1.5 ns. The routed
-       controller misses it by 0.16 ns at slow (doc/flow.md).
+       controller misses it by 0.19 ns at slow (doc/flow.md).
    * - 4
      - serious
      - Offset becomes pseudo-random noise at N = 1 once the sign is applied. With
@@ -123,7 +123,7 @@ A second reading of the architecture added the cases below.
        co-simulation bridge of cmp_req leaves 0.1 ns ahead of the others.
      - convert_n1, convert_n2 and convert_n4 at every corner with the skewed
        bridge; the flow report's skew check (flow_hold, tests/test_flow_skew.py).
-       The routed controller's request leaves up to 0.32 ns ahead at slow
+       The routed controller's request leaves up to 0.39 ns ahead at slow
        (doc/flow.md).
    * - 12
      - serious
@@ -134,7 +134,7 @@ A second reading of the architecture added the cases below.
        later than 6.0 ns after the edge misses its capture.
      - convert_n1, convert_n2 and convert_n4 at slow; flow_setup, whose SDC
        gives the decision 6.0 ns. The routed controller misses its capture by
-       0.74 ns at slow (doc/flow.md).
+       0.73 ns at slow (doc/flow.md).
    * - 13
      - serious
      - A fixed 3 mV offset in the sndr bench is smaller than the trimmed

@@ -49,10 +49,10 @@ The table below comes from one run of `.ci/run` on a clean clone (the `signoff r
 | sndr, agreement, ncc | | | | | | open: the model is not built yet |
 | logic_bench: controller bench around the ideal model, failed checks, worse of RTL and synthesised netlist (3489 checks each) | at most 0 | 0 | | | RTL and gate netlist | met (`signoff sim`, doc/controller.rst) |
 | logic_reset: unknown output bits over the reset and the cycles after it, worse of RTL and netlist | at most 0 | 0 | | | RTL and gate netlist | met (`signoff sim`) |
-| flow_setup: worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty with 5 % derate | at least 0 ns | -0.74 | | | routed netlist | missed (`signoff sim`, doc/flow.md) |
-| flow_hold: worst hold slack and request skew, same corners | at least 0 ns | -0.22 | | | routed netlist | missed: the request leaves 0.32 ns ahead of the steps (doc/flow.md) |
+| flow_setup: worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty with 5 % derate | at least 0 ns | -0.73 | | | routed netlist | missed (`signoff sim`, doc/flow.md) |
+| flow_hold: worst hold slack and request skew, same corners | at least 0 ns | -0.29 | | | routed netlist | missed: the request leaves 0.39 ns ahead of the steps (doc/flow.md) |
 | flow_route: router violations | at most 0 | 0 | | | routed netlist | met (`signoff sim`) |
-| logic_power: controller at 160 MHz, typical Liberty (reported) | none | 2064 uW | | | routed netlist | reported |
+| logic_power: controller at 160 MHz, typical Liberty (reported) | none | 1871 uW | | | routed netlist | reported |
 
 signoff/cdac_array.toml ends in SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. Its extraction holds 1449 fF of wiring capacitance, and the hand bound of its cross-slot coupling is 0.07 LSB at N = 2 and 0.13 LSB at N = 4 (doc/cdac_array.md). signoff/crossed.toml ends in SIGNOFF PASS, with subset_weights at 0.045 % over 20 samples at fs, 1.62 V and 0 C. signoff/okeweave.toml ends in SIGNOFF OPEN, and every row that it leaves open is listed in signoff/pending.
 
@@ -70,7 +70,7 @@ signoff/pending lists every row that is not met yet and every part that is not b
 - The device_voltages run at fast finds 524 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk, most of them by less than 50 mV of edge overshoot, and at most 2.43 V on the junctions of the devices that sit on the boosted join gates (doc/switches.md, signoff/pending).
 - At fs, 1.62 V and 85 C the comparator kick that follows the DAC state is 0.111 LSB, over the 0.1 LSB share of the code-error budget, while the codes there stay within 0.57 LSB (doc/crossed_corners.md).
 - The switch drivers take 103.6 uW at tt against an 80 uW share of the power budget.
-- The routed controller misses its timing at the slow Liberty corner (ss_n40C_1v60): outputs by 0.16 ns against tctrl = 1.5 ns and the decision's capture by 0.74 ns against the 6.0 ns arrival, which a flop's setup time alone exceeds. Its request leaves up to 0.32 ns ahead of the DAC steps against the 0.1 ns that the request delay covers, because the 5 % derate spreads the request and the steps by about 0.24 ns. At fast the capture and the skew are within 0.01 ns of their bounds (doc/flow.md, doc/attempts).
+- The routed controller misses its timing at the slow Liberty corner (ss_n40C_1v60): outputs by 0.19 ns against tctrl = 1.5 ns and the decision's capture by 0.73 ns against the 6.0 ns arrival, which a flop's setup time alone exceeds. Its request leaves up to 0.39 ns ahead of the DAC steps against the 0.1 ns that the request delay covers, because the 5 % derate spreads the request and the steps by about 0.24 ns. At fast the capture and the skew are within 0.03 ns of their bounds (doc/flow.md, doc/attempts).
 - A high comparator decision raises the next trip point by up to 0.7 mV (fast, 85 C, 1.98 V), so the trim bench takes the centre of the band of mixed decisions.
 
 ## Set-up

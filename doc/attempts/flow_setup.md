@@ -13,8 +13,9 @@ These are the runs made to close flow_setup on the routed controller. Each is on
 | 4 | decision, up, dn, cmp_req and trim_step pins on one edge | −0.659 | 0.016 | −0.152 | 1.009 | −0.659 | 0.016 |
 | 5 | code read from the SAR flop's direct output | −0.993 | −0.010 | −0.091 | 1.010 | −0.757 | −0.010 |
 | 6 | SAR bits clear while their group is off, dn's step flop the same cell as the SAR bit, slot-edge mask registered from the start term | −0.743 | −0.006 | −0.158 | 1.000 | −0.743 | −0.006 |
+| 7 | two expressions of the SAR logic written as vector operations | −0.730 | −0.003 | −0.190 | 0.993 | −0.730 | −0.003 |
 
-All figures are in ns. Run 6 is the committed design.
+All figures are in ns. Run 7 is the committed design. Runs 6 and 7 differ only in how two expressions are written, so their spread shows how much placement moves the figures from run to run.
 
 The output figures of the baseline and of run 1 leave out every output launched by a rising edge. The SDC then set the falling-edge output delays before a `-min` output delay without `-add_delay`, which removed them, so those outputs were only held to the rising edge a full cycle later. Read with the corrected SDC, the database of run 1 gives −0.468 ns at slow.
 
@@ -27,7 +28,7 @@ Four structures of the capture were tried.
 1. Run 1 left the SAR bits to synthesis, which mapped them to an enable flop (sky130_fd_sc_hd__edfxtp_1) with a setup time of 0.70 ns at slow. The slack was −0.669 ns at slow and 0.004 ns at fast.
 2. Run 2 built each SAR bit from an inverting multiplexer and a flop with both outputs, so that the decision passes one fast gate (0.21 to 0.27 ns at slow) before a setup time of 0.36 to 0.37 ns. With the decision net kept from repair, its wire to the eight multiplexers took 0.30 ns at slow, and the slack was −0.787 ns at slow and −0.021 ns at fast.
 3. Run 3 left the decision net to repair, which added no buffer. The slack stayed at −0.788 ns and −0.018 ns.
-4. Run 4 placed the decision pin beside the step outputs that the SAR bits drive, which cut the wire to 0.24 ns at slow and 0.09 ns at fast. The slack was −0.659 ns at slow and 0.016 ns at fast. Runs 5 and 6 with the same capture gave −0.757 and −0.743 ns at slow and −0.010 and −0.006 ns at fast.
+4. Run 4 placed the decision pin beside the step outputs that the SAR bits drive, which cut the wire to 0.24 ns at slow and 0.09 ns at fast. The slack was −0.659 ns at slow and 0.016 ns at fast. Runs 5 to 7 with the same capture gave −0.757, −0.743 and −0.730 ns at slow and −0.010, −0.006 and −0.003 ns at fast.
 
 The capture cannot close at slow with up and dn held to 1.5 ns. The decision leaves 0.25 ns between its arrival and the capturing edge. At slow a flop's setup time alone is 0.33 to 0.39 ns, and the 5 % derate costs about 0.1 ns more, because the launching clock (late) and the capturing clock (early) share no credited path. A later clock on the SAR bits, up to the 0.3 ns that a port-path register may be offset, could pay for that, but up and dn come from the same flops and would be late by the same amount. Together the two budgets give 1.75 ns from the decision's arrival to the step outputs, while setup (0.37 ns), the input wire (at least 0.05 ns), the flop's clock-to-output (0.9 to 1.0 ns), one gate (0.46 ns) and the derate on both clock paths (0.2 ns) add up to about 2.0 ns.
 
