@@ -61,6 +61,8 @@ These come from one run of `signoff sim signoff/okeweave.toml flow -j 2` on the 
 
 With ss_100C_1v60 the same database has a setup slack of −0.572 ns (outputs −0.011 ns, decision −0.572 ns). The run took 13.0 CPU-minutes, most of them in detailed routing. The runs of the same design before it took 3.8 to 6.2 CPU-minutes. The power comes from the activity of a gate-level run of the routed netlist (benches/reset_tb.sv, eleven slots with mode changes and pseudo-random decisions) at typical Liberty. Of the 1871 µW, the clock tree takes 49 % and the flops 43 %. The earlier structure used 1457 µW with 92 flops.
 
+No clock skew is used on purpose. Every register's clock arrives within 0.14 ns of the mean arrival at slow and 0.03 ns at fast.
+
 Every run made while closing the timing is listed with its figures in doc/attempts/flow_setup.md and doc/attempts/flow_hold.md. The figures move by a few tens of picoseconds from run to run with placement.
 
 ## Open findings
