@@ -1,0 +1,42 @@
+# okeweave_ctrl on sky130hd, stock OpenROAD flow
+
+export DESIGN_NAME = okeweave_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(OKEWEAVE_ROOT)/rtl/okeweave_ctrl.sv
+export SDC_FILE = $(OKEWEAVE_ROOT)/flow/okeweave_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Kit cells for the decision capture and the step outputs
+export VERILOG_DEFINES = -D OKEWEAVE_CELLS
+export POST_SYNTH_TCL = $(OKEWEAVE_ROOT)/flow/dont_touch.tcl
+# Repair may not swap or clone onto the nets that dont_touch.tcl keeps
+export SKIP_PIN_SWAP = 1
+export SKIP_GATE_CLONING = 1
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export IO_CONSTRAINTS = $(OKEWEAVE_ROOT)/flow/pins.tcl
+
+# No port buffers
+# The decision has 0.25 ns for its capture and every output 1.5 ns, so the
+# ports drive and are driven by the cells of the logic itself.
+export DONT_BUFFER_PORTS = 1
+
+# Timing corners
+# Both libraries lie outside the macro's 1.62 to 1.98 V and 0 to 85 C. At
+# 1.60 V the cold slow library is the slower one (temperature inversion).
+SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# Repair after the tree with the SDC read again, from post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(OKEWEAVE_ROOT)/flow/post_cts.tcl
+export OKEWEAVE_SDC = $(SDC_FILE)
+
+# Two threads at most on a shared machine
+export NUM_CORES = 2
