@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design work by reading and hand calculation. Each
 finding below was worked through with its failing case, and the architecture was changed
 to the fix shown. No limit was eased. The last column names the test or run that
-covers the line, and says where that run is not built yet.
+covers the line.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,9 @@ covers the line, and says where that run is not built yet.
        5 mV of offset the model gives 42.6 dB against 43 dB.
      - Reconstruction is p (code - 127.5) LSB, and the offset budget is 3 mV
        worst, held in the SNDR budget.
-     - The sndr bench is not built yet; its rule is kept in signoff/pending.
+     - The sndr bench on the model, which reconstructs p (code - 127.5) LSB,
+       with tests of the measure on a known offset and a swapped sign
+       (tests/test_sndr.py).
    * - 5
      - serious
      - A load-capacitor trim in a PMOS-input StrongARM scales with the pair's
@@ -91,7 +93,8 @@ covers the line, and says where that run is not built yet.
      - A 2.000 MHz tone at 10 MS/s repeats every five samples, so an ideal
        quantiser reads 45.4 to 56.8 dB by phase.
      - 819 cycles in 4096 samples (1.9995 MHz).
-     - The sndr bench is not built yet.
+     - The sndr bench; the SNDR measure's test on an ideal 8-bit quantiser
+       (tests/test_sndr.py).
 
 A second reading of the architecture added the cases below.
 
@@ -143,7 +146,9 @@ A second reading of the architecture added the cases below.
      - The sndr bench must use the largest trimmed offset measured at the same
        corner, and the trim search must pick the nearest code.
      - The trim bench picks the nearest code (tests/test_trim.py). The sndr
-       bench is not built yet, and its rule is kept in signoff/pending.
+       bench runs the same search over the 16 samples and four supply and
+       temperature ends of its corner and takes the largest trimmed offset
+       (tests/test_trim_bench.py checks it against the trim bench's run).
 
 The first converter that landed was then run at typical, slow and fast on a
 range-end stimulus that its own benches did not use, and the architecture's new
@@ -201,8 +206,9 @@ specification. That round added the cases below.
        a tracking error.
      - The model stores each sample through a fitted tracking constant and
        pedestal, and the agreement stimulus includes a stretch of a 2 MHz sine.
-     - The model, sndr and agreement are not built yet and are listed in
-       signoff/pending.
+     - sndr and agreement at every corner (eight N = 2 windows, four of them
+       on a 2 MHz sine); the tracking fit against its bench points
+       (tests/test_blocks.py).
    * - 18
      - moderate
      - The first routing plan could not be drawn: tiles of one unit of each
@@ -219,5 +225,6 @@ specification. That round added the cases below.
        would bring CI to about 270 CPU-minutes.
      - The agreement run uses no mismatch and trim code 0, and a search
        measures each trip point inside one transient.
-     - trim bench (offset_trimmed at every corner); bench CPU times and the CI
-       total in the README.
+     - trim bench (offset_trimmed at every corner); the agreement bench takes
+       the nominal offset from one comparator run, and only sndr searches;
+       bench CPU times and the CI total in the README.

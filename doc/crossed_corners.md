@@ -27,38 +27,38 @@ tctrl is the controller's clock-to-output bound that the co-simulation bridges w
 
 ## Results
 
-The figures come from `make crossed`, with the switches, the input switches, the driver and the comparator as schematics and the array extracted. The kick row was run after the VREFP switch was narrowed to 1.1 um, with `signoff sim` of the kick testbench at every crossing. convert_n1 and weights were run on the design just before that change and were not run again at the crossings. The other rows were run just before the array's top-plate buses were separated (doc/failures.rst), a change that their testbenches do not contain, because they load the switches with kit capacitor units of their own or hold no array. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
+The figures come from one run of `make crossed` on the current design (the VREFP switch at 1.1 um and the joins at 1 um), with the switches, the input switches, the driver and the comparator as schematics and the array extracted. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
 
 | Bench | Figure | Bound | ss_1v98_0c | ff_1v62_85c | sf_1v62_0c | sf_1v62_85c | fs_1v62_0c | fs_1v62_85c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
 | switch_on | input_switch_us |  | 1560 | 1440 | 860.2 | 1054 | 1164 | 1228 | 658.5 | 2688 |
-| switch_on | sample_gate_us |  | 40.88 | 51.27 | 29.71 | 36 | 32.42 | 36.22 | 16.61 | 118.7 |
-| switch_on | join_switch_us |  | 1952 | 1450 | 1635 | 1328 | 1283 | 1059 | 1100 | 2108 |
+| switch_on | sample_gate_us |  | 40.88 | 51.27 | 29.71 | 36 | 32.42 | 36.23 | 16.61 | 118.7 |
+| switch_on | join_switch_us |  | 946.4 | 713.3 | 822.4 | 660 | 602.7 | 492.1 | 528.4 | 1041 |
 | switch_on | top_switch_us |  | 3179 | 1642 | 1740 | 1609 | 1114 | 1118 | 1109 | 3389 |
-| switch_track | track_ns | at most 28 | 4.597 | 5.242 | 6.328 | 6.316 | 6.366 | 6.521 | 6.383 | 3.191 |
-| switch_settle | settle_vrefp_ns | at most 2.2 | 1.057 | 0.7246 | 1.08 | 0.9029 | 0.5946 | 0.6337 | 0.7347 | 1.026 |
-| switch_settle | settle_vrefn_ns | at most 2.2 | 1.091 | 1.164 | 1.31 | 1.33 | 0.8951 | 0.9858 | 1.068 | 1.049 |
-| switch_settle | settle_16_ns | at most 2.2 | 1.061 | 1.097 | 1.22 | 1.27 | 0.883 | 0.9812 | 1.04 | 1.016 |
-| switch_settle | settle_vcm_ns | at most 5.7 | 1.24 | 1.444 | 1.787 | 1.65 | 2.077 | 1.959 | 2.342 | 0.9681 |
+| switch_track | track_ns | at most 28 | 4.586 | 5.233 | 6.314 | 6.302 | 6.359 | 6.513 | 6.371 | 3.186 |
+| switch_settle | settle_vrefp_ns | at most 2.2 | 1.08 | 0.7403 | 1.125 | 1.042 | 0.592 | 0.631 | 0.734 | 1.019 |
+| switch_settle | settle_vrefn_ns | at most 2.2 | 1.084 | 1.149 | 1.3 | 1.318 | 0.882 | 0.9704 | 1.055 | 1.04 |
+| switch_settle | settle_16_ns | at most 2.2 | 1.056 | 1.088 | 1.214 | 1.261 | 0.8733 | 0.9699 | 1.031 | 1.011 |
+| switch_settle | settle_vcm_ns | at most 5.7 | 1.238 | 1.44 | 1.783 | 1.646 | 2.069 | 1.952 | 2.334 | 0.9668 |
 | switch_driver | break_before_make_ps | at least 0 | 39.42 | 47.69 | 113.2 | 80.23 | 66.14 | 40.66 | 109.2 | 8.66 |
 | switch_driver | cmpclk_delay_ns |  | 1.715 | 1.784 | 2.093 | 2.156 | 2.072 | 2.221 | 2.527 | 1.363 |
 | switch_driver | cmpclk_high_ns | at least 2.5 | 3.096 | 3.012 | 3.221 | 3.056 | 3.012 | 2.9 | 3.092 | 3.034 |
-| switch_driver | join_boost_min_v |  | 1.652 | 1.321 | 1.319 | 1.32 | 1.31 | 1.31 | 1.274 | 1.693 |
+| switch_driver | join_boost_min_v |  | 1.68 | 1.346 | 1.344 | 1.345 | 1.334 | 1.334 | 1.3 | 1.719 |
 | comparator_timing | decision_time_ns | at most 2 | 0.6914 | 0.7526 | 1.044 | 0.9114 | 0.8982 | 0.8649 | 1.101 | 0.5371 |
 | comparator_timing | decision_time_1mv_ns |  | 0.7758 | 0.8237 | 1.216 | 1.011 | 1.057 | 0.958 | 1.34 | 0.5749 |
 | comparator_timing | power_uw |  | 41.03 | 29.72 | 20.24 | 24.37 | 26.93 | 31.11 | 21.72 | 51.48 |
-| kick | kick_state_lsb | at most 0.1 | -0.08147 | 0.03896 | -0.01862 | -0.0024 | 0.02734 | 0.09176 | -0.008149 | 0.005461 |
+| kick | kick_state_lsb | at most 0.1 | -0.07592 | 0.03679 | -0.01562 | -0.002082 | 0.02444 | 0.08217 | -0.006865 | 0.004574 |
 | trim | offset_trimmed_mv | at most 5 | 2.063 | 1.939 | 1.813 | 1.813 | 1.522 | 1.522 | 1.813 | 1.939 |
 | trim | trim_range_mv | at least 45 | 46.55 | 47.05 | 46.55 | 46.55 | 47.05 | 47.05 | 45.55 | 48.05 |
-| weights | weight_error_pct | at most 0.8 | 0.03935 | 0.03929 | 0.03924 | 0.03961 | 0.04047 | 0.04002 | 0.04093 | 0.03853 |
-| convert_n1 | code_error_lsb | at most 1.5 | 0.5923 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5923 |
+| weights | weight_error_pct | at most 0.8 | 0.03963 | 0.03974 | 0.03969 | 0.03982 | 0.04074 | 0.04004 | 0.04144 | 0.03875 |
+| convert_n1 | code_error_lsb | at most 1.5 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 |
 
-Every conversion came out, with no sign error, at every crossing. convert_n1 gave the same worst code error at six of the eight crossings. It comes from a window whose ideal value lies near a boundary between two codes.
+Every conversion came out, with no sign error, at every crossing. convert_n1 gave the same worst code error at every crossing. It comes from a window whose ideal value lies near a boundary between two codes.
 
 ## What failed
 
 - The weights testbench first drove the join gates with VDD rather than at the bootstrap's level. At fs_1v62_0c the worst of four samples then read 0.98 % against the specification's 0.8 %, because a top plate near 1.1 V left its join with little gate drive. The testbench now drives the joins as the macro does (about 0.8 VDDA above TC), and the same crossing reads 0.040 % over four samples. The case is kept as the row subset_weights of signoff/crossed.toml, which CI runs with 20 samples (0.045 % in the clean-clone run).
-- At fs_1v62_85c the part of the comparator kick that follows the DAC state was 0.111 LSB with the VREFP switch at W = 1.2 um, against the 0.1 LSB share that the code-error budget gives injection and kickback. Fast NMOS with slow PMOS left the VREFP switch slower than the VREFN switch, and the bottom plates on VREFP followed the kick further. The switch is now W = 1.1 um, which puts the fs and ss crossings at 0.092 and -0.081 LSB, and 1.3 um made fs_1v62_85c worse (0.127 LSB).
+- At fs_1v62_85c the part of the comparator kick that follows the DAC state was 0.111 LSB with the VREFP switch at W = 1.2 um, against the 0.1 LSB share that the code-error budget gives injection and kickback. Fast NMOS with slow PMOS left the VREFP switch slower than the VREFN switch, and the bottom plates on VREFP followed the kick further. A 1.3 um switch made it worse (0.127 LSB). The switch is now W = 1.1 um, and the run above reads 0.082 LSB at fs_1v62_85c and -0.076 LSB at ss_1v98_0c.
 
 ## Device voltages
 
