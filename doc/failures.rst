@@ -268,6 +268,30 @@ Stimulus ended early
    filesource drops to zero after its last line. Stimulus files now run one
    slot past the bench's stop time.
 
+Controller setup and request skew missed in the flow
+   The first routed controller missed flow_setup by 1.28 ns at ss_n40C_1v60
+   (a half-cycle path from the cycle counter into the request's falling-edge
+   flop, XOR outputs with a gate after them, and the decision through an
+   input buffer and an enable multiplexer) and flow_hold by 0.88 ns (the
+   request leaving ahead of the steps). Falling-edge events are now flags
+   registered on the rising edge before, each output that changes on both
+   edges is one gate on flops of its own, and the SAR bits are kit cells with
+   the decision pin beside them. Seven flow runs are recorded in
+   doc/attempts/flow_setup.md and doc/attempts/flow_hold.md. The committed
+   controller misses the decision capture by 0.73 ns at slow: the decision
+   leaves 0.25 ns before the capturing edge, a flop's setup alone is 0.33 to
+   0.39 ns, and a later capture clock would make up and dn late by the same
+   amount. The request still leaves up to 0.39 ns ahead of the steps at slow,
+   because the 5 % derate spreads the whole launch path, clock tree
+   included. Both rows stay in signoff/pending with these figures.
+
+Falling-edge output delays removed by a later minimum
+   In the flow's SDC a ``set_output_delay -min 0`` without ``-add_delay``
+   came after the falling-edge maximum delays and removed them, so outputs
+   launched by a rising edge were held to the next rising edge only. The
+   falling-edge delays are now set last, and the outputs figure of the first
+   routed database went from +0.018 to -0.468 ns at slow when read again.
+
 Drawn array
 -----------
 
@@ -385,3 +409,24 @@ Range-end codes lost to the top-plate buses at N = 4
    of the range-end error that follows the top plates' total capacitance is
    not explained yet. Removing the couplings to the gate lines, or giving the
    array's switches the schematic's junction areas, moved no code.
+
+Model and its block benches
+---------------------------
+
+Settling bench overshoot refused by the model
+   At slow the settling bench measured the largest DAC step 0.58 % past its
+   final value, and the model refused a negative settle_residue. A negative
+   share is a real measurement, so the model now takes values from -1 to 1
+   and treats a negative one as overshoot.
+
+Comparator memory measured from too far away
+   The first memory bench forced the previous decision from +-20 mV, and
+   about 6 % of that level was left on the comparator inputs after the 5 ns
+   refresh, a 1.2 mV shift at slow. The bench now forces it from +-2 mV
+   around the trip point, which resolves memory to about 0.1 mV.
+
+Repeated stimulus breakpoints
+   The first agreement stimulus held repeated time lines, which ngspice
+   accepted and the model refused. Breakpoints within 1 fs of each other are
+   now written once, and every earlier stimulus file is unchanged.
+
