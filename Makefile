@@ -13,7 +13,7 @@ RTL := $(wildcard rtl/*.sv)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.csv)))
 STIMULI := $(CASES:%=$(BUILD)/stimulus/%.src)
 
-.PHONY: all netlists rtl model stimulus layout unit-check plot-layout sim check test signoff crossed device-voltages clean
+.PHONY: all netlists rtl model stimulus layout unit-check plot-layout sim check test signoff crossed device-voltages datasheet clean
 
 all: netlists rtl model stimulus layout
 
@@ -102,6 +102,12 @@ signoff: all
 	signoff run signoff/okeweave.toml
 
 check: all test signoff
+
+# datasheet plots from the last signoff run of signoff/okeweave.toml, with the
+# driver and comparator power from their own benches at typical (outside CI)
+datasheet: all
+	signoff sim signoff/okeweave.toml switch_power comparator_timing --corner tt --out $(BUILD)/datasheet
+	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/okeweave --blocks $(BUILD)/datasheet/spec
 
 clean:
 	rm -rf $(BUILD) spec

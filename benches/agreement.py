@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,19 +68,17 @@ def transistors(folder, header, netlist):
     deck = folder / "run.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n")
     print(f"transistors: ngspice in {folder}", flush=True)
-    start = cpu()
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
-    seconds = cpu() - start
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if "error" in line.lower() or "mismatched" in line]
     vcd = folder / "okeweave.vcd"
     if done.returncode != 0 or errors or not vcd.is_file():
         first = errors[0] if errors else f"exit {done.returncode}"
         raise BenchError(f"ngspice run in {folder} failed: {first}")
-    print(f"transistors: {seconds:.1f} s of ngspice CPU", flush=True)
-    return measure.read_conversions(vcd), seconds
+    print("transistors: ngspice finished", flush=True)
+    return measure.read_conversions(vcd)
 
 
 def check_count(label, conversions, windows):
@@ -112,15 +111,19 @@ def main():
         raise BenchError(f"{SOURCE} is missing: run make stimulus")
     stop = stop_time()
 
-    # transistors with the extracted array, no mismatch, trim code 0
-    circuit, circuit_cpu = transistors(folder / "transistors", header, netlist)
+    # Run the transistors (extracted array, no mismatch, trim code 0) and the block benches
+    # side by side. Each is one ngspice process at a time on one thread.
+    start = cpu()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        circuit_job = pool.submit(transistors, folder / "transistors", header, netlist)
+        params_job = pool.submit(blocks.measure, folder / "blocks", header, netlist, "nominal")
+        circuit = circuit_job.result()
+        params = params_job.result()
+    simulation_cpu = cpu() - start
     check_count("transistors", circuit, windows)
     check_slots("transistors", [conversion.time_fs for conversion in circuit], windows)
 
-    # parameters from the block benches, then the model on the same stimulus
-    start = cpu()
-    params = blocks.measure(folder / "blocks", header, netlist, "nominal")
-    blocks_cpu = cpu() - start
+    # the model on the same stimulus
     params_path = folder / "model.params"
     model.write_params(params_path, params, "written by benches/agreement.py from the block "
                        f"benches at {os.environ.get('SIGNOFF_CORNER')}, nominal offset")
@@ -146,8 +149,8 @@ def main():
               f"{y:>9.5f} {ideal.ideal_code(y):>5} {ours.code:>7} {theirs.code:>5} "
               f"{theirs.code - ours.code:>+5d}")
     rms = rms_difference([c.code for c in circuit], [c.code for c in modelled])
-    print(f"cpu: transistors {circuit_cpu:.1f} s, block benches {blocks_cpu:.1f} s, "
-          f"model {model_cpu:.1f} s", flush=True)
+    print(f"cpu: transistors and block benches {simulation_cpu:.1f} s, model {model_cpu:.1f} s",
+          flush=True)
     print(f"conversions = {len(circuit)}")
     print(f"rms_lsb = {rms:.6g}")
     return 0

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,9 +64,13 @@ def main():
     folder = environment("SIGNOFF_DIR")
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    for name, amplitude, target in RUNS:
-        vcd = run(folder / name, header, netlist, amplitude)
-        shutil.copyfile(vcd, folder / target)
+
+    # Run the quiet and the rippled transient side by side, each in its own ngspice process
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        jobs = [(target, pool.submit(run, folder / name, header, netlist, amplitude))
+                for name, amplitude, target in RUNS]
+        for target, job in jobs:
+            shutil.copyfile(job.result(), folder / target)
     return post.main(["ripple", str(ROOT / "tests" / "cases" / "ripple.csv")])
 
 

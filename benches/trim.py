@@ -21,6 +21,15 @@ def environment(name):
     return value
 
 
+def mismatch_sample(header):
+    """Whether signoff's header turns the kit's mismatch on for this run."""
+    for line in header.read_text().splitlines():
+        words = line.lower().replace(" ", "")
+        if words.startswith(".parammc_mm_switch="):
+            return words.split("=", 1)[1] not in ("0", "0.0")
+    raise BenchError(f"{header} sets no MC_MM_SWITCH")
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = Path(environment("SIGNOFF_HEADER")).resolve()
@@ -28,6 +37,9 @@ def main():
     supply = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)
+
+    # The trim range is judged without mismatch, so a mismatch sample skips its end codes
+    sample = mismatch_sample(header)
     deck = folder / "trim.sp"
     write_deck(deck, header, netlist)
 
@@ -40,7 +52,7 @@ def main():
             comparator.set_point(SEARCH_VDD, SEARCH_TEMP)
             code, residual, inside = search(comparator)
             comparator.set_point(supply, temperature)
-            offsets = measure(comparator, code, residual)
+            offsets = measure(comparator, code, residual, range_ends=not sample)
         finally:
             session.close()
 
@@ -54,7 +66,8 @@ def main():
     print(f"offset_untrimmed_mv = {offsets[0] * 1e3:.4g}")
     print(f"offset_trimmed_mv = {abs(offsets[code]) * 1e3:.4g}")
     print(f"offset_residual_mv = {offsets[code] * 1e3:.4g}")
-    print(f"trim_range_mv = {trim.trim_range(offsets[0], offsets[15], offsets[-15]) * 1e3:.4g}")
+    if not sample:
+        print(f"trim_range_mv = {trim.trim_range(offsets[0], offsets[15], offsets[-15]) * 1e3:.4g}")
     return 0
 
 

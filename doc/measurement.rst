@@ -79,7 +79,7 @@ The frame repeats every 10 ns, and all edges take 100 ps through 50 ohm. A ramp 
 
 The search runs at the search point. A binary search on the code (five transients of one frame, each at 0 mV) finds the two codes on either side of the boundary where the decision turns high, because a positive code lowers the offset by one step. A ramp in 0.5 mV steps then measures the residual offset of each of the two codes, and the code whose residual is smaller in magnitude is chosen (on a tie, the one with less trim). When the decision at 0 mV is already high at code -15, or still low at code +15, the offset lies outside the trim range, and the end code is held with its residual.
 
-At the run's point the bench measures the trip point with the chosen code in 0.25 mV steps, and with code 0 and both end codes in 0.5 mV steps. Each ramp is placed from what is already measured. A ramp that starts high or ends low is run again, up to eight times in all. It is moved by its width when all its decisions agree, and widened by its width on the open side when they are mixed. A ramp that had to be coarser than its step (24 frames at most) is refined by a second ramp around its trip point.
+At the run's point the bench measures the trip point with the chosen code in 0.25 mV steps, and with code 0 and both end codes in 0.5 mV steps. A run with mismatch skips the end codes and prints no trim_range_mv, because the trim range is judged on the runs without mismatch. Each ramp is placed from what is already measured. A ramp that starts high or ends low is run again, up to eight times in all. It is moved by its width when all its decisions agree, and widened by its width on the open side when they are mixed. A ramp that had to be coarser than its step (24 frames at most) is refined by a second ramp around its trip point.
 
 The trip point of a ramp lies halfway between the last low and the first high decision. Where the decisions near the trip point are mixed, the trip point is the centre of the mixed band. The band comes from the comparator itself, because a high decision raises the trip point of the next one, by up to 0.7 mV at fast, 85 C and 1.98 V, so inputs inside the band give alternating decisions. The trip-point measure refuses a ramp that starts high or ends low, and the bench exits non-zero on a missing or garbled wrdata file, on any ngspice error, and when the comparator never changes its decision within eight ramps.
 

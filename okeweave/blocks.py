@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -69,6 +70,7 @@ SUPPLY_ENDS = (1.62, 1.98)
 TEMPERATURE_ENDS = (0.0, 85.0)
 ENDS = tuple((supply, temperature) for temperature in TEMPERATURE_ENDS for supply in SUPPLY_ENDS)
 SAMPLES = 16
+SAMPLE_WORKERS = 4
 
 CROSS_PAIRS = 4
 AC_FREQUENCY = 1e6
@@ -837,10 +839,19 @@ def sample_trips(folder, header, netlist, seed, ends):
 
 def worst_offset(folder, header, netlist, point, ledger, samples=SAMPLES):
     """Largest trimmed offset over the samples and the supply and temperature ends."""
-    worst = None
     start = children_cpu()
-    for seed in range(1, samples + 1):
-        code, trips = sample_trips(folder / f"sample_{seed}", header, netlist, seed, ENDS)
+
+    # Search the samples a few at a time. Each is its own ngspice process on one thread,
+    # and the result does not depend on the order in which they finish.
+    with ThreadPoolExecutor(max_workers=SAMPLE_WORKERS) as pool:
+        futures = {seed: pool.submit(sample_trips, folder / f"sample_{seed}", header, netlist,
+                                     seed, ENDS)
+                   for seed in range(1, samples + 1)}
+        results = {seed: future.result() for seed, future in futures.items()}
+
+    worst = None
+    for seed in sorted(results):
+        code, trips = results[seed]
         for (supply, temperature), trip in trips.items():
             if worst is None or abs(trip) > abs(worst[0]):
                 worst = (trip, seed, supply, temperature, code)

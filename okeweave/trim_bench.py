@@ -313,8 +313,8 @@ def trimmed_trip(comparator, code, residual):
     return comparator.trip(code, residual - 1.5e-3, residual + 1.5e-3)
 
 
-def measure(comparator, code, residual):
-    """Offsets at the run's point: trimmed, untrimmed and both ends of the range."""
+def measure(comparator, code, residual, range_ends=True):
+    """Offsets at the run's point: trimmed, untrimmed and, if asked, both ends of the range."""
     trimmed = trimmed_trip(comparator, code, residual)
     offsets = {code: trimmed.volts}
 
@@ -323,6 +323,8 @@ def measure(comparator, code, residual):
         guess = trimmed.volts + code * CODE_STEP
         spread = max(COARSE, abs(code) * 0.1e-3)
         offsets[0] = comparator.trip(0, guess - spread, guess + spread, COARSE).volts
+    if not range_ends:
+        return offsets
     if 15 not in offsets:
         guess = offsets[0] - 15 * CODE_STEP
         offsets[15] = comparator.trip(15, guess - 1.75e-3, guess + 1.75e-3, COARSE).volts

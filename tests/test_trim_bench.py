@@ -214,3 +214,27 @@ def test_a_block_bench_sample_trips_where_the_trim_bench_does(tmp_path):
           f"code {trim_code:+d}, {offsets[trim_code] * 1e3:.4f} mV")
     assert code == trim_code
     assert trips[(1.62, 0.0)] == offsets[trim_code]
+
+
+def load_trim_script():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("trim_script", ROOT / "benches" / "trim.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+@pytest.mark.parametrize("line, sample", [(".param MC_MM_SWITCH=1", True),
+                                          (".param MC_MM_SWITCH=0", False),
+                                          (".param mc_mm_switch = 1", True)])
+def test_mismatch_sample_read_from_the_header(tmp_path, line, sample):
+    path = tmp_path / "header.spice"
+    path.write_text(f"* run at tt\n{line}\n.option seed=3\n")
+    assert load_trim_script().mismatch_sample(path) is sample
+
+
+def test_header_without_mismatch_switch_fails(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* run at tt\n.option seed=3\n")
+    with pytest.raises(bench.BenchError, match="MC_MM_SWITCH"):
+        load_trim_script().mismatch_sample(path)

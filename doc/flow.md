@@ -2,7 +2,7 @@
 
 okeweave_ctrl goes through the stock OpenROAD flow (ORFS in `$FLOW_HOME`, /opt/orfs/flow by default) on the sky130hd platform. flow/flow.py runs the flow's Makefile with flow/config.mk in a fresh work folder, up to detailed routing and the final report, and then times the routed database with flow/report.tcl. The GDS is not streamed, and the flow's own `make lvs` is not run because it fails as installed.
 
-You run it with `make flow`, which works in build/flow, or with `signoff sim signoff/okeweave.toml flow -j 2`, which works in the bench's own folder. OpenROAD and Yosys are held to two threads.
+You run it with `make flow`, which works in build/flow, or with `signoff sim signoff/okeweave.toml flow -j 2`, which works in the bench's own folder. OpenROAD and Yosys run on four threads.
 
 ## Settings
 
@@ -11,12 +11,12 @@ You run it with `make flow`, which works in build/flow, or with `signoff sim sig
 | RTL reader | slang (`SYNTH_HDL_FRONTEND`), with `OKEWEAVE_CELLS` defined (`VERILOG_DEFINES`) |
 | Kept nets | flow/dont_touch.tcl after synthesis (`POST_SYNTH_TCL`), with `SKIP_PIN_SWAP` and `SKIP_GATE_CLONING` |
 | Port buffers | none (`DONT_BUFFER_PORTS = 1`) |
-| Floorplan | `CORE_UTILIZATION` 40 %, `PLACE_DENSITY` 0.60 |
+| Floorplan | `CORE_UTILIZATION` 30 %, `PLACE_DENSITY` 0.60 |
 | Pins | decision, up, dn, cmp_req and trim_step on the bottom edge (flow/pins.tcl, `IO_CONSTRAINTS`) |
 | Timing corners | `CORNERS = slow fast`, sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 |
 | Hold repair | `HOLD_SLACK_MARGIN` 0.05 ns |
 | Repair after the clock tree | `SKIP_CTS_REPAIR_TIMING = 1`, and flow/post_cts.tcl reads the SDC again with `::clock_tree_built` set, repairs and legalises |
-| Threads | `NUM_CORES = 2` |
+| Threads | `NUM_CORES = 4` |
 | Power | typical Liberty (tt_025C_1v80), 160 MHz |
 
 Neither slow library matches the macro's slow corner (ss, 1.62 V, 0 C). At 1.60 V the cold library is the slower one, because of temperature inversion, so the flow times ss_n40C_1v60, and the report also gives the setup slack with ss_100C_1v60 for comparison. Parasitics come from OpenRCX with the platform's one rule set, at every corner.

@@ -1,0 +1,83 @@
+# Okeweave datasheet
+
+Okeweave is an 8-bit compressive-sensing SAR ADC hard macro on SKY130 for one receive channel of an ultrasound probe. It samples a differential input on a 10 MS/s grid and converts once in every 100 ns slot. In mode N it stores N consecutive samples, each on its own quarter, half or whole of a differential MIM array and with a sign from a 16-bit LFSR, and joins them in charge, so that one SAR conversion digitises
+
+y[m] = (1/N) · Σ p(m, r) · x[s_m + r], r = 0 … N − 1
+
+and codes leave at 10/N MS/s. The receiver reconstructs each conversion as p · (code − 127.5) · LSB with LSB = 2.4 V / 256 = 9.375 mV.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA, VSS | supply | 1.62 to 1.98 V | analog supply, switch drivers and comparator; one ground |
+| VDDD | supply | as VDDA | controller |
+| VREFP, VCM, VREFN | input | 1.2, 0.6, 0 V | references |
+| INP, INN | input | 0 to 1.2 V | differential input, ±1.2 V full scale, common mode VCM |
+| clk_bit | input | VDDD | 160 MHz bit clock |
+| clk_sample | input | VDDD | 10 MHz slot clock, each rising edge 3.125 ns before a rising clk_bit edge |
+| rst_n | input | VDDD | asynchronous reset, active low, released synchronously |
+| mode[1:0] | input | VDDD | 0: N = 1, 1: N = 2, 2: N = 4, 3: reserved, acts as N = 1 |
+| trim[4:0] | input | VDDA | comparator trim, sign (trim[4]) and magnitude, held static |
+| code[7:0] | output | VDDD | offset-binary code of y, 128 at y = 0+ |
+| valid | output | VDDD | high for one clk_bit cycle per conversion |
+| signs[3:0] | output | VDDD | the signs p of the converted window's samples, 1 for +1, bits r ≥ N are 0 |
+
+## Modes
+
+| mode | N | Subsets per sample | Conversions | Output rate |
+|---|---|---|---|---|
+| 0 | 1 | all four | every slot | 10 MS/s |
+| 1 | 2 | A and B, then C and D | every second slot | 5 MS/s |
+| 2 | 4 | A, B, C, D in turn | every fourth slot | 2.5 MS/s |
+| 3 | 1 | as mode 0 | every slot | 10 MS/s |
+
+mode is sampled at cycle 10 of the slot before each window, so a change takes effect at the next window boundary. After reset, the first clk_sample edge arms the controller and window 0 starts at the next one. The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1) steps once per slot, and the sign of slot s is its bit b_s.
+
+## Timing
+
+Every slot is 16 cycles of clk_bit. The sampling instant is the rising clk_bit edge that follows a clk_sample edge (cycle 0), and the input must be steady around it. In a converting slot the comparator decides at cycles 1 to 8, code, signs and valid leave at cycle 10, and the next window's subsets start to track at cycle 11. code and signs hold until the next conversion. valid is high from cycle 10 to cycle 11 of each converting slot.
+
+| Parameter | Value |
+|---|---|
+| Bit clock | 160 MHz |
+| Slot clock | 10 MHz |
+| Latency, last sample of a window to valid | 10 clk_bit cycles (62.5 ns) |
+| Input tracking time before the sampling instant | at least 28 ns to 0.1 LSB at slow |
+| Controller clock-to-output bound assumed by the benches (tctrl) | 0.7 ns (tt), 1.5 ns (slow), 0.4 ns (fast) |
+
+## Performance
+
+FIGURES
+
+## Power
+
+POWER
+
+## Curves
+
+![Code error against the ideal y](plots/code_error.png)
+
+Each point is one window of convert_n1, convert_n2 or convert_n4 in the clean-clone run, at tt, slow and fast. The error is |(code − 127.5) · LSB − y| in LSB, and the dashed line is the 1.5 LSB limit.
+
+![SNDR spectrum](plots/sndr_spectrum.png)
+
+The spectrum of the sndr bench at tt: 4096 conversions of the model at N = 1, a −0.5 dBFS tone with 819 cycles (1.9995 MHz), reconstructed with each conversion's own sign, and the model's offset set to the largest trimmed offset of that corner.
+
+![Offset against trim code](plots/trim_offset.png)
+
+Each point pair is one run of the trim bench (16 mismatch samples at 1.62 and 1.98 V and 0 and 85 C, at each corner): the offset at trim code 0 against the code that the search at 1.8 V and 27 C chose, and the residual offset at that code. The dashed lines are the 5 mV limit of the trimmed offset.
+
+![Power by block](plots/power.png)
+
+![Capacitor array layout](plots/cdac_array.png)
+
+The drawn capacitor array: 256 units and a ring of 68 dummies, 67.8 by 113.9 um (doc/cdac_array.md).
+
+![Switch on-conductance at slow](plots/switch_on.png)
+
+The on-conductance of every signal switch at slow and 1.595 V against its node voltage (doc/switches.md).
+
+## Making the plots
+
+`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.
