@@ -126,7 +126,7 @@ A second reading of the architecture added the cases below.
        co-simulation bridge of cmp_req leaves 0.1 ns ahead of the others.
      - convert_n1, convert_n2 and convert_n4 at every corner with the skewed
        bridge; the flow report's skew check (flow_hold, tests/test_flow_skew.py).
-       The routed controller's request leaves up to 0.39 ns ahead at slow
+       The routed controller's request leaves up to 0.34 ns ahead at slow
        (doc/flow.md).
    * - 12
      - serious
@@ -137,7 +137,7 @@ A second reading of the architecture added the cases below.
        later than 6.0 ns after the edge misses its capture.
      - convert_n1, convert_n2 and convert_n4 at slow; flow_setup, whose SDC
        gives the decision 6.0 ns. The routed controller misses its capture by
-       0.73 ns at slow (doc/flow.md).
+       0.74 ns at slow (doc/flow.md).
    * - 13
      - serious
      - A fixed 3 mV offset in the sndr bench is smaller than the trimmed

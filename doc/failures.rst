@@ -278,10 +278,10 @@ Controller setup and request skew missed in the flow
    edges is one gate on flops of its own, and the SAR bits are kit cells with
    the decision pin beside them. Seven flow runs are recorded in
    doc/attempts/flow_setup.md and doc/attempts/flow_hold.md. The committed
-   controller misses the decision capture by 0.73 ns at slow: the decision
+   controller misses the decision capture by 0.74 ns at slow: the decision
    leaves 0.25 ns before the capturing edge, a flop's setup alone is 0.33 to
    0.39 ns, and a later capture clock would make up and dn late by the same
-   amount. The request still leaves up to 0.39 ns ahead of the steps at slow,
+   amount. The request still leaves up to 0.34 ns ahead of the steps at slow,
    because the 5 % derate spreads the whole launch path, clock tree
    included. Both rows stay in signoff/pending with these figures.
 

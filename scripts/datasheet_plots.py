@@ -61,6 +61,9 @@ def plot_code_error(spec, out):
         for corner in CORNERS:
             rows = windows(spec / bench / corner / "post.log")
             y, error = zip(*rows)
+
+            # Shift the corners apart a little, since most windows read alike at all three
+            y = [value + 0.015 * (CORNERS.index(corner) - 1) for value in y]
             label = f"N = {mode}, {corner}"
             axes.scatter(y, error, s=22, marker=markers[mode], color=COLOURS[corner],
                          facecolors="none" if mode != 1 else COLOURS[corner], label=label)
@@ -147,12 +150,14 @@ def plot_power(spec, blocks, out):
     comparator = figures(blocks / "comparator_timing" / "tt" / "run.log")["power_uw"]
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.2))
-    parts = {"switch drivers": driver, "comparator": comparator,
-             "VDDA rest": max(pins["VDDA"] - driver - comparator, 0.0),
-             "VREFP": pins["VREFP"], "VCM": pins["VCM"]}
-    left.bar(list(parts), list(parts.values()), color="tab:blue")
+    supplies = {"VDDA": pins["VDDA"], "VREFP": pins["VREFP"], "VCM": pins["VCM"]}
+    blocks_on_vdda = {"switch drivers": driver, "comparator": comparator}
+    left.bar(list(supplies), list(supplies.values()), color="tab:blue", label="power bench, by pin")
+    left.bar(list(blocks_on_vdda), list(blocks_on_vdda.values()), color="tab:gray",
+             label="block benches, on VDDA")
     left.set_ylabel("power at tt, N = 1 (uW)")
     left.tick_params(axis="x", labelrotation=30, labelsize=7)
+    left.legend(fontsize=7)
     left.grid(alpha=0.3, axis="y")
     right.bar([f"N = {mode}" for mode in by_mode], list(by_mode.values()), color="tab:green")
     right.set_ylabel("analog power at tt (uW)")

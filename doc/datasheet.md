@@ -4,7 +4,7 @@ Okeweave is an 8-bit compressive-sensing SAR ADC hard macro on SKY130 for one re
 
 y[m] = (1/N) · Σ p(m, r) · x[s_m + r], r = 0 … N − 1
 
-and codes leave at 10/N MS/s. The receiver reconstructs each conversion as p · (code − 127.5) · LSB with LSB = 2.4 V / 256 = 9.375 mV.
+and codes leave at 10/N MS/s. At N = 1 the receiver reconstructs each sample as p · (code − 127.5) · LSB, with LSB = 2.4 V / 256 = 9.375 mV.
 
 ## Pins
 
@@ -48,11 +48,42 @@ Every slot is 16 cycles of clk_bit. The sampling instant is the rising clk_bit e
 
 ## Performance
 
-FIGURES
+Every figure below comes from the clean-clone run of `.ci/run` on commit 6fab0e6, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| function_typical: code error, every mode and mode change | at most 1.5 LSB | 0.58 | | | extracted |
+| codes_n1: code error at N = 1 | at most 1.5 LSB | 0.57 | 0.57 | 0.57 | extracted |
+| codes_n2: code error at N = 2 | at most 1.5 LSB | 0.62 | 0.62 | 0.70 | extracted |
+| codes_n4: code error at N = 4 | at most 1.5 LSB | 0.63 | 0.63 | 0.63 | extracted |
+| offset_trimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C | at most 5 mV | 3.73 | 3.81 | 3.19 | schematic |
+| offset_untrimmed (reported) | none | -16.7 to 17.9 mV | -16.0 to 16.7 mV | -17.3 to 18.8 mV | schematic |
+| trim_range | at least 45 mV | 47.55 | 47.55 | 47.05 | schematic |
+| subset_weights: 20 samples | at most 0.8 % | 0.044 | | | extracted array alone |
+| subset_weights, signoff/cdac_array.toml: 20 samples a corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array alone |
+| ripple: code shift under 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 0 | extracted |
+| power: N = 1, VDDA and references | at most 200 uW | 150.8 | | | extracted |
+| sndr: N = 1, 1.9995 MHz at -0.5 dBFS | at least 43 dB | 43.34 | 43.37 | 43.99 | model |
+| agreement: rms code difference, N = 2 | at most 1 LSB | 0.61 | 0.50 | 0.35 | extracted and model |
+| ncc: median over 24 echo traces (stretch) | at least 0.95 | 1.000 | | | model |
+| logic_bench: failed checks | at most 0 | 0 | | | RTL and gate netlist |
+| logic_reset: unknown outputs after reset | at most 0 | 0 | | | RTL and gate netlist |
+| flow_setup: worst setup slack | at least 0 ns | -0.737 (missed) | | | routed controller |
+| flow_hold: worst hold slack and request skew | at least 0 ns | -0.240 (missed) | | | routed controller |
+| flow_route: router violations | at most 0 | 0 | | | routed controller |
+| logic_power: controller at 160 MHz (reported) | none | 2011 uW | | | routed controller, typical Liberty |
+
+The sndr row sets the model's offset to the largest trimmed offset that a trim search at the same corner finds over the 16 samples and both supply and temperature ends (3.73, 3.81 and 3.19 mV at the comparator). The agreement row compares eight N = 2 windows, four of them on a 2 MHz sine, with no mismatch and trim code 0 on both sides. The flow rows time the routed controller at the ss_n40C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate, and both timing rows are open (doc/flow.md).
 
 ## Power
 
-POWER
+| Mode | tt | slow | fast |
+|---|---|---|---|
+| N = 1 | 147.4 | 114.4 | 201.6 |
+| N = 2 | 76.3 | 59.4 | 108.0 |
+| N = 4 | 37.6 | 29.2 | 57.9 |
+
+The table gives the average analog power in uW (VDDA, VREFP and VCM) of the convert benches of the clean-clone run, over whole windows of their staircase inputs, on the extracted array. The power row's own bench (a sine at N = 1, ten slots, at tt) gives 150.8 uW: 133.6 uW from VDDA, 16.2 uW from VREFP, 1.1 uW from VCM and none from VREFN. Of the VDDA power, block benches at tt put 102.7 uW in the switch drivers and boosted joins and 34.1 uW in the comparator. The controller on VDDD takes about 2.0 mW at 160 MHz by the flow's estimate at typical Liberty, which includes its clock tree.
 
 ## Curves
 
@@ -70,6 +101,8 @@ Each point pair is one run of the trim bench (16 mismatch samples at 1.62 and 1.
 
 ![Power by block](plots/power.png)
 
+On the left, the power bench at tt by pin and the block benches of the switch drivers and the comparator, which both draw from VDDA. On the right, the analog power of the convert benches at tt in each mode.
+
 ![Capacitor array layout](plots/cdac_array.png)
 
 The drawn capacitor array: 256 units and a ring of 68 dummies, 67.8 by 113.9 um (doc/cdac_array.md).
@@ -80,4 +113,4 @@ The on-conductance of every signal switch at slow and 1.595 V against its node v
 
 ## Making the plots
 
-`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.
+`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. The committed plots were made that way from the build folder of the clean-clone run. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.

@@ -47,19 +47,19 @@ The request skew is checked by flow/skew.tcl in the report, not in the SDC. A `s
 
 ## Results
 
-These come from one run of `signoff sim signoff/okeweave.toml flow -j 2` on the routed database (run 7 of the setup attempts). The routed block has 115 flops in 5834 µm² of cells on a 111 µm by 111 µm die.
+These come from the clean-clone run of `.ci/run` on commit 6fab0e6 (the flow bench of `signoff run signoff/okeweave.toml`). The routed block has 6041 µm² of cells, 39 % of its core after repair, from a floorplan at 30 % utilisation.
 
 | Figure | Slow (ss_n40C_1v60) | Fast (ff_n40C_1v95) | Row |
 |---|---|---|---|
-| Worst setup slack | −0.730 ns | −0.003 ns | flow_setup, missed |
-| Outputs against 1.5 ns | −0.190 ns | 0.993 ns | part of flow_setup |
-| Decision capture | −0.730 ns | −0.003 ns | part of flow_setup |
-| Worst hold slack | 0.121 ns | 0.100 ns | part of flow_hold |
-| Request skew | −0.285 ns | −0.027 ns | part of flow_hold, missed |
+| Worst setup slack | −0.737 ns | −0.004 ns | flow_setup, missed |
+| Outputs against 1.5 ns | −0.156 ns | 1.005 ns | part of flow_setup |
+| Decision capture | −0.737 ns | −0.004 ns | part of flow_setup |
+| Worst hold slack | 0.164 ns | 0.126 ns | part of flow_hold |
+| Request skew | −0.240 ns | −0.013 ns | part of flow_hold, missed |
 | Router violations | 0 | | flow_route, met |
-| Power at typical | 1871 µW | | logic_power, reported |
+| Power at typical | 2011 µW | | logic_power, reported |
 
-With ss_100C_1v60 the same database has a setup slack of −0.572 ns (outputs −0.011 ns, decision −0.572 ns). The run took 13.0 CPU-minutes, most of them in detailed routing. The runs of the same design before it took 3.8 to 6.2 CPU-minutes. The power comes from the activity of a gate-level run of the routed netlist (benches/reset_tb.sv, eleven slots with mode changes and pseudo-random decisions) at typical Liberty. Of the 1871 µW, the clock tree takes 49 % and the flops 43 %. The earlier structure used 1457 µW with 92 flops.
+With ss_100C_1v60 the same database has a setup slack of −0.574 ns (outputs 0.018 ns, decision −0.574 ns). The flow took 4.1 CPU-minutes. At 40 % utilisation, run 7 of the setup attempts took 13.0 CPU-minutes, most of them while the detailed router cleared eight met3 spacing violations near the bit-loop pins, and gave −0.730 ns of setup slack and −0.285 ns of skew slack. The power comes from the activity of a gate-level run of the routed netlist (benches/reset_tb.sv, eleven slots with mode changes and pseudo-random decisions) at typical Liberty. At 40 % utilisation it was 1871 µW, of which the clock tree took 49 % and the flops 43 %.
 
 No clock skew is used on purpose. Every register's clock arrives within 0.14 ns of the mean arrival at slow and 0.03 ns at fast.
 
@@ -69,7 +69,7 @@ Every run made while closing the timing is listed with its figures in doc/attemp
 
 No internal path fails, and the register hold slack is positive. What remains is the bit loop at the ports.
 
-- The decision's capture misses by 0.73 ns at slow. It meets 0.25 ns at fast only to within 0.02 ns, either way from run to run. A flop's setup time at slow alone (0.33 to 0.39 ns) exceeds the 0.25 ns window, and a later clock on the SAR bits would delay up and dn, which come from the same flops. The setup attempts give the numbers.
-- After a rising edge, up and dn reach 1.5 ns 0.19 ns late at slow, through the SAR flop or the step flop (0.9 to 1.0 ns) and an AND3 (about 0.5 ns), and cmp_req misses by 0.07 ns. After a falling edge cmp_req misses by 0.10 ns.
-- The request leaves up to 0.39 ns ahead of the steps at slow and 0.13 ns at fast, against 0.1 ns (skew slack −0.285 and −0.027 ns). The 5 % derate on the whole launch path, clock tree included, spreads the earliest request and the latest step by about 0.24 ns, so the request would need to be slower than every step by more than the 1.5 ns budget leaves. Releasing up, dn and trim_step at the rising edge of cycle 11 in place of the falling edge of cycle 10 would gain about 0.5 ns at the falling edge and 0.05 ns at the rising edge. That moves an event of the slot frame, so it is left to the architecture.
+- The decision's capture misses by 0.74 ns at slow. It meets 0.25 ns at fast only to within 0.02 ns, either way from run to run. A flop's setup time at slow alone (0.33 to 0.39 ns) exceeds the 0.25 ns window, and a later clock on the SAR bits would delay up and dn, which come from the same flops. The setup attempts give the numbers.
+- After a rising edge, up and dn reach 1.5 ns 0.16 to 0.19 ns late at slow, through the SAR flop or the step flop (0.9 to 1.0 ns) and an AND3 (about 0.5 ns), and cmp_req misses by 0.07 ns. After a falling edge cmp_req misses by 0.10 ns.
+- The request leaves up to 0.34 ns ahead of the steps at slow and 0.11 ns at fast, against 0.1 ns (skew slack −0.240 and −0.013 ns). The 5 % derate on the whole launch path, clock tree included, spreads the earliest request and the latest step by about 0.24 ns, so the request would need to be slower than every step by more than the 1.5 ns budget leaves. Releasing up, dn and trim_step at the rising edge of cycle 11 in place of the falling edge of cycle 10 would gain about 0.5 ns at the falling edge and 0.05 ns at the rising edge. That moves an event of the slot frame, so it is left to the architecture.
 - The clock tree takes 1.1 ns at slow (a clkbuf_16 root and 16 clkbuf_16 leaves), and 10 % of it is lost to the derate in every port budget. Clusters of up to 30 sinks left the tree unchanged.

@@ -208,3 +208,14 @@ overshoot (settle_residue −0.58 %).
   capacitance.
 - Sampling (kT/C) noise and any noise other than the comparator's.
 - Metastability. The decision always arrives 3 ns after the request.
+- The delay of the switch driver and of the co-simulation bridges before the
+  top-plate switches open. The model holds each subset's charge when its TOP
+  pin falls, tctrl after the sampling edge, while in the whole-converter
+  benches the TOP pin of the core falls 0.95 to 1.24 ns after that edge (seen
+  on saved waveforms of the agreement deck at tt), and the top-plate gate
+  follows it by 0.14 to 0.22 ns. On the sine windows of the agreement bench
+  this moved 3, 2 and 1 of the 8 codes by 1 LSB at tt, slow and fast in the
+  clean-clone run. A model run with tctrl raised to 1.4 ns gave the
+  transistors' eight codes at tt.
+- The tracking constant's peak near 0.9 V at slow, which the quadratic form
+  misses by about 0.9 ns.

@@ -14,8 +14,9 @@ flow_hold takes the worst register hold slack and the request skew, which is the
 | 5 | 0.144 | 0.120 | −0.168 | −0.134 | 0.018 | 0.045 |
 | 6 | 0.187 | 0.143 | −0.221 | −0.184 | −0.010 | 0.033 |
 | 7 | 0.121 | 0.100 | −0.285 | −0.189 | −0.027 | 0.029 |
+| 8 | 0.164 | 0.126 | −0.240 | −0.189 | −0.013 | 0.030 |
 
-All figures are in ns. Run 7 is the committed design.
+All figures are in ns. Run 8 is the committed design (see the setup attempts for its change).
 
 ## Attempts on the request skew
 

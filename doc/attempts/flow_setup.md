@@ -14,8 +14,9 @@ These are the runs made to close flow_setup on the routed controller. Each is on
 | 5 | code read from the SAR flop's direct output | −0.993 | −0.010 | −0.091 | 1.010 | −0.757 | −0.010 |
 | 6 | SAR bits clear while their group is off, dn's step flop the same cell as the SAR bit, slot-edge mask registered from the start term | −0.743 | −0.006 | −0.158 | 1.000 | −0.743 | −0.006 |
 | 7 | two expressions of the SAR logic written as vector operations | −0.730 | −0.003 | −0.190 | 0.993 | −0.730 | −0.003 |
+| 8 | floorplan at 30 % utilisation in place of 40 %, flow on four threads (the clean-clone run of commit 6fab0e6) | −0.737 | −0.004 | −0.156 | 1.005 | −0.737 | −0.004 |
 
-All figures are in ns. Run 7 is the committed design. Runs 6 and 7 differ only in how two expressions are written, so their spread shows how much placement moves the figures from run to run.
+All figures are in ns. Run 8 is the committed design. Runs 6 and 7 differ only in how two expressions are written, so their spread shows how much placement moves the figures from run to run.
 
 The output figures of the baseline and of run 1 leave out every output launched by a rising edge. The SDC then set the falling-edge output delays before a `-min` output delay without `-add_delay`, which removed them, so those outputs were only held to the rising edge a full cycle later. Read with the corrected SDC, the database of run 1 gives −0.468 ns at slow.
 
