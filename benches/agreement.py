@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okeweave import blocks, frame, ideal, measure, model  # noqa: E402
+from okeweave import blocks, deck, frame, ideal, measure, model  # noqa: E402
 from okeweave.cases import CaseError, read_case  # noqa: E402
 from okeweave.measure import MeasureError  # noqa: E402
 from okeweave.vcd import VcdError  # noqa: E402
@@ -34,20 +34,6 @@ def environment(name):
     return Path(value)
 
 
-def expand(text):
-    """The deck with $ROOT filled in and the project's own includes inlined."""
-    lines = []
-    for line in text.replace("$ROOT", str(ROOT)).splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and Path(match.group(1)).is_file():
-            lines.append(expand(Path(match.group(1)).read_text()))
-        elif match:
-            raise BenchError(f"{match.group(1)} is not a file")
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
 def stop_time():
     match = re.search(r"^tran\s+\S+\s+(\S+)n\s*$", DECK.read_text(), re.MULTILINE)
     if not match:
@@ -63,13 +49,13 @@ def cpu():
 def transistors(folder, header, netlist):
     """Conversions of the whole converter with the extracted array, one ngspice run."""
     folder.mkdir(parents=True, exist_ok=True)
-    body = expand(DECK.read_text())
+    body = deck.expand(DECK.read_text(), ROOT)
     title, _, rest = body.partition("\n")
-    deck = folder / "run.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n")
+    run_file = folder / "run.sp"
+    run_file.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n")
     print(f"transistors: ngspice in {folder}", flush=True)
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+        done = subprocess.run(["ngspice", "-b", str(run_file)], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if "error" in line.lower() or "mismatched" in line]
@@ -159,6 +145,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, blocks.BlockError, model.ModelError, CaseError, MeasureError,
-            VcdError) as error:
+    except (BenchError, blocks.BlockError, deck.DeckError, model.ModelError, CaseError,
+            MeasureError, VcdError) as error:
         sys.exit(f"error: {error}")

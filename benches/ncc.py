@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okeweave import frame, model, ncc  # noqa: E402
+from okeweave import blocks, frame, model, ncc  # noqa: E402
 
 TRACE_SEED = 2024
 MODEL_SEED = 4111
@@ -32,20 +32,6 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
-
-
-def measured_params(folder):
-    """Every model parameter from the block benches at this corner, with the nominal offset."""
-    try:
-        from okeweave import blocks
-    except ImportError as error:
-        raise BenchError(f"okeweave.blocks cannot be imported ({error})") from None
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    try:
-        return blocks.measure(folder / "blocks", header, netlist, offset="nominal")
-    except blocks.BlockError as error:
-        raise BenchError(f"block benches: {error}") from None
 
 
 def check_conversions(conversions, windows):
@@ -76,7 +62,10 @@ def main(argv):
         origin = f"copied from {options.params}"
     else:
         print(f"ncc: block benches at {corner}", flush=True)
-        params = measured_params(folder)
+        try:
+            params = blocks.from_environment(folder / "blocks", "nominal")
+        except blocks.BlockError as error:
+            raise BenchError(f"block benches: {error}") from None
         origin = f"block benches at corner {corner}, nominal offset"
     model.write_params(params_path, params, f"{origin}\nwritten by benches/ncc.py")
     print("model parameters:")

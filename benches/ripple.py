@@ -2,7 +2,6 @@
 """Okeweave ripple bench: the ripple deck quiet and rippled."""
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okeweave import post  # noqa: E402
+from okeweave import deck, post  # noqa: E402
 
 DECK = ROOT / "benches" / "ripple.sp"
 RUNS = (("quiet", 0.0, "okeweave.vcd"), ("rippled", 0.025, "okeweave_ripple.vcd"))
@@ -25,31 +24,17 @@ def environment(name):
     return Path(value)
 
 
-def expand(text):
-    """The deck with $ROOT filled in and the project's own includes inlined."""
-    lines = []
-    for line in text.replace("$ROOT", str(ROOT)).splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and Path(match.group(1)).is_file():
-            lines.append(expand(Path(match.group(1)).read_text()))
-        elif match:
-            sys.exit(f"error: {match.group(1)} is not a file")
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
 def run(folder, header, netlist, amplitude):
     """One ngspice run of the deck with the given peak ripple; returns its VCD."""
     folder.mkdir(parents=True, exist_ok=True)
-    body = expand(DECK.read_text())
+    body = deck.expand(DECK.read_text(), ROOT)
     title, _, rest = body.partition("\n")
-    deck = folder / "run.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    run_file = folder / "run.sp"
+    run_file.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}"
                     f"\n.param ripple_amp={amplitude}\n")
     print(f"ripple {amplitude * 2e3:.0f} mVpp: ngspice in {folder}", flush=True)
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+        done = subprocess.run(["ngspice", "-b", str(run_file)], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if "error" in line.lower() or "mismatched" in line]
@@ -75,4 +60,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except deck.DeckError as error:
+        sys.exit(f"error: {error}")

@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okeweave import frame, model, sndr  # noqa: E402
+from okeweave import blocks, frame, model, sndr  # noqa: E402
 
 SEED = 4099
 
@@ -30,20 +30,6 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
-
-
-def measured_params(folder):
-    """Every model parameter from the block benches at this corner, with the worst trimmed offset."""
-    try:
-        from okeweave import blocks
-    except ImportError as error:
-        raise BenchError(f"okeweave.blocks cannot be imported ({error})") from None
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    try:
-        return blocks.measure(folder / "blocks", header, netlist, offset="worst")
-    except blocks.BlockError as error:
-        raise BenchError(f"block benches: {error}") from None
 
 
 def check_conversions(conversions):
@@ -76,7 +62,10 @@ def main(argv):
         origin = f"copied from {options.params}"
     else:
         print(f"sndr: block benches at {corner}", flush=True)
-        params = measured_params(folder)
+        try:
+            params = blocks.from_environment(folder / "blocks", "worst")
+        except blocks.BlockError as error:
+            raise BenchError(f"block benches: {error}") from None
         origin = f"block benches at corner {corner}, worst trimmed offset"
     model.write_params(params_path, params, f"{origin}\nwritten by benches/sndr.py")
     print("model parameters:")

@@ -903,6 +903,14 @@ def measure(folder, header, netlist, offset):
     return {name: params[name] for name in PARAMETERS}
 
 
+def from_environment(folder, offset):
+    """Every parameter at the corner of the command bench that calls it."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise BlockError(f"{name} is not set")
+    return measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], offset)
+
+
 def main(argv):
     """python3 -m okeweave.blocks OUT.params nominal|worst, inside a sign-off command bench."""
     if len(argv) != 2 or argv[1] not in OFFSET_MODES:

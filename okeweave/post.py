@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from okeweave import ideal, measure
+from okeweave import measure
 from okeweave.cases import CaseError, read_case
 from okeweave.vcd import VcdError
 
