@@ -30,7 +30,7 @@ runs in Icarus through ngspice's d_cosim.
 
 ## Results
 
-The table below comes from one run of `.ci/run` on a clean clone of commit 6fab0e6 (the `signoff run` of every configuration that `make check` makes), at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns) and the comparator request 0.1 ns earlier. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
+The table below comes from one run of `.ci/run` on a clean clone of commit 9e1404a (the `signoff run` of every configuration that `make check` makes), at the corners that each row names. An earlier clean-clone run of commit 6fab0e6 gave the same figures. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns) and the comparator request 0.1 ns earlier. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -122,25 +122,25 @@ signoff/pending.
 
 The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a sine, because it only feeds the controller's bridge, and the edges of a pulse source made more than a quarter of all time steps breakpoints. convert_n1 at tt on the schematic array gave the same eight codes with either clock, in 4.8 and 6.0 CPU-minutes.
 
-The clean-clone run of `.ci/run` took 27.6 minutes on 8 cores and 171.8 CPU-minutes in all (user and system time of the whole script). The table gives each bench's time in that run. For the benches that run one ngspice process a run, the wall time of a run is taken from its run folder and stands for its CPU time, though up to 14 processes shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement, ncc, flow) print their own CPU time, which the table gives where they do.
+The clean-clone run of `.ci/run` on commit 9e1404a took 29.5 minutes on 8 cores and 182.3 CPU-minutes in all (user and system time of the whole script), and the run of commit 6fab0e6 took 27.6 minutes and 171.8 CPU-minutes. The table gives each bench's time in the run of 9e1404a. For the benches that run one ngspice process a run, the wall time of a run is taken from its run folder and stands for its CPU time, though up to 14 processes shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement, ncc, flow) print their own CPU time, which the table gives where they do.
 
 | Bench | What a run simulates | Time a run (clean-clone run) | Runs in CI | Total |
 |---|---|---|---|---|
-| convert_n1 | 0.93 us | 3.5 min | 3 | 10.4 min |
-| convert_n2 | 1.33 us | 3.3 min | 3 | 10.0 min |
-| convert_n4 | 1.73 us | 3.1 min | 3 | 9.2 min |
-| modes | 2.33 us | 5.9 min | 1 | 5.9 min |
-| power | 1.16 us | 9.9 min, under the heaviest load | 1 | 9.9 min |
-| ripple | two 0.93 us runs side by side | 8.6 min of wall time | 3 | about 25 CPU-min |
-| kick | 15 ns, comparator on the joined array | 37 s | 3 | 1.8 min |
-| trim | 8 to 13 transients, 31 to 77 frames of 10 ns | 7.2 s | 195 | 22.5 min |
-| weights (okeweave) | 0.25 us, extracted array alone | 4.8 s | 20, and 20 under dummy_at_vcm | 2.9 min |
-| weights (cdac_array) | the same | 3.6 s | 60, and 60 under strap_over_c | 7.5 min |
-| weights (crossed) | the same | 4.2 s | 20 | 1.4 min |
-| sndr | block benches with 16 trim searches four at a time, then 4096 slots of the model | 5.7 CPU-min | 3, and 3 under trim_units_oversized | 34.2 CPU-min |
-| agreement | 8 N = 2 windows on transistors beside the block benches, then the model | 7.2 CPU-min | 3 | 21.6 CPU-min |
-| ncc | block benches, then 24 traces on the model | 2.5 CPU-min | 1 | 2.5 CPU-min |
-| logic | synthesis, RTL and gate-level benches in Icarus | 13 s | 1, and 1 under lfsr_tap | 0.3 min |
-| flow | stock OpenROAD flow of the controller on four threads | 4.1 CPU-min | 1 | 4.1 CPU-min |
+| convert_n1 | 0.93 us | 4.1 min | 3 | 12.4 min |
+| convert_n2 | 1.33 us | 4.1 min | 3 | 12.3 min |
+| convert_n4 | 1.73 us | 3.4 min | 3 | 10.2 min |
+| modes | 2.33 us | 6.8 min | 1 | 6.8 min |
+| power | 1.16 us | 9.3 min, under the heaviest load | 1 | 9.3 min |
+| ripple | two 0.93 us runs side by side | 8.1 min of wall time | 3 | about 24 CPU-min |
+| kick | 15 ns, comparator on the joined array | 37 s | 3 | 1.9 min |
+| trim | 8 to 13 transients, 31 to 77 frames of 10 ns | 7.2 s | 195 | 23.1 min |
+| weights (okeweave) | 0.25 us, extracted array alone | 4.2 s | 20, and 20 under dummy_at_vcm | 3.0 min |
+| weights (cdac_array) | the same | 4.2 s | 60, and 60 under strap_over_c | 8.9 min |
+| weights (crossed) | the same | 4.8 s | 20 | 1.5 min |
+| sndr | block benches with 16 trim searches four at a time, then 4096 slots of the model | 6.8 CPU-min | 3, and 3 under trim_units_oversized | 42.4 CPU-min |
+| agreement | 8 N = 2 windows on transistors beside the block benches, then the model | 6.0 CPU-min | 3 | 18.1 CPU-min |
+| ncc | block benches, then 24 traces on the model | 2.0 CPU-min | 1 | 2.0 CPU-min |
+| logic | synthesis, RTL and gate-level benches in Icarus | 11 s | 1, and 1 under lfsr_tap | 0.3 min |
+| flow | stock OpenROAD flow of the controller on four threads | 4.0 CPU-min | 1 | 4.0 CPU-min |
 
-The rest of the 171.8 CPU-minutes goes to the unit tests (62 s), the layout, DRC, LVS and extraction, and the post scripts. By the CPU total, a machine with 2 cores needs about 90 minutes for the same work.
+The rest of the 182.3 CPU-minutes goes to the unit tests (72 s), the layout, DRC, LVS and extraction, and the post scripts. By the CPU total, a machine with 2 cores needs about 90 minutes for the same work. The 8-core time sits close to its 30-minute bound, because the faulted sndr bench runs after every row, in two waves of its three corners.

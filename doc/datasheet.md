@@ -48,7 +48,7 @@ Every slot is 16 cycles of clk_bit. The sampling instant is the rising clk_bit e
 
 ## Performance
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 6fab0e6, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 9e1404a (an earlier run of 6fab0e6 gave the same figures), in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The table gives the average analog power in uW (VDDA, VREFP and VCM) of the conv
 
 ![Code error against the ideal y](plots/code_error.png)
 
-Each point is one window of convert_n1, convert_n2 or convert_n4 in the clean-clone run, at tt, slow and fast. The error is |(code − 127.5) · LSB − y| in LSB, and the dashed line is the 1.5 LSB limit.
+Each point is one window of convert_n1, convert_n2 or convert_n4 at tt, slow and fast, with the corners shifted apart by 15 mV for legibility. The error is |(code − 127.5) · LSB − y| in LSB, and the dashed line is the 1.5 LSB limit.
 
 ![SNDR spectrum](plots/sndr_spectrum.png)
 
@@ -113,4 +113,4 @@ The on-conductance of every signal switch at slow and 1.595 V against its node v
 
 ## Making the plots
 
-`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. The committed plots were made that way from the build folder of the clean-clone run. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.
+`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. The committed plots were made that way from the build folder of the clean-clone run of commit 6fab0e6, whose figures equal those of the table above. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.
