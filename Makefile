@@ -61,7 +61,7 @@ $(BUILD)/rtl/okeweave_cosim.vvp: $(RTL) benches/cosim/okeweave_cosim.sv
 # controller and real-number model in Icarus
 model: $(BUILD)/model/model_tb.vvp
 
-$(BUILD)/model/model_tb.vvp: $(RTL) model/okeweave_model.sv model/model_tb.sv
+$(BUILD)/model/model_tb.vvp: $(RTL) model/okeweave_model.sv model/okeweave_macro.sv model/bench_clocks.sv model/model_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s model_tb $^
 

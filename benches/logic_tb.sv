@@ -18,40 +18,19 @@ module logic_tb;
   localparam int SEGMENTS = 4;
   localparam int REPORTED = 20;
 
-  logic       clk_bit = 1'b0, clk_sample = 1'b0, rst_n = 1'b0;
+  wire        clk_bit, clk_sample;
+  logic       rst_n = 1'b0;
   logic [1:0] mode = 2'd0;
-  logic       decision;
   logic [7:0] code;
   logic       valid;
-  logic [3:0] signs, top, sample, sign;
-  logic       join_en, tc_reset, trim_step, cmp_req;
-  logic [6:0] up, dn;
+  logic [3:0] signs;
 
   real inp = VCM, inn = VCM;
-  real vrefp = 1.2, vcm = VCM, vrefn = 0.0, vdda = 1.8, vss = 0.0;
 
-  okeweave_ctrl dut (.*);
+  bench_clocks clocks (.*);
 
   // Controller outputs reach the core after the typical clock-to-output bound
-  logic [3:0] top_pin = 4'hF, sample_pin = 4'h0, sign_pin = 4'h0;
-  logic       join_pin = 1'b0, tc_reset_pin = 1'b1, trim_step_pin = 1'b0, cmp_req_pin = 1'b0;
-  logic [6:0] up_pin = 7'd0, dn_pin = 7'd0;
-
-  always @(top)       top_pin       <= #(TCTRL) top;
-  always @(sample)    sample_pin    <= #(TCTRL) sample;
-  always @(sign)      sign_pin      <= #(TCTRL) sign;
-  always @(join_en)   join_pin      <= #(TCTRL) join_en;
-  always @(tc_reset)  tc_reset_pin  <= #(TCTRL) tc_reset;
-  always @(up)        up_pin        <= #(TCTRL) up;
-  always @(dn)        dn_pin        <= #(TCTRL) dn;
-  always @(trim_step) trim_step_pin <= #(TCTRL) trim_step;
-  always @(cmp_req)   cmp_req_pin   <= #(TCTRL) cmp_req;
-
-  okeweave_model core (
-    .INP(inp), .INN(inn), .VREFP(vrefp), .VCM(vcm), .VREFN(vrefn),
-    .TOP(top_pin), .SAMPLE(sample_pin), .SIGN(sign_pin), .JOIN(join_pin), .TC_RESET(tc_reset_pin),
-    .UP(up_pin), .DN(dn_pin), .TRIM_STEP(trim_step_pin), .CMP_REQ(cmp_req_pin), .DECISION(decision),
-    .T4(1'b0), .T3(1'b0), .T2(1'b0), .T1(1'b0), .T0(1'b0), .VDDA(vdda), .VSS(vss));
+  okeweave_macro macro (.INP(inp), .INN(inn), .tctrl(TCTRL), .*);
 
   // Window modes of each segment after its reset, and where a reset cuts its
   // last window (slot -1 for none)
@@ -199,27 +178,6 @@ module logic_tb;
              window_count, SEGMENTS, end_time);
   endtask
 
-  // Clocks: every clk_sample edge half a cycle ahead of a slot's first clk_bit edge
-  initial begin
-    #(FIRST_EDGE % T_BIT);
-    forever begin
-      clk_bit = 1'b1;
-      #(T_BIT / 2);
-      clk_bit = 1'b0;
-      #(T_BIT - T_BIT / 2);
-    end
-  end
-
-  initial begin
-    #(FIRST_EDGE - T_BIT / 2);
-    forever begin
-      clk_sample = 1'b1;
-      #(T_SLOT / 2);
-      clk_sample = 1'b0;
-      #(T_SLOT / 2);
-    end
-  end
-
   // Drive the plan
   initial begin
     build_plan();
@@ -274,7 +232,7 @@ module logic_tb;
     if (rst_n === 1'b0) begin
       expected_code = 0;
       expected_signs = 0;
-      check("sample in reset", {4'd0, sample}, 8'd0);
+      check("sample in reset", {4'd0, macro.sample}, 8'd0);
     end
     check("valid", {7'd0, valid}, {7'd0, expected_valid});
     check("code", code, 8'(expected_code));

@@ -4,7 +4,6 @@
 
 module reset_tb;
 
-  localparam int T_BIT = 6250;
   localparam int T_SLOT = 100000;
   localparam int FIRST_EDGE = 50050;
   localparam int RESET_START = 10;
@@ -14,7 +13,8 @@ module reset_tb;
   localparam int FIRST_COUNT = 40;
   localparam int REPORTED = 20;
 
-  logic       clk_bit = 1'b0, clk_sample = 1'b0, rst_n = 1'b1;
+  wire        clk_bit, clk_sample;
+  logic       rst_n = 1'b1;
   logic [1:0] mode = 2'd0;
   logic       decision = 1'b0;
   logic [7:0] code;
@@ -25,26 +25,7 @@ module reset_tb;
 
   okeweave_ctrl dut (.*);
 
-  // Clocks in the bench frame
-  initial begin
-    #(FIRST_EDGE % T_BIT);
-    forever begin
-      clk_bit = 1'b1;
-      #(T_BIT / 2);
-      clk_bit = 1'b0;
-      #(T_BIT - T_BIT / 2);
-    end
-  end
-
-  initial begin
-    #(FIRST_EDGE - T_BIT / 2);
-    forever begin
-      clk_sample = 1'b1;
-      #(T_SLOT / 2);
-      clk_sample = 1'b0;
-      #(T_SLOT / 2);
-    end
-  end
+  bench_clocks clocks (.*);
 
   // Apply the reset before the first clock edge, while every flop is unknown
   initial begin

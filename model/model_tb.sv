@@ -4,53 +4,28 @@
 
 module model_tb;
 
-  localparam int T_BIT = 6250;
   localparam int T_SLOT = 100000;
 
-  // bench frame of the whole-converter decks (clock midpoint crossings)
-  localparam int CLK_BIT_FIRST = 50;
-  localparam int CLK_SAMPLE_FIRST = 46925;
+  // reset release of the whole-converter decks (midpoint crossing)
   localparam int RESET_RELEASE = 10050;
 
-  logic       clk_bit = 1'b0, clk_sample = 1'b0, rst_n = 1'b0;
+  wire        clk_bit, clk_sample;
+  logic       rst_n = 1'b0;
   logic [1:0] mode = 2'd0;
-  logic       decision;
   logic [7:0] code;
   logic       valid;
-  logic [3:0] signs, top, sample, sign;
-  logic       join_en, tc_reset, trim_step, cmp_req;
-  logic [6:0] up, dn;
+  logic [3:0] signs;
 
   real inp = 0.6, inn = 0.6;
-  real vrefp = 1.2, vcm = 0.6, vrefn = 0.0, vdda = 1.8, vss = 0.0;
 
   int tctrl = 700;
   int grid = 250;
   int stop_time;
   string source;
 
-  okeweave_ctrl ctrl (.*);
+  bench_clocks clocks (.*);
 
-  // controller outputs reach the core after its clock-to-output bound
-  logic [3:0] top_pin = 4'hF, sample_pin = 4'h0, sign_pin = 4'h0;
-  logic       join_pin = 1'b0, tc_reset_pin = 1'b1, trim_step_pin = 1'b0, cmp_req_pin = 1'b0;
-  logic [6:0] up_pin = 7'd0, dn_pin = 7'd0;
-
-  always @(top)       top_pin       <= #(tctrl) top;
-  always @(sample)    sample_pin    <= #(tctrl) sample;
-  always @(sign)      sign_pin      <= #(tctrl) sign;
-  always @(join_en)   join_pin      <= #(tctrl) join_en;
-  always @(tc_reset)  tc_reset_pin  <= #(tctrl) tc_reset;
-  always @(up)        up_pin        <= #(tctrl) up;
-  always @(dn)        dn_pin        <= #(tctrl) dn;
-  always @(trim_step) trim_step_pin <= #(tctrl) trim_step;
-  always @(cmp_req)   cmp_req_pin   <= #(tctrl) cmp_req;
-
-  okeweave_model core (
-    .INP(inp), .INN(inn), .VREFP(vrefp), .VCM(vcm), .VREFN(vrefn),
-    .TOP(top_pin), .SAMPLE(sample_pin), .SIGN(sign_pin), .JOIN(join_pin), .TC_RESET(tc_reset_pin),
-    .UP(up_pin), .DN(dn_pin), .TRIM_STEP(trim_step_pin), .CMP_REQ(cmp_req_pin), .DECISION(decision),
-    .T4(1'b0), .T3(1'b0), .T2(1'b0), .T1(1'b0), .T0(1'b0), .VDDA(vdda), .VSS(vss));
+  okeweave_macro macro (.INP(inp), .INN(inn), .*);
 
   // options
   initial begin
@@ -63,27 +38,7 @@ module model_tb;
     $display("model_tb: source %s, stop %0d ps, tctrl %0d ps, grid %0d ps", source, stop_time, tctrl, grid);
   end
 
-  // clocks and reset
-  initial begin
-    #(CLK_BIT_FIRST);
-    forever begin
-      clk_bit = 1'b1;
-      #(T_BIT / 2);
-      clk_bit = 1'b0;
-      #(T_BIT - T_BIT / 2);
-    end
-  end
-
-  initial begin
-    #(CLK_SAMPLE_FIRST);
-    forever begin
-      clk_sample = 1'b1;
-      #(T_SLOT / 2);
-      clk_sample = 1'b0;
-      #(T_SLOT / 2);
-    end
-  end
-
+  // reset
   initial #(RESET_RELEASE) rst_n = 1'b1;
 
   // read the filesource table: time INP INN MODE1 MODE0 a line
@@ -142,7 +97,7 @@ module model_tb;
     read_source();
     forever begin
       real now, phase, fine_start, next;
-      wait (sample_pin != 4'b0000);
+      wait (macro.sample_pin != 4'b0000);
       now = $realtime;
       phase = now - (FIRST_T0 + tctrl - FINE_SPAN - grid / 2.0);
       phase = phase - T_SLOT * $floor(phase / T_SLOT);

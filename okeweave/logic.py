@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "okeweave_ctrl.sv"
 MODEL = ROOT / "model" / "okeweave_model.sv"
+MACRO = ROOT / "model" / "okeweave_macro.sv"
+CLOCKS = ROOT / "model" / "bench_clocks.sv"
 LOGIC_BENCH = ROOT / "benches" / "logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "reset_tb.sv"
 TIMEOUT = 300
@@ -80,7 +82,8 @@ def run_bench(image, arguments, log, names):
 def logic_bench(design, params, folder, netlist=False):
     """Failures and checks of the logic bench around the model on the given design sources."""
     folder = Path(folder)
-    sources = ([*cell_models(), *design] if netlist else list(design)) + [MODEL, LOGIC_BENCH]
+    sources = ([*cell_models(), *design] if netlist else list(design))
+    sources += [MODEL, MACRO, CLOCKS, LOGIC_BENCH]
     image = compile_bench("logic_tb", sources, folder / "logic_tb.vvp", netlist)
     result = run_bench(image, [f"+model_params={Path(params).resolve()}", "+model_seed=1"],
                        folder / "logic_tb.log", ("windows", "checks", "failures"))
@@ -92,7 +95,8 @@ def logic_bench(design, params, folder, netlist=False):
 def reset_test(design, folder, netlist=False):
     """Unknown output bits over the reset and the cycles after it."""
     folder = Path(folder)
-    sources = ([*cell_models(), *design] if netlist else list(design)) + [RESET_BENCH]
+    sources = ([*cell_models(), *design] if netlist else list(design))
+    sources += [CLOCKS, RESET_BENCH]
     image = compile_bench("reset_tb", sources, folder / "reset_tb.vvp", netlist)
     result = run_bench(image, [], folder / "reset_tb.log", ("samples", "output_bits", "unknown_outputs"))
     if result["samples"] <= 0:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "rtl" / "okeweave_ctrl.sv", ROOT / "model" / "okeweave_model.sv",
+           ROOT / "model" / "okeweave_macro.sv", ROOT / "model" / "bench_clocks.sv",
            ROOT / "model" / "model_tb.sv")
 
 NODES = tuple(f"b{side}{subset}{size}"
