@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -48,21 +47,8 @@ def cpu():
 
 def transistors(folder, header, netlist):
     """Conversions of the whole converter with the extracted array, one ngspice run."""
-    folder.mkdir(parents=True, exist_ok=True)
-    body = deck.expand(DECK.read_text(), ROOT)
-    title, _, rest = body.partition("\n")
-    run_file = folder / "run.sp"
-    run_file.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n")
     print(f"transistors: ngspice in {folder}", flush=True)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(run_file)], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if "error" in line.lower() or "mismatched" in line]
-    vcd = folder / "okeweave.vcd"
-    if done.returncode != 0 or errors or not vcd.is_file():
-        first = errors[0] if errors else f"exit {done.returncode}"
-        raise BenchError(f"ngspice run in {folder} failed: {first}")
+    vcd = deck.run_converter(DECK, folder, header, netlist, ROOT)
     print("transistors: ngspice finished", flush=True)
     return measure.read_conversions(vcd)
 

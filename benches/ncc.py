@@ -51,25 +51,13 @@ def main(argv):
     options = parser.parse_args(argv)
 
     folder = Path(environment("SIGNOFF_DIR"))
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     started = time.process_time()
 
     # parameters of this corner
-    params_path = folder / "model_params.txt"
-    if options.params:
-        print(f"ncc: parameters from {options.params}", flush=True)
-        params = model.read_params(options.params)
-        origin = f"copied from {options.params}"
-    else:
-        print(f"ncc: block benches at {corner}", flush=True)
-        try:
-            params = blocks.from_environment(folder / "blocks", "nominal")
-        except blocks.BlockError as error:
-            raise BenchError(f"block benches: {error}") from None
-        origin = f"block benches at corner {corner}, nominal offset"
-    model.write_params(params_path, params, f"{origin}\nwritten by benches/ncc.py")
-    print("model parameters:")
-    print("\n".join(model.describe(params)))
+    try:
+        params_path = blocks.bench_parameters(folder, options.params, "nominal", "ncc")
+    except blocks.BlockError as error:
+        raise BenchError(f"block benches: {error}") from None
 
     # echo traces and model run
     traces = ncc.make_traces(TRACE_SEED)

@@ -3,7 +3,6 @@
 
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,23 +25,9 @@ def environment(name):
 
 def run(folder, header, netlist, amplitude):
     """One ngspice run of the deck with the given peak ripple; returns its VCD."""
-    folder.mkdir(parents=True, exist_ok=True)
-    body = deck.expand(DECK.read_text(), ROOT)
-    title, _, rest = body.partition("\n")
-    run_file = folder / "run.sp"
-    run_file.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-                    f"\n.param ripple_amp={amplitude}\n")
     print(f"ripple {amplitude * 2e3:.0f} mVpp: ngspice in {folder}", flush=True)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(run_file)], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if "error" in line.lower() or "mismatched" in line]
-    vcd = folder / "okeweave.vcd"
-    if done.returncode != 0 or errors or not vcd.is_file():
-        first = errors[0] if errors else f"exit {done.returncode}"
-        sys.exit(f"error: ngspice run in {folder} failed: {first}")
-    return vcd
+    return deck.run_converter(DECK, folder, header, netlist, ROOT,
+                              f".param ripple_amp={amplitude}\n")
 
 
 def main():

@@ -911,6 +911,26 @@ def from_environment(folder, offset):
     return measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], offset)
 
 
+def bench_parameters(folder, given, offset, bench):
+    """The parameter file of a model bench: a given file, or the block benches at its corner.
+
+    Writes folder/model_params.txt, prints every value and returns the file's path."""
+    corner_name = os.environ.get("SIGNOFF_CORNER", "unknown")
+    if given:
+        print(f"{bench}: parameters from {given}", flush=True)
+        params = model.read_params(given)
+        origin = f"copied from {given}"
+    else:
+        print(f"{bench}: block benches at {corner_name}", flush=True)
+        params = from_environment(folder / "blocks", offset)
+        origin = f"block benches at corner {corner_name}, {offset} offset"
+    path = folder / "model_params.txt"
+    model.write_params(path, params, f"{origin}\nwritten by benches/{bench}.py")
+    print("model parameters:")
+    print("\n".join(model.describe(params)))
+    return path
+
+
 def main(argv):
     """python3 -m okeweave.blocks OUT.params nominal|worst, inside a sign-off command bench."""
     if len(argv) != 2 or argv[1] not in OFFSET_MODES:
