@@ -97,9 +97,11 @@ instantly.
 ## Running the model
 
 `make model` compiles the controller, the model and model/model_tb.sv into
-build/model/model_tb.vvp. The testbench uses the clocks and reset of the
-whole-converter benches, VREFP = 1.2 V, VCM = 0.6 V, VREFN = 0 V, trim code 0,
-and delays every controller output by tctrl. It reads a filesource table (time,
+build/model/model_tb.vvp. model/okeweave_macro.sv joins the controller and the
+model as the macro, with VREFP = 1.2 V, VCM = 0.6 V, VREFN = 0 V and trim code
+0, and delays every controller output by tctrl. model/bench_clocks.sv gives the
+clocks of the whole-converter benches. The logic bench uses both as well.
+The testbench releases reset as the whole-converter benches do. It reads a filesource table (time,
 INP, INN, MODE1, MODE0 a line, as okeweave/stimulus.py writes it), interpolates
 it linearly, and prints `CONV time code signs` for each conversion at the time
 that valid reaches the pins.
