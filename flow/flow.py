@@ -36,8 +36,8 @@ def activity(work, out):
     netlist = orfs.results_dir(work) / "6_final.v"
     if not netlist.is_file():
         raise orfs.FlowError(f"the flow wrote no {netlist}")
-    image = logic.compile_bench("reset_tb", [*logic.cell_models(), netlist, logic.RESET_BENCH],
-                                out / "activity" / "reset_tb.vvp", netlist=True)
+    sources = [*logic.cell_models(), netlist, logic.CLOCKS, logic.RESET_BENCH]
+    image = logic.compile_bench("reset_tb", sources, out / "activity" / "reset_tb.vvp", netlist=True)
     vcd = out / "activity" / "routed.vcd"
     result = logic.run_bench(image, [f"+vcd={vcd}"], out / "activity" / "reset_tb.log",
                              ("samples", "output_bits", "unknown_outputs"))
