@@ -292,6 +292,13 @@ Falling-edge output delays removed by a later minimum
    falling-edge delays are now set last, and the outputs figure of the first
    routed database went from +0.018 to -0.468 ns at slow when read again.
 
+Flow's activity run lost its clocks
+   When the model testbenches and the reset test moved to one shared clock
+   module (model/bench_clocks.sv), the flow script still compiled the reset
+   test without it for its power activity, and the flow bench stopped with
+   "Unknown module type: bench_clocks" in a clean-clone run. The flow script
+   now compiles the shared module with the reset test.
+
 Drawn array
 -----------
 
