@@ -122,7 +122,7 @@ signoff/pending.
 
 The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a sine, because it only feeds the controller's bridge, and the edges of a pulse source made more than a quarter of all time steps breakpoints. convert_n1 at tt on the schematic array gave the same eight codes with either clock, in 4.8 and 6.0 CPU-minutes.
 
-The clean-clone run of `.ci/run` on commit 9e1404a took 29.5 minutes on 8 cores and 182.3 CPU-minutes in all (user and system time of the whole script), and the run of commit 6fab0e6 took 27.6 minutes and 171.8 CPU-minutes. The table gives each bench's time in the run of 9e1404a. For the benches that run one ngspice process a run, the wall time of a run is taken from its run folder and stands for its CPU time, though up to 14 processes shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement, ncc, flow) print their own CPU time, which the table gives where they do.
+The clean-clone run of `.ci/run` on commit 9e1404a took 29.5 minutes on 8 cores and 182.3 CPU-minutes in all (user and system time of the whole script), the run of commit 6fab0e6 took 27.6 minutes and 171.8 CPU-minutes, and the last run, of commit d07860d after the benches shared their wrappers, took 27.1 minutes and 170.1 CPU-minutes with the same figures. The table gives each bench's time in the run of 9e1404a. For the benches that run one ngspice process a run, the wall time of a run is taken from its run folder and stands for its CPU time, though up to 14 processes shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement, ncc, flow) print their own CPU time, which the table gives where they do.
 
 | Bench | What a run simulates | Time a run (clean-clone run) | Runs in CI | Total |
 |---|---|---|---|---|
