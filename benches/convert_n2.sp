@@ -15,6 +15,12 @@ meas tran ivrefn avg i(vvrefn) from=146.925n to=1146.925n
 let power_watts = -(vdda_volts * ivdda + 1.2 * ivrefp + 0.6 * ivcm)
 let power_microwatts = power_watts * 1e6
 echo "window_power_uw = $&power_microwatts"
+* delay from the launching clock edge to the first request at the macro pin
+meas tran request_pin when v(cmp_req_pin)=v(half_vddd) rise=1
+let launching_edge = floor((request_pin - 0.05n) / 6.25n) + 1
+meas tran clock_edge when v(clk_bit)=v(half_vddd) rise=$&launching_edge
+let clock_to_pin = (request_pin - clock_edge) * 1e9
+echo "clock_to_pin_ns = $&clock_to_pin"
 eprvcd valid code7 code6 code5 code4 code3 code2 code1 code0 signs3 signs2 signs1 signs0 > okeweave.vcd
 .endc
 .end

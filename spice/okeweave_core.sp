@@ -2,19 +2,20 @@
 
 .subckt okeweave_core INP INN VREFP VCM VREFN
 + TOP0 TOP1 TOP2 TOP3 SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SIGN0 SIGN1 SIGN2 SIGN3 JOIN TC_RESET
-+ UP0 UP1 UP2 UP3 UP4 UP5 UP6 DN0 DN1 DN2 DN3 DN4 DN5 DN6 TRIM_STEP CMP_REQ DECISION
++ ARM0 ARM1 ARM2 ARM3 ARM4 ARM5 ARM6 ARM7 RELEASE TRIM_STEP CMP_REQ
++ DEC0 DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7
 + T4 T3 T2 T1 T0 VDDA VSS
 
-* gate drivers, decode, join boost and request delay
+* gate drivers, decision latches, decode, join boost and request chain
 xdriver TOP0 TOP1 TOP2 TOP3 SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SIGN0 SIGN1 SIGN2 SIGN3 JOIN TC_RESET
-+ UP0 UP1 UP2 UP3 UP4 UP5 UP6 DN0 DN1 DN2 DN3 DN4 DN5 DN6 TRIM_STEP CMP_REQ
++ ARM0 ARM1 ARM2 ARM3 ARM4 ARM5 ARM6 ARM7 RELEASE TRIM_STEP CMP_REQ oa ob
 + topg0 topg1 topg2 topg3
 + sg0 sg1 sg2 sg3 sgb0 sgb1 sgb2 sgb3 cms0 cms1 cms2 cms3
 + sp0 sp1 sp2 sp3 spb0 spb1 spb2 spb3 sn0 sn1 sn2 sn3 snb0 snb1 snb2 snb3
 + joinp joinn rstg
 + upg0 upg1 upg2 upg3 upg4 upg5 upg6 upgb0 upgb1 upgb2 upgb3 upgb4 upgb5 upgb6
 + dng0 dng1 dng2 dng3 dng4 dng5 dng6 dngb0 dngb1 dngb2 dngb3 dngb4 dngb5 dngb6 cm0 cm1 cm2 cm3 cm4 cm5 cm6
-+ trimg cmpclk tcp tcn VDDA VSS switch_driver
++ trimg cmpclk DEC0 DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 tcp tcn VDDA VSS switch_driver
 
 * array, switches and input buses
 xcdac INP INN tcp tcn
@@ -25,8 +26,8 @@ xcdac INP INN tcp tcn
 + dng0 dng1 dng2 dng3 dng4 dng5 dng6 dngb0 dngb1 dngb2 dngb3 dngb4 dngb5 dngb6 cm0 cm1 cm2 cm3 cm4 cm5 cm6
 + VREFP VCM VREFN VDDA VSS cdac
 
-* comparator: TCN on the plus input, so a decision of 1 means y > 0
-xcomparator tcn tcp cmpclk DECISION trimg T4 T3 T2 T1 T0 VREFP VCM VREFN VDDA VSS comparator
+* comparator: TCN on the plus input, so OA means y above the threshold
+xcomparator tcn tcp cmpclk oa ob trimg T4 T3 T2 T1 T0 VREFP VCM VREFN VDDA VSS comparator
 
 * estimated wire loads on driver outputs
 cwtopg0 topg0 VSS 20f
@@ -101,5 +102,14 @@ cwdngb6 dngb6 VSS 40f
 cwcm6 cm6 VSS 40f
 cwtrimg trimg VSS 10f
 cwcmpclk cmpclk VSS 10f
-cwdecision DECISION VSS 10f
+cwoa oa VSS 40f
+cwob ob VSS 40f
+cwdec0 DEC0 VSS 10f
+cwdec1 DEC1 VSS 10f
+cwdec2 DEC2 VSS 10f
+cwdec3 DEC3 VSS 10f
+cwdec4 DEC4 VSS 10f
+cwdec5 DEC5 VSS 10f
+cwdec6 DEC6 VSS 10f
+cwdec7 DEC7 VSS 10f
 .ends okeweave_core

@@ -20,10 +20,9 @@ rvrefn vrefn_src vrefn 5
 cvrefn vrefn 0 200p
 
 * clocks and reset at the controller's level, 50 ohm
-* clk_bit only feeds the controller's bridge, which switches at the midpoint
-* crossings. A sine crosses there at the pulse's instants and sets no breakpoints,
-* which saves about a fifth of a whole-converter run.
-vclk_bit clk_bit_src 0 sin({vddd/2} {vddd/2} 160e6 0 0 -2.88)
+* A pulse gives the simulator a breakpoint at every edge, so the controller's
+* bridge sees each midpoint crossing when it happens.
+vclk_bit clk_bit_src 0 pulse(0 {vddd} 0 100p 100p 3.025n 6.25n)
 rclk_bit clk_bit_src clk_bit 50
 cclk_bit clk_bit 0 5f
 vclk_sample clk_sample_src 0 pulse(0 {vddd} 46.875n 100p 100p 49.9n 100n)
@@ -32,6 +31,9 @@ cclk_sample clk_sample 0 5f
 vrst_n rst_n_src 0 pwl(0 0 10n 0 10.1n {vddd})
 rrst_n rst_n_src rst_n 50
 crst_n rst_n 0 5f
+
+* half the controller supply, the threshold of the timing measures
+vhalf_vddd half_vddd 0 {vddd/2}
 
 * trim held at code 0
 vtrim4 trim4 0 0
@@ -50,5 +52,6 @@ cmode1 mode1 0 5f
 cmode0 mode0 0 5f
 
 .include $ROOT/spice/cdac.sp
+.include $ROOT/spice/switch_driver.sp
 .include $ROOT/spice/okeweave_core.sp
 .include $ROOT/benches/common/okeweave.sp
