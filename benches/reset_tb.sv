@@ -16,14 +16,13 @@ module reset_tb;
   wire        clk_bit, clk_sample;
   logic       rst_n = 1'b1;
   logic [1:0] mode = 2'd0;
-  logic       decision = 1'b0;
-  logic [7:0] code;
+  logic [7:0] dec = 8'd0;
+  logic [7:0] code, arm;
   logic       valid;
   logic [3:0] signs, top, sample, sign;
-  logic       join_en, tc_reset, trim_step, cmp_req;
-  logic [6:0] up, dn;
+  logic       join_en, tc_reset, trim_step, cmp_req, release_latches;
 
-  okeweave_ctrl dut (.*);
+  okeweave_ctrl dut (.*, .\release (release_latches));
 
   bench_clocks clocks (.*);
 
@@ -35,14 +34,14 @@ module reset_tb;
     rst_n = 1'b1;
   end
 
-  // Decisions from a fixed pattern and a mode change every few slots, both
-  // away from the clk_bit edges
+  // Held decisions from a fixed pattern and a mode change every few slots,
+  // both away from the clk_bit edges
   logic [15:0] pattern = 16'h5A3C;
 
   always @(negedge clk_bit) begin
     #1000;
     pattern = {pattern[14:0], pattern[15] ^ pattern[13]};
-    decision = pattern[0];
+    dec = pattern[7:0];
   end
 
   initial begin
@@ -59,17 +58,17 @@ module reset_tb;
   int samples = 0;
 
   task automatic count_unknown();
-    logic [42:0] outputs;
+    logic [36:0] outputs;
     int found;
-    outputs = {code, valid, signs, top, sample, sign, join_en, tc_reset, up, dn, trim_step, cmp_req};
+    outputs = {code, valid, signs, top, sample, sign, join_en, tc_reset, trim_step, cmp_req, arm, release_latches};
     found = 0;
     for (int b = 0; b < $bits(outputs); b++)
       if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) found++;
     samples++;
     unknown += found;
     if (found > 0 && unknown - found < REPORTED)
-      $display("UNKNOWN %0t %0d output bits: code %b valid %b signs %b top %b sample %b sign %b join %b tc_reset %b up %b dn %b trim %b req %b",
-               $time, found, code, valid, signs, top, sample, sign, join_en, tc_reset, up, dn, trim_step, cmp_req);
+      $display("UNKNOWN %0t %0d output bits: code %b valid %b signs %b top %b sample %b sign %b join %b tc_reset %b trim %b req %b arm %b release %b",
+               $time, found, code, valid, signs, top, sample, sign, join_en, tc_reset, trim_step, cmp_req, arm, release_latches);
   endtask
 
   initial begin
@@ -95,7 +94,7 @@ module reset_tb;
   initial begin
     #(FIRST_EDGE + SLOTS * T_SLOT);
     $display("samples = %0d", samples);
-    $display("output_bits = %0d", samples * 43);
+    $display("output_bits = %0d", samples * 37);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -7,23 +7,14 @@ export VERILOG_FILES = $(OKEWEAVE_ROOT)/rtl/okeweave_ctrl.sv
 export SDC_FILE = $(OKEWEAVE_ROOT)/flow/okeweave_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Kit cells for the decision capture and the step outputs
-export VERILOG_DEFINES = -D OKEWEAVE_CELLS
-export POST_SYNTH_TCL = $(OKEWEAVE_ROOT)/flow/dont_touch.tcl
-# Repair may not swap or clone onto the nets that dont_touch.tcl keeps
-export SKIP_PIN_SWAP = 1
-export SKIP_GATE_CLONING = 1
-
 # Floorplan
-# At 40 % the detailed router spent ten CPU-minutes on eight met3 spacing
-# violations near the bit-loop pins; at 30 % it finishes in four iterations.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 export IO_CONSTRAINTS = $(OKEWEAVE_ROOT)/flow/pins.tcl
 
 # No port buffers
-# The decision has 0.25 ns for its capture and every output 1.5 ns, so the
-# ports drive and are driven by the cells of the logic itself.
+# Every output has 0.4 ns at the fast corner, so the ports are driven by the
+# cells of the logic itself.
 export DONT_BUFFER_PORTS = 1
 
 # Timing corners

@@ -1,9 +1,6 @@
 # Pin placement of the controller
 
-# Bit-loop pins on one edge
-# The decision reaches the eight SAR bit multiplexers, and its 0.25 ns capture
-# window leaves no room for a long wire, so it sits beside the step outputs
-# that those bits drive.
-set loop_pins {decision cmp_req trim_step}
-for {set g 0} {$g < 7} {incr g} { lappend loop_pins "up\[$g\]" "dn\[$g\]" }
+# Place the bit-loop pins on one edge, beside the macro's decision latches
+set loop_pins {cmp_req release}
+for {set i 0} {$i < 8} {incr i} { lappend loop_pins "arm\[$i\]" "dec\[$i\]" }
 set_io_pin_constraint -region bottom:* -pin_names $loop_pins

@@ -13,11 +13,11 @@ module okeweave_model (
   input  logic [3:0] SIGN,
   input  logic       JOIN,
   input  logic       TC_RESET,
-  input  logic [6:0] UP,
-  input  logic [6:0] DN,
   input  logic       TRIM_STEP,
   input  logic       CMP_REQ,
-  output logic       DECISION,
+  input  logic [7:0] ARM,
+  input  logic       RELEASE,
+  output logic [7:0] DEC,
   input  logic       T4,
   input  logic       T3,
   input  logic       T2,
@@ -27,16 +27,13 @@ module okeweave_model (
   input  real        VSS
 );
 
-  // The request reaches the comparator after the macro's settle delay, and the
-  // decision is back well before the next bit edge.
-  localparam int REQUEST_DELAY = 2000;
-  localparam int DECISION_DELAY = 1000;
-
   // Cross-slot pairs are subsets whose sampling instants differ by more than this
   localparam real SLOT_GAP = 1e-9;
 
   localparam int NODES = 21;
-  localparam int COUNT = 55;
+  localparam int LEVELS = 9;
+  localparam int COUNT = 82;
+  localparam int TRACK_FIRST = 45;
 
   // parameter names: 21 bottom-plate nodes a side, then the rest
   string NAMES [0:COUNT-1] = '{
@@ -49,9 +46,15 @@ module okeweave_model (
     "c_bnc16", "c_bnc8", "c_bnc4", "c_bnc2", "c_bnc1",
     "c_bnd16", "c_bnd8", "c_bnd4", "c_bnd2", "c_bnd1", "c_bndx",
     "c_tcp", "c_tcn", "c_cross",
-    "track_tau0", "track_tau1", "track_tau2",
+    "track_level0", "track_level1", "track_level2", "track_level3", "track_level4",
+    "track_level5", "track_level6", "track_level7", "track_level8",
+    "track_tau_p0", "track_tau_p1", "track_tau_p2", "track_tau_p3", "track_tau_p4",
+    "track_tau_p5", "track_tau_p6", "track_tau_p7", "track_tau_p8",
+    "track_tau_n0", "track_tau_n1", "track_tau_n2", "track_tau_n3", "track_tau_n4",
+    "track_tau_n5", "track_tau_n6", "track_tau_n7", "track_tau_n8",
     "pedestal0", "pedestal1", "pedestal2",
-    "offset", "memory", "noise_rms", "settle_residue"};
+    "offset", "memory", "noise_rms", "settle_residue",
+    "request_delay", "decision_time", "decision_slope"};
 
   real value [0:COUNT-1];
   int  seen [0:COUNT-1];
@@ -60,20 +63,23 @@ module okeweave_model (
   int  subset_of [0:NODES-1], group_of [0:NODES-1];
   real group_p [0:6], group_n [0:6], dummy_p, dummy_n, array_p, array_n;
   real c_tcp, c_tcn, c_cross;
-  real track_tau0, track_tau1, track_tau2;
+  real track_level [0:LEVELS-1], track_tau_p [0:LEVELS-1], track_tau_n [0:LEVELS-1];
   real pedestal0, pedestal1, pedestal2;
   real offset, memory, noise_rms, settle_residue;
+  real request_delay, decision_time, decision_slope;
   int  seed;
 
+  // Icarus reads "\r" in a string literal as a plain r, so the carriage
+  // return is compared by its code.
   function automatic string trimmed(input string text);
     int first, last;
     first = 0;
     last = text.len() - 1;
     while (first <= last && (text[first] == " " || text[first] == "\t" ||
-                             text[first] == "\n" || text[first] == "\r"))
+                             text[first] == "\n" || text[first] == 8'd13))
       first++;
     while (last >= first && (text[last] == " " || text[last] == "\t" ||
-                             text[last] == "\n" || text[last] == "\r"))
+                             text[last] == "\n" || text[last] == 8'd13))
       last--;
     if (first > last) return "";
     return text.substr(first, last);
@@ -176,23 +182,37 @@ module okeweave_model (
     c_tcp = value[42];
     c_tcn = value[43];
     c_cross = value[44];
-    track_tau0 = value[45];
-    track_tau1 = value[46];
-    track_tau2 = value[47];
-    pedestal0 = value[48];
-    pedestal1 = value[49];
-    pedestal2 = value[50];
-    offset = value[51];
-    memory = value[52];
-    noise_rms = value[53];
-    settle_residue = value[54];
+    for (int j = 0; j < LEVELS; j++) begin
+      track_level[j] = value[TRACK_FIRST + j];
+      track_tau_p[j] = value[TRACK_FIRST + LEVELS + j];
+      track_tau_n[j] = value[TRACK_FIRST + 2 * LEVELS + j];
+    end
+    pedestal0 = value[72];
+    pedestal1 = value[73];
+    pedestal2 = value[74];
+    offset = value[75];
+    memory = value[76];
+    noise_rms = value[77];
+    settle_residue = value[78];
+    request_delay = value[79];
+    decision_time = value[80];
+    decision_slope = value[81];
 
-    for (int p = 0; p <= 45; p++)
+    for (int p = 0; p < TRACK_FIRST + 3 * LEVELS; p++)
       if (value[p] < 0.0) $fatal(1, "model: %s = %g must not be negative", NAMES[p], value[p]);
+    for (int j = 1; j < LEVELS; j++)
+      if (track_level[j] <= track_level[j - 1])
+        $fatal(1, "model: track_level%0d = %g does not rise above track_level%0d", j, track_level[j], j - 1);
     if (noise_rms < 0.0) $fatal(1, "model: noise_rms = %g must not be negative", noise_rms);
     // a negative residue is an overshoot
     if (settle_residue <= -1.0 || settle_residue >= 1.0)
       $fatal(1, "model: settle_residue = %g is outside -1 to 1", settle_residue);
+    if (request_delay <= 0.0 || request_delay > 5e-9)
+      $fatal(1, "model: request_delay = %g is outside 0 to 5 ns", request_delay);
+    if (decision_time <= 0.0 || decision_time > 5e-9)
+      $fatal(1, "model: decision_time = %g is outside 0 to 5 ns", decision_time);
+    if (decision_slope < 0.0 || decision_slope > 2e-9)
+      $fatal(1, "model: decision_slope = %g is outside 0 to 2 ns", decision_slope);
   endtask
 
   initial begin
@@ -212,8 +232,19 @@ module okeweave_model (
   logic [3:0] top_held = 4'hF, sample_held = 4'h0, sign_held = 4'h0;
   real last_time = 0.0;
 
-  function real tau(input real v);
-    return track_tau0 + (v - 0.6) * (track_tau1 + (v - 0.6) * track_tau2);
+  // tracking constant of one side, linear between the bench's levels and
+  // held beyond the end levels
+  function real tau(input real v, input bit negative);
+    real share;
+    if (v <= track_level[0]) return negative ? track_tau_n[0] : track_tau_p[0];
+    if (v >= track_level[LEVELS - 1]) return negative ? track_tau_n[LEVELS - 1] : track_tau_p[LEVELS - 1];
+    for (int j = 1; j < LEVELS; j++)
+      if (v <= track_level[j]) begin
+        share = (v - track_level[j - 1]) / (track_level[j] - track_level[j - 1]);
+        if (negative) return track_tau_n[j - 1] + (track_tau_n[j] - track_tau_n[j - 1]) * share;
+        return track_tau_p[j - 1] + (track_tau_p[j] - track_tau_p[j - 1]) * share;
+      end
+    return negative ? track_tau_n[LEVELS - 1] : track_tau_p[LEVELS - 1];
   endfunction
 
   function real pedestal(input real v);
@@ -221,9 +252,9 @@ module okeweave_model (
   endfunction
 
   // share of a bottom plate's distance to v left after a step of this length
-  function real decay(input real v, input real step);
+  function real decay(input real v, input real step, input bit negative);
     real constant;
-    constant = tau(v);
+    constant = tau(v, negative);
     if (constant < 0.0) $fatal(1, "model: tracking constant %g s at %g V is negative", constant, v);
     if (constant == 0.0) return 0.0;
     return $exp(-step / constant);
@@ -236,14 +267,14 @@ module okeweave_model (
     last_time = now;
     if (sample_held == 4'b0000) return;
 
-    left_p = decay(inp_held, step);
-    left_n = decay(inn_held, step);
     for (int k = 0; k < 4; k++)
       if (sample_held[k] === 1'b1) begin
         target = sign_held[k] ? inp_held : inn_held;
-        bottom_p[k] = target + (bottom_p[k] - target) * (sign_held[k] ? left_p : left_n);
+        left_p = decay(target, step, 1'b0);
+        bottom_p[k] = target + (bottom_p[k] - target) * left_p;
         target = sign_held[k] ? inn_held : inp_held;
-        bottom_n[k] = target + (bottom_n[k] - target) * (sign_held[k] ? left_n : left_p);
+        left_n = decay(target, step, 1'b1);
+        bottom_n[k] = target + (bottom_n[k] - target) * left_n;
       end
   endtask
 
@@ -377,37 +408,93 @@ module okeweave_model (
            - (joined_p + driven_p) / (array_p + c_tcp + cross_total);
   endfunction
 
+  // Decision latches: latch i steps group i - 1 and latch 0 drives no group
+  logic [7:0] latch_up = 8'd0, latch_dn = 8'd0;
+  wire  [6:0] group_up = latch_up[7:1], group_dn = latch_dn[7:1];
+
+  assign DEC = latch_up;
+
   // Settling: the last DAC step is short of its final value by settle_residue
   logic [6:0] up_held = 7'd0, dn_held = 7'd0;
 
-  always @(UP, DN) begin
+  always @(group_up, group_dn) begin
     if (JOIN === 1'b1) begin
       advance($realtime * 1e-12);
-      step_since_compare += difference(UP, DN) - difference(up_held, dn_held);
+      step_since_compare += difference(group_up, group_dn) - difference(up_held, dn_held);
     end
-    up_held = UP;
-    dn_held = DN;
+    up_held = group_up;
+    dn_held = group_dn;
   end
 
-  // comparator: offset, memory of the last decision, seeded noise
-  logic last_decision = 1'b0;
-  initial DECISION = 1'b0;
+  // time from the comparator clock to a rail for an input of this size
+  // (undecided below a femtovolt)
+  function real regeneration(input real input_difference);
+    real size;
+    size = input_difference < 0.0 ? -input_difference : input_difference;
+    if (size < 1e-15) return 1.0;
+    if (size > 0.1) size = 0.1;
+    return decision_time + decision_slope * $ln(1e-3 / size);
+  endfunction
 
-  always @(posedge CMP_REQ) begin
-    real seen, trip, noise;
+  // comparator clock behind the request chain, and its rails
+  logic clock = 1'b0, rail_up = 1'b0, rail_dn = 1'b0;
+  logic last_decision = 1'b0;
+  int   firing = 0;
+
+  always @(CMP_REQ) begin
+    logic level;
+    level = CMP_REQ;
+    #(request_delay * 1e12);
+    if (CMP_REQ === level) clock = level;
+  end
+
+  // compare: offset, memory of the last decision, seeded noise
+  always @(posedge clock) begin
+    real seen, trip, noise, wait_time;
     logic result;
-    #(REQUEST_DELAY);
+    int this_firing;
     advance($realtime * 1e-12);
     if (JOIN === 1'b1 && TC_RESET !== 1'b1)
-      seen = difference(UP, DN) - settle_residue * step_since_compare;
+      seen = difference(group_up, group_dn) - settle_residue * step_since_compare;
     else
       seen = 0.0;
     step_since_compare = 0.0;
     trip = offset + (last_decision ? memory : -memory);
     noise = noise_rms * $dist_normal(seed, 0, 1000000) * 1e-6;
     result = seen + noise > trip;
-    last_decision = result;
-    DECISION <= #(DECISION_DELAY) result;
+    wait_time = regeneration(seen + noise - trip);
+    firing++;
+    this_firing = firing;
+    #(wait_time * 1e12);
+    if (clock === 1'b1 && firing == this_firing) begin
+      last_decision = result;
+      rail_up = result;
+      rail_dn = !result;
+    end
+  end
+
+  always @(negedge clock) begin
+    rail_up = 1'b0;
+    rail_dn = 1'b0;
+  end
+
+  // Each latch takes the first rail while its pointer and the clock are high,
+  // defaults to dn when the next pointer rises, and clears on release.
+  always @(ARM, clock, rail_up, rail_dn, RELEASE) begin
+    if (RELEASE === 1'b1) begin
+      latch_up = 8'd0;
+      latch_dn = 8'd0;
+    end else if (clock === 1'b1)
+      for (int i = 0; i < 8; i++)
+        if (ARM[i] === 1'b1 && !latch_up[i] && !latch_dn[i]) begin
+          if (rail_up) latch_up[i] = 1'b1;
+          else if (rail_dn) latch_dn[i] = 1'b1;
+        end
+  end
+
+  for (genvar i = 1; i < 8; i++) begin : undecided
+    always @(posedge ARM[i - 1])
+      if (RELEASE !== 1'b1 && !latch_up[i] && !latch_dn[i]) latch_dn[i] = 1'b1;
   end
 
 endmodule

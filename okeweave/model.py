@@ -17,11 +17,14 @@ NODES = tuple(f"b{side}{subset}{size}"
               for subset, sizes in (("a", "16 8 4 2 1"), ("b", "16 8 4 2 1"),
                                     ("c", "16 8 4 2 1"), ("d", "16 8 4 2 1 x"))
               for size in sizes.split())
+TRACK_LEVELS = 9
+TRACK_TABLE = tuple(f"track_{kind}{index}" for kind in ("level", "tau_p", "tau_n")
+                    for index in range(TRACK_LEVELS))
 PARAMETERS = tuple(f"c_{node}" for node in NODES) + (
-    "c_tcp", "c_tcn", "c_cross",
-    "track_tau0", "track_tau1", "track_tau2",
+    "c_tcp", "c_tcn", "c_cross") + TRACK_TABLE + (
     "pedestal0", "pedestal1", "pedestal2",
-    "offset", "memory", "noise_rms", "settle_residue")
+    "offset", "memory", "noise_rms", "settle_residue",
+    "request_delay", "decision_time", "decision_slope")
 
 # Units on each bottom-plate node of a side (the 1 nodes of A, B and C hold both single units)
 UNITS = {"a16": 16, "a8": 8, "a4": 4, "a2": 2, "a1": 2,
@@ -48,9 +51,10 @@ class Conversion:
     time: float
 
 
-SYMBOLS = {"track_tau0": "s", "track_tau1": "s/V", "track_tau2": "s/V^2",
+SYMBOLS = {**{name: "V" if "level" in name else "s" for name in TRACK_TABLE},
            "pedestal0": "V", "pedestal1": "", "pedestal2": "1/V",
-           "offset": "V", "memory": "V", "noise_rms": "V", "settle_residue": ""}
+           "offset": "V", "memory": "V", "noise_rms": "V", "settle_residue": "",
+           "request_delay": "s", "decision_time": "s", "decision_slope": "s"}
 
 
 def describe(params):
@@ -59,10 +63,17 @@ def describe(params):
             for name in PARAMETERS]
 
 
+# ideal comparator timing: the request chain and a fast decision
+IDEAL_REQUEST_DELAY = 1.0e-9
+IDEAL_DECISION_TIME = 0.3e-9
+
+
 def ideal_params(unit=9.3e-15):
     """Equal units, no parasitic, no offset, noise, memory or residue, instant tracking."""
     params = {f"c_{node}": UNITS[node[2:]] * unit for node in NODES}
     params.update({name: 0.0 for name in PARAMETERS if not name.startswith("c_b")})
+    params.update({f"track_level{index}": 0.15 * index for index in range(TRACK_LEVELS)})
+    params.update({"request_delay": IDEAL_REQUEST_DELAY, "decision_time": IDEAL_DECISION_TIME})
     return params
 
 

@@ -13,14 +13,16 @@ module ctrl_tb;
 
   logic       clk_bit = 1'b0, clk_sample = 1'b0, rst_n = 1'b0;
   logic [1:0] mode;
-  logic       decision = 1'b0;
-  logic [7:0] code;
+  logic [7:0] code, arm;
   logic       valid;
   logic [3:0] signs, top, sample, sign;
-  logic       join_en, tc_reset, trim_step, cmp_req;
-  logic [6:0] up, dn;
+  logic       join_en, tc_reset, trim_step, cmp_req, release_latches;
 
-  okeweave_ctrl dut (.*);
+  // decision latches: up and dn per latch, dec is the up state
+  logic [7:0] up = 8'd0, dn = 8'd0;
+  wire  [7:0] dec = up;
+
+  okeweave_ctrl dut (.*, .\release (release_latches));
 
   real    x_table [-1:MAX_SLOTS];
   int     mode_table [-1:MAX_SLOTS];
@@ -118,44 +120,65 @@ module ctrl_tb;
     y = (held[0] + held[1] + held[2] + held[3]) / 4.0;
   end
 
-  // comparator: y against the DAC value that up and dn imply
+  // comparator: y against the DAC value that the set latches imply, latch i
+  // stepping group i - 1
   function automatic real dac_value();
     real value = 0.0;
     for (int g = 0; g < 7; g++)
-      value += (real'(up[g]) - real'(dn[g])) * (2.0 ** g) * LSB;
+      value += (real'(up[g + 1]) - real'(dn[g + 1])) * (2.0 ** g) * LSB;
     return value;
   endfunction
 
   always @(posedge cmp_req) begin
     real threshold;
-    if (!join_en || tc_reset || !trim_step) begin
-      $display("ERROR %0t request with join %b tc_reset %b trim_step %b",
-               $time, join_en, tc_reset, trim_step);
+    logic [7:0] armed_latch;
+    if (!join_en || tc_reset || !trim_step || release_latches) begin
+      $display("ERROR %0t request with join %b tc_reset %b trim_step %b release %b",
+               $time, join_en, tc_reset, trim_step, release_latches);
       errors++;
     end
-    // Read the DAC a picosecond later, once every output of this edge has
+    // Read the pointer a picosecond later, once every output of this edge has
     // settled in the zero-delay simulation
     #1 threshold = dac_value();
-    #(DECISION_DELAY - 1) decision = y > threshold;
+    armed_latch = arm;
+    if (!$onehot(armed_latch)) begin
+      $display("ERROR %0t request with arm %b", $time, armed_latch);
+      errors++;
+    end
+    #(DECISION_DELAY - 1);
+    for (int i = 0; i < 8; i++)
+      if (armed_latch[i] && !up[i] && !dn[i]) begin
+        up[i] = y > threshold;
+        dn[i] = !(y > threshold);
+      end
+  end
+
+  always @(posedge release_latches) begin
+    up = 8'd0;
+    dn = 8'd0;
   end
 
   // rule checks on every edge after reset
   always @(clk_bit) begin
     if ($time > 1000) begin
       if ((^{code, valid, signs, top, sample, sign, join_en, tc_reset,
-            up, dn, trim_step, cmp_req}) === 1'bx) begin
-        $display("XCHECK %0t unknown output code %b valid %b signs %b top %b sample %b sign %b join %b tc_reset %b up %b dn %b trim %b req %b", $time, code, valid, signs, top, sample, sign, join_en, tc_reset, up, dn, trim_step, cmp_req);
+            trim_step, cmp_req, arm, release_latches}) === 1'bx) begin
+        $display("XCHECK %0t unknown output code %b valid %b signs %b top %b sample %b sign %b join %b tc_reset %b trim %b req %b arm %b release %b", $time, code, valid, signs, top, sample, sign, join_en, tc_reset, trim_step, cmp_req, arm, release_latches);
         errors++;
       end
-      if ((up & dn) != 0) begin
-        $display("ERROR %0t up and dn together", $time);
+      if (arm != 0 && !$onehot(arm)) begin
+        $display("ERROR %0t arm %b is not one-hot", $time, arm);
+        errors++;
+      end
+      if (arm != 0 && (release_latches || sample != 0)) begin
+        $display("ERROR %0t arm %b with release %b and subsets %b tracking", $time, arm, release_latches, sample);
         errors++;
       end
       if ((up | dn) != 0 && sample != 0) begin
         $display("ERROR %0t reference step while subsets %b track", $time, sample);
         errors++;
       end
-      if (!rst_n && (sample != 0 || top != 4'hF || valid)) begin
+      if (!rst_n && (sample != 0 || top != 4'hF || valid || arm != 0 || !release_latches || cmp_req)) begin
         $display("ERROR %0t active in reset", $time);
         errors++;
       end

@@ -4,30 +4,29 @@
 
 // The outputs are split in two ports because ngspice's Icarus shim packs each
 // port into 32-bit words and hangs on a wider one. Listed in order, the two
-// ports read as one 43-bit vector {core, result}, MSB first.
+// ports read as one 37-bit vector {core, result}, MSB first.
 module okeweave_cosim (
-  input  logic [5:0]  in,
-  output logic [29:0] core,
+  input  logic [12:0] in,
+  output logic [23:0] core,
   output logic [12:0] result
 );
 
-  logic [7:0] code;
+  logic [7:0] code, arm;
   logic       valid;
   logic [3:0] signs, top, sample, sign;
-  logic       join_en, tc_reset, trim_step, cmp_req;
-  logic [6:0] up, dn;
+  logic       join_en, tc_reset, trim_step, cmp_req, release_latches;
 
   okeweave_ctrl ctrl (
-    .clk_bit    (in[4]),
-    .clk_sample (in[3]),
-    .rst_n      (in[5]),
-    .mode       (in[2:1]),
-    .decision   (in[0]),
+    .clk_bit    (in[11]),
+    .clk_sample (in[10]),
+    .rst_n      (in[12]),
+    .mode       (in[9:8]),
+    .dec        (in[7:0]),
     .code, .valid, .signs, .top, .sample, .sign, .join_en, .tc_reset,
-    .up, .dn, .trim_step, .cmp_req
+    .trim_step, .cmp_req, .arm, .\release (release_latches)
   );
 
-  assign core   = {top, sample, sign, join_en, tc_reset, up, dn, trim_step, cmp_req};
+  assign core   = {top, sample, sign, join_en, tc_reset, trim_step, cmp_req, arm, release_latches};
   assign result = {code, valid, signs};
 
 endmodule

@@ -1,4 +1,4 @@
-"""The decision reaches exactly one register, the SAR bits."""
+"""The held decisions reach exactly one register, the code."""
 
 import json
 import shutil
@@ -13,12 +13,12 @@ SEQUENTIAL = ("$dff", "$adff", "$aldff", "$dffe", "$adffe", "$aldffe", "$sdff", 
               "$dffsr", "$dffsre", "$dlatch", "$adlatch")
 
 
-def elaborate(tmp_path):
+def elaborate(tmp_path, rtl=RTL):
     if shutil.which("yosys") is None:
         pytest.fail("yosys is not on PATH")
     netlist = tmp_path / "ctrl.json"
     subprocess.run(["yosys", "-q", "-p",
-                    f"read_slang {RTL}; hierarchy -top okeweave_ctrl; proc; flatten; "
+                    f"read_slang {rtl}; hierarchy -top okeweave_ctrl; proc; flatten; "
                     f"opt_clean; write_json {netlist}"],
                    check=True, cwd=tmp_path)
     return json.loads(netlist.read_text())["modules"]["okeweave_ctrl"]
@@ -31,10 +31,10 @@ def register_of(module, bit):
     return None
 
 
-def decision_cone(module):
-    """Registers whose data the decision reaches, and ports it reaches without one."""
-    start = module["ports"]["decision"]["bits"][0]
-    frontier, seen = [start], {start}
+def dec_cone(module):
+    """Registers whose data dec reaches, and ports it reaches without one."""
+    frontier = list(module["ports"]["dec"]["bits"])
+    seen = set(frontier)
     registers, ports = set(), set()
     outputs = {bit: name for name, port in module["ports"].items()
                if port["direction"] == "output" for bit in port["bits"]}
@@ -60,11 +60,22 @@ def decision_cone(module):
     return registers, ports
 
 
-def test_decision_reaches_only_the_sar_register(tmp_path):
+def test_dec_reaches_only_the_code_register(tmp_path):
     print("elaborating the controller")
     module = elaborate(tmp_path)
-    registers, ports = decision_cone(module)
-    print(f"registers fed by the decision: {sorted(registers)}")
+    registers, ports = dec_cone(module)
+    print(f"registers fed by dec: {sorted(registers)}")
     print(f"ports reached without a register: {sorted(ports)}")
-    assert registers == {"sar"}
+    assert registers == {"code"}
     assert ports == set()
+
+
+def test_a_second_reader_is_seen(tmp_path):
+    print("elaborating a controller that also steers the request by dec[0]")
+    source = RTL.read_text()
+    changed = source.replace("        req_p <= ~req_n;", "        req_p <= ~req_n ^ dec[0];")
+    assert changed != source
+    (tmp_path / "ctrl.sv").write_text(changed)
+    registers, _ = dec_cone(elaborate(tmp_path, tmp_path / "ctrl.sv"))
+    print(f"registers fed by dec: {sorted(registers)}")
+    assert registers == {"code", "req_p"}
