@@ -26,6 +26,11 @@ export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
+# Repair aims 0.3 ns inside the slow bound. The flow times its outputs
+# against the slow corner's 1.5 ns only, and the fast corner's 0.4 ns needs
+# the same paths at about a third of that.
+export SETUP_SLACK_MARGIN = 0.3
+
 # Repair after the tree with the SDC read again, from post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(OKEWEAVE_ROOT)/flow/post_cts.tcl

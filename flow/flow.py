@@ -36,7 +36,8 @@ def activity(work, out):
     netlist = orfs.results_dir(work) / "6_final.v"
     if not netlist.is_file():
         raise orfs.FlowError(f"the flow wrote no {netlist}")
-    sources = [*logic.cell_models(), netlist, logic.CLOCKS, logic.RESET_BENCH]
+    sources = [*logic.cell_models(), logic.escaped_netlist(netlist, out / "activity"), logic.CLOCKS,
+               logic.RESET_BENCH]
     image = logic.compile_bench("reset_tb", sources, out / "activity" / "reset_tb.vvp", netlist=True)
     vcd = out / "activity" / "routed.vcd"
     result = logic.run_bench(image, [f"+vcd={vcd}"], out / "activity" / "reset_tb.log",

@@ -429,11 +429,12 @@ module okeweave_model (
   // time from the comparator clock to a rail for an input of this size
   // (undecided below a femtovolt)
   function real regeneration(input real input_difference);
-    real size;
+    real size, wait_time;
     size = input_difference < 0.0 ? -input_difference : input_difference;
     if (size < 1e-15) return 1.0;
     if (size > 0.1) size = 0.1;
-    return decision_time + decision_slope * $ln(1e-3 / size);
+    wait_time = decision_time + decision_slope * $ln(1e-3 / size);
+    return wait_time < 0.0 ? 0.0 : wait_time;
   endfunction
 
   // comparator clock behind the request chain, and its rails

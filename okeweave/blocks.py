@@ -28,11 +28,7 @@ BOTTOM_NODES = tuple(
     for side in "pn")
 BOTTOM_NODES = BOTTOM_NODES[0] + BOTTOM_NODES[1]
 
-PARAMETERS = tuple(f"c_{node}" for node in BOTTOM_NODES) + (
-    "c_tcp", "c_tcn", "c_cross",
-    "track_tau0", "track_tau1", "track_tau2",
-    "pedestal0", "pedestal1", "pedestal2",
-    "offset", "memory", "noise_rms", "settle_residue")
+PARAMETERS = model.PARAMETERS
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_TCTRL")
 OFFSET_MODES = ("nominal", "worst")
@@ -51,11 +47,20 @@ T_CM_OFF = 44e-9
 T_REFERENCE = 45e-9
 T_END = 52e-9
 
-# settling bench: group 6 steps at T_UP6, the request leaves 0.1 ns earlier
+# settling bench: cycle 0 at T_TOP_PIN, latch 7 decides on the request of cycle
+# 1 and steps group 6, and the request of cycle 2 at T_NEXT fires the next comparison
+T_BIT = 6.25e-9
 T_TOP_PIN = 3e-9
-T_UP6 = 20e-9
-REQUEST_SKEW = 0.1e-9
-T_SETTLED = 30e-9
+T_UP6 = T_TOP_PIN + T_BIT
+T_NEXT = T_TOP_PIN + 2 * T_BIT
+T_SETTLED = T_NEXT + 12e-9
+SETTLE_INPUT = 0.3
+
+# comparator timing bench: one comparison a cycle at each residue (V)
+RESIDUES = (10e-3, -10e-3, 3e-3, -3e-3, 1e-3, -1e-3, 0.3e-3, -0.3e-3)
+T_FIRST_REQUEST = 5e-9
+ARRAY_UNITS = 128
+RAIL_LOAD = 20e-15
 
 # comparator memory: the forcing frames' levels and the bisection's resolution
 # The forcing frame leaves a share of its distance from the next level on the floating
@@ -429,14 +434,25 @@ def quadratic(coefficients, level):
     return c0 + c1 * (level - CENTRE) + c2 * (level - CENTRE) ** 2
 
 
-def track_parameters(rows):
-    levels = [row[1] for row in rows]
-    tau = fit_quadratic(levels, [row[2] for row in rows])
-    pedestal = fit_quadratic(levels, [row[3] for row in rows])
-    if min(quadratic(tau, level) for level in np.linspace(0, VREF, 25)) <= 0:
-        raise BlockError("the fitted tracking constant is not positive across 0 to 1.2 V")
-    return {"track_tau0": tau[0], "track_tau1": tau[1], "track_tau2": tau[2],
-            "pedestal0": pedestal[0], "pedestal1": pedestal[1], "pedestal2": pedestal[2]}
+def track_parameters(rows, levels=TRACK_LEVELS):
+    """The tracking table through the bench's own points and the fitted pedestal."""
+    if len(levels) != model.TRACK_LEVELS:
+        raise BlockError(f"the model's table holds {model.TRACK_LEVELS} levels, the bench ran {len(levels)}")
+    params = {}
+    for index, level in enumerate(levels):
+        params[f"track_level{index}"] = level
+        for side in "pn":
+            found = [row[2] for row in rows if row[0] == side and abs(row[1] - level) < 1e-6]
+            if len(found) != 1:
+                raise BlockError(f"tracking bench: {len(found)} points for side {side.upper()} "
+                                 f"at {level} V, expected 1")
+            if not found[0] > 0:
+                raise BlockError(f"tracking bench: side {side.upper()} at {level} V has a tracking "
+                                 f"constant of {found[0]:.4g} s")
+            params[f"track_tau_{side}{index}"] = found[0]
+    pedestal = fit_quadratic([row[1] for row in rows], [row[3] for row in rows])
+    params.update({"pedestal0": pedestal[0], "pedestal1": pedestal[1], "pedestal2": pedestal[2]})
+    return params
 
 
 def write_track_table(path, rows, title):
@@ -639,46 +655,69 @@ def noise_figure(frequency, density, totals, pair, window):
 # settling
 
 
+def core_ports(path=CORE):
+    """Port names of okeweave_core, in order."""
+    return [name.upper() for name in subckt_text(path, "okeweave_core")[0].split()[2:]]
+
+
+def core_net(port):
+    """Bench net of each core port in the settling bench."""
+    fixed = {"INP": "inp", "INN": "inn", "VREFP": "vrefp", "VCM": "vcm", "VREFN": "vrefn",
+             "JOIN": "join", "TC_RESET": "tc_reset", "TRIM_STEP": "0", "CMP_REQ": "cmp_req",
+             "RELEASE": "release", "VDDA": "vdda", "VSS": "0"}
+    if port in fixed:
+        return fixed[port]
+    match = re.fullmatch(r"(TOP|SAMPLE|SIGN|ARM|DEC|T)(\d)", port)
+    if not match:
+        raise BlockError(f"okeweave_core has a port {port} that the settling bench does not drive")
+    group, index = match.groups()
+    if group == "SIGN":
+        return "high"
+    if group == "T":
+        return "0"
+    return f"{group.lower()}{index}"
+
+
 def settle_deck(header, netlist, request):
     vddd = "{vddd}"
-    lines = deck_head("Okeweave largest DAC step at the request", header, netlist, CDAC, CORE)
+    half = T_BIT / 2
+    lines = deck_head("Okeweave largest DAC step at the next request", header, netlist, CDAC, CORE)
     lines += ["", "* analog rail behind 1 ohm and 1 nF, references behind 5 ohm and 200 pF",
               "vvdda vdda_src 0 {vdd}", "rvdda vdda_src vdda 1", "cvdda vdda 0 1n",
               "vvrefp vrefp_src 0 1.2", "rvrefp vrefp_src vrefp 5", "cvrefp vrefp 0 200p",
               "vvcm vcm_src 0 0.6", "rvcm vcm_src vcm 5", "cvcm vcm 0 200p",
               "vvrefn vrefn_src 0 0", "rvrefn vrefn_src vrefn 5", "cvrefn vrefn 0 200p",
-              "", "* zero input from 50 ohm", "vinp inp_src 0 0.6", "rinp inp_src inp 50",
-              "vinn inn_src 0 0.6", "rinn inn_src inn 50", "",
-              "* controller levels with 100 ps edges from 100 ohm: sample, join, then group 6",
-              "* with the request 0.1 ns ahead of it",
+              "", f"* input of {SETTLE_INPUT} V from 50 ohm, so that latch 7 decides at once",
+              f"vinp inp_src 0 {number(CENTRE + SETTLE_INPUT / 2)}", "rinp inp_src inp 50",
+              f"vinn inn_src 0 {number(CENTRE - SETTLE_INPUT / 2)}", "rinn inn_src inn 50", "",
+              "* controller levels with 100 ps edges from 100 ohm: sampling instant, join and",
+              "* release at cycle 0 falling, arm7 and the first request at cycle 1, arm6 and the",
+              "* next request at cycle 2",
               f"vtop top_src 0 {step(vddd, 0, T_TOP_PIN)}",
-              f"vsample sample_src 0 {step(vddd, 0, 6.125e-9)}",
-              f"vjoin join_src 0 {step(0, vddd, 6.125e-9)}",
-              f"vreset reset_src 0 {step(vddd, 0, 3e-9)}",
-              f"vup6 up6_src 0 {step(0, vddd, T_UP6)}",
-              f"vrequest request_src 0 {step(0, vddd if request else 0, T_UP6 - REQUEST_SKEW)}",
-              "vhigh high 0 {vddd}", "vlow low 0 0"]
-    names = {"TOP": "top_src", "SAMPLE": "sample_src", "SIGN": "high"}
-    ports = []
-    for group, source in names.items():
-        for index in range(4):
-            lines.append(f"r{group.lower()}{index} {source} {group.lower()}{index} 100")
-            ports.append(f"{group.lower()}{index}")
-    fixed = [("join", "join_src"), ("tc_reset", "reset_src")]
-    for name, source in fixed:
-        lines.append(f"r{name} {source} {name} 100")
-        ports.append(name)
-    for bit in range(7):
-        source = "up6_src" if bit == 6 else "low"
-        lines.append(f"rup{bit} {source} up{bit} 100")
-    for bit in range(7):
-        lines.append(f"rdn{bit} low dn{bit} 100")
-    lines += ["rtrim_step low trim_step 100", "rrequest request_src cmp_req 100",
-              "cdecision decision 0 10f", ""]
-    core = (["inp", "inn", "vrefp", "vcm", "vrefn"] + ports
-            + [f"up{bit}" for bit in range(7)] + [f"dn{bit}" for bit in range(7)]
-            + ["trim_step", "cmp_req", "decision", "0", "0", "0", "0", "0", "vdda", "0"])
-    lines += ["* the analog core, trim code 0", "xcore " + " ".join(core) + " okeweave_core", ""]
+              f"vreset tc_reset_src 0 {step(vddd, 0, T_TOP_PIN)}",
+              f"vsample sample_src 0 {step(vddd, 0, T_TOP_PIN + half)}",
+              f"vjoin join_src 0 {step(0, vddd, T_TOP_PIN + half)}",
+              f"vrelease release_src 0 {step(vddd, 0, T_TOP_PIN + half)}",
+              f"varm7 arm7_src 0 {pwl([(0, 0), (T_UP6, 0), (T_UP6 + EDGE, vddd), (T_NEXT, vddd), (T_NEXT + EDGE, 0)])}",
+              f"varm6 arm6_src 0 {step(0, vddd, T_NEXT)}"]
+    request_points = [(0, 0), (T_UP6, 0), (T_UP6 + EDGE, vddd), (T_UP6 + half, vddd), (T_UP6 + half + EDGE, 0)]
+    if request:
+        request_points += [(T_NEXT, 0), (T_NEXT + EDGE, vddd), (T_NEXT + half, vddd), (T_NEXT + half + EDGE, 0)]
+    lines += [f"vrequest cmp_req_src 0 {pwl(request_points)}", "vhigh high 0 {vddd}", ""]
+
+    ports = core_ports()
+    sources = {"top": "top_src", "sample": "sample_src", "join": "join_src", "tc_reset": "tc_reset_src",
+               "release": "release_src", "cmp_req": "cmp_req_src", "arm7": "arm7_src", "arm6": "arm6_src"}
+    nets = [core_net(port) for port in ports]
+    for net in nets:
+        stem = re.sub(r"\d$", "", net)
+        if net in sources or stem in ("top", "sample"):
+            lines.append(f"r{net} {sources.get(net, sources.get(stem))} {net} 100")
+        elif stem == "arm":
+            lines.append(f"r{net} 0 {net} 100")
+        elif stem == "dec":
+            lines.append(f"c{net} {net} 0 10f")
+    lines += ["", "* the analog core, trim code 0", "xcore " + " ".join(nets) + " okeweave_core", ""]
     lines += [".control", "set num_threads=1", "set wr_singlescale",
               "save v(xcore.tcp) v(xcore.tcn) v(xcore.cmpclk) v(xcore.topg0)",
               f"tran 5p {number(T_SETTLED)} 0 20p",
@@ -688,7 +727,7 @@ def settle_deck(header, netlist, request):
 
 
 def settle(folder, header, netlist, supply, ledger):
-    """Share of the group 6 step still unsettled when the delayed request fires."""
+    """Share of the group 6 step still unsettled when the next comparison fires."""
     waves = {}
     for request in (True, False):
         run = folder / ("request" if request else "quiet")
@@ -713,26 +752,111 @@ def sampling_delay(wave, supply):
     return delay
 
 
+def rising_edges(times, wave, level, after=0.0):
+    """Times at which a waveform rises through a level after a given time, interpolated."""
+    index = np.nonzero((times[:-1] > after) & (wave[:-1] < level) & (wave[1:] >= level))[0]
+    return [float(times[i] + (level - wave[i]) * (times[i + 1] - times[i]) / (wave[i + 1] - wave[i]))
+            for i in index]
+
+
 def settle_figure(with_request, without_request, supply):
     times, _, _, clock = with_request
-    rising = np.nonzero((times[:-1] > T_UP6 - REQUEST_SKEW) & (clock[:-1] < supply / 2)
-                        & (clock[1:] >= supply / 2))[0]
-    if rising.size == 0:
-        raise BlockError("settling bench: the comparator clock never fired")
-    index = rising[0]
-    fired = float(times[index] + (supply / 2 - clock[index]) * (times[index + 1] - times[index])
-                  / (clock[index + 1] - clock[index]))
+    fired = rising_edges(times, clock, supply / 2, T_NEXT)
+    if not fired:
+        raise BlockError("settling bench: the next comparison never fired")
+    fired = fired[0]
     times, positive, negative, _ = without_request
     difference = positive - negative
-    before = at(times, difference, T_UP6 - REQUEST_SKEW)
+    before = at(times, difference, T_UP6)
     final = at(times, difference, T_SETTLED)
     moved = final - before
     if abs(moved) < 0.1:
         raise BlockError(f"settling bench: group 6 moved TC by only {moved * 1e3:.1f} mV")
     residue = (final - at(times, difference, fired)) / moved
-    print(f"settling: request fires {(fired - T_UP6) * 1e9:.3f} ns after UP6; step "
+    print(f"settling: next comparison fires {(fired - T_NEXT) * 1e9:.3f} ns after its request; step "
           f"{moved * 1e3:.1f} mV, residue {residue * 100:.4f} % of it", flush=True)
     return residue
+
+
+# request chain and decision time
+
+
+def timing_deck(header, netlist):
+    period = T_BIT
+    half = period / 2
+    request, inputs = [(0, 0)], [(0, 0.0)]
+    for index, residue in enumerate(RESIDUES):
+        start = T_FIRST_REQUEST + index * period
+        request += [(start, 0), (start + EDGE, "{vdd}"), (start + half, "{vdd}"), (start + half + EDGE, 0)]
+        inputs += [(start - half, inputs[-1][1]), (start - half + EDGE, residue)]
+    stop = T_FIRST_REQUEST + len(RESIDUES) * period
+    lines = deck_head("Okeweave request chain and decision time", header, netlist)
+    lines += ["", "* supply and references behind their source impedance",
+              "vvdda vdda_src 0 {vdd}", "rvdda vdda_src vdda 1", "cvdda vdda 0 1n",
+              "vvrefp vrefp_src 0 1.2", "rvrefp vrefp_src vrefp 5", "cvrefp vrefp 0 200p",
+              "vvcm vcm_src 0 0.6", "rvcm vcm_src vcm 5", "cvcm vcm 0 200p",
+              "vvrefn vrefn_src 0 0", "rvrefn vrefn_src vrefn 5", "cvrefn vrefn 0 200p", "",
+              "* request with 100 ps edges from 100 ohm, one a cycle",
+              f"vreq req_src 0 {pwl(request)}", "rreq req_src req 100", "",
+              "* residue set half a cycle before each request, from 300 ohm onto the array",
+              f"vres residue 0 {pwl(inputs)}",
+              "binp inp_src 0 v='0.6 + v(residue) / 2'", "binm inm_src 0 v='0.6 - v(residue) / 2'",
+              "rinp inp_src inp 300", "rinm inm_src inm 300",
+              f"xarp inp vcm sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF={ARRAY_UNITS} m={ARRAY_UNITS}",
+              f"xarm inm vcm sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF={ARRAY_UNITS} m={ARRAY_UNITS}", "",
+              "* request chain into the comparator, trim code 0, rails loaded by the latches",
+              "xchain req cmpclk vdda 0 request_chain",
+              "xcomparator inp inm cmpclk oa ob 0 0 0 0 0 0 vrefp vcm vrefn vdda 0 comparator",
+              f"coa oa 0 {number(RAIL_LOAD)}", f"cob ob 0 {number(RAIL_LOAD)}", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "save v(req) v(cmpclk) v(oa) v(ob)",
+              f"tran 5p {number(stop)} 0 10p", "wrdata timing.txt v(req) v(cmpclk) v(oa) v(ob)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def timing_figures(times, request, clock, rail_a, rail_b, supply, residues=RESIDUES):
+    """Request chain delay, and the decision time at 1 mV with its slope per e-fold of residue."""
+    level = supply / 2
+    delays, points = [], []
+    for index, residue in enumerate(residues):
+        start = T_FIRST_REQUEST + index * T_BIT
+        window_end = start + T_BIT
+        sent = [t for t in rising_edges(times, request, level, start - EDGE) if t < window_end]
+        fired = [t for t in rising_edges(times, clock, level, start - EDGE) if t < window_end]
+        if not sent or not fired:
+            raise BlockError(f"timing bench: comparison {index} has no request or no clock edge")
+        delays.append(fired[0] - sent[0])
+        winner, loser = (rail_a, rail_b) if residue > 0 else (rail_b, rail_a)
+        won = [t for t in rising_edges(times, winner, level, fired[0]) if t < window_end]
+        lost = [t for t in rising_edges(times, loser, level, fired[0]) if t < window_end]
+        if not won or (lost and lost[0] < won[0]):
+            raise BlockError(f"timing bench: the comparison of {residue * 1e3:+.2f} mV did not decide "
+                             "on its own rail")
+        points.append((abs(residue), won[0] - fired[0]))
+        print(f"  {residue * 1e3:+.2f} mV: request {delays[-1] * 1e9:.3f} ns, decision "
+              f"{points[-1][1] * 1e9:.3f} ns", flush=True)
+    sizes = np.log(1e-3 / np.array([size for size, _ in points]))
+    waits = np.array([wait for _, wait in points])
+    if np.unique(sizes).size < 2:
+        raise BlockError("timing bench: a decision-time fit needs two residue sizes")
+    slope, at_1mv = np.polyfit(sizes, waits, 1)
+    if slope < 0:
+        raise BlockError(f"timing bench: the decision time falls with smaller residues ({slope * 1e9:.3f} ns)")
+    return float(np.mean(delays)), float(at_1mv), float(slope)
+
+
+def comparator_timing(folder, header, netlist, supply, ledger):
+    """Request chain delay and decision time against residue at the corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "timing.sp"
+    deck.write_text(timing_deck(header, netlist))
+    print(f"comparator timing: {len(RESIDUES)} comparisons in {folder}", flush=True)
+    run_deck(deck, "timing", ledger)
+    times, request, clock, rail_a, rail_b = read_columns(folder / "timing.txt", 5)
+    delay, at_1mv, slope = timing_figures(times, request, clock, rail_a, rail_b, supply)
+    print(f"comparator timing: request chain {delay * 1e9:.3f} ns, decision {at_1mv * 1e9:.3f} ns at "
+          f"1 mV and {slope * 1e9:.3f} ns per e-fold", flush=True)
+    return {"request_delay": delay, "decision_time": at_1mv, "decision_slope": slope}
 
 
 # comparator offset and memory
@@ -886,6 +1010,7 @@ def measure(folder, header, netlist, offset):
     params.update(track_parameters(rows))
     params["noise_rms"] = noise(folder / "noise", header, netlist, point["vdd"], ledger)
     params["settle_residue"] = settle(folder / "settle", header, netlist, point["vdd"], ledger)
+    params.update(comparator_timing(folder / "timing", header, netlist, point["vdd"], ledger))
     try:
         params["offset"], params["memory"] = nominal_offset(folder / "offset", header, netlist,
                                                             point, ledger)

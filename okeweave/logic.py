@@ -30,6 +30,18 @@ def cell_models():
     return files
 
 
+def escaped_netlist(netlist, folder):
+    """A copy of a gate netlist with the release port escaped.
+
+    OpenROAD writes the port as a plain name, which is a keyword to Icarus."""
+    text = Path(netlist).read_text()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / Path(netlist).name
+    copy.write_text(re.sub(r"(?<![\\\w$])release(?![\w$])", r"\\release ", text))
+    return copy
+
+
 def compile_bench(top, sources, image, netlist=False):
     """Compile a testbench with iverilog; a warning fails it unless the kit's models are read."""
     if shutil.which("iverilog") is None:

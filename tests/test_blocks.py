@@ -12,31 +12,33 @@ from okeweave.blocks import BlockError
 ROOT = Path(__file__).resolve().parent.parent
 TRACK_TABLE = ROOT / "tests" / "cases" / "track_tt.txt"
 
-# The fitted tau must reproduce each bench point within 0.1 ns, which a 2 MHz full-scale
-# input turns into 0.75 mV (0.08 LSB) of lag, and the pedestal within 0.2 mV.
-TAU_TOLERANCE = 0.1e-9
+# The fitted pedestal must reproduce each bench point within 0.2 mV
 PEDESTAL_TOLERANCE = 0.2e-3
 
 
-def test_fit_reproduces_the_tracking_bench_points():
+def test_table_holds_the_tracking_bench_points():
     rows = blocks.read_track_table(TRACK_TABLE)
     params = blocks.track_parameters(rows)
-    tau = (params["track_tau0"], params["track_tau1"], params["track_tau2"])
     pedestal = (params["pedestal0"], params["pedestal1"], params["pedestal2"])
-    levels = sorted({row[1] for row in rows})
+    levels = [params[f"track_level{index}"] for index in range(len(blocks.TRACK_LEVELS))]
     print(f"{len(rows)} points from {levels[0]} to {levels[-1]} V")
-    assert levels[0] == 0.0 and levels[-1] == 1.2 and len(levels) >= 5
-    worst_tau = worst_pedestal = 0.0
+    assert levels == list(blocks.TRACK_LEVELS)
+    worst_pedestal = 0.0
     for side, level, bench_tau, bench_pedestal in rows:
-        fitted_tau = blocks.quadratic(tau, level)
+        index = levels.index(round(level, 4))
+        assert params[f"track_tau_{side}{index}"] == bench_tau
         fitted_pedestal = blocks.quadratic(pedestal, level)
-        print(f"{side} {level:.3f} V: tau {bench_tau * 1e9:.4f} ns, fit {fitted_tau * 1e9:.4f} ns; "
-              f"pedestal {bench_pedestal * 1e3:+.4f} mV, fit {fitted_pedestal * 1e3:+.4f} mV")
-        worst_tau = max(worst_tau, abs(fitted_tau - bench_tau))
         worst_pedestal = max(worst_pedestal, abs(fitted_pedestal - bench_pedestal))
-    print(f"worst misfit: tau {worst_tau * 1e12:.1f} ps, pedestal {worst_pedestal * 1e3:.3f} mV")
-    assert worst_tau <= TAU_TOLERANCE
+    print(f"worst pedestal misfit {worst_pedestal * 1e3:.3f} mV")
     assert worst_pedestal <= PEDESTAL_TOLERANCE
+
+
+def test_table_needs_every_point():
+    rows = blocks.read_track_table(TRACK_TABLE)
+    with pytest.raises(BlockError, match="0 points for side N"):
+        blocks.track_parameters([row for row in rows if not (row[0] == "n" and row[1] == 0.3)])
+    with pytest.raises(BlockError, match="2 points for side P"):
+        blocks.track_parameters(rows + [rows[0]])
 
 
 def test_quadratic_fit_recovers_its_coefficients():
@@ -56,8 +58,9 @@ def test_quadratic_fit_refuses_too_little(levels, values, message):
 
 
 def test_a_tracking_constant_below_zero_fails():
-    rows = [("p", level, 1e-10 - 1e-9 * (level - 0.6) ** 2, 0.0) for level in np.linspace(0, 1.2, 7)]
-    with pytest.raises(BlockError, match="not positive"):
+    rows = [(side, level, 1e-10 - 1e-9 * (level - 0.6) ** 2, 0.0)
+            for side in "pn" for level in blocks.TRACK_LEVELS]
+    with pytest.raises(BlockError, match="tracking constant of"):
         blocks.track_parameters(rows)
 
 
@@ -138,18 +141,20 @@ def test_integration_window_fails_without_a_clock():
         blocks.integration_window(times, flat, flat, flat, flat, flat, 1.8)
 
 
-def settle_waves(residue, delay=1.4e-9, step=0.5):
+def settle_waves(residue, delay=2.6e-9, step=0.5):
+    """Group 6 steps at cycle 1 and the next comparison fires a delay after its request."""
     times = np.linspace(0, blocks.T_SETTLED, 30001)
-    fire = blocks.T_UP6 + delay
-    clock = np.where(times > fire, 1.8, 0.0)
-    moving = times > blocks.T_UP6
-    tau = delay / -math.log(residue)
-    difference = np.where(moving, step * (1 - np.exp(-(times - blocks.T_UP6) / tau)), 0.0)
+    start = blocks.T_UP6 + 1.8e-9
+    fire = blocks.T_NEXT + delay
+    clock = np.where((times > blocks.T_UP6 + 1e-9) & (times < blocks.T_UP6 + 4e-9) | (times > fire), 1.8, 0.0)
+    moving = times > start
+    tau = (fire - start) / -math.log(residue)
+    difference = np.where(moving, step * (1 - np.exp(-(times - start) / tau)), 0.0)
     return (times, difference / 2, -difference / 2, clock), (times, difference / 2, -difference / 2, clock)
 
 
 @pytest.mark.parametrize("residue", [0.0025, 0.03])
-def test_settle_reads_the_residue_at_the_request(residue):
+def test_settle_reads_the_residue_at_the_next_comparison(residue):
     with_request, without_request = settle_waves(residue)
     assert blocks.settle_figure(with_request, without_request, 1.8) == pytest.approx(residue, rel=0.02)
 
@@ -160,6 +165,49 @@ def test_settle_fails_when_the_clock_never_fires():
     quiet = (times, with_request[1], with_request[2], np.zeros_like(times))
     with pytest.raises(BlockError, match="never fired"):
         blocks.settle_figure(quiet, without_request, 1.8)
+
+
+def test_core_ports_map_to_bench_nets():
+    assert blocks.core_net("ARM7") == "arm7"
+    assert blocks.core_net("DEC0") == "dec0"
+    assert blocks.core_net("SIGN2") == "high"
+    assert blocks.core_net("RELEASE") == "release"
+    with pytest.raises(BlockError, match="UP6"):
+        blocks.core_net("UP6")
+
+
+def timing_waves(request_delay, decision, slope, residues=blocks.RESIDUES, swap=False, supply=1.8):
+    """Request, comparator clock and rails of the timing bench with exact delays."""
+    times = np.arange(0, blocks.T_FIRST_REQUEST + len(residues) * blocks.T_BIT, 1e-12)
+    request, clock, rail_a, rail_b = (np.zeros_like(times) for _ in range(4))
+    for index, residue in enumerate(residues):
+        start = blocks.T_FIRST_REQUEST + index * blocks.T_BIT
+        fire = start + request_delay
+        end = start + blocks.T_BIT / 2
+        request[(times >= start) & (times < end)] = supply
+        clock[(times >= fire) & (times < end + request_delay)] = supply
+        wait = decision + slope * math.log(1e-3 / abs(residue))
+        winner = rail_a if (residue > 0) != swap else rail_b
+        winner[(times >= fire + wait) & (times < end + request_delay)] = supply
+    return times, request, clock, rail_a, rail_b
+
+
+@pytest.mark.parametrize("request_delay, decision, slope", [(1.0e-9, 0.6e-9, 0.12e-9), (0.4e-9, 1.1e-9, 0.3e-9)])
+def test_timing_reads_the_chain_and_the_decision(request_delay, decision, slope):
+    found = blocks.timing_figures(*timing_waves(request_delay, decision, slope), 1.8)
+    print(f"chain {found[0] * 1e9:.3f} ns, decision {found[1] * 1e9:.3f} ns, slope {found[2] * 1e9:.3f} ns")
+    assert found == pytest.approx((request_delay, decision, slope), abs=3e-12)
+
+
+def test_timing_fails_on_swapped_rails():
+    with pytest.raises(BlockError, match="own rail"):
+        blocks.timing_figures(*timing_waves(1e-9, 0.6e-9, 0.1e-9, swap=True), 1.8)
+
+
+def test_timing_fails_without_the_clock():
+    times, request, clock, rail_a, rail_b = timing_waves(1e-9, 0.6e-9, 0.1e-9)
+    with pytest.raises(BlockError, match="no request or no clock"):
+        blocks.timing_figures(times, request, np.zeros_like(clock), rail_a, rail_b, 1.8)
 
 
 HEADER = """* tt

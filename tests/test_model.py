@@ -74,18 +74,20 @@ def ideal_lines():
     return [f"{name} = {value!r}" for name, value in model.ideal_params().items()]
 
 
+LAST = model.PARAMETERS[-1]
+
 BAD_FILES = {
-    "missing": (lambda lines: lines[:-1], "parameter 'settle_residue' is missing"),
+    "missing": (lambda lines: lines[:-1], f"parameter '{LAST}' is missing"),
     "unknown": (lambda lines: lines + ["c_tcx = 1e-15"], "unknown parameter 'c_tcx'"),
     "repeated": (lambda lines: lines + ["offset = 1e-3"], "parameter 'offset' given twice"),
-    "malformed value": (lambda lines: lines[:-1] + ["settle_residue = 0.1x"],
-                        "malformed value '0.1x' for settle_residue"),
-    "no equals": (lambda lines: lines[:-1] + ["settle_residue 0.1"], "expected 'name = value'"),
-    "no value": (lambda lines: lines[:-1] + ["settle_residue ="], "expected 'name = value'"),
-    "not a number": (lambda lines: lines[:-1] + ["settle_residue = nan"],
-                     "malformed value 'nan' for settle_residue"),
-    "two numbers": (lambda lines: lines[:-1] + ["settle_residue = 0.1 0.2"],
-                    "malformed value '0.1 0.2' for settle_residue"),
+    "malformed value": (lambda lines: lines[:-1] + [f"{LAST} = 0.1x"],
+                        f"malformed value '0.1x' for {LAST}"),
+    "no equals": (lambda lines: lines[:-1] + [f"{LAST} 0.1"], "expected 'name = value'"),
+    "no value": (lambda lines: lines[:-1] + [f"{LAST} ="], "expected 'name = value'"),
+    "not a number": (lambda lines: lines[:-1] + [f"{LAST} = nan"],
+                     f"malformed value 'nan' for {LAST}"),
+    "two numbers": (lambda lines: lines[:-1] + [f"{LAST} = 0.1 0.2"],
+                    f"malformed value '0.1 0.2' for {LAST}"),
 }
 
 
@@ -235,7 +237,7 @@ def test_noise_spreads_codes_with_its_seed(tmp_path):
 
 def test_tracking_constant_and_pedestal(tmp_path):
     params = model.ideal_params()
-    params["track_tau0"] = 10e-9
+    params.update({name: 10e-9 for name in model.TRACK_TABLE if "tau" in name})
     settled = 1 - math.exp(-TRACK_TIME / 10e-9)
     codes = [20, 60, 100, 160, 200, 236]
     case = n1_case([(code - 127.5) * LSB / settled for code in codes])
@@ -277,6 +279,69 @@ def test_cross_slot_coupling(tmp_path):
 
 
 def test_model_refuses_a_residue_of_a_whole_step(image, tmp_path):
-    path = write_lines(tmp_path / "p.txt", ideal_lines()[:-1] + ["settle_residue = -1"])
+    lines = [line for line in ideal_lines() if not line.startswith("settle_residue")]
+    path = write_lines(tmp_path / "p.txt", lines + ["settle_residue = -1"])
     code, text = model_messages(image, path, tmp_path)
     assert code != 0 and "settle_residue = -1 is outside -1 to 1" in text
+
+
+def tracked(level, tau):
+    """Bottom plate after TRACK_TIME from VCM toward level."""
+    return level + (0.6 - level) * math.exp(-TRACK_TIME / tau)
+
+
+def test_model_reproduces_the_tracking_table(tmp_path):
+    # a table whose sides differ and whose values differ at every level
+    params = model.ideal_params()
+    levels = [params[f"track_level{index}"] for index in range(model.TRACK_LEVELS)]
+    tau_p = [4e-9 + 1e-9 * index for index in range(model.TRACK_LEVELS)]
+    tau_n = [12e-9 - 0.8e-9 * index for index in range(model.TRACK_LEVELS)]
+    for index in range(model.TRACK_LEVELS):
+        params[f"track_tau_p{index}"] = tau_p[index]
+        params[f"track_tau_n{index}"] = tau_n[index]
+
+    # Each P plate sits on a table level or halfway between two, with its N plate
+    # mirrored about VCM. The expected code uses the table's own points.
+    def table(v, taus):
+        return float(np.interp(v, levels, taus))
+
+    plates, expected = [], []
+    for v_p in (0.15, 0.3, 0.45, 0.75, 0.9, 1.05, 0.675, 0.975, 0.225):
+        v_n = 1.2 - v_p
+        y = tracked(v_p, table(v_p, tau_p)) - tracked(v_n, table(v_n, tau_n))
+        fraction = y / LSB - math.floor(y / LSB)
+        assert 0.05 < fraction < 0.95, f"{v_p} V lands {fraction:.2f} LSB into its code"
+        plates.append(v_p)
+        expected.append(ideal.ideal_code(y))
+    case = n1_case([2 * (v_p - 0.6) for v_p in plates])
+    conversions = run_case(case, params, tmp_path)
+    print(f"codes {[c.code for c in conversions]}, expected {expected}")
+    assert [conversion.code for conversion in conversions] == expected
+
+    # the same plates with the sides' tables swapped land elsewhere
+    swapped = {**params, **{f"track_tau_p{index}": tau_n[index] for index in range(model.TRACK_LEVELS)},
+               **{f"track_tau_n{index}": tau_p[index] for index in range(model.TRACK_LEVELS)}}
+    conversions = run_case(case, swapped, tmp_path / "swapped")
+    assert [conversion.code for conversion in conversions] != expected
+
+
+def test_undecided_comparison_ends_in_dn(tmp_path):
+    # a decision slower than the comparator clock leaves every latch to its default
+    params = model.ideal_params()
+    params["decision_time"] = 4e-9
+    case = n1_case([(code - 127.5) * LSB for code in (40, 200)])
+    conversions = run_case(case, params, tmp_path)
+    print(f"codes {[c.code for c in conversions]}")
+    assert [conversion.code for conversion in conversions] == [0, 0]
+
+
+def test_decision_time_follows_the_residue(tmp_path):
+    # 1 mV decides in 1.5 ns and every e-fold smaller takes 0.2 ns more, so
+    # 0.05 uV above the last threshold misses the 3.1 ns clock and latch 0
+    # stays clear, while 5 uV decides in time
+    params = model.ideal_params()
+    params.update(decision_time=1.5e-9, decision_slope=0.2e-9)
+    values = [(140 - 127.5) * LSB, (141 - 128) * LSB + 0.05e-6, (141 - 128) * LSB + 5e-6]
+    conversions = run_case(n1_case(values), params, tmp_path)
+    print(f"codes {[c.code for c in conversions]}")
+    assert [conversion.code for conversion in conversions] == [140, 140, 141]

@@ -4,10 +4,10 @@
 
 // The outputs are split in two ports because ngspice's Icarus shim packs each
 // port into 32-bit words and hangs on a wider one. Listed in order, the two
-// ports read as one 37-bit vector {core, result}, MSB first.
+// ports read as one 38-bit vector {core, result}, MSB first.
 module okeweave_cosim (
   input  logic [12:0] in,
-  output logic [23:0] core,
+  output logic [24:0] core,
   output logic [12:0] result
 );
 
