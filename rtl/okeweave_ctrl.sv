@@ -174,9 +174,9 @@ module okeweave_ctrl (
       // move the pointer, arm[7] at cycle 1 and all low from cycle 9
       arm <= {first_request, arm[7:1]};
 
-      // request at cycles 1 to 8
-      if (request)
-        req_p <= ~req_n;
+      // Toggle the request at cycles 1 to 8. req_n equals req_p at every
+      // rising edge, so req_p is built from req_n and drives only the XOR.
+      req_p <= req_n ^ request;
 
       if (armed) begin
 

@@ -3,21 +3,23 @@
 okeweave_model is a SystemVerilog model of the analog core with the ports of
 okeweave_core, so that the unchanged controller drives it in Icarus. It takes
 real inputs for INP, INN, the references and the supplies (Icarus 13 accepts
-real ports), and it returns DECISION. The model is written as its equations,
+real ports), and it returns the held decisions DEC[7:0]. The model is written as its equations,
 with no synthesisable structure, and is in model/okeweave_model.sv.
 
 ## What it models
 
 Each subset has one bottom-plate state a side. While SAMPLE[k] is high, the
 state follows the subset's bus through a first-order step whose time constant
-depends on the single-ended input v:
-
-tau(v) = track_tau0 + track_tau1 (v − 0.6) + track_tau2 (v − 0.6)²
+depends on the single-ended input v. The time constant is a table through the
+tracking bench's own points, one column for the P side and one for the N side
+at the nine levels track_level0 to track_level8, interpolated linearly between
+levels and held beyond the end levels. A fitted curve missed the slow corner's
+peak near 0.9 V by 0.9 ns, which was worth 0.6 dB of SNDR.
 
 SIGN[k] puts INP on the P bus of subset k and INN on its N bus, or crosses
 them. When TOP[k] falls, the subset's top plates float, and the model keeps
 their charge, Σ C_i (VCM − v_b − pedestal(v)), over the subset's own nodes.
-The pedestal has the same polynomial form as the tracking constant. When
+The pedestal is a quadratic in v − 0.6 fitted to the same bench's points. When
 SAMPLE[k] rises again, the bottom plates start from VCM.
 
 When JOIN rises, the held charges, the charge c_tcp·VCM (or c_tcn·VCM) that
@@ -28,8 +30,8 @@ level that its DAC group takes:
 
 | Node state | P side | N side |
 |---|---|---|
-| UP[g] high | VREFP | VREFN |
-| DN[g] high | VREFN | VREFP |
+| latch g + 1 set up | VREFP | VREFN |
+| latch g + 1 set dn | VREFN | VREFP |
 | neither, and the dummy (bpdx, bndx) | VCM | VCM |
 | SAMPLE[k] high | the tracked state | the tracked state |
 
@@ -37,7 +39,19 @@ The groups are wired as in the cdac subcircuit. The 16-unit nodes form group
 6, the 8, 4 and 2-unit nodes groups 5, 4 and 3, the two-unit nodes bpa1 and
 bpb1 group 2, bpc1 group 1 and the single unit bpd1 group 0.
 
-The comparator decides v(TCN) − v(TCP) against its trip point. The trip point
+Eight decision latches sit in the model as they sit in the macro. Latch i steps
+group i − 1, and latch 0 drives no group. DEC[i] is latch i's up state.
+Each comparison fires request_delay after CMP_REQ rises, which stands for the
+request chain, and the comparator clock falls request_delay after CMP_REQ
+falls. The comparator decides v(TCN) − v(TCP) against its trip point, and its
+rail rises after
+
+t = decision_time + decision_slope · ln(1 mV / |v − trip|)
+
+(never less than 0, and undecided below 1 fV). The armed latch takes the rail
+while its ARM bit and the clock are both high. A comparison whose rail has not
+risen when the clock falls leaves its latch clear, and the latch then sets dn
+when the next ARM bit rises. RELEASE clears every latch. The trip point
 is offset + memory after a decision of 1 and offset − memory after a decision
 of 0. A Gaussian noise sample of noise_rms, drawn with $dist_normal from the
 seed, is added at every decision. The last DAC step before a comparison is
@@ -61,13 +75,14 @@ The model reacts to its pins, so the controller's timing applies unchanged.
 | sampling instant | TOP[k] falls (cycle 0 rising) | charge of subset k held |
 | sample switch opens | SAMPLE[k] falls (cycle 0 falling) | bottom plates leave the bus |
 | join | JOIN rises (cycle 0 falling of a converting slot) | charges summed |
-| comparison | CMP_REQ rises (cycles 1 to 8) | decided 2 ns later, which stands for the macro's request delay |
-| decision | DECISION | 1 ns after the comparison, so 3 ns after CMP_REQ |
+| comparison | CMP_REQ rises (cycles 1 to 8) | comparator clock rises request_delay later |
+| decision | rail, then the armed latch | decision time after the clock, from the residue |
+| comparator reset | CMP_REQ falls | clock falls request_delay later, rails fall |
+| default | ARM[i − 1] rises | latch i set dn if still clear |
+| release | RELEASE rises (cycle 10 falling) | every latch cleared, groups to VCM |
 | tracking starts | SAMPLE[k] rises (cycle 11 falling) | bottom plates from VCM |
 
-The decision must reach the controller before the next rising edge of clk_bit,
-6.25 ns after the request, so the controller's output delay must stay below
-about 3 ns.
+The controller reads DEC at cycle 10, so no decision passes through its timing.
 
 ## Parameters
 
@@ -82,17 +97,22 @@ parameter, and prints every value that it uses as `model: NAME = VALUE`.
 | c_bna16 to c_bndx | the same on the N side | F |
 | c_tcp, c_tcn | the rest of the capacitance on each joined comparator node (top-plate parasitics, wiring, comparator input) | F |
 | c_cross | coupling from a later-slot subset's bottom plates to an earlier subset's top plate, each pair and side | F |
-| track_tau0, track_tau1, track_tau2 | tracking constant through the input and sample gates | s, s/V, s/V² |
+| track_level0 to track_level8 | input levels of the tracking table, rising | V |
+| track_tau_p0 to track_tau_p8, track_tau_n0 to track_tau_n8 | tracking constant through the input and sample gates at each level, P and N side | s |
 | pedestal0, pedestal1, pedestal2 | error stored on a bottom plate at the sampling instant | V, V/V, V/V² |
 | offset | trip point of v(TCN) − v(TCP) | V |
 | memory | half the change of the trip point between a previous decision of 1 and of 0 | V |
 | noise_rms | input-referred rms noise at the comparator's inputs, an estimate from .noise | V |
 | settle_residue | share of the last DAC step still unsettled at the comparison | 1 |
+| request_delay | request chain, CMP_REQ to the comparator clock | s |
+| decision_time | comparator clock to the winning rail for a 1 mV input | s |
+| decision_slope | added decision time for every e-fold smaller input | s |
 
-Capacitances, noise_rms and track_tau0 must not be negative, and
-settle_residue must lie between −1 and 1, a negative share being an overshoot. A tracking constant that turns
-negative at some input stops the run. A tracking constant of 0 tracks
-instantly.
+Capacitances, the tracking table and noise_rms must not be negative, the
+table's levels must rise, and settle_residue must lie between −1 and 1, a
+negative share being an overshoot. request_delay and decision_time must lie
+between 0 and 5 ns and decision_slope between 0 and 2 ns. A tracking constant
+of 0 tracks instantly.
 
 ## Running the model
 
@@ -140,7 +160,18 @@ benches.
 ## Benches on the model
 
 The block benches of okeweave.blocks measure every parameter at the sign-off
-corner, inside the command bench that uses them.
+corner, inside the command bench that uses them. Two of them follow the bit
+loop. The timing bench runs the request chain into the comparator, with the
+array's 128 units on each input from 300 Ω and 20 fF on each rail, and fires
+one comparison a cycle at ±10, ±3, ±1 and ±0.3 mV. request_delay is the mean
+time from the request's midpoint to the clock's, and decision_time and
+decision_slope are the least-squares line of the winning rail's delay against
+ln(1 mV / |v|). A comparison that decides on the wrong rail, or not at all,
+stops the bench. The settling bench drives the core's pins as the controller
+would: latch 7 decides on the request of cycle 1 and steps group 6, and
+settle_residue is the share of that step left on TC when the request of cycle
+2 fires the next comparison. It maps the core's ports by name, so a change of
+their order does not break it.
 
 | Bench | Row | What it runs |
 |---|---|---|
@@ -176,7 +207,11 @@ hand parameters, not a sign-off figure).
 
 ## Results
 
-The table comes from `signoff sim signoff/okeweave.toml BENCH --corner CORNER`.
+The figures below were made with the controller that captured each decision
+itself, before the decision latches moved into the macro, and with the fitted
+tracking curve. The benches have not been run on the present model, whose
+block benches need the new comparator, request chain and core. The table comes
+from `signoff sim signoff/okeweave.toml BENCH --corner CORNER`.
 The block benches ran on the extracted array with the other blocks as
 schematics, and the figures are the model's. The CPU time is that of the whole
 command, most of it in the block benches.
@@ -209,7 +244,8 @@ overshoot (settle_residue −0.58 %).
 - Settling of the return to VCM after sampling, and the subset buses' own
   capacitance.
 - Sampling (kT/C) noise and any noise other than the comparator's.
-- Metastability. The decision always arrives 3 ns after the request.
+- Metastability beyond the logarithmic decision time. A rail rises cleanly or
+  not at all, and a losing rail never rises part way.
 - The delay of the switch driver and of the co-simulation bridges before the
   top-plate switches open. The model holds each subset's charge when its TOP
   pin falls, tctrl after the sampling edge, while in the whole-converter
@@ -219,5 +255,5 @@ overshoot (settle_residue −0.58 %).
   this moved 3, 2 and 1 of the 8 codes by 1 LSB at tt, slow and fast in the
   clean-clone run. A model run with tctrl raised to 1.4 ns gave the
   transistors' eight codes at tt.
-- The tracking constant's peak near 0.9 V at slow, which the quadratic form
-  misses by about 0.9 ns.
+- The tracking constant between the bench's nine levels, which is taken as
+  linear.

@@ -36,3 +36,15 @@ The capture cannot close at slow with up and dn held to 1.5 ns. The decision lea
 A single flop that captures the decision in every cycle, with the SAR bits copied from it, was considered and not run. Every step output would then switch from that flop to a holding flop at the next rising edge, at which the first flop captures again. That handover needs a second gate in the output's path and races at that edge.
 
 At fast the capture needs about 0.24 ns of the 0.25 ns, and the last runs fall within 0.02 ns of zero on either side with the same structure.
+
+## After the bit loop moved into the macro
+
+The controller now reads dec[7:0] as a two-cycle path and holds each output to tctrl of its own corner (1.5 ns at slow, 0.4 ns at fast). Each run below is one run of `python3 flow/flow.py`, timed one Liberty at a time.
+
+| Run | Change | Setup slow | Setup slow_hot | Setup fast | Worst endpoint at fast |
+|---|---|---|---|---|---|
+| 9 | pointer, release and dec read in place of the decision capture | 0.013 | 0.117 | −0.056 | cmp_req, then top[1] (−0.013) |
+| 10 | repair aims 0.3 ns inside the slow bound (`SETUP_SLACK_MARGIN`) | 0.127 | 0.228 | −0.038 | cmp_req |
+| 11 | req_p built from req_n, so that its flop drives only the XOR | 0.149 | 0.257 | −0.030 | cmp_req, then join_en and trim_step (−0.009) |
+
+All figures are in ns. At fast the clock tree takes 0.32 ns, a dfrtp_1 0.27 ns and the XOR of cmp_req 0.16 ns, against 0.4 ns counted from the mean clock arrival, so even a flop straight to a port (join_en) lands 0.009 ns over.
