@@ -3,7 +3,7 @@ Controller
 
 okeweave_ctrl (rtl/okeweave_ctrl.sv) runs the slot frame, the pointer of the bit loop and the sign LFSR, and it registers the code. It is clocked by clk_bit. The comparisons themselves are decided in the macro: eight decision latches take the comparator's rails and step their DAC groups directly, and the controller only reads the held decisions dec[7:0] two cycles after the last comparison. No decision passes through the controller's own timing.
 
-Every event on a falling edge comes from a falling-edge flop whose condition is registered as a flag on the rising edge before, so no half-cycle path holds a counter, an adder or a compare. Every output comes straight from a flop, or through one gate on two flops of its own (see Output structure).
+Every event on a falling edge comes from a falling-edge flop whose condition is registered as a flag on the rising edge before, so no half-cycle path holds a counter, an adder or a compare. Every output comes straight from a flop, through one gate on two flops of its own, or, for cmp_req, from the clock through one gate (see Output structure).
 
 Ports
 -----
@@ -63,7 +63,9 @@ mode must be steady from 3.125 ns before to 1 ns after the rising edge of cycle 
 Output structure
 ----------------
 
-An output that changes on one edge comes straight from a flop. join_en, trim_step and release change only on falling edges and all follow one flop (holding), release through an inverter. Three outputs change on both edges and are one gate on a rising-edge flop and a falling-edge flop of their own. At every edge only one input of the gate moves, and the other input either passes the change or holds the output, so the output does not glitch.
+An output that changes on one edge comes straight from a flop. join_en and trim_step change only on falling edges, and each has a falling-edge flop that drives nothing but its port. release comes from a third copy of the same flop through an inverter, because the kit has no falling-edge flop with a set. The three copies take the flag holding_at_fall, which the rising edge before computes, and they carry the ``keep`` attribute so that synthesis does not merge them.
+
+top[k] and tc_reset change on both edges and are one gate on a rising-edge flop and a falling-edge flop of their own. At every edge only one input of the gate moves, and the other input either passes the change or holds the output, so the output does not glitch.
 
 ======================== ====== ============================================== ==============================================
 Output                   Gate   Rising-edge input                              Falling-edge input
@@ -71,8 +73,13 @@ Output                   Gate   Rising-edge input                              F
 top[k], tc_reset         NOR2   top_cut_rise, tc_reset_cut_rise: set when the  top_cut_fall, tc_reset_cut_fall: follows the
                                 switch opens at cycle 0, cleared once the      rising input, cleared when the switch closes
                                 falling input has followed                     (cycle 11, cycle 10)
-cmp_req                  XOR2   req_p, toggled at cycles 1 to 8                req_n, follows req_p at every falling edge
 ======================== ====== ============================================== ==============================================
+
+cmp_req is clk_bit gated by the request window, ``cmp_req = clk_bit & request_window & rst_n``, so each request rises with a rising edge and falls with the next falling edge, and no flop lies in the path. request_window is a falling-edge flop. It opens at the falling edge of cycle 0 of a converting slot and closes at the falling edge of cycle 8, so the window moves only while clk_bit is low. The rising edge before each falling edge registers its next value (request_at_fall). rst_n gates the request as well, so that the request is low as soon as reset is applied, before the first clock edge has cleared the window. The window is closed whenever rst_n rises.
+
+The window is set half a cycle ahead of each request, before clk_sample is sampled at the rising edge that sends it. A clk_sample edge that came less than nine cycles into a converting slot would therefore still let one request out at that edge. The slot frame places every clk_sample edge 16 cycles apart, and within it the request pulses are the same as those of a request flop on each edge.
+
+In the routed controller the gate must sit on a leaf of the register clock tree. The flow's tree builder feeds it from a shorter branch of its own, and the request then leaves before the registers' clock. flow/post_cts.tcl moves it (Controller flow, section Settings).
 
 Co-simulation
 -------------

@@ -63,12 +63,11 @@ set_output_delay {*}$outside -min 0 $rising_outputs
 set_output_delay {*}$outside -clock_fall -max $output_budget $falling_outputs
 set_output_delay {*}$outside -clock_fall -min 0 $falling_outputs
 
-# top and tc_reset open at a rising edge and close at a falling edge, and
-# cmp_req rises at a rising edge and falls at a falling edge. Each gate has
-# one input from each edge, and the timer would pair every input with both
-# output transitions, so the transitions that an edge cannot make are cut.
+# top and tc_reset open at a rising edge and close at a falling edge. Each
+# gate has one input from each edge, and the timer would pair every input
+# with both output transitions, so the transitions that an edge cannot make
+# are cut.
 set opening [get_ports {top[*] tc_reset}]
-set request [get_ports cmp_req]
 set_output_delay {*}$outside -fall -max $output_budget $opening
 set_output_delay {*}$outside -fall -min 0 $opening
 set_output_delay {*}$outside -clock_fall -rise -max $output_budget -add_delay $opening
@@ -76,9 +75,13 @@ set_output_delay {*}$outside -clock_fall -rise -min 0 -add_delay $opening
 set_false_path -rise_from [get_clocks clk_bit] -rise_to $opening
 set_false_path -fall_from [get_clocks clk_bit] -fall_to $opening
 
+# cmp_req is the clock gated by the request window, so it rises with a
+# rising edge and falls with a falling edge. The window rises while the clock
+# is low, which leaves the output low, so that transition is cut. Its fall
+# stays timed, although the clock has already taken the output low by then.
+set request [get_ports cmp_req]
 set_output_delay {*}$outside -rise -max $output_budget $request
 set_output_delay {*}$outside -rise -min 0 $request
 set_output_delay {*}$outside -clock_fall -fall -max $output_budget -add_delay $request
 set_output_delay {*}$outside -clock_fall -fall -min 0 -add_delay $request
-set_false_path -rise_from [get_clocks clk_bit] -fall_to $request
 set_false_path -fall_from [get_clocks clk_bit] -rise_to $request

@@ -68,18 +68,22 @@ module okeweave_ctrl (
   logic [15:0] lfsr;
   logic [3:0]  window_signs;
 
-  // Outputs that change on both edges are one gate on a rising-edge flop and
-  // a falling-edge flop of their own. Only one gate input moves at each edge,
-  // so the output cannot glitch.
+  // top and tc_reset change on both edges and are one gate on a rising-edge
+  // flop and a falling-edge flop of their own. Only one gate input moves at
+  // each edge, so the output cannot glitch.
   logic [3:0] top_cut_rise, top_cut_fall;
   logic       tc_reset_cut_rise, tc_reset_cut_fall;
-  logic       req_p, req_n;
 
-  // array held for a conversion (join closed, trim stepped, latches free)
+  // request window, open from the falling edge before a request to the
+  // falling edge after it
+  logic       request_window;
+
+  // array held for a conversion, the inverse of release
   logic       holding;
 
-  // falling-edge events, registered on the rising edge before
-  logic       hold_at_fall, convert_at_fall, release_at_fall, track_at_fall;
+  // falling-edge events and states, registered on the rising edge before
+  logic       hold_at_fall, release_at_fall, track_at_fall;
+  logic       holding_at_fall, request_at_fall;
   logic [3:0] hold_mask;
 
   // slot start and next-state terms
@@ -130,10 +134,9 @@ module okeweave_ctrl (
   end
 
   // bit loop steps of a converting slot
-  logic first_request, request;
+  logic first_request;
 
   assign first_request = armed && converting && cycle_next == 4'd1;
-  assign request       = armed && converting && cycle_next >= 4'd1 && cycle_next <= 4'd8;
 
   // rising-edge logic
   always_ff @(posedge clk_bit or negedge rst_sync_n)
@@ -154,7 +157,6 @@ module okeweave_ctrl (
       sign              <= 4'd0;
       top_cut_rise      <= 4'd0;
       tc_reset_cut_rise <= 1'b0;
-      req_p             <= 1'b0;
       arm               <= 8'd0;
     end else begin
       sample_q   <= clk_sample;
@@ -173,10 +175,6 @@ module okeweave_ctrl (
 
       // move the pointer, arm[7] at cycle 1 and all low from cycle 9
       arm <= {first_request, arm[7:1]};
-
-      // Toggle the request at cycles 1 to 8. req_n equals req_p at every
-      // rising edge, so req_p is built from req_n and drives only the XOR.
-      req_p <= req_n ^ request;
 
       if (armed) begin
 
@@ -209,45 +207,52 @@ module okeweave_ctrl (
     end
 
   // falling-edge events of the next half cycle
+  logic converting_at_fall;
+
+  assign converting_at_fall = cycle_d == 4'd0 && !arming_d && converting_d;
+
   always_ff @(posedge clk_bit or negedge rst_sync_n)
     if (!rst_sync_n) begin
       hold_at_fall    <= 1'b0;
-      convert_at_fall <= 1'b0;
       release_at_fall <= 1'b0;
       track_at_fall   <= 1'b0;
+      holding_at_fall <= 1'b0;
+      request_at_fall <= 1'b0;
       hold_mask       <= 4'd0;
     end else begin
       hold_at_fall    <= cycle_d == 4'd0 && !arming_d;
-      convert_at_fall <= cycle_d == 4'd0 && !arming_d && converting_d;
       release_at_fall <= cycle_d == 4'd10;
       track_at_fall   <= setup_d && cycle_d == 4'd11;
       hold_mask       <= starting_mask;
+
+      // held from the falling edge of cycle 0 to that of cycle 10
+      holding_at_fall <= (holding_at_fall | converting_at_fall) && cycle_d != 4'd10;
+
+      // The request window is set a half cycle ahead of each request, so a
+      // clk_sample edge less than nine cycles into a converting slot still
+      // lets one request out. The slot frame never places one there.
+      request_at_fall <= (armed | start) && converting_d && cycle_d <= 4'd7;
     end
 
   // falling-edge logic
   always_ff @(negedge clk_bit or negedge rst_sync_n)
     if (!rst_sync_n) begin
       sample            <= 4'd0;
-      holding           <= 1'b0;
-      req_n             <= 1'b0;
+      request_window    <= 1'b0;
       top_cut_fall      <= 4'd0;
       tc_reset_cut_fall <= 1'b0;
     end else begin
-      req_n             <= req_p;
+      request_window    <= request_at_fall;
       top_cut_fall      <= top_cut_fall | top_cut_rise;
       tc_reset_cut_fall <= tc_reset_cut_fall | tc_reset_cut_rise;
 
-      // cycle 0: hold the sample, join and step the trim in a converting slot
+      // cycle 0: hold the sample
       if (hold_at_fall)
         sample <= sample & ~hold_mask;
-      if (convert_at_fall)
-        holding <= 1'b1;
 
-      // cycle 10: release the latches and the array
-      if (release_at_fall) begin
-        holding           <= 1'b0;
+      // cycle 10: clear the comparator nodes' cut
+      if (release_at_fall)
         tc_reset_cut_fall <= 1'b0;
-      end
 
       // cycle 11: track for the next window
       if (track_at_fall) begin
@@ -256,12 +261,38 @@ module okeweave_ctrl (
       end
     end
 
-  // outputs
-  assign join_en   = holding;
-  assign trim_step = holding;
-  assign \release  = ~holding;
-  assign top       = ~(top_cut_rise | top_cut_fall);
-  assign tc_reset  = ~(tc_reset_cut_rise | tc_reset_cut_fall);
-  assign cmp_req   = req_p ^ req_n;
+  // Join, trim step and release
+  // Each port has a flop of its own that drives nothing else, to meet the
+  // fast corner's 0.4 ns. keep stops synthesis from merging the copies.
+  (* keep *)
+  always_ff @(negedge clk_bit or negedge rst_sync_n)
+    if (!rst_sync_n) join_en <= 1'b0;
+    else             join_en <= holding_at_fall;
+
+  (* keep *)
+  always_ff @(negedge clk_bit or negedge rst_sync_n)
+    if (!rst_sync_n) trim_step <= 1'b0;
+    else             trim_step <= holding_at_fall;
+
+  // Keep release on a reset flop and an inverter, because the kit has no
+  // falling-edge flop with a set and synthesis would invert the clock.
+  (* keep *)
+  always_ff @(negedge clk_bit or negedge rst_sync_n)
+    if (!rst_sync_n) holding <= 1'b0;
+    else             holding <= holding_at_fall;
+
+  assign \release = ~holding;
+
+  // Request pulse
+  // cmp_req is the clock gated by a window that only moves while the clock
+  // is low, so it rises and falls with the clock edges and no flop lies in
+  // its path. rst_n gates it too, to hold it low in reset before the first
+  // clock edge has cleared the window. The window is closed whenever rst_n
+  // rises.
+  assign cmp_req = clk_bit & request_window & rst_n;
+
+  // switch openings
+  assign top      = ~(top_cut_rise | top_cut_fall);
+  assign tc_reset = ~(tc_reset_cut_rise | tc_reset_cut_fall);
 
 endmodule

@@ -73,9 +73,9 @@ def test_dec_reaches_only_the_code_register(tmp_path):
 def test_a_second_reader_is_seen(tmp_path):
     print("elaborating a controller that also steers the request by dec[0]")
     source = RTL.read_text()
-    changed = source.replace("      req_p <= req_n ^ request;", "      req_p <= req_n ^ request ^ dec[0];")
+    changed = source.replace("converting_d && cycle_d <= 4'd7;", "converting_d && cycle_d <= 4'd7 && dec[0];")
     assert changed != source
     (tmp_path / "ctrl.sv").write_text(changed)
     registers, _ = dec_cone(elaborate(tmp_path, tmp_path / "ctrl.sv"))
     print(f"registers fed by dec: {sorted(registers)}")
-    assert registers == {"code", "req_p"}
+    assert registers == {"code", "request_at_fall"}

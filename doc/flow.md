@@ -14,11 +14,14 @@ You run it with `make flow`, which works in build/flow, or with `signoff sim sig
 | Pins | arm, dec, cmp_req and release on the bottom edge, beside the macro's decision latches (flow/pins.tcl, `IO_CONSTRAINTS`) |
 | Timing corners of the flow | `CORNERS = slow fast`, sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 |
 | Repair margins | `SETUP_SLACK_MARGIN` 0.3 ns, `HOLD_SLACK_MARGIN` 0.05 ns |
+| Request gate | moved onto the nearest leaf of the register clock tree after clock tree synthesis (flow/post_cts.tcl) |
 | Repair after the clock tree | `SKIP_CTS_REPAIR_TIMING = 1`, and flow/post_cts.tcl reads the SDC again with `::clock_tree_built` set, repairs and legalises |
 | Threads | `NUM_CORES = 4` |
 | Power | typical Liberty (tt_025C_1v80), 160 MHz |
 
 Neither slow library matches the macro's slow corner (ss, 1.62 V, 0 C). At 1.60 V the cold library is the slower one, because of temperature inversion, and both are timed. Parasitics come from OpenRCX with the platform's one rule set.
+
+cmp_req is clk_bit gated by the request window in one AND gate. The tree builder counts that gate's clock input as a macro sink and gives it a branch of its own, two buffers deep against three for the registers, and the request then left up to 0.054 ns before the registers' clock, which fails its earliest bound of 0. flow/post_cts.tcl therefore moves the gate's clock input onto the register leaf whose buffer is nearest, removes the buffers of the old branch, and prints both moves in the flow log. The timer does not check the gate's enable against the clock, because no gating check is inferred. At the falling edge of cycle 0 the window rises 0.19 ns after the clock has fallen at the gate at ff_n40C_1v95 and 0.67 ns after it at ss_n40C_1v60, from the pin arrivals of the final run.
 
 The flow's own repair sees one SDC for both of its corners, so it holds every output to the slow corner's 1.5 ns. The fast corner's bound of 0.4 ns asks for the same paths at about a third of that, which the slow bound alone does not force, so repair aims 0.3 ns inside the slow bound (`SETUP_SLACK_MARGIN`).
 
@@ -38,7 +41,7 @@ flow/okeweave_ctrl.sdc holds the bounds below. The bit-loop ports count from the
 | rst_n | false path | it only clears the two synchroniser flops |
 | Drive and load | sky130_fd_sc_hd__buf_2 on inputs, 10 fF on outputs | |
 
-Each output is held to the edge that launches it, and is referred to the next edge of the same sense. code, valid, signs, sign and arm change at rising edges, and sample, join_en, trim_step and release at falling edges. top and tc_reset fall at a rising edge and rise at a falling edge, and cmp_req does the reverse. Each of these three is a gate on one flop of each edge, and the timer would pair each flop with both transitions of the gate's output, so the transitions that an edge cannot make are false paths. No bound ties one output to another; the macro's loop bench covers the spread between them.
+Each output is held to the edge that launches it, and is referred to the next edge of the same sense. code, valid, signs, sign and arm change at rising edges, and sample, join_en, trim_step and release at falling edges. top and tc_reset fall at a rising edge and rise at a falling edge. Each is a gate on one flop of each edge, and the timer would pair each flop with both transitions of the gate's output, so the transitions that an edge cannot make are false paths. cmp_req rises with a rising edge and falls with a falling edge, because it is the clock itself through the gate. Its rise through the window, which happens while the clock is low and leaves the output low, is a false path, and its fall through the window is timed. No bound ties one output to another. The macro's loop bench covers the spread between them.
 
 The SDC takes tctrl from the environment variable OKEWEAVE_TCTRL and uses 1.5 ns without it, which is what the flow sees. flow/report.tcl sets the corner's own value before it reads the SDC.
 
@@ -58,20 +61,20 @@ The activity comes from benches/reset_tb.sv on the routed netlist (eleven slots 
 
 ## Results
 
-The figures come from one run of `python3 flow/flow.py` (build/flow, the routed controller at commit time). The flow took 6.2 CPU-minutes.
+The figures come from one run of `python3 flow/flow.py` (build/flow, the routed controller at commit time). The run took 7.3 CPU-minutes.
 
 | Figure | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| Worst setup slack | 0.149 ns | 0.257 ns | −0.030 ns |
-| Outputs against tctrl | 0.149 ns | 0.257 ns | −0.030 ns |
-| dec, two-cycle path | 5.293 ns | 5.489 ns | 6.135 ns |
-| clk_sample and mode | 1.162 ns | 1.296 ns | 2.621 ns |
-| Between registers | 1.593 ns | 1.815 ns | 2.646 ns |
-| Worst hold slack | 0.197 ns | 0.317 ns | 0.139 ns |
-| Violating endpoints | 0 | 0 | 3 |
+| Worst setup slack | 0.304 ns | 0.360 ns | 0.046 ns |
+| Outputs against tctrl | 0.304 ns | 0.360 ns | 0.046 ns |
+| dec, two-cycle path | 5.065 ns | 5.251 ns | 6.103 ns |
+| clk_sample and mode | 1.248 ns | 1.482 ns | 2.713 ns |
+| Between registers | 1.814 ns | 1.949 ns | 2.701 ns |
+| Worst hold slack | 0.166 ns | 0.285 ns | 0.115 ns |
+| Violating endpoints | 0 | 0 | 0 |
 
-flow_hold (0.139 ns) and flow_route (0 violations) are met, and flow_setup misses by 0.030 ns at fast. The worst path at both slow corners and at fast is cmp_req after a rising edge: the clock tree (0.32 ns at fast), the req_p flop (sky130_fd_sc_hd__dfrtp_1, 0.27 ns) and the XOR that drives the port (0.16 ns). At fast the other two violating endpoints are join_en and trim_step, straight from the falling-edge flop, 0.009 ns over 0.4 ns. A flop with an asynchronous reset and one gate take about 0.43 ns from the mean clock arrival at ff_n40C_1v95, so the fast bound leaves no room for a gate after the flop. The power at typical is 1132 µW.
+flow_setup (0.046 ns), flow_hold (0.115 ns) and flow_route (0 violations) are met. The power at typical is 1185 µW.
 
-Two earlier runs of the same structure gave −0.056 ns at fast without the repair margin (0.013 ns at slow) and −0.038 ns with it, before req_p was built from req_n so that its flop drives only the XOR.
+The worst setup path at every corner ends at cmp_req and starts at the falling edge that closes the request window: the clock tree, the window flop (sky130_fd_sc_hd__dfrtn_1) and the gate (sky130_fd_sc_hd__and3_1). These take 0.40, 0.22 and 0.14 ns at ff_n40C_1v95 and 1.15, 0.74 and 0.45 ns at ss_n40C_1v60. At the fast corner top[1] follows at 0.048 ns, through the NOR2 from its falling-edge flop. The request itself, from the rising clock edge through the gate, has 0.257 ns at fast. The worst hold path at fast is cmp_req at a falling edge, the clock through the gate, 0.115 ns after the registers' mean clock arrival. At both slow corners it is the removal check of the synchronised reset at a pointer flop.
 
-Earlier runs of the controller that captured each decision itself are recorded in doc/attempts/flow_setup.md and doc/attempts/flow_hold.md. That structure missed flow_setup by 0.74 ns and the request skew by 0.24 ns at slow, which moved the bit loop into the macro.
+The runs that led here, and the structure before them, are recorded in the controller setup attempts and the controller hold attempts. The earlier controller that captured each decision itself missed flow_setup by 0.74 ns and the request skew by 0.24 ns at slow, which moved the bit loop into the macro.

@@ -48,3 +48,17 @@ The controller now reads dec[7:0] as a two-cycle path and holds each output to t
 | 11 | req_p built from req_n, so that its flop drives only the XOR | 0.149 | 0.257 | −0.030 | cmp_req, then join_en and trim_step (−0.009) |
 
 All figures are in ns. At fast the clock tree takes 0.32 ns, a dfrtp_1 0.27 ns and the XOR of cmp_req 0.16 ns, against 0.4 ns counted from the mean clock arrival, so even a flop straight to a port (join_en) lands 0.009 ns over.
+
+Two further runs changed the structure of the outputs themselves. Both are one run of `python3 flow/flow.py`, and the table gives the worst setup and hold slack at ss_n40C_1v60 (slow), ss_100C_1v60 (slow_hot) and ff_n40C_1v95 (fast).
+
+| Run | Change | Setup slow | Setup slow_hot | Setup fast | Hold slow | Hold slow_hot | Hold fast |
+|---|---|---|---|---|---|---|---|
+| 11 | as above | 0.149 | 0.257 | −0.030 | 0.197 | 0.317 | 0.139 |
+| 12 | cmp_req is clk_bit gated by a falling-edge request window (and3 with rst_n), join_en and trim_step each on a flop of their own, release on a third copy through an inverter | 0.344 | 0.401 | 0.047 | −0.054 | −0.005 | −0.031 |
+| 13 | the request gate moved onto the nearest leaf of the register clock tree after clock tree synthesis | 0.304 | 0.360 | 0.046 | 0.166 | 0.285 | 0.115 |
+
+All figures are in ns. Run 13 is the committed design. The SDC then lost a false path that no longer matched any path, and a run of the committed files gave the same figures.
+
+In run 12 every setup endpoint was met. At fast the worst was top[1] (0.047 ns), the NOR2 from its falling-edge flop. The request now failed its hold bound at every corner instead. The tree builder had counted the gate's clock input as a macro sink and fed it from a branch of its own, two buffers deep against three for the registers, so at slow the gate's clock arrived at 0.80 ns against the registers' 1.23 ns, and the request left 0.054 ns before the reference register's clock.
+
+Run 13 moves the gate onto a register leaf in flow/post_cts.tcl. The worst setup path at every corner is then the falling edge that closes the request window, through the window flop (dfrtn_1) and the gate (and3_1), 0.046 ns inside the bound at fast. It is timed although the clock has already taken the request low at that edge. The worst hold path at fast is the request at a falling edge (0.115 ns), and at both slow corners it is the removal check of the synchronised reset.
