@@ -183,13 +183,6 @@ def report(folder):
     if len(early_records) != 16 or len(late_records) != 15:
         raise LoopError(f"{len(early_records)} and {len(late_records)} firings, 16 and 15 expected")
 
-    errors, lsb = settling_errors(early_records)
-    print(f"request_early: MSB step {lsb * 1e3:.3f} mV per LSB at the comparator")
-    print(f"{'firing':>6} {'rail':>4} {'settling/LSB':>13}")
-    for index, error in enumerate(errors, start=1):
-        rail = early_records[index]["winner"].split(".")[-1]
-        print(f"{index:>6} {rail:>4} {error:>13.4f}")
-
     overlaps, gaps, codes = [], [], []
     for name, trace, records in (("request_early", early, early_records),
                                  ("request_late", late, late_records)):
@@ -200,12 +193,19 @@ def report(folder):
         overlaps += run_overlaps
         gaps += run_gaps
         codes.append(code)
-
-    print(f"settle_error_lsb = {max(errors):.6g}")
     print(f"opposed_code_error_lsb = {max(code_error_lsb(code) for code in codes):.6g}")
     print(f"rail_overlap_ns = {min(overlaps) * 1e9:.6g}")
     print(f"reset_to_arm_ns = {min(gaps) * 1e9:.6g}")
-    print(f"undecided_dn = {undecided_default(late, late_records, level)}")
+    print(f"undecided_dn = {undecided_default(late, late_records, level)}", flush=True)
+
+    # Settle last, because a conversion that went wrong has no reference to settle against
+    errors, lsb = settling_errors(early_records)
+    print(f"request_early: MSB step {lsb * 1e3:.3f} mV per LSB at the comparator")
+    print(f"{'firing':>6} {'rail':>4} {'settling/LSB':>13}")
+    for index, error in enumerate(errors, start=1):
+        rail = early_records[index]["winner"].split(".")[-1]
+        print(f"{index:>6} {rail:>4} {error:>13.4f}")
+    print(f"settle_error_lsb = {max(errors):.6g}")
 
 
 def main(argv):
