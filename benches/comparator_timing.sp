@@ -55,18 +55,19 @@ rrst rst_src rst 50
 xrsp inp rst in_p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xrsm inm rst in_m 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* load the output with the controller input
-xdut inp inm clk out trim_step t4 t3 t2 t1 t0 vrefp vcm vrefn vdda 0 comparator
-cout out 0 10f
+* load each rail with eight decision latches and its wire
+xdut inp inm clk oa ob trim_step t4 t3 t2 t1 t0 vrefp vcm vrefn vdda 0 comparator
+coa oa 0 50f
+cob ob 0 50f
 
-.save v(out) v(clk) v(inp) v(inm) i(vdda)
+.save v(oa) v(ob) v(clk) v(inp) v(inm) i(vdda)
 .tran 20p 200n
 
-* time the decision from the request to the output, both edges
-.meas tran t_big_a trig v(clk) val='vdd/2' rise=1 td=14.5n targ v(out) val='vdd/2' cross=1 td=14.5n
-.meas tran t_big_b trig v(clk) val='vdd/2' rise=1 td=20.75n targ v(out) val='vdd/2' cross=1 td=20.75n
-.meas tran t_small_a trig v(clk) val='vdd/2' rise=1 td=39.25n targ v(out) val='vdd/2' cross=1 td=39.25n
-.meas tran t_small_b trig v(clk) val='vdd/2' rise=1 td=45.5n targ v(out) val='vdd/2' cross=1 td=45.5n
+* time the decision from the clock to the winning rail, which alternates
+.meas tran t_big_a trig v(clk) val='vdd/2' rise=1 td=14.5n targ v(ob) val='vdd/2' rise=1 td=14.5n
+.meas tran t_big_b trig v(clk) val='vdd/2' rise=1 td=20.75n targ v(oa) val='vdd/2' rise=1 td=20.75n
+.meas tran t_small_a trig v(clk) val='vdd/2' rise=1 td=39.25n targ v(ob) val='vdd/2' rise=1 td=39.25n
+.meas tran t_small_b trig v(clk) val='vdd/2' rise=1 td=45.5n targ v(oa) val='vdd/2' rise=1 td=45.5n
 .meas tran decision_time_ns param='1e9*max(t_big_a, t_big_b)'
 .meas tran decision_time_1mv_ns param='1e9*max(t_small_a, t_small_b)'
 

@@ -14,7 +14,7 @@ C {iopin.sym} -380 -20 0 1 {name=p3 lab=VDDA}
 C {iopin.sym} -380 20 0 1 {name=p4 lab=VSS}
 T {first stage} 0 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPL1
-W=0.64
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -31,7 +31,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=VDDA}
 N 20 -170 20 -130 {lab=STAGE1_P}
 C {lab_pin.sym} 20 -150 0 1 {name=l61 lab=STAGE1_P}
-T {starves the rising edge, narrow to match the falling one} 40 -230 0 0 0.15 0.15 {}
+T {starves the rising edge, matched to the falling one} 40 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1
 W=0.84
 L=0.15
@@ -72,7 +72,7 @@ N 20 130 20 170 {lab=STAGE1_N}
 C {lab_pin.sym} 20 150 0 1 {name=l62 lab=STAGE1_N}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNL1
 W=0.42
-L=0.5
+L=0.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 220 130 0 1 {name=l18 lab=VSS}
 T {gate load, inverted while the node is high} 160 150 0 0 0.15 0.15 {}
 T {second stage} 500 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MPL2
-W=0.64
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -184,7 +184,7 @@ N 520 130 520 170 {lab=STAGE2_N}
 C {lab_pin.sym} 520 150 0 1 {name=l64 lab=STAGE2_N}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNL2
 W=0.42
-L=0.5
+L=0.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -237,7 +237,7 @@ C {lab_pin.sym} 720 130 0 1 {name=l36 lab=VSS}
 T {gate load, inverted while the node is high} 660 150 0 0 0.15 0.15 {}
 T {third stage} 1000 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPL3
-W=0.64
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -295,7 +295,7 @@ N 1020 130 1020 170 {lab=STAGE3_N}
 C {lab_pin.sym} 1020 150 0 1 {name=l66 lab=STAGE3_N}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MNL3
 W=0.42
-L=0.5
+L=0.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -348,7 +348,7 @@ C {lab_pin.sym} 1220 130 0 1 {name=l54 lab=VSS}
 T {gate load, inverted while the node is high} 1160 150 0 0 0.15 0.15 {}
 T {clock driver} 1500 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MPD
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -370,7 +370,7 @@ N 1440 -100 1440 100 {lab=STAGE3}
 N 1440 100 1480 100 {lab=STAGE3}
 C {lab_pin.sym} 1440 0 0 0 {name=l58 lab=STAGE3}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MND
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -384,4 +384,4 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1520 100 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1520 130 0 1 {name=l60 lab=VSS}
-T {half of MPD, both edges about 0.2 ns at slow} 1540 110 0 0 0.15 0.15 {}
+T {half of MPD, a sharp falling edge resets the comparator sooner} 1540 110 0 0 0.15 0.15 {}

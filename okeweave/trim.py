@@ -73,7 +73,7 @@ def value_at(rows, time):
 
 
 def decisions(rows, sample_times, supply):
-    """Comparator decisions (1 for a high output) read at the given times."""
+    """Comparator decisions (1 where the OA rail is high) read at the given times."""
     if supply <= 0:
         raise TrimError(f"supply {supply} V is not positive")
     return [int(value_at(rows, time) > supply / 2) for time in sample_times]

@@ -18,6 +18,8 @@ STEP = 5.2e-9
 CLOCK = 7.2e-9
 END = 9.5e-9
 RELEASE = 9.7e-9
+# Read OA just before the clock falls. A comparison still unresolved there reads low, as the
+# macro's decision latch then takes dn.
 SAMPLE = END - 50e-12
 
 # Expected offset change per code, used only to place the ramps. The steps run from 3.13 to 3.22 mV.
@@ -88,13 +90,10 @@ cwm inm 0 40f
 xrsp inp rst in_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xrsm inm rst in_m 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* load the output with the controller input
-xdut inp inm clk out trim_step t4 t3 t2 t1 t0 vrefp vcm vrefn vdda 0 comparator
-cout out 0 10f
-
-* Give the output latch a state at the operating point. Without it the first frame of a
-* transient read high 0.65 mV below the trip point.
-.ic v(out)=0
+* load each rail with eight decision latches and its wire
+xdut inp inm clk oa ob trim_step t4 t3 t2 t1 t0 vrefp vcm vrefn vdda 0 comparator
+coa oa 0 50f
+cob ob 0 50f
 .end
 """
 
@@ -146,7 +145,7 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
         try:
-            text = self.run("set num_threads=1", "save v(out)")
+            text = self.run("set num_threads=1", "save v(oa)")
         except BenchError:
             self.close()
             raise
@@ -227,10 +226,10 @@ class Comparator:
             commands.append(f"alter @{name}[pwl] = [ {vector} ]")
         self.transients += 1
         self.frames += count
-        data = self.folder / "out.txt"
+        data = self.folder / "oa.txt"
         if data.exists():
             data.unlink()
-        commands += [f"tran 1n {number(stop)}", f"wrdata {data.name} v(out)", "destroy all"]
+        commands += [f"tran 1n {number(stop)}", f"wrdata {data.name} v(oa)", "destroy all"]
         self.session.run(*commands)
         rows = trim.read_wrdata(data)
         if rows[-1][0] < stop * (1 - 1e-6):
