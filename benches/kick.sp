@@ -24,10 +24,12 @@ vinn inn_src 0 0.6
 rinn inn_src inn 50
 
 * controller levels, 100 ohm and 100 ps edges
-* TC is reset, then joined to the top plates, which hold VCM until 3 ns with the
-* DAC state already on the bottom plates. Group 0 then steps up, which leaves a
-* residue of -1 LSB in both states, and two comparisons follow.
-vtop top_src 0 pwl(0 {vddd} 3n {vddd} 3.1n 0)
+* TC is reset and joined to the top plates, which hold VCM until 7.5 ns. Before
+* that the latches of groups 1 to 6 take the bench's own rail, one pointer step
+* at a time, so the DAC state sits on the bottom plates. Latch 1 then defaults to
+* dn when arm0 rises, which leaves a residue of +1 LSB in both states, and two
+* comparisons follow.
+vtop top_src 0 pwl(0 {vddd} 7.5n {vddd} 7.6n 0)
 rtop0 top_src top0 100
 rtop1 top_src top1 100
 rtop2 top_src top2 100
@@ -36,30 +38,41 @@ vjoin join_src 0 pwl(0 0 1.5n 0 1.6n {vddd})
 rjoin join_src join 100
 vtc_reset tc_reset_src 0 pwl(0 {vddd} 1n {vddd} 1.1n 0)
 rtc_reset tc_reset_src tc_reset 100
-vup0 up0_src 0 pwl(0 0 4n 0 4.1n {vddd})
-rup0 up0_src up0 100
-vcmp_req cmp_req_src 0 pwl(0 0 5n 0 5.1n {vddd} 8.125n {vddd} 8.225n 0 11.25n 0 11.35n {vddd} 14.375n {vddd} 14.475n 0)
+vrelease release_src 0 pwl(0 {vddd} 0.1n {vddd} 0.2n 0)
+rrelease release_src release 100
+vcmp_req cmp_req_src 0 pwl(0 0 0.2n 0 0.3n {vddd} 4.4n {vddd} 4.5n 0
++ 9.5n 0 9.6n {vddd} 12.625n {vddd} 12.725n 0 15.75n 0 15.85n {vddd} 18.875n {vddd} 18.975n 0)
 rcmp_req cmp_req_src cmp_req 100
 
-* DAC state, static
-vhigh high_state 0 {vddd*state}
-vlow low_state 0 {vddd*(1-state)}
-rup1 high_state up1 100
-rup2 high_state up2 100
-rup3 high_state up3 100
-rup4 high_state up4 100
-rup5 high_state up5 100
-rup6 high_state up6 100
-rdn1 low_state dn1 100
-rdn2 low_state dn2 100
-rdn3 low_state dn3 100
-rdn4 low_state dn4 100
-rdn5 low_state dn5 100
-rdn6 low_state dn6 100
+* pointer: groups 6 to 1 while the clock is high, latch 1 after it has fallen
+varm7 arm7_src 0 pwl(0 0 1.4n 0 1.5n {vddd} 2.0n {vddd} 2.1n 0)
+varm6 arm6_src 0 pwl(0 0 2.0n 0 2.1n {vddd} 2.6n {vddd} 2.7n 0)
+varm5 arm5_src 0 pwl(0 0 2.6n 0 2.7n {vddd} 3.2n {vddd} 3.3n 0)
+varm4 arm4_src 0 pwl(0 0 3.2n 0 3.3n {vddd} 3.8n {vddd} 3.9n 0)
+varm3 arm3_src 0 pwl(0 0 3.8n 0 3.9n {vddd} 4.4n {vddd} 4.5n 0)
+varm2 arm2_src 0 pwl(0 0 4.4n 0 4.5n {vddd} 5.0n {vddd} 5.1n 0)
+varm1 arm1_src 0 pwl(0 0 5.8n 0 5.9n {vddd} 8.0n {vddd} 8.1n 0)
+varm0 arm0_src 0 pwl(0 0 8.0n 0 8.1n {vddd})
+rarm7 arm7_src arm7 100
+rarm6 arm6_src arm6 100
+rarm5 arm5_src arm5 100
+rarm4 arm4_src arm4 100
+rarm3 arm3_src arm3 100
+rarm2 arm2_src arm2 100
+rarm1 arm1_src arm1 100
+rarm0 arm0_src arm0 100
+
+* The latches take the bench's rail, up in state 1 and dn in state 0, so the
+* comparator's own rails only load their buffers here.
+vrail_up rail_up_src 0 pwl(0 0 0.2n 0 0.3n {vddd*state} 5.5n {vddd*state} 5.6n 0)
+vrail_dn rail_dn_src 0 pwl(0 0 0.2n 0 0.3n {vddd*(1-state)} 5.5n {vddd*(1-state)} 5.6n 0)
+rrail_up rail_up_src rail_up 100
+rrail_dn rail_dn_src rail_dn 100
+coa oa 0 70f
+cob ob 0 70f
 
 * every other controller output low, trim at code 0
 vzero zero 0 0
-rdn0 zero dn0 100
 rsample0 zero sample0 100
 rsample1 zero sample1 100
 rsample2 zero sample2 100
@@ -75,46 +88,68 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xcore inp inn vrefp vcm vrefn
-+ top0 top1 top2 top3 sample0 sample1 sample2 sample3 sign0 sign1 sign2 sign3 join tc_reset
-+ up0 up1 up2 up3 up4 up5 up6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 trim_step cmp_req decision
-+ trim4 trim3 trim2 trim1 trim0 vdda 0 okeweave_core
-cdecision decision 0 10f
+* driver, array and comparator as in the core, with the core's wire loads on TC's side
+xdriver top0 top1 top2 top3 sample0 sample1 sample2 sample3 sign0 sign1 sign2 sign3 join tc_reset
++ arm0 arm1 arm2 arm3 arm4 arm5 arm6 arm7 release trim_step cmp_req rail_up rail_dn
++ topg0 topg1 topg2 topg3
++ sg0 sg1 sg2 sg3 sgb0 sgb1 sgb2 sgb3 cms0 cms1 cms2 cms3
++ sp0 sp1 sp2 sp3 spb0 spb1 spb2 spb3 sn0 sn1 sn2 sn3 snb0 snb1 snb2 snb3
++ joinp joinn rstg
++ upg0 upg1 upg2 upg3 upg4 upg5 upg6 upgb0 upgb1 upgb2 upgb3 upgb4 upgb5 upgb6
++ dng0 dng1 dng2 dng3 dng4 dng5 dng6 dngb0 dngb1 dngb2 dngb3 dngb4 dngb5 dngb6 cm0 cm1 cm2 cm3 cm4 cm5 cm6
++ trimg cmpclk dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 tcp tcn vdda 0 switch_driver
+xcdac inp inn tcp tcn
++ sg0 sg1 sg2 sg3 sgb0 sgb1 sgb2 sgb3 cms0 cms1 cms2 cms3
++ sp0 sp1 sp2 sp3 spb0 spb1 spb2 spb3 sn0 sn1 sn2 sn3 snb0 snb1 snb2 snb3
++ topg0 topg1 topg2 topg3 joinp joinn rstg
++ upg0 upg1 upg2 upg3 upg4 upg5 upg6 upgb0 upgb1 upgb2 upgb3 upgb4 upgb5 upgb6
++ dng0 dng1 dng2 dng3 dng4 dng5 dng6 dngb0 dngb1 dngb2 dngb3 dngb4 dngb5 dngb6 cm0 cm1 cm2 cm3 cm4 cm5 cm6
++ vrefp vcm vrefn vdda 0 cdac
+xcomparator tcn tcp cmpclk oa ob trimg trim4 trim3 trim2 trim1 trim0 vrefp vcm vrefn vdda 0 comparator
+cwtopg0 topg0 0 20f
+cwtopg1 topg1 0 20f
+cwtopg2 topg2 0 20f
+cwtopg3 topg3 0 20f
+cwjoinp joinp 0 10f
+cwjoinn joinn 0 10f
+cwrstg rstg 0 10f
+cwtrimg trimg 0 10f
+cwcmpclk cmpclk 0 10f
 
 .include $ROOT/spice/cdac.sp
-.include $ROOT/spice/okeweave_core.sp
+.include $ROOT/spice/switch_driver.sp
 
 .csparam vsupply='vdd'
 
 .control
 set num_threads=1
-save v(xcore.tcp) v(xcore.tcn) v(xcore.cmpclk) v(xcore.xcomparator.oa) v(xcore.xcomparator.ob)
+save v(tcp) v(tcn) v(cmpclk) v(xcomparator.latch_p) v(xcomparator.latch_m)
 set vsup = "$&vsupply"
 set common_worst = 0
 
 foreach level 1 0
   alterparam state = $level
   reset
-  tran 10p 16.5n
+  tran 10p 21n
 
   * residue in the sense of y, because TCN is the comparator's plus input
-  let vd = v(xcore.tcn) - v(xcore.tcp)
-  let vc = (v(xcore.tcn) + v(xcore.tcp))/2
-  let split = abs(v(xcore.xcomparator.oa) - v(xcore.xcomparator.ob))
+  let vd = v(tcn) - v(tcp)
+  let vc = (v(tcn) + v(tcp))/2
+  let split = abs(v(xcomparator.latch_p) - v(xcomparator.latch_m))
   let half = $vsup/2
   let tenth = $vsup/10
 
   * size of 1 LSB at TC, from the group 0 step
-  meas tran d_before_step find vd at=3.9n
-  meas tran d_after_step find vd at=4.9n
+  meas tran d_before_step find vd at=7.9n
+  meas tran d_after_step find vd at=9.4n
   let lsb_tc = abs(d_after_step - d_before_step)
   set lsb_tc = "$&lsb_tc"
 
   * Take the decision instant where the latch outputs part by a tenth of the
   * supply, since the latch has committed there and its own kick follows.
   set worst = 0
-  foreach edge 1 2
-    meas tran t_clock when v(xcore.cmpclk)=$&half rise=$edge
+  foreach edge 2 3
+    meas tran t_clock when v(cmpclk)=$&half rise=$edge
     meas tran t_decision when split=$&tenth rise=1 from=$&t_clock
     let t_ref = t_clock - 50p
     meas tran d_ref find vd at=$&t_ref
