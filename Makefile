@@ -13,7 +13,7 @@ RTL := $(wildcard rtl/*.sv)
 CASES := $(basename $(notdir $(wildcard tests/cases/*.csv)))
 STIMULI := $(CASES:%=$(BUILD)/stimulus/%.src)
 
-.PHONY: all netlists rtl model stimulus layout unit-check plot-layout sim check test signoff crossed device-voltages datasheet clean
+.PHONY: all netlists rtl model stimulus layout unit-check plot-layout sim check test signoff crossed device-voltages compare-switches datasheet clean
 
 all: netlists rtl model stimulus layout
 
@@ -84,6 +84,10 @@ crossed: all
 # largest voltage across every MOSFET over one N = 4 window at fast (outside CI)
 device-voltages: all
 	signoff sim signoff/okeweave.toml device_voltages --corner fast
+
+# switch cells against the generated cells they replace, with netgen (outside CI)
+compare-switches:
+	$(PYTHON) scripts/compare_switches.py
 
 # controller through the stock OpenROAD flow into build/flow (doc/flow.md)
 flow:

@@ -55,7 +55,9 @@ xrst tr_b vdda tr_a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * join through its bootstrap: JOIN closes at 5 ns, TC moves to one end, then ramps to the other in 65 ns
 vjoin join_src 0 pwl(0 0 5n 0 5.1n {vddd})
 rjoin join_src join 100
-xdrv 0 0 0 0 0 0 0 0 0 0 0 0 join 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topg0 topg1 topg2 topg3 sg0 sg1 sg2 sg3 sgb0 sgb1 sgb2 sgb3 cms0 cms1 cms2 cms3 sp0 sp1 sp2 sp3 spb0 spb1 spb2 spb3 sn0 sn1 sn2 sn3 snb0 snb1 snb2 snb3 joinp joinn rstg upg0 upg1 upg2 upg3 upg4 upg5 upg6 upgb0 upgb1 upgb2 upgb3 upgb4 upgb5 upgb6 dng0 dng1 dng2 dng3 dng4 dng5 dng6 dngb0 dngb1 dngb2 dngb3 dngb4 dngb5 dngb6 cm0 cm1 cm2 cm3 cm4 cm5 cm6 trimg cmpclk jtcp jtcn vdda vss switch_driver
+xjoin join join_b join_d vdda vss join_driver
+xbootp join_b join_d jtcp joinp vdda vss join_bootstrap
+xbootn join_b join_d jtcn joinn vdda vss join_bootstrap
 vjtp jtcp 0 pwl(0 0.6 6n 0.6 8n 0.03 12n 0.03 77n 1.17)
 vjtn jtcn 0 pwl(0 0.6 6n 0.6 8n 1.17 12n 1.17 77n 0.03)
 * two measured joins a side, 1 mV above and below TC, so the displacement current of the ramp cancels

@@ -1,13 +1,20 @@
-* reference and VCM settling through the driver bank
-* Gear integration, because trapezoidal stalls at the sample edge with the whole array loaded
+* Switch bank settling on the extracted array
 .option num_threads=1 method=gear
 
-* supplies
-vdda vdda 0 {vdd}
-vddl vddl 0 {vdd}
-vss vss 0 0
+* slot frame: cycle 0 rises at t0, controller outputs leave tctrl after their edge
+.param t0=20n tc=6.25n th=3.125n te=0.1n
+.param c0={t0+tctrl} c1={t0+tc+tctrl}
+.param c3={t0+3*tc+tctrl} c4={t0+4*tc+tctrl} c6={t0+6*tc+tctrl} c7={t0+7*tc+tctrl}
+.param c9={t0+9*tc+tctrl} c10={t0+10*tc+tctrl} c12={t0+12*tc+tctrl} c13={t0+13*tc+tctrl}
+.param tstop={t0+15*tc+tctrl}
+.csparam c3={c3} c6={c6} c9={c9} c12={c12} tstop={tstop}
 
-* references: 5 ohm and 200 pF decoupling each, as on the macro's reference rails
+* comparator stand-in: a rail rises this long after the comparator clock, the
+* budget's decision time at slow, used at every corner so the window is the shortest
+.param tdecide=1.3n
+
+* supplies and references as at the macro's pins
+vdda vdda 0 {vdd}
 vrp vrp_src 0 1.2
 rrp vrp_src vrefp 5
 crp vrefp 0 200p
@@ -18,292 +25,131 @@ vrn vrn_src 0 0
 rrn vrn_src vrefn 5
 crn vrefn 0 200p
 
-* full-scale input from a 100 ohm source
-vip inp_src 0 1.2
+* negative full-scale input, so every step is a dn step and the VCM move is the largest
+vip inp_src 0 0
 rip inp_src inp 100
-vin inn_src 0 0
+vin inn_src 0 1.2
 rin inn_src inn 100
 
-* controller outputs: VDDD level, 100 ps edges, 100 ohm source
-* top plates open at 3 ns, sample gates at 6.125 ns, group 6 steps up at 20 ns and group 4 at 26.25 ns
-vtop top_src 0 pwl(0 {vddd} 3n {vddd} 3.1n 0)
-rtop0 top_src TOP0 100
-rtop1 top_src TOP1 100
-rtop2 top_src TOP2 100
-rtop3 top_src TOP3 100
-vsample sample_src 0 pwl(0 {vddd} 6.125n {vddd} 6.225n 0)
-rsample0 sample_src SAMPLE0 100
-rsample1 sample_src SAMPLE1 100
-rsample2 sample_src SAMPLE2 100
-rsample3 sample_src SAMPLE3 100
-vup6 up6_src 0 pwl(0 0 20n 0 20.1n {vddd})
-rup6 up6_src UP6 100
-vup4 up4_src 0 pwl(0 0 26.25n 0 26.35n {vddd})
-rup4 up4_src UP4 100
-vhigh high 0 {vddd}
-rsign0 high SIGN0 100
-rsign1 high SIGN1 100
-rsign2 high SIGN2 100
-rsign3 high SIGN3 100
-vlow low 0 0
-rjoin low JOIN 100
-rtc_reset low TC_RESET 100
-rtrim_step low TRIM_STEP 100
-rcmp_req low CMP_REQ 100
-rup0 low UP0 100
-rup1 low UP1 100
-rup2 low UP2 100
-rup3 low UP3 100
-rup5 low UP5 100
-rdn0 low DN0 100
-rdn1 low DN1 100
-rdn2 low DN2 100
-rdn3 low DN3 100
-rdn4 low DN4 100
-rdn5 low DN5 100
-rdn6 low DN6 100
+* tracking until cycle 0, then the subsets sample and join
+vtop top 0 pwl(0 {vddd} {c0} {vddd} {c0+te} 0)
+vsample sample 0 pwl(0 {vddd} {c0+th} {vddd} {c0+th+te} 0)
+vjoin join 0 pwl(0 0 {c0+th} 0 {c0+th+te} {vddd})
+vsign sign 0 {vddd}
+vreset tc_reset 0 pwl(0 {vddd} {c0} {vddd} {c0+te} 0)
+vrelease release 0 pwl(0 {vddd} {c0} {vddd} {c0+te} 0)
+vtrim trim_step 0 0
 
-xdut TOP0 TOP1 TOP2 TOP3 SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SIGN0 SIGN1 SIGN2 SIGN3 JOIN TC_RESET UP0 UP1 UP2 UP3 UP4 UP5 UP6 DN0 DN1 DN2 DN3 DN4 DN5 DN6 TRIM_STEP CMP_REQ TOPG0 TOPG1 TOPG2 TOPG3 SG0 SG1 SG2 SG3 SGB0 SGB1 SGB2 SGB3 CMS0 CMS1 CMS2 CMS3 SP0 SP1 SP2 SP3 SPB0 SPB1 SPB2 SPB3 SN0 SN1 SN2 SN3 SNB0 SNB1 SNB2 SNB3 JOINP JOINN RSTG UPG0 UPG1 UPG2 UPG3 UPG4 UPG5 UPG6 UPGB0 UPGB1 UPGB2 UPGB3 UPGB4 UPGB5 UPGB6 DNG0 DNG1 DNG2 DNG3 DNG4 DNG5 DNG6 DNGB0 DNGB1 DNGB2 DNGB3 DNGB4 DNGB5 DNGB6 CM0 CM1 CM2 CM3 CM4 CM5 CM6 TRIMG CMPCLK vcm vcm vdda vss switch_driver
+* one request a cycle at cycles 1, 3, 4, 6, 7, 9, 10, 12 and 13
+vreq cmp_req 0 pwl(0 0
++ {c1} 0 {c1+te} {vddd} {c1+th} {vddd} {c1+th+te} 0
++ {c3} 0 {c3+te} {vddd} {c3+th} {vddd} {c3+th+te} 0
++ {c4} 0 {c4+te} {vddd} {c4+th} {vddd} {c4+th+te} 0
++ {c6} 0 {c6+te} {vddd} {c6+th} {vddd} {c6+th+te} 0
++ {c7} 0 {c7+te} {vddd} {c7+th} {vddd} {c7+th+te} 0
++ {c9} 0 {c9+te} {vddd} {c9+th} {vddd} {c9+th+te} 0
++ {c10} 0 {c10+te} {vddd} {c10+th} {vddd} {c10+th+te} 0
++ {c12} 0 {c12+te} {vddd} {c12+th} {vddd} {c12+th+te} 0
++ {c13} 0 {c13+te} {vddd} {c13+th} {vddd} {c13+th+te} 0)
 
-* 20 fF of wiring on every output
-cw_topg0 TOPG0 0 20f
-cw_topg1 TOPG1 0 20f
-cw_topg2 TOPG2 0 20f
-cw_topg3 TOPG3 0 20f
-cw_sg0 SG0 0 20f
-cw_sg1 SG1 0 20f
-cw_sg2 SG2 0 20f
-cw_sg3 SG3 0 20f
-cw_sgb0 SGB0 0 20f
-cw_sgb1 SGB1 0 20f
-cw_sgb2 SGB2 0 20f
-cw_sgb3 SGB3 0 20f
-cw_cms0 CMS0 0 20f
-cw_cms1 CMS1 0 20f
-cw_cms2 CMS2 0 20f
-cw_cms3 CMS3 0 20f
-cw_sp0 SP0 0 20f
-cw_sp1 SP1 0 20f
-cw_sp2 SP2 0 20f
-cw_sp3 SP3 0 20f
-cw_spb0 SPB0 0 20f
-cw_spb1 SPB1 0 20f
-cw_spb2 SPB2 0 20f
-cw_spb3 SPB3 0 20f
-cw_sn0 SN0 0 20f
-cw_sn1 SN1 0 20f
-cw_sn2 SN2 0 20f
-cw_sn3 SN3 0 20f
-cw_snb0 SNB0 0 20f
-cw_snb1 SNB1 0 20f
-cw_snb2 SNB2 0 20f
-cw_snb3 SNB3 0 20f
-cw_joinp JOINP 0 20f
-cw_joinn JOINN 0 20f
-cw_rstg RSTG 0 20f
-cw_upg0 UPG0 0 20f
-cw_upg1 UPG1 0 20f
-cw_upg2 UPG2 0 20f
-cw_upg3 UPG3 0 20f
-cw_upg4 UPG4 0 20f
-cw_upg5 UPG5 0 20f
-cw_upg6 UPG6 0 20f
-cw_upgb0 UPGB0 0 20f
-cw_upgb1 UPGB1 0 20f
-cw_upgb2 UPGB2 0 20f
-cw_upgb3 UPGB3 0 20f
-cw_upgb4 UPGB4 0 20f
-cw_upgb5 UPGB5 0 20f
-cw_upgb6 UPGB6 0 20f
-cw_dng0 DNG0 0 20f
-cw_dng1 DNG1 0 20f
-cw_dng2 DNG2 0 20f
-cw_dng3 DNG3 0 20f
-cw_dng4 DNG4 0 20f
-cw_dng5 DNG5 0 20f
-cw_dng6 DNG6 0 20f
-cw_dngb0 DNGB0 0 20f
-cw_dngb1 DNGB1 0 20f
-cw_dngb2 DNGB2 0 20f
-cw_dngb3 DNGB3 0 20f
-cw_dngb4 DNGB4 0 20f
-cw_dngb5 DNGB5 0 20f
-cw_dngb6 DNGB6 0 20f
-cw_cm0 CM0 0 20f
-cw_cm1 CM1 0 20f
-cw_cm2 CM2 0 20f
-cw_cm3 CM3 0 20f
-cw_cm4 CM4 0 20f
-cw_cm5 CM5 0 20f
-cw_cm6 CM6 0 20f
-cw_trimg TRIMG 0 20f
-cw_cmpclk CMPCLK 0 20f
+* the pointer arms latches 7 to 4 at cycles 3, 6, 9 and 12, one cycle each
+varm7 arm7 0 pwl(0 0 {c3} 0 {c3+te} {vddd} {c4} {vddd} {c4+te} 0)
+varm6 arm6 0 pwl(0 0 {c6} 0 {c6+te} {vddd} {c7} {vddd} {c7+te} 0)
+varm5 arm5 0 pwl(0 0 {c9} 0 {c9+te} {vddd} {c10} {vddd} {c10+te} 0)
+varm4 arm4 0 pwl(0 0 {c12} 0 {c12+te} {vddd} {c13} {vddd} {c13+te} 0)
+varm3 arm3 0 0
+varm2 arm2 0 0
+varm1 arm1 0 0
+varm0 arm0 0 0
 
-* input switches and subset buses
-xin0 inp inn busp0 busn0 SP0 SPB0 SN0 SNB0 vddl vss input_switch
-xin1 inp inn busp1 busn1 SP1 SPB1 SN1 SNB1 vddl vss input_switch
-xin2 inp inn busp2 busn2 SP2 SPB2 SN2 SNB2 vddl vss input_switch
-xin3 inp inn busp3 busn3 SP3 SPB3 SN3 SNB3 vddl vss input_switch
-cbusp0 busp0 0 20f
-cbusn0 busn0 0 20f
-cbusp1 busp1 0 20f
-cbusn1 busn1 0 20f
-cbusp2 busp2 0 20f
-cbusn2 busn2 0 20f
-cbusp3 busp3 0 20f
-cbusn3 busn3 0 20f
+* comparator rails: OB rises tdecide after the clock and falls with it
+abridge_clock [cmpclk] [d_clock] clock_in
+.model clock_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+adecide d_clock d_rail decide
+.model decide d_buffer(rise_delay={tdecide} fall_delay=0.2n)
+abridge_rail [d_rail] [ob_src] rail_out
+.model rail_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+rob ob_src ob 200
+voa oa 0 0
 
-* array, 21 nodes a side, the subsets' top plates joined as in conversion
-* P side
-xbp0g6 botp0g6 busp0 SG0 SGB0 UPGB6 DNG6 CM6 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=16
-xcp0g6 topp botp0g6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xbp0g5 botp0g5 busp0 SG0 SGB0 UPGB5 DNG5 CM5 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=8
-xcp0g5 topp botp0g5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xbp0g4 botp0g4 busp0 SG0 SGB0 UPGB4 DNG4 CM4 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=4
-xcp0g4 topp botp0g4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xbp0g3 botp0g3 busp0 SG0 SGB0 UPGB3 DNG3 CM3 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcp0g3 topp botp0g3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbp1g6 botp1g6 busp1 SG1 SGB1 UPGB6 DNG6 CM6 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=16
-xcp1g6 topp botp1g6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xbp1g5 botp1g5 busp1 SG1 SGB1 UPGB5 DNG5 CM5 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=8
-xcp1g5 topp botp1g5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xbp1g4 botp1g4 busp1 SG1 SGB1 UPGB4 DNG4 CM4 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=4
-xcp1g4 topp botp1g4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xbp1g3 botp1g3 busp1 SG1 SGB1 UPGB3 DNG3 CM3 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcp1g3 topp botp1g3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbp2g6 botp2g6 busp2 SG2 SGB2 UPGB6 DNG6 CM6 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=16
-xcp2g6 topp botp2g6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xbp2g5 botp2g5 busp2 SG2 SGB2 UPGB5 DNG5 CM5 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=8
-xcp2g5 topp botp2g5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xbp2g4 botp2g4 busp2 SG2 SGB2 UPGB4 DNG4 CM4 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=4
-xcp2g4 topp botp2g4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xbp2g3 botp2g3 busp2 SG2 SGB2 UPGB3 DNG3 CM3 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcp2g3 topp botp2g3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbp3g6 botp3g6 busp3 SG3 SGB3 UPGB6 DNG6 CM6 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=16
-xcp3g6 topp botp3g6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xbp3g5 botp3g5 busp3 SG3 SGB3 UPGB5 DNG5 CM5 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=8
-xcp3g5 topp botp3g5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xbp3g4 botp3g4 busp3 SG3 SGB3 UPGB4 DNG4 CM4 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=4
-xcp3g4 topp botp3g4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xbp3g3 botp3g3 busp3 SG3 SGB3 UPGB3 DNG3 CM3 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcp3g3 topp botp3g3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbp0g2 botp0g2 busp0 SG0 SGB0 UPGB2 DNG2 CM2 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcp0g2 topp botp0g2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbp1g2 botp1g2 busp1 SG1 SGB1 UPGB2 DNG2 CM2 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcp1g2 topp botp1g2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbp2g1 botp2g1 busp2 SG2 SGB2 UPGB1 DNG1 CM1 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcp2g1 topp botp2g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbp3g0 botp3g0 busp3 SG3 SGB3 UPGB0 DNG0 CM0 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=1
-xcp3g0 topp botp3g0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
-xbp3d botp3d busp3 SG3 SGB3 vdda vss vdda CMS3 vrefp vcm vrefn vddl vss bottom_switch m=1
-xcp3d topp botp3d sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
-* N side
-xbn0g6 botn0g6 busn0 SG0 SGB0 DNGB6 UPG6 CM6 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=16
-xcn0g6 topn botn0g6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xbn0g5 botn0g5 busn0 SG0 SGB0 DNGB5 UPG5 CM5 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=8
-xcn0g5 topn botn0g5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xbn0g4 botn0g4 busn0 SG0 SGB0 DNGB4 UPG4 CM4 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=4
-xcn0g4 topn botn0g4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xbn0g3 botn0g3 busn0 SG0 SGB0 DNGB3 UPG3 CM3 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcn0g3 topn botn0g3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbn1g6 botn1g6 busn1 SG1 SGB1 DNGB6 UPG6 CM6 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=16
-xcn1g6 topn botn1g6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xbn1g5 botn1g5 busn1 SG1 SGB1 DNGB5 UPG5 CM5 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=8
-xcn1g5 topn botn1g5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xbn1g4 botn1g4 busn1 SG1 SGB1 DNGB4 UPG4 CM4 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=4
-xcn1g4 topn botn1g4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xbn1g3 botn1g3 busn1 SG1 SGB1 DNGB3 UPG3 CM3 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcn1g3 topn botn1g3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbn2g6 botn2g6 busn2 SG2 SGB2 DNGB6 UPG6 CM6 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=16
-xcn2g6 topn botn2g6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xbn2g5 botn2g5 busn2 SG2 SGB2 DNGB5 UPG5 CM5 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=8
-xcn2g5 topn botn2g5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xbn2g4 botn2g4 busn2 SG2 SGB2 DNGB4 UPG4 CM4 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=4
-xcn2g4 topn botn2g4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xbn2g3 botn2g3 busn2 SG2 SGB2 DNGB3 UPG3 CM3 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcn2g3 topn botn2g3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbn3g6 botn3g6 busn3 SG3 SGB3 DNGB6 UPG6 CM6 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=16
-xcn3g6 topn botn3g6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xbn3g5 botn3g5 busn3 SG3 SGB3 DNGB5 UPG5 CM5 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=8
-xcn3g5 topn botn3g5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xbn3g4 botn3g4 busn3 SG3 SGB3 DNGB4 UPG4 CM4 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=4
-xcn3g4 topn botn3g4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xbn3g3 botn3g3 busn3 SG3 SGB3 DNGB3 UPG3 CM3 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcn3g3 topn botn3g3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbn0g2 botn0g2 busn0 SG0 SGB0 DNGB2 UPG2 CM2 CMS0 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcn0g2 topn botn0g2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbn1g2 botn1g2 busn1 SG1 SGB1 DNGB2 UPG2 CM2 CMS1 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcn1g2 topn botn1g2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbn2g1 botn2g1 busn2 SG2 SGB2 DNGB1 UPG1 CM1 CMS2 vrefp vcm vrefn vddl vss bottom_switch m=2
-xcn2g1 topn botn2g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xbn3g0 botn3g0 busn3 SG3 SGB3 DNGB0 UPG0 CM0 CMS3 vrefp vcm vrefn vddl vss bottom_switch m=1
-xcn3g0 topn botn3g0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
-xbn3d botn3d busn3 SG3 SGB3 vdda vss vdda CMS3 vrefp vcm vrefn vddl vss bottom_switch m=1
-xcn3d topn botn3d sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
+* bank under test
+xbank top top top top sample sample sample sample sign sign sign sign join tc_reset
++ arm0 arm1 arm2 arm3 arm4 arm5 arm6 arm7 release trim_step cmp_req oa ob
++ topg0 topg1 topg2 topg3 sg0 sg1 sg2 sg3 sgb0 sgb1 sgb2 sgb3 cms0 cms1 cms2 cms3
++ sp0 sp1 sp2 sp3 spb0 spb1 spb2 spb3 sn0 sn1 sn2 sn3 snb0 snb1 snb2 snb3 joinp joinn rstg
++ upg0 upg1 upg2 upg3 upg4 upg5 upg6 upgb0 upgb1 upgb2 upgb3 upgb4 upgb5 upgb6
++ dng0 dng1 dng2 dng3 dng4 dng5 dng6 dngb0 dngb1 dngb2 dngb3 dngb4 dngb5 dngb6
++ cm0 cm1 cm2 cm3 cm4 cm5 cm6 trimg cmpclk dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7
++ tcp tcn vdda 0 switch_driver
 
-* top-plate switches, comparator input and wiring
-xtp0 topp TOPG0 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn0 topn TOPG0 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp1 topp TOPG1 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn1 topn TOPG1 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp2 topp TOPG2 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn2 topn TOPG2 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp3 topp TOPG3 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn3 topn TOPG3 vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ctp topp 0 30f
-ctn topn 0 30f
+* array with its switches, top plates joined to TC and otherwise free
+xcdac inp inn tcp tcn
++ sg0 sg1 sg2 sg3 sgb0 sgb1 sgb2 sgb3 cms0 cms1 cms2 cms3
++ sp0 sp1 sp2 sp3 spb0 spb1 spb2 spb3 sn0 sn1 sn2 sn3 snb0 snb1 snb2 snb3
++ topg0 topg1 topg2 topg3 joinp joinn rstg
++ upg0 upg1 upg2 upg3 upg4 upg5 upg6 upgb0 upgb1 upgb2 upgb3 upgb4 upgb5 upgb6
++ dng0 dng1 dng2 dng3 dng4 dng5 dng6 dngb0 dngb1 dngb2 dngb3 dngb4 dngb5 dngb6 cm0 cm1 cm2 cm3 cm4 cm5 cm6
++ vrefp vcm vrefn vdda 0 cdac
 
-.save v(topp) v(topn) v(SAMPLE0) v(UP6) v(UP4) v(high) v(UPGB6) v(CM6) v(UPG6) v(SG0) v(SGB0) v(CMS0)
-.tran 5p 32.5n
+* comparator input and trim capacitors on TC, about what the comparator puts there
+ctcp tcp 0 150f
+ctcn tcn 0 150f
+ccmpclk cmpclk 0 40f
+
+.include $ROOT/spice/switch_driver.sp
+.include $ROOT/spice/cdac.sp
+.include $ROOT/benches/switch_loads.sp
+
+.save v(tcp) v(tcn) v(cmpclk) v(vdda) v(dn6) v(dngb6) v(dng6) v(cm6) v(xbank.up6) v(xbank.dn6)
+.tran 5p {tstop}
 .control
 set num_threads=1
 run
-let half = v(high)[0] / 2
+let vd = v(tcp) - v(tcn)
+let half = v(vdda)[0] / 2
 
-* settle to 0.4 % of each top-plate step, from the controller edge
-meas tran t_sample when v(SAMPLE0)=$&half fall=1
-meas tran t_up6 when v(UP6)=$&half rise=1
-meas tran t_up4 when v(UP4)=$&half rise=1
+* firing instants: the comparator clock of the request that follows each step
+meas tran fire_vcm when v(cmpclk)=$&half rise=1
+meas tran fire_b6 when v(cmpclk)=$&half rise=3
+meas tran fire_b5 when v(cmpclk)=$&half rise=5
+meas tran fire_b4 when v(cmpclk)=$&half rise=7
+meas tran fire_b3 when v(cmpclk)=$&half rise=9
 
-* VCM after sampling
-meas tran vp_held find v(topp) at=6n
-meas tran vp_vcm find v(topp) at=19.9n
-meas tran vn_held find v(topn) at=6n
-meas tran vn_vcm find v(topn) at=19.9n
-let band = 0.004 * abs(vp_vcm - vp_held)
-let hi = vp_vcm + band
-meas tran tp_vcm when v(topp)=$&hi fall=last from=6n to=19.9n
-let band = 0.004 * abs(vn_vcm - vn_held)
-let lo = vn_vcm - band
-meas tran tn_vcm when v(topn)=$&lo rise=last from=6n to=19.9n
-let settle_vcm_ns = (max(tp_vcm, tn_vcm) - t_sample) * 1e9
-let step_vcm_mv = (vp_vcm - vp_held) * 1e3
+* settled levels, just before the next step's request
+meas tran end_vcm find vd at=$&c3
+meas tran end_b6 find vd at=$&c6
+meas tran end_b5 find vd at=$&c9
+meas tran end_b4 find vd at=$&c12
+meas tran end_b3 find vd at=$&tstop
 
-* group 6, VCM to VREFP on the P side and to VREFN on the N side
-meas tran vp6 find v(topp) at=26.2n
-meas tran vn6 find v(topn) at=26.2n
-let band = 0.004 * abs(vp6 - vp_vcm)
-let lo = vp6 - band
-meas tran tp6 when v(topp)=$&lo rise=last from=19.9n to=26.2n
-let band = 0.004 * abs(vn6 - vn_vcm)
-let hi = vn6 + band
-meas tran tn6 when v(topn)=$&hi fall=last from=19.9n to=26.2n
-let settle_vrefp_ns = (tp6 - t_up6) * 1e9
-let settle_vrefn_ns = (tn6 - t_up6) * 1e9
-let step_top_mv = (vp6 - vp_vcm) * 1e3
+* level at each firing
+meas tran at_vcm find vd at=$&fire_vcm
+meas tran at_b6 find vd at=$&fire_b6
+meas tran at_b5 find vd at=$&fire_b5
+meas tran at_b4 find vd at=$&fire_b4
+meas tran at_b3 find vd at=$&fire_b3
 
-* group 4, the 16-unit step
-meas tran vp4 find v(topp) at=32.4n
-meas tran vn4 find v(topn) at=32.4n
-let band = 0.004 * abs(vp4 - vp6)
-let lo = vp4 - band
-meas tran tp4 when v(topp)=$&lo rise=last from=26.2n to=32.4n
-let band = 0.004 * abs(vn4 - vn6)
-let hi = vn4 + band
-meas tran tn4 when v(topn)=$&hi fall=last from=26.2n to=32.4n
-let settle_16_ns = (max(tp4, tn4) - t_up4) * 1e9
-let step_16_mv = (vp4 - vp6) * 1e3
+* one LSB at the comparator from the MSB step itself
+let lsb = abs(end_b6 - end_vcm) / 64
+let lsb_mv = lsb * 1e3
+let step_b6_lsb = (end_b6 - end_vcm) / lsb
+let step_b5_lsb = (end_b5 - end_b6) / lsb
+let step_b4_lsb = (end_b4 - end_b5) / lsb
+let step_b3_lsb = (end_b3 - end_b4) / lsb
 
-print settle_vrefp_ns settle_vrefn_ns step_top_mv settle_16_ns step_16_mv settle_vcm_ns step_vcm_mv
+* two-sided error at the firing
+let settle_vcm_lsb = abs(at_vcm - end_vcm) / lsb
+let settle_b6_lsb = abs(at_b6 - end_b6) / lsb
+let settle_b5_lsb = abs(at_b5 - end_b5) / lsb
+let settle_b4_lsb = abs(at_b4 - end_b4) / lsb
+let settle_b3_lsb = abs(at_b3 - end_b3) / lsb
+let settle_worst_lsb = max(max(settle_b6_lsb, settle_b5_lsb), max(settle_b4_lsb, settle_b3_lsb))
+
+* time from the MSB latch's dn to the firing
+meas tran t_dn6 when v(xbank.dn6)=$&half rise=1
+let window_b6_ns = (fire_b6 - t_dn6) * 1e9
+
+print lsb_mv step_b6_lsb step_b5_lsb step_b4_lsb step_b3_lsb window_b6_ns
+print settle_vcm_lsb settle_b6_lsb settle_b5_lsb settle_b4_lsb settle_b3_lsb settle_worst_lsb
 .endc
 .end
