@@ -103,6 +103,11 @@ ctrimg trimg 0 20f
 .include $ROOT/spice/cdac.sp
 .include $ROOT/benches/switch_loads.sp
 
+.save v(vdda) v(top) v(topg0) v(tc_reset) v(rstg) v(trim_step) v(trimg) v(sample) v(sg0) v(sgb0) v(cms0)
+.save v(sign) v(sp0) v(spb0) v(sn0) v(snb0) v(oa) v(ob) v(xbank.up6) v(cmp_req) v(cmpclk)
+.save v(joinp) v(joinn) v(tcp) v(tcn) v(xcdac.bpa16) v(xcdac.bna16)
+.save v(dec0) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5) v(dec6) v(dec7)
+.save v(cm0) v(upg0) v(upgb0) v(dng0) v(dngb0) v(cm1) v(upg1) v(upgb1) v(dng1) v(dngb1) v(cm2) v(upg2) v(upgb2) v(dng2) v(dngb2) v(cm3) v(upg3) v(upgb3) v(dng3) v(dngb3) v(cm4) v(upg4) v(upgb4) v(dng4) v(dngb4) v(cm5) v(upg5) v(upgb5) v(dng5) v(dngb5) v(cm6) v(upg6) v(upgb6) v(dng6) v(dngb6)
 .tran 5p {tstop}
 .control
 set num_threads=1
@@ -183,8 +188,8 @@ meas tran sg_off when v(sg0)=$&nlow fall=1
 meas tran sgb_off when v(sgb0)=$&phigh rise=1
 meas tran cms_on when v(cms0)=$&nlow rise=1 td=$&s1
 meas tran cms_off when v(cms0)=$&nlow fall=1 td=$&s1
-meas tran sg_on when v(sg0)=$&nlow rise=2
-meas tran sgb_on when v(sgb0)=$&phigh fall=2
+meas tran sg_on when v(sg0)=$&nlow rise=1 td=$&s1
+meas tran sgb_on when v(sgb0)=$&phigh fall=1 td=$&s1
 let gap_cms = cms_on - max(sg_off, sgb_off)
 let gap_sg = min(sg_on, sgb_on) - cms_off
 let bbm_sample_ps = min(gap_cms, gap_sg) * 1e12

@@ -55,7 +55,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l18 lab=CM}
 C {lab_pin.sym} 820 0 0 1 {name=l19 lab=VSS}
 N 820 30 820 170 {lab=CMX}
 C {lab_pin.sym} 820 100 0 1 {name=l20 lab=CMX}
-T {pair gives about 100 uS a unit at slow, so a
+T {pair gives about 126 uS a unit at slow, so a
 node resting at VCM recovers from the coupling
 of a neighbour's step before the next firing} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MCS W=0.84 L=0.15 model=nfet_01v8_lvt}

@@ -35,7 +35,7 @@ The cell is sized for one 9.25 fF unit. You instantiate it with m equal to the n
 | VREFP, VCM, VREFN | inout | references, 1.2, 0.6 and 0 V |
 | VDDA, VSS | supply | analog supply and ground |
 
-The VCM switch is two LVT NMOS in series, so a node rests at VCM only when its group is at VCM and its subset is not sampling. Both devices are 0.84 um wide, which gives the pair about twice the conductance of the earlier 0.42 um pair (49 uS a unit). Nodes that rest at VCM while another group steps are kicked through the extracted couplings between bottom-plate nodes (12 to 66 fF), and they must recover before the next comparison fires.
+The VCM switch is two LVT NMOS in series, so a node rests at VCM only when its group is at VCM and its subset is not sampling. Both devices are 0.84 um wide, and the pair conducts 126 uS a unit at slow and 1.595 V, against 49 uS for the earlier 0.42 um pair (switch_on bench). Nodes that rest at VCM while another group steps are kicked through the extracted couplings between bottom-plate nodes (12 to 66 fF), and they must recover before the next comparison fires.
 
 The VREFP switch (PMOS, W = 1.1 um, L = 0.35 um) and the VREFN switch (NMOS, W = 0.42 um, L = 0.7 um) are sized for nearly equal on-resistance, not for speed. Every comparison kicks both comparator nodes in common mode, and a bottom plate follows that kick in proportion to its switch's resistance. With equal resistance the P and N plates follow alike whatever the DAC state, so the kick stays common mode. Keep the two resistances equal when you resize either switch.
 
@@ -124,3 +124,27 @@ The switch cells and the driver were once written by a drawing script. `make com
 | join_bootstrap | the old P-side bootstrap, 11 devices | match |
 
 The parts that changed on purpose are these. The group decode takes its CM from up and dn alone (a two-input NOR in place of the four-input NOR with feedback from UPG and DNG), so the return to VCM is make-before-break. The decision latches are new, and the request chain replaces the old 2.6 ns delay chain. RSTG and the latches' release now use the gate buffer, whose output stage is twice the old RSTG stage.
+
+## Results
+
+Every figure below comes from `signoff sim signoff/okeweave.toml BENCH --corner CORNER`, with the extracted array (cdac_array through its layout key) and every other cell as its xschem schematic. The slow corner runs at its own 1.62 V. The benches drive the bank with the controller's outputs tctrl after their edges and stand in for the comparator with rails that rise 1.3 ns after CMPCLK (0.8 ns in switch_power) and fall with it.
+
+switch_settle samples the array on a negative full-scale input, moves it to VCM at cycle 0 falling and then steps groups b6 to b3 down, one latch at a time, with the top plates joined to TC and otherwise free. Each step is followed by the next comparator request and then held for two more cycles, so the settled level is read before the next step. The error is the difference of TCP minus TCN at the instant CMPCLK fires against the settled level, taken in both directions, in LSB at the comparator (the MSB step divided by 64).
+
+| Figure | slow | tt | fast | Limit |
+|---|---|---|---|---|
+| VCM move, error at the first firing (LSB) | 0.068 | 0.003 | 0.009 | |
+| b6 step (64 units), error at the next firing (LSB) | 0.014 | 0.007 | 0.006 | 0.15 |
+| b5 step (LSB) | 0.008 | 0.005 | 0.004 | 0.15 |
+| b4 step (LSB) | 0.005 | 0.003 | 0.002 | 0.15 |
+| b3 step (LSB) | 0.005 | 0.002 | 0.002 | 0.15 |
+| latch 7 dn to the next firing (ns) | 4.30 | 4.51 | 4.61 | |
+| one LSB at the comparator (mV) | 7.47 | 7.18 | 6.84 | |
+
+| Figure | Bench | tt |
+|---|---|---|
+| bank power, one N = 1 slot with up and dn taking turns (uW) | switch_power | 128.3 |
+| input switch and 32 sample gates with their top-plate switches, full-scale step to 0.1 LSB (ns) | switch_track | 5.07 |
+| same subset with its top plates held at VCM (ns) | switch_track | 4.16 |
+
+The DC on-conductance of every signal switch at slow and 1.595 V is in switch_on.csv next to this guide and plotted in plots/switch_on.png, both made by scripts/plot_switch_on.py from `signoff sim signoff/okeweave.toml switch_on --corner slow --at vdd=1.595`. The input and sample gates conduct over the whole 0 to 1.2 V range, with their lowest value near 0.85 V, and the boosted join conducts over the whole top-plate range.
