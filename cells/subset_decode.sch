@@ -58,17 +58,19 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 160 0 0 {name=MPCMSB W=1.68 L=0.15 model=pfet
 C {lab_pin.sym} 880 160 0 0 {name=l24 lab=SAMPLE}
 C {lab_pin.sym} 920 190 0 1 {name=l25 lab=CMS}
 C {lab_pin.sym} 920 160 0 1 {name=l26 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 360 0 0 {name=MNCMSA W=0.64 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 900 360 0 0 {name=MNCMSA W=2 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 920 330 0 1 {name=l27 lab=CMS}
 C {lab_pin.sym} 880 360 0 0 {name=l28 lab=SG}
 C {lab_pin.sym} 920 390 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 920 360 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 360 0 0 {name=MNCMSB W=0.64 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 360 0 0 {name=MNCMSB W=2 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1120 330 0 1 {name=l31 lab=CMS}
 C {lab_pin.sym} 1080 360 0 0 {name=l32 lab=SAMPLE}
 C {lab_pin.sym} 1120 390 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1120 360 0 1 {name=l34 lab=VSS}
-T {drives 64 series VCM gates. SG sits next to
+T {drives 64 series VCM gates. The n pair is wide so
+CMS is off before CMS_OFF lets SGB fall, 37 ps ahead
+at fast with the 0.84 um VCM pair. SG sits next to
 VDDA, because next to the output the stack's
 precharged node would lift CMS before SG is off} 880 430 0 0 0.2 0.2 {}
 T {CMS off flag} 1380 -140 0 0 0.3 0.3 {}

@@ -117,13 +117,13 @@ The switch cells and the driver were once written by a drawing script. `make com
 |---|---|---|
 | bottom_switch | old bottom_switch | topology matches; MCG and MCS are 0.84 um against 0.42 um, on purpose |
 | input_switch | old input_switch | match |
-| subset_decode | subset 0 of the old driver, 12 devices | match |
+| subset_decode | subset 0 of the old driver, 12 devices | topology matches; the CMS NOR's n pair is 2 um against 0.64 um, on purpose |
 | sign_decode | subset 0 of the old driver, 12 devices | match |
 | gate_buffer | the old trim-step driver, 4 devices | match |
 | join_driver | the old JOIN inverters, 4 devices | match |
 | join_bootstrap | the old P-side bootstrap, 11 devices | match |
 
-The parts that changed on purpose are these. The group decode takes its CM from up and dn alone (a two-input NOR in place of the four-input NOR with feedback from UPG and DNG), so the return to VCM is make-before-break. The decision latches are new, and the request chain replaces the old 2.6 ns delay chain. RSTG and the latches' release now use the gate buffer, whose output stage is twice the old RSTG stage.
+The parts that changed on purpose are these. The CMS NOR pulls down harder, because the wider VCM pair doubled its load and the sample p gate turned on 45 ps (tt) to 107 ps (fast) before CMS was off. The group decode takes its CM from up and dn alone (a two-input NOR in place of the four-input NOR with feedback from UPG and DNG), so the return to VCM is make-before-break. The decision latches are new, and the request chain replaces the old 2.6 ns delay chain. RSTG and the latches' release now use the gate buffer, whose output stage is twice the old RSTG stage.
 
 ## Results
 
