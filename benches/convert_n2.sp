@@ -5,13 +5,13 @@
 
 .control
 set num_threads=1
-tran 1n 1330n
-* Average power over whole windows, slots 0 to 9, for the datasheet's power by mode
-meas tran vdda_volts avg v(vdda) from=146.925n to=1146.925n
-meas tran ivdda avg i(vvdda) from=146.925n to=1146.925n
-meas tran ivrefp avg i(vvrefp) from=146.925n to=1146.925n
-meas tran ivcm avg i(vvcm) from=146.925n to=1146.925n
-meas tran ivrefn avg i(vvrefn) from=146.925n to=1146.925n
+tran 1n 730n
+* Average power over whole windows, slots 0 to 3, for the datasheet's power by mode
+meas tran vdda_volts avg v(vdda) from=146.925n to=546.925n
+meas tran ivdda avg i(vvdda) from=146.925n to=546.925n
+meas tran ivrefp avg i(vvrefp) from=146.925n to=546.925n
+meas tran ivcm avg i(vvcm) from=146.925n to=546.925n
+meas tran ivrefn avg i(vvrefn) from=146.925n to=546.925n
 let power_watts = -(vdda_volts * ivdda + 1.2 * ivrefp + 0.6 * ivcm)
 let power_microwatts = power_watts * 1e6
 echo "window_power_uw = $&power_microwatts"

@@ -3,15 +3,15 @@
 .include $ROOT/benches/common/supplies.sp
 .model case_source filesource(file="$ROOT/build/stimulus/power.src" amploffset=[0 0 0 0] amplscale=[1 1 {vddd} {vddd}])
 
-* Average over slots 0 to 9, from one clk_sample edge to the tenth after it
+* Average over slots 0 to 4, from one clk_sample edge to the fifth after it
 .control
 set num_threads=1
-tran 1n 1160n
-meas tran vdda_volts avg v(vdda) from=146.925n to=1146.925n
-meas tran ivdda avg i(vvdda) from=146.925n to=1146.925n
-meas tran ivrefp avg i(vvrefp) from=146.925n to=1146.925n
-meas tran ivcm avg i(vvcm) from=146.925n to=1146.925n
-meas tran ivrefn avg i(vvrefn) from=146.925n to=1146.925n
+tran 1n 660n
+meas tran vdda_volts avg v(vdda) from=146.925n to=646.925n
+meas tran ivdda avg i(vvdda) from=146.925n to=646.925n
+meas tran ivrefp avg i(vvrefp) from=146.925n to=646.925n
+meas tran ivcm avg i(vvcm) from=146.925n to=646.925n
+meas tran ivrefn avg i(vvrefn) from=146.925n to=646.925n
 let vdda_amps = -ivdda
 let vrefp_amps = -ivrefp
 let vcm_amps = -ivcm

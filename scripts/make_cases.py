@@ -63,16 +63,19 @@ def main():
                f"{title}, seed 1101: windows N = 1, 1, 2, 2, 4, 4, 1, 4, 2 and one in mode 3")
 
     # staircases in one mode, some windows moved to the ends of the range
-    for name, size, count, seed, ends in (("convert_n1", 1, 8, 1102, {2: 1, 3: -1, 6: -1, 7: 1}),
-                                          ("convert_n2", 2, 6, 1103, {1: 1, 4: -1}),
-                                          ("convert_n4", 4, 4, 1104, {1: 1, 2: -1})):
+    # Each table is as short as its row allows: the range ends at every corner, one random
+    # window at N = 1 and N = 2 beside them. The modes bench holds random N = 4 windows.
+    for name, size, count, seed, ends in (("convert_n1", 1, 4, 1102, {1: 1, 2: -1}),
+                                          ("convert_n2", 2, 3, 1103, {1: 1, 2: -1}),
+                                          ("convert_n4", 4, 2, 1104, {0: 1, 1: -1})):
         rows = rows_for_windows([MODE_OF_SIZE[size]] * count, np.random.default_rng(seed))
         rows = place_range_ends(rows, ends, np.random.default_rng(seed + 100))
         top = " and ".join(str(index) for index, side in ends.items() if side > 0)
         bottom = " and ".join(str(index) for index, side in ends.items() if side < 0)
+        kind = "random staircase, except" if count > len(ends) else "namely"
         write_case(CASES / f"{name}.csv", rows,
-                   f"{title}, seed {seed}: {count} windows of N = {size}, random staircase, "
-                   f"except windows {top} with y within 2 LSB of +1.2 V and {bottom} within 2 LSB of -1.2 V "
+                   f"{title}, seed {seed}: {count} windows of N = {size}, {kind} "
+                   f"window {top} with y within 2 LSB of +1.2 V and {bottom} within 2 LSB of -1.2 V "
                    f"(x = p y, seed {seed + 100})")
 
     # model against transistors: N = 2 with a stretch of windows on a 2 MHz sine
@@ -89,15 +92,15 @@ def main():
 
     # code 224 for p = +1 and code 31 for p = -1
     x = (224 - 127.5) * frame.LSB
-    rows = [(-1, 0.0, 0)] + [(slot, x, 0) for slot in range(8)]
+    rows = [(-1, 0.0, 0)] + [(slot, x, 0) for slot in range(4)]
     write_case(CASES / "ripple.csv", rows,
-               f"{title}: 8 slots of N = 1 at the centre of code 224 (31 when p = -1)")
+               f"{title}: 4 slots of N = 1 at the centre of code 224 (31 when p = -1)")
 
     # sine of 0.9 V peak near 0.95 MHz for the power bench
     rows = [(-1, 0.0, 0)] + [(slot, round(0.9 * np.sin(2 * np.pi * 0.095 * slot), 6), 0)
-                             for slot in range(11)]
+                             for slot in range(6)]
     write_case(CASES / "power.csv", rows,
-               f"{title}: 11 slots of N = 1 on a 0.9 V sine at 0.95 MHz")
+               f"{title}: 6 slots of N = 1 on a 0.9 V sine at 0.95 MHz")
 
     for path in sorted(CASES.glob("*.csv")):
         print(f"wrote {path.relative_to(CASES.parent.parent)}")

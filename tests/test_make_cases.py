@@ -45,8 +45,8 @@ def test_signs_of_full_scale_samples_follow_the_lfsr():
 
 
 def test_written_tables_hold_their_range_end_windows():
-    for name, ends in (("convert_n1", {2: 1, 3: -1, 6: -1, 7: 1}), ("convert_n2", {1: 1, 4: -1}),
-                       ("convert_n4", {1: 1, 2: -1})):
+    for name, ends in (("convert_n1", {1: 1, 2: -1}), ("convert_n2", {1: 1, 2: -1}),
+                       ("convert_n4", {0: 1, 1: -1})):
         print(f"checking {name}")
         case = read_case(ROOT / "tests" / "cases" / f"{name}.csv")
         slot_signs = ideal.signs(case.last_slot + 1)

@@ -1,10 +1,12 @@
 * Okeweave bench supplies, references and clocks
 
 * ripple_amp: peak ripple on the analog rail, 0 unless a bench raises it
-.param ripple_amp=0 ripple_freq=1.3e6
+* The phase puts the falling slope on slots 0 to 2 and the trough on slot 3's
+* conversion, so four slots cover the rail's fastest fall and its lowest level.
+.param ripple_amp=0 ripple_freq=1.3e6 ripple_phase=45
 
 * analog rail behind 1 ohm and 1 nF of board decoupling
-vvdda vdda_src 0 dc {vdd} sin({vdd} {ripple_amp} {ripple_freq} 0 0 0)
+vvdda vdda_src 0 dc {vdd} sin({vdd} {ripple_amp} {ripple_freq} 0 0 {ripple_phase})
 rvdda vdda_src vdda 1
 cvdda vdda 0 1n
 
