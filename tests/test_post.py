@@ -86,7 +86,7 @@ def test_ripple_shift_both_orders(tmp_path):
     assert {value for _, value, _ in planned} <= {224, 31}
     shifted = list(planned)
     shifted[2] = (shifted[2][0], shifted[2][1] + 1, shifted[2][2])
-    shifted[5] = (shifted[5][0], shifted[5][1] - 2, shifted[5][2])
+    shifted[3] = (shifted[3][0], shifted[3][1] - 2, shifted[3][2])
     for quiet, rippled in ((planned, shifted), (shifted, planned)):
         write_run(tmp_path, quiet)
         write_run(tmp_path, rippled, "okeweave_ripple.vcd")
