@@ -145,19 +145,25 @@ def loop_timing(trace, records, level):
 
 
 def settling_errors(records):
-    """Settling error in LSB at each firing after a step, against the slow second conversion."""
+    """Settling error in LSB at each firing, against the same sample converted again with slow bits.
+
+    The first firing's error holds the charge that the top plates lose in one conversion too,
+    which the later firings subtract. A firing counts only while every decision before it
+    matches the reference, because the DAC paths part after the first that does not.
+    """
     fast, slow = records[:8], records[8:16]
     if len(slow) != 8:
         raise LoopError(f"{len(slow)} firings in the reference conversion, 8 expected")
-    for index, (one, other) in enumerate(zip(fast, slow)):
-        if one["winner"] != other["winner"]:
-            raise LoopError(f"comparison {index} decided differently in the reference conversion")
-    drift = fast[0]["difference"] - slow[0]["difference"]
     lsb = abs(slow[1]["difference"] - slow[0]["difference"]) / MSB_UNITS
     if lsb <= 0:
         raise LoopError("no MSB step in the reference conversion")
-    return [abs(one["difference"] - other["difference"] - drift) / lsb
-            for one, other in zip(fast[1:], slow[1:])], lsb
+    drift = fast[0]["difference"] - slow[0]["difference"]
+    errors = [abs(drift) / lsb]
+    for index in range(1, 8):
+        if fast[index - 1]["winner"] != slow[index - 1]["winner"]:
+            break
+        errors.append(abs(fast[index]["difference"] - slow[index]["difference"] - drift) / lsb)
+    return errors, lsb
 
 
 def undecided_default(trace, records, level):
@@ -201,10 +207,14 @@ def report(folder):
     # Settle last, because a conversion that went wrong has no reference to settle against
     errors, lsb = settling_errors(early_records)
     print(f"request_early: MSB step {lsb * 1e3:.3f} mV per LSB at the comparator")
-    print(f"{'firing':>6} {'rail':>4} {'settling/LSB':>13}")
-    for index, error in enumerate(errors, start=1):
-        rail = early_records[index]["winner"].split(".")[-1]
-        print(f"{index:>6} {rail:>4} {error:>13.4f}")
+    print(f"{'firing':>6} {'rail':>4} {'reference':>9} {'settling/LSB':>13}")
+    for index, error in enumerate(errors):
+        rail = (early_records[index]["winner"] or "none").split(".")[-1]
+        reference = (early_records[index + 8]["winner"] or "none").split(".")[-1]
+        print(f"{index:>6} {rail:>4} {reference:>9} {error:>13.4f}")
+    if len(errors) < 8:
+        print(f"request_early: firing {len(errors) - 1} decided against the settled reference, "
+              "so the later firings have no reference")
     print(f"settle_error_lsb = {max(errors):.6g}")
 
 

@@ -50,7 +50,7 @@ def conversion(time, trace, start, bit, code, errors, skip=None, arm_delay=0.0, 
     return difference
 
 
-def make_trace(early=True, errors=None, code=122):
+def make_trace(early=True, errors=None, code=122, reference=None):
     errors = errors or [0.0] * 8
     time = np.arange(0, 265e-9 if early else 190e-9, 25e-12)
     trace = {name: np.zeros(time.size) for name in loop.COLUMNS}
@@ -58,7 +58,7 @@ def make_trace(early=True, errors=None, code=122):
     trace["vdda"] += VDDA
     second_bit = SLOW_BIT if early else BIT
     first = conversion(time, trace, FIRST, BIT, code, errors, arm_delay=0.0 if early else 0.0)
-    second = conversion(time, trace, SECOND, second_bit, code, [0.0] * 8,
+    second = conversion(time, trace, SECOND, second_bit, code if reference is None else reference, [0.0] * 8,
                         skip=None if early else 6, offset=0.0)
     split = SECOND + 0.5e-9
     trace["xcore.tcn"] = np.where(time < split, first, second) / 2
@@ -122,6 +122,17 @@ def test_settling_error_found_in_either_order(tmp_path, errors):
     status, figures = run_report(tmp_path)
     assert status == 0
     assert figures["settle_error_lsb"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_reference_that_parts_ends_the_settling_table(tmp_path):
+    print("loop bench whose reference decides bit 3 the other way")
+    errors = [0, 0, 0, 0, 0.3, 0, 0, 0]
+    write_trace(tmp_path / loop.REQUEST_EARLY, make_trace(early=True, errors=errors, reference=0b01110010))
+    write_trace(tmp_path / loop.REQUEST_LATE, make_trace(early=False))
+    status, figures = run_report(tmp_path)
+    assert status == 0
+    # firing 5 follows the parted decision, so its 0.3 LSB is not counted
+    assert figures["settle_error_lsb"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_code_error_of_a_wrong_code(tmp_path):
