@@ -24,12 +24,12 @@ vinn inn_src 0 0.6
 rinn inn_src inn 50
 
 * controller levels, 100 ohm and 100 ps edges
-* TC is reset and joined to the top plates, which hold VCM until 7.5 ns. Before
+* TC is reset and joined to the top plates, which hold VCM until 6.5 ns. Before
 * that the latches of groups 1 to 6 take the bench's own rail, one pointer step
 * at a time, so the DAC state sits on the bottom plates. Latch 1 then defaults to
 * dn when arm0 rises, which leaves a residue of +1 LSB in both states, and two
 * comparisons follow.
-vtop top_src 0 pwl(0 {vddd} 7.5n {vddd} 7.6n 0)
+vtop top_src 0 pwl(0 {vddd} 6.5n {vddd} 6.6n 0)
 rtop0 top_src top0 100
 rtop1 top_src top1 100
 rtop2 top_src top2 100
@@ -140,7 +140,7 @@ foreach level 1 0
   let tenth = $vsup/10
 
   * size of 1 LSB at TC, from the group 0 step
-  meas tran d_before_step find vd at=7.9n
+  meas tran d_before_step find vd at=8.1n
   meas tran d_after_step find vd at=9.4n
   let lsb_tc = abs(d_after_step - d_before_step)
   set lsb_tc = "$&lsb_tc"

@@ -49,12 +49,12 @@ C {lab_pin.sym} 520 80 0 1 {name=l20 lab=SG}
 T {drives 64 sample n gates, so SG
 low means the whole gate is off} 480 230 0 0 0.2 0.2 {}
 T {CMS rises only once SG is low} 880 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPCMSA W=1.68 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPCMSA W=6 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 920 -30 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 880 0 0 0 {name=l22 lab=SG}
 C {lab_pin.sym} 920 0 0 1 {name=l23 lab=VDDA}
 N 920 30 920 130 {lab=CMS_P}
-C {sky130_fd_pr/pfet_01v8.sym} 900 160 0 0 {name=MPCMSB W=1.68 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 160 0 0 {name=MPCMSB W=6 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 880 160 0 0 {name=l24 lab=SAMPLE}
 C {lab_pin.sym} 920 190 0 1 {name=l25 lab=CMS}
 C {lab_pin.sym} 920 160 0 1 {name=l26 lab=VDDA}
@@ -72,7 +72,10 @@ T {drives 64 series VCM gates. The n pair is wide so
 CMS is off before CMS_OFF lets SGB fall, 37 ps ahead
 at fast with the 0.84 um VCM pair. SG sits next to
 VDDA, because next to the output the stack's
-precharged node would lift CMS before SG is off} 880 430 0 0 0.2 0.2 {}
+precharged node would lift CMS before SG is off.
+The p pair is wide because the first comparison
+fires 2.6 ns after sample falls at slow, and the
+bottom plates must be at VCM by then} 880 430 0 0 0.2 0.2 {}
 T {CMS off flag} 1380 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPCO W=0.84 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1420 -30 0 1 {name=l35 lab=VDDA}
