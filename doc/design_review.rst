@@ -228,3 +228,137 @@ specification. That round added the cases below.
      - trim bench (offset_trimmed at every corner); the agreement bench takes
        the nominal offset from one comparator run, and only sndr searches;
        bench CPU times and the CI total in the README.
+
+The landed converter was then read as netlists and waveforms and rerun from a
+clean clone on a second host, and the controller's two open timing rows led to
+a new bit loop: eight decision latches in the macro take the comparator's rails
+and step their groups, and the controller only sequences. The changed
+architecture was read against the specification once more. That round added the
+cases below. Lines whose part is not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 20
+     - serious
+     - The controller captured each decision at the edge that launched the
+       next step. At ss_n40C_1v60 with the 5 % derate the analog side left
+       0.25 ns of the cycle against about 0.99 ns that a capture needs, so
+       flow_setup read -0.74 ns and the request lead -0.24 ns.
+     - Eight decision latches in the macro, armed by a one-hot pointer and set
+       by the comparator's rails, step their groups directly. The controller
+       reads dec[7:0] as a two-cycle path and has no decision in its timing
+       loop.
+     - flow_setup, flow_hold and flow_route at ss_n40C_1v60, ss_100C_1v60 and
+       ff_n40C_1v95 (flow bench); the loop bench at every corner.
+   * - 21
+     - serious
+     - With the request no longer waiting for the DAC, the first comparison
+       fired 0.5 ns after the bottom plates began their move to VCM, and an
+       N = 2 window with halves of +1.1 V and -1.2 V came out at code 128,
+       5.8 LSB off.
+     - The bottom plates move to VCM at cycle 0 falling, through the subset
+       decode's break-before-make, a cycle before the first comparison.
+     - loop bench, row loop_opposed_halves, with the request early and the
+       sample late and the reverse; codes_n2 and codes_n4.
+   * - 22
+     - moderate
+     - The pointer and the request leave the controller independently within
+       tctrl. With the request early and the arm late, an edge-set latch
+       misses a decision that came before its arm and defaults to dn.
+     - The latch sets while arm, the comparator clock and a rail are high
+       together, so a rail that rose first is still taken.
+     - loop bench, row loop_overlap, at both ends of the spread; latch bench
+       (rail_before_arm).
+   * - 23
+     - serious
+     - At slow the comparator fired while the DAC was 0.29 to 0.42 LSB from
+       settled after the MSB step, and the settle bench had shorted the top
+       plates and checked one side of the band.
+     - The latch-driven step has about 4.4 ns to settle at slow, and settling
+       is measured at every firing with the top plates free and a two-sided
+       band.
+     - loop bench, row loop_settling, against a slow reference conversion of
+       the same sample; switch_settle bench on the extracted array.
+   * - 24
+     - serious
+     - The model's tracking constant was a quadratic fit that missed the slow
+       corner's peak by 0.88 ns, worth 0.6 dB of SNDR.
+     - The model interpolates the tracking bench's own points. The change to
+       the input and sample gates that brings the sampling distortion to
+       1.5 mV is not built yet.
+     - sndr at every corner; the table test in tests/test_blocks.py. The gate
+       change is not built yet.
+   * - 25
+     - moderate
+     - The SNDR budget took 3.5 mV of offset at the input, but the trimmed
+       offset referred through about 300 fF of other capacitance on each
+       comparator node is about 4.7 mV.
+     - Not built yet: less capacitance on the comparator nodes or less drift,
+       and the referred offset printed by the model bench.
+     - Not built yet.
+   * - 26
+     - moderate
+     - The comparator's noise estimate held only the input pair and the tail,
+       and left out the latch and reset devices.
+     - Not built yet: every device of the input pair, latch and reset in the
+       estimate, with each group's share printed.
+     - Not built yet.
+   * - 27
+     - moderate
+     - The agreement bench could not tell the model from an ideal quantiser,
+       and the model sampled 0.7 ns earlier than the transistors.
+     - Not built yet: at least twelve windows near code transitions, one
+       mismatch sample at its trim code, the sampling delay as a parameter and
+       the ideal quantiser's figure printed beside.
+     - Not built yet.
+   * - 28
+     - moderate
+     - The echo traces were made of the dictionary's own atoms, so ideal codes
+       and the model both gave NCC 1.000.
+     - Not built yet: off-grid speckle traces, NCC and NRMSE at N = 2 and
+       N = 4 with the ideal-code figure beside.
+     - Not built yet.
+   * - 29
+     - moderate
+     - A sine bench clock gave the simulator no breakpoint at its crossings,
+       so every controller output left 0 to 0.23 ns later than tctrl.
+     - The bench clock is a pulse with a breakpoint at every edge.
+     - Every whole-converter bench prints clock_to_pin_ns, the delay from the
+       launching clock edge to the first request at the macro pin.
+   * - 30
+     - moderate
+     - The reference pins relied on bench decoupling that neither the macro
+       nor the datasheet named.
+     - Not built yet: the datasheet states each pin's decoupling and bond
+       inductance, and the benches use them.
+     - Not built yet.
+   * - 31
+     - moderate
+     - Break-before-make at the return to VCM left the bottom plates floating,
+       so they fell to -0.17 V and stressed the off PMOS of the bottom
+       switches. The device-voltage check also left out gate to bulk.
+     - The return to VCM is make-before-break, with the group's CM decode
+       taken from up and dn alone. The gate-to-bulk check is not built yet.
+     - group decode in the switch_driver bench; the device_voltages run with
+       gate to bulk is not built yet.
+   * - 32
+     - moderate
+     - A clean-clone CI run took 279 CPU-minutes and 46.6 minutes on 8 cores
+       of a slower host, so two cores would not finish inside 120 minutes.
+     - CI at most 130 CPU-minutes on the developer's host, with shorter
+       whole-converter tables and faults aimed at short benches.
+     - The clean-clone figures in the README.
+   * - 33
+     - moderate
+     - The flow referred clk_sample and mode to the registers' clock, which
+       hid a failing path through an or4_1 at slow.
+     - Slot inputs are referred to the clk_bit pin, and the flow's report
+       lists every violating endpoint.
+     - flow_setup (flow bench).

@@ -147,9 +147,9 @@ def loop_timing(trace, records, level):
 def settling_errors(records):
     """Settling error in LSB at each firing, against the same sample converted again with slow bits.
 
-    The first firing's error holds the charge that the top plates lose in one conversion too,
-    which the later firings subtract. A firing counts only while every decision before it
-    matches the reference, because the DAC paths part after the first that does not.
+    The top plates lose a little charge in one conversion, which stays in the figure. A firing
+    counts only while every decision before it matches the reference, because the DAC paths
+    part after the first that does not.
     """
     fast, slow = records[:8], records[8:16]
     if len(slow) != 8:
@@ -157,12 +157,11 @@ def settling_errors(records):
     lsb = abs(slow[1]["difference"] - slow[0]["difference"]) / MSB_UNITS
     if lsb <= 0:
         raise LoopError("no MSB step in the reference conversion")
-    drift = fast[0]["difference"] - slow[0]["difference"]
-    errors = [abs(drift) / lsb]
+    errors = [abs(fast[0]["difference"] - slow[0]["difference"]) / lsb]
     for index in range(1, 8):
         if fast[index - 1]["winner"] != slow[index - 1]["winner"]:
             break
-        errors.append(abs(fast[index]["difference"] - slow[index]["difference"] - drift) / lsb)
+        errors.append(abs(fast[index]["difference"] - slow[index]["difference"]) / lsb)
     return errors, lsb
 
 

@@ -135,6 +135,19 @@ def test_reference_that_parts_ends_the_settling_table(tmp_path):
     assert figures["settle_error_lsb"] == pytest.approx(0.0, abs=1e-3)
 
 
+def test_first_firing_short_of_its_reference(tmp_path):
+    print("loop bench whose first firing comes 0.4 LSB early")
+    early = make_trace(early=True)
+    first = (early["time"] > FIRST + BIT) & (early["time"] < FIRST + BIT + 1.5e-9)
+    early["xcore.tcn"][first] += 0.4 * STEP / 2
+    early["xcore.tcp"][first] -= 0.4 * STEP / 2
+    write_trace(tmp_path / loop.REQUEST_EARLY, early)
+    write_trace(tmp_path / loop.REQUEST_LATE, make_trace(early=False))
+    status, figures = run_report(tmp_path)
+    assert status == 0
+    assert figures["settle_error_lsb"] == pytest.approx(0.4, abs=0.01)
+
+
 def test_code_error_of_a_wrong_code(tmp_path):
     print("loop bench code error of a code 4 LSB off")
     write_trace(tmp_path / loop.REQUEST_EARLY, make_trace(early=True, code=118))
