@@ -437,3 +437,72 @@ Repeated stimulus breakpoints
    accepted and the model refused. Breakpoints within 1 fs of each other are
    now written once, and every earlier stimulus file is unchanged.
 
+
+Bit loop in the macro
+---------------------
+
+Co-simulation core vector one bit short
+   The controller's core output was declared 24 bits wide for a list of 25
+   signals. Icarus cut top[3] without a warning, and every core pin in
+   ngspice moved by one place. The vector is 25 bits wide, and the
+   co-simulation test checks every output edge and the pointer's walk.
+
+Icarus read a carriage return as a plain letter
+   The model's parameter reader stripped a trailing ``"\r"``, which Icarus
+   takes as ``r``, so the name request_delay lost its first letter. The
+   reader compares the carriage return by its code, 8'd13.
+
+release in the routed netlist
+   OpenROAD writes the port release unescaped, and release is a keyword in
+   SystemVerilog, so Icarus could not read the routed netlist. The activity
+   run escapes it in a copy of the netlist.
+
+OpenSTA crashed on a false path through a net
+   ``set_false_path -through`` the synchronised reset net stopped OpenSTA with
+   signal 11 at floorplan. The exception was dropped, because OpenSTA does not
+   time the clear-to-Q arcs by default.
+
+Outputs missed 0.4 ns at fast
+   The flow repaired its outputs against the slow corner's 1.5 ns, and at
+   ff_n40C_1v95 the request (clock tree, a flop with reset and an XOR) missed
+   tctrl = 0.4 ns by 0.03 ns. The request is now the bit clock gated by a
+   window flop that changes while the clock is low, and join, trim step and
+   release each come from a flop of their own.
+
+Gated request unknown before the first clock edge
+   The first gated request went from 0 to X when the clock rose before any
+   edge had reset the window flop. The asynchronous reset also gates the
+   request.
+
+Clock tree fed the request gate from a branch of its own
+   Clock tree synthesis treated the request gate as a macro sink and drove it
+   two buffers deep against three for the registers, so the request left
+   0.05 ns before the registers' clock and failed hold. The flow moves the
+   gate's clock input onto the nearest register leaf after CTS.
+
+Decision latch did not set at slow
+   The first latch held its state with ratioed keepers, and its three-PMOS
+   set stack could not overpower the keeper NMOS at ss and 0 C. The hold
+   gates are fully complementary, so a set never fights a keeper.
+
+Comparator reset late at slow
+   The rails were low 6.34 ns after the edge at slow against the 5.9 ns of
+   the loop budget. The request chain took 1.09 ns with the real clock load,
+   and the rail reset took 0.57 ns through the latch reset and the buffers.
+   A wider starving PMOS, a stronger chain driver and wider reset and
+   pull-down devices brought it to 6.05 ns.
+
+First comparison at slow saw the bottom plates on their way to VCM
+   With the sample late and the request early, an N = 2 window with halves of
+   +1.1 V and -1.2 V came out at code 128, because TC was 350 mV from its
+   final value when the first comparison fired. The subset VCM enable rose
+   in 1.5 ns behind two 1.68 um PMOS in series, and the bottom plates
+   floated and followed their top plates until it did. The series PMOS are
+   6 um wide.
+
+Settling referred to the first firing
+   The loop bench first took the charge that the top plates lose in one
+   conversion from the first firing's difference to the reference. At slow
+   the first firing was itself 0.97 LSB from settled, so every later firing
+   read 0.97 LSB. Every firing is now compared with the reference directly,
+   and the later firings agree with it to 0.002 LSB.
