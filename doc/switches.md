@@ -141,10 +141,36 @@ switch_settle samples the array on a negative full-scale input, moves it to VCM 
 | latch 7 dn to the next firing (ns) | 4.30 | 4.51 | 4.61 | |
 | one LSB at the comparator (mV) | 7.47 | 7.18 | 6.84 | |
 
+switch_driver runs two slots: every latch takes OA in the first and OB in the second, and each slot ends with a release.
+
+| Figure | tt | fast | Limit |
+|---|---|---|---|
+| worst delay from a controller input to its gates, either edge (ns) | 1.17 | 0.93 | |
+| OA or OB to the MSB reference gates, through latch 7 and its decode (ns) | 0.98 | 0.77 | |
+| smallest break-before-make gap of the group steps (ps) | 58 | 18 | above 0 |
+| smallest gap between sample gate and subset VCM switch, both ways (ps) | 79 | 37 | above 0 |
+| smallest gap between the straight and crossed input paths (ps) | 40 | 13 | above 0 |
+| smallest lead of the VCM gates over the reference gates at release (ps) | 232 | 184 | above 0 |
+| lowest MSB bottom plate over both slots (V) | -0.038 | -0.036 | |
+| CMP_REQ to CMPCLK, rising and falling edge (ns) | 0.76, 0.75 | 0.60, 0.58 | |
+| CMPCLK high and low time (ns) | 3.11, 3.14 | 3.10, 3.15 | |
+| smallest join gate over TC while joined (V) | 1.49 | 1.64 | |
+| decisions read as up in slot 1 and as dn in slot 2, of 8 each | 8, 8 | 8, 8 | 8, 8 |
+
+A gate counts as off below 0.25 V for an NMOS and above VDDA minus 0.25 V for a PMOS.
+
 | Figure | Bench | tt |
 |---|---|---|
-| bank power, one N = 1 slot with up and dn taking turns (uW) | switch_power | 128.3 |
+| bank power, one N = 1 slot with up and dn taking turns (uW) | switch_power | 128.8 |
 | input switch and 32 sample gates with their top-plate switches, full-scale step to 0.1 LSB (ns) | switch_track | 5.07 |
 | same subset with its top plates held at VCM (ns) | switch_track | 4.16 |
 
 The DC on-conductance of every signal switch at slow and 1.595 V is in switch_on.csv next to this guide and plotted in plots/switch_on.png, both made by scripts/plot_switch_on.py from `signoff sim signoff/okeweave.toml switch_on --corner slow --at vdd=1.595`. The input and sample gates conduct over the whole 0 to 1.2 V range, with their lowest value near 0.85 V, and the boosted join conducts over the whole top-plate range.
+
+## Known limits
+
+The bank takes 128.8 uW at tt against the 100 uW share of the power budget for switch drivers, decision latches and boosted joins. Nearly all of it is gate charge of the switches and their wiring, since the unit cells draw nothing from VDDA. The group decodes carry the reference and VCM gates of every group once a slot, the subset decodes carry 64 sample and VCM gates each for every subset at N = 1, and the eight latches with the request chain are clocked eight times a slot. The wider VCM pair doubled the CM and CMS loads, which is worth about 10 uW, and it was kept because the settling figures above come with it.
+
+switch_settle measures each step with the previous one settled, so the residue of a step that the next step inherits is not in its figure. At slow the b6 step is 0.014 LSB from settled when the b5 comparison fires.
+
+The comparator stand-in fires its rails a fixed time after CMPCLK, so the decision time of a small residue and the comparator's kick are left to the loop bench.
