@@ -169,7 +169,7 @@ The DC on-conductance of every signal switch at slow and 1.595 V is in switch_on
 
 ## Known limits
 
-The bank takes 128.8 uW at tt against the 100 uW share of the power budget for switch drivers, decision latches and boosted joins. Nearly all of it is gate charge of the switches and their wiring, since the unit cells draw nothing from VDDA. The group decodes carry the reference and VCM gates of every group once a slot, the subset decodes carry 64 sample and VCM gates each for every subset at N = 1, and the eight latches with the request chain are clocked eight times a slot. The wider VCM pair doubled the CM and CMS loads, which is worth about 10 uW, and it was kept because the settling figures above come with it.
+The bank takes 128.8 uW at tt against the 100 uW share of the power budget for switch drivers, decision latches and boosted joins. Nearly all of it is gate charge of the switches and their wiring, since the unit cells draw nothing from VDDA. The group decodes carry the reference and VCM gates of every group once a slot, the subset decodes carry 64 sample and VCM gates each for every subset at N = 1, and the eight latches with the request chain are clocked eight times a slot. The wider VCM pair doubled the CM and CMS loads, about 10 uW by a hand estimate of the gate capacitance, and it was kept because the settling figures above come with it.
 
 switch_settle measures each step with the previous one settled, so the residue of a step that the next step inherits is not in its figure. At slow the b6 step is 0.014 LSB from settled when the b5 comparison fires.
 
