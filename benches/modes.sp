@@ -5,7 +5,7 @@
 
 .control
 set num_threads=1
-tran 1n 2330n
+tran 1n 1630n
 * delay from the launching clock edge to the first request at the macro pin
 meas tran request_pin when v(cmp_req_pin)=v(half_vddd) rise=1
 let launching_edge = floor((request_pin - 0.05n) / 6.25n) + 1

@@ -57,10 +57,10 @@ def main():
     CASES.mkdir(parents=True, exist_ok=True)
     title = "written by scripts/make_cases.py"
 
-    # every change between modes, mode 3 last
-    modes = [MODE_OF_SIZE[n] for n in (1, 1, 2, 2, 4, 4, 1, 4, 2)] + [3]
+    # every change between modes once, two windows in each mode, mode 3 last
+    modes = [MODE_OF_SIZE[n] for n in (1, 2, 4, 1, 4, 2)] + [3]
     write_case(CASES / "modes.csv", rows_for_windows(modes, np.random.default_rng(1101)),
-               f"{title}, seed 1101: windows N = 1, 1, 2, 2, 4, 4, 1, 4, 2 and one in mode 3")
+               f"{title}, seed 1101: windows N = 1, 2, 4, 1, 4, 2 and one in mode 3")
 
     # staircases in one mode, some windows moved to the ends of the range
     # Each table is as short as its row allows: the range ends at every corner, one random

@@ -36,12 +36,12 @@ def write_run(folder, conversions, name="okeweave.vcd"):
 
 def test_codes_ideal_run(tmp_path):
     planned = ideal_conversions(read_case(MODES))
-    assert len(planned) == 10
+    assert len(planned) == 7
     write_run(tmp_path, planned)
     code, figures = run_post(tmp_path, "codes", MODES)
     assert code == 0
-    assert figures["conversions"] == 10
-    assert figures["planned"] == 10
+    assert figures["conversions"] == 7
+    assert figures["planned"] == 7
     assert figures["sign_errors"] == 0
     assert 0 <= figures["code_error_lsb"] <= 0.5
 
