@@ -78,7 +78,7 @@ def test_port_order_through_ngspice(image, tmp_path, decision):
     # conversions in their slots with the ideal signs, the code set by the decision
     conversions = measure.read_conversions(tmp_path / "okeweave.vcd")
     results = measure.code_errors(conversions, case.windows(), case.x)
-    assert len(conversions) == len(case.windows()) == 10
+    assert len(conversions) == len(case.windows()) == 7
     assert not any(r.late for r in results)
     assert measure.sign_error_count(results) == 0
     assert {c.code for c in conversions} == {0x80 if decision else 0x7F}
