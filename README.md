@@ -11,20 +11,25 @@ conversion digitises y. Codes leave at 10/N MS/s.
 ```
  INP, INN ──► input_switch ×4 ──► subset buses, each with its own sign
                                        │ sample gates (bottom_switch ×42)
- VREFP, VCM, VREFN ──► bottom-plate switches ◄── up/dn/CM per DAC group
-                                       │
-                    cdac_array: 4 subsets × 32 units a side
-                    top[k] to VCM, boosted join to TC, tc_reset
-                                       │ TCP, TCN
-    trim[4:0] ──► comparator (StrongARM, PMOS input, charge trim on TC)
-                                       │ decision
- clk_bit, clk_sample, rst_n, mode ──► okeweave_ctrl ──► code, valid, signs
-                                       │
-                   switch_driver: gate drivers, decode, join boost, request delay
+ VREFP, VCM, VREFN ──► bottom-plate switches ◄── group decodes ◄── decision latches ×8
+                                       │                               ▲ OA, OB   ▲ arm[7:0], release
+                    cdac_array: 4 subsets × 32 units a side            │          │
+                    top[k] to VCM, boosted join to TC, tc_reset        │          │ dec[7:0]
+                                       │ TCP, TCN                      │          ▼
+    trim[4:0] ──► comparator (StrongARM, PMOS input, charge trim) ─────┘   okeweave_ctrl ──► code, valid, signs
+                                       ▲ request chain ◄── cmp_req          ◄── clk_bit, clk_sample, rst_n, mode
 ```
 
+The comparator's two rails, buffered, go straight to eight decision latches in
+the macro. While the controller's one-hot pointer arm[i] and the comparator clock
+are high, latch i takes the first rail that rises and steps its DAC group at once,
+so no decision passes through the controller. The controller sequences the slot
+frame, the pointer, the request and the release, and reads the held decisions
+dec[7:0] at cycle 10.
+
 The analog blocks are transistor-level SKY130 circuits. Leaf cells are xschem
-schematics in cells/, the levels above them are SPICE in spice/, and the
+schematics in cells/, drawn by hand except the array's (written by
+scripts/draw_cdac_array.py), the levels above them are SPICE in spice/, and the
 controller is synthesisable SystemVerilog in rtl/. In the benches the controller
 runs in Icarus through ngspice's d_cosim.
 

@@ -10,7 +10,7 @@ and codes leave at 10/N MS/s. At N = 1 the receiver reconstructs each sample as 
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| VDDA, VSS | supply | 1.62 to 1.98 V | analog supply, switch drivers and comparator; one ground |
+| VDDA, VSS | supply | 1.62 to 1.98 V | analog supply, switch drivers, decision latches and comparator; one ground |
 | VDDD | supply | as VDDA | controller |
 | VREFP, VCM, VREFN | input | 1.2, 0.6, 0 V | references |
 | INP, INN | input | 0 to 1.2 V | differential input, ±1.2 V full scale, common mode VCM |
@@ -36,14 +36,28 @@ mode is sampled at cycle 10 of the slot before each window, so a change takes ef
 
 ## Timing
 
-Every slot is 16 cycles of clk_bit. The sampling instant is the rising clk_bit edge that follows a clk_sample edge (cycle 0), and the input must be steady around it. In a converting slot the comparator decides at cycles 1 to 8, code, signs and valid leave at cycle 10, and the next window's subsets start to track at cycle 11. code and signs hold until the next conversion. valid is high from cycle 10 to cycle 11 of each converting slot.
+Every slot is 16 cycles of clk_bit (6.25 ns each). Cycle 0 starts at the rising clk_bit edge that follows a clk_sample edge, and that edge is the sampling instant, so the input must be steady around it. In a converting slot the comparator decides once in each of cycles 1 to 8, and decision latch i in the macro steps its DAC group as soon as it has taken the comparator's rail. code, signs and valid leave at cycle 10, and the next window's subsets start to track at cycle 11. code and signs hold until the next conversion. valid is high from cycle 10 to cycle 11 of each converting slot.
+
+| Cycle | Event |
+|---|---|
+| 0 rising | sampling instant: the sampling subsets' top-plate switches open, TC's reset opens in a converting slot |
+| 0 falling | sample gates open and those subsets' bottom plates move to VCM; in a converting slot the join closes and the trim steps |
+| 1 to 8 rising | pointer at latch 7 to latch 0 and a comparator request; the request ends at the falling edge |
+| 9 rising | pointer off |
+| 10 rising | decisions read into code, valid high, next window's mode sampled |
+| 10 falling | release: every latch clears and every DAC group returns to VCM; join and TC reset set for the next window |
+| 11 rising | signs of the next window |
+| 11 falling | the next window's subsets start to track |
+
+mode must be steady from 3.125 ns before to 1 ns after the clk_bit rising edge of cycle 10, measured at the pins. Outside that window it may change freely.
 
 | Parameter | Value |
 |---|---|
 | Bit clock | 160 MHz |
 | Slot clock | 10 MHz |
 | Latency, last sample of a window to valid | 10 clk_bit cycles (62.5 ns) |
-| Input tracking time before the sampling instant | at least 28 ns to 0.1 LSB at slow |
+| Input tracking time before the sampling instant | at least 26.6 ns to 0.1 LSB at slow |
+| mode setup and hold around cycle 10 rising | 3.125 ns and 1 ns |
 | Controller clock-to-output bound assumed by the benches (tctrl) | 0.7 ns (tt), 1.5 ns (slow), 0.4 ns (fast) |
 
 ## Performance
