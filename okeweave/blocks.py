@@ -14,6 +14,7 @@ from okeweave import model, trim, trim_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CDAC = ROOT / "spice" / "cdac.sp"
+SWITCH_DRIVER = ROOT / "spice" / "switch_driver.sp"
 CORE = ROOT / "spice" / "okeweave_core.sp"
 COUPLING = ROOT / "scripts" / "coupling_bound.py"
 
@@ -60,6 +61,7 @@ SETTLE_INPUT = 0.3
 RESIDUES = (10e-3, -10e-3, 3e-3, -3e-3, 1e-3, -1e-3, 0.3e-3, -0.3e-3)
 T_FIRST_REQUEST = 5e-9
 ARRAY_UNITS = 128
+LATCHES = 8
 RAIL_LOAD = 20e-15
 
 # comparator memory: the forcing frames' levels and the bisection's resolution
@@ -216,6 +218,24 @@ def deck_head(title, header, netlist, *includes):
     return lines
 
 
+def rail_loads(clock):
+    """The comparator's clock and rails loaded as in okeweave_core.
+
+    The eight decision latches are one instance with m = 8, which is exact because they
+    share every input here: arm low and release high, so that none of them sets. The
+    core's wire loads are copied."""
+    wires = {}
+    for line in CORE.read_text().splitlines():
+        match = re.match(r"cw(cmpclk|oa|ob)\s+(\S+)\s+VSS\s+(\S+)\s*$", line)
+        if match:
+            wires[match.group(1)] = match.group(3)
+    if sorted(wires) != ["cmpclk", "oa", "ob"]:
+        raise BlockError(f"{CORE}: expected wire loads on cmpclk, oa and ob, found {sorted(wires)}")
+    return [f"xlatches 0 0 {clock} oa ob vdda up dn dec vdda 0 decision_latch m={LATCHES}",
+            f"cw{clock} {clock} 0 {wires['cmpclk']}", f"cwoa oa 0 {wires['oa']}",
+            f"cwob ob 0 {wires['ob']}"]
+
+
 # capacitances
 
 
@@ -231,8 +251,9 @@ def capacitance_deck(header, netlist):
               "xarray tcp tcn tpa tpb tpc tpd tna tnb tnc tnd " + " ".join(BOTTOM_NODES)
               + " topg topg topg topg join join topg vcm 0 cdac_array", "",
               "* comparator in reset, trim code 0",
-              "xcomparator tcn tcp 0 out 0 0 0 0 0 0 vrefp vcm vrefn vdda 0 comparator",
-              "cout out 0 10f", "", "* TC wiring outside the array"]
+              "xcomparator tcn tcp 0 oa ob 0 0 0 0 0 0 vrefp vcm vrefn vdda 0 comparator",
+              f"coa oa 0 {number(RAIL_LOAD)}", f"cob ob 0 {number(RAIL_LOAD)}", "",
+              "* TC wiring outside the array"]
     wiring = [line for line in CDAC.read_text().splitlines()
               if re.match(r"cwtc[pn]\s+TC[PN]\s+VSS\s+\S+\s*$", line)]
     if len(wiring) != 2:
@@ -526,26 +547,26 @@ def window_deck(header, netlist):
               "* balanced inputs, 0.1 mV apart so that the latch resolves",
               "vpos pos 0 0.6", "vneg neg 0 0.5999",
               "vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3n 10n)", "rclk clk_src clk 50",
-              "xdut pos neg clk out 0 0 0 0 0 0 vrefp vcm vrefn vdda 0 comparator",
-              "cout out 0 10f",
+              "xdut pos neg clk oa ob 0 0 0 0 0 0 vrefp vcm vrefn vdda 0 comparator",
+              f"coa oa 0 {number(RAIL_LOAD)}", f"cob ob 0 {number(RAIL_LOAD)}",
               ".control", "set num_threads=1", "set wr_singlescale",
               "tran 2p 4n 0 5p",
-              "wrdata window.txt v(clk) v(xdut.xa) v(xdut.xb) v(xdut.oa) v(xdut.ob)",
+              "wrdata window.txt v(clk) v(xdut.xa) v(xdut.xb) v(xdut.latch_m) v(xdut.latch_p)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def integration_window(times, clock, drain_a, drain_b, out_a, out_b, supply):
+def integration_window(times, clock, drain_a, drain_b, latch_a, latch_b, supply):
     """Start and end of the input pair's integration, and the mean drain voltage over it.
 
-    It starts when the pair's drains leave their reset and ends when the output nodes start
+    It starts when the pair's drains leave their reset and ends when the latch nodes start
     to rise, where the latch takes over."""
     rising = np.nonzero((clock[:-1] < supply / 2) & (clock[1:] >= supply / 2))[0]
     if rising.size == 0:
         raise BlockError("integration window: the clock never rises")
     edge = times[rising[0]]
     drains = (drain_a + drain_b) / 2
-    outputs = (out_a + out_b) / 2
+    outputs = (latch_a + latch_b) / 2
     after = times > edge
     started = np.nonzero(after & (drains > 0.05))[0]
     if started.size == 0:
@@ -553,7 +574,7 @@ def integration_window(times, clock, drain_a, drain_b, out_a, out_b, supply):
     begin = times[started[0]]
     ended = np.nonzero((times > begin) & (outputs > 0.1))[0]
     if ended.size == 0:
-        raise BlockError("integration window: the outputs never rise")
+        raise BlockError("integration window: the latch nodes never rise")
     end = times[ended[0]]
     inside = (times >= begin) & (times <= end)
     hold = float(np.trapezoid(drains[inside], times[inside]) / (end - begin))
@@ -597,8 +618,8 @@ def noise(folder, header, netlist, supply, ledger):
     deck = window_folder / "window.sp"
     deck.write_text(window_deck(header, netlist))
     run_deck(deck, "noise window", ledger)
-    times, clock, drain_a, drain_b, out_a, out_b = read_columns(window_folder / "window.txt", 6)
-    begin, end, hold = integration_window(times, clock, drain_a, drain_b, out_a, out_b, supply)
+    times, clock, drain_a, drain_b, latch_a, latch_b = read_columns(window_folder / "window.txt", 6)
+    begin, end, hold = integration_window(times, clock, drain_a, drain_b, latch_a, latch_b, supply)
     window = end - begin
     print(f"noise: integration from {begin * 1e9:.3f} to {end * 1e9:.3f} ns "
           f"({window * 1e12:.0f} ps), drains at {hold:.3f} V on average", flush=True)
@@ -678,10 +699,11 @@ def core_net(port):
     return f"{group.lower()}{index}"
 
 
-def settle_deck(header, netlist, request):
+def settle_deck(header, netlist):
     vddd = "{vddd}"
     half = T_BIT / 2
-    lines = deck_head("Okeweave largest DAC step at the next request", header, netlist, CDAC, CORE)
+    lines = deck_head("Okeweave largest DAC step at the next request", header, netlist, CDAC,
+                      SWITCH_DRIVER, CORE)
     lines += ["", "* analog rail behind 1 ohm and 1 nF, references behind 5 ohm and 200 pF",
               "vvdda vdda_src 0 {vdd}", "rvdda vdda_src vdda 1", "cvdda vdda 0 1n",
               "vvrefp vrefp_src 0 1.2", "rvrefp vrefp_src vrefp 5", "cvrefp vrefp 0 200p",
@@ -691,23 +713,26 @@ def settle_deck(header, netlist, request):
               f"vinp inp_src 0 {number(CENTRE + SETTLE_INPUT / 2)}", "rinp inp_src inp 50",
               f"vinn inn_src 0 {number(CENTRE - SETTLE_INPUT / 2)}", "rinn inn_src inn 50", "",
               "* controller levels with 100 ps edges from 100 ohm: sampling instant, join and",
-              "* release at cycle 0 falling, arm7 and the first request at cycle 1, arm6 and the",
-              "* next request at cycle 2",
+              "* release at cycle 0 falling, arm7 and the first request at cycle 1, the next",
+              "* request at cycle 2",
               f"vtop top_src 0 {step(vddd, 0, T_TOP_PIN)}",
               f"vreset tc_reset_src 0 {step(vddd, 0, T_TOP_PIN)}",
               f"vsample sample_src 0 {step(vddd, 0, T_TOP_PIN + half)}",
               f"vjoin join_src 0 {step(0, vddd, T_TOP_PIN + half)}",
               f"vrelease release_src 0 {step(vddd, 0, T_TOP_PIN + half)}",
               f"varm7 arm7_src 0 {pwl([(0, 0), (T_UP6, 0), (T_UP6 + EDGE, vddd), (T_NEXT, vddd), (T_NEXT + EDGE, 0)])}",
-              f"varm6 arm6_src 0 {step(0, vddd, T_NEXT)}"]
-    request_points = [(0, 0), (T_UP6, 0), (T_UP6 + EDGE, vddd), (T_UP6 + half, vddd), (T_UP6 + half + EDGE, 0)]
-    if request:
-        request_points += [(T_NEXT, 0), (T_NEXT + EDGE, vddd), (T_NEXT + half, vddd), (T_NEXT + half + EDGE, 0)]
+              "",
+              "* Keep arm6 low, so that no latch takes the next comparison and no group steps after",
+              "* it. The comparator's kick on TC is gone once it resets, well before the settled",
+              "* value is read."]
+    request_points = [(0, 0)]
+    for start in (T_UP6, T_NEXT):
+        request_points += [(start, 0), (start + EDGE, vddd), (start + half, vddd), (start + half + EDGE, 0)]
     lines += [f"vrequest cmp_req_src 0 {pwl(request_points)}", "vhigh high 0 {vddd}", ""]
 
     ports = core_ports()
     sources = {"top": "top_src", "sample": "sample_src", "join": "join_src", "tc_reset": "tc_reset_src",
-               "release": "release_src", "cmp_req": "cmp_req_src", "arm7": "arm7_src", "arm6": "arm6_src"}
+               "release": "release_src", "cmp_req": "cmp_req_src", "arm7": "arm7_src"}
     nets = [core_net(port) for port in ports]
     for net in nets:
         stem = re.sub(r"\d$", "", net)
@@ -728,16 +753,13 @@ def settle_deck(header, netlist, request):
 
 def settle(folder, header, netlist, supply, ledger):
     """Share of the group 6 step still unsettled when the next comparison fires."""
-    waves = {}
-    for request in (True, False):
-        run = folder / ("request" if request else "quiet")
-        run.mkdir(parents=True, exist_ok=True)
-        deck = run / "settle.sp"
-        deck.write_text(settle_deck(header, netlist, request))
-        run_deck(deck, "settle", ledger)
-        waves[request] = read_columns(run / "settle.txt", 5)
-    sampling_delay(waves[False], supply)
-    return settle_figure(waves[True][:4], waves[False][:4], supply)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "settle.sp"
+    deck.write_text(settle_deck(header, netlist))
+    run_deck(deck, "settle", ledger)
+    wave = read_columns(folder / "settle.txt", 5)
+    sampling_delay(wave, supply)
+    return settle_figure(wave[:4], supply)
 
 
 def sampling_delay(wave, supply):
@@ -759,13 +781,12 @@ def rising_edges(times, wave, level, after=0.0):
             for i in index]
 
 
-def settle_figure(with_request, without_request, supply):
-    times, _, _, clock = with_request
+def settle_figure(wave, supply):
+    times, positive, negative, clock = wave
     fired = rising_edges(times, clock, supply / 2, T_NEXT)
     if not fired:
         raise BlockError("settling bench: the next comparison never fired")
     fired = fired[0]
-    times, positive, negative, _ = without_request
     difference = positive - negative
     before = at(times, difference, T_UP6)
     final = at(times, difference, T_SETTLED)
@@ -804,10 +825,10 @@ def timing_deck(header, netlist):
               "rinp inp_src inp 300", "rinm inm_src inm 300",
               f"xarp inp vcm sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF={ARRAY_UNITS} m={ARRAY_UNITS}",
               f"xarm inm vcm sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF={ARRAY_UNITS} m={ARRAY_UNITS}", "",
-              "* request chain into the comparator, trim code 0, rails loaded by the latches",
+              "* request chain into the comparator, trim code 0, clock and rails loaded as in the core",
               "xchain req cmpclk vdda 0 request_chain",
               "xcomparator inp inm cmpclk oa ob 0 0 0 0 0 0 vrefp vcm vrefn vdda 0 comparator",
-              f"coa oa 0 {number(RAIL_LOAD)}", f"cob ob 0 {number(RAIL_LOAD)}", "",
+              *rail_loads("cmpclk"), "",
               ".control", "set num_threads=1", "set wr_singlescale", "save v(req) v(cmpclk) v(oa) v(ob)",
               f"tran 5p {number(stop)} 0 10p", "wrdata timing.txt v(req) v(cmpclk) v(oa) v(ob)",
               ".endc", ".end", ""]

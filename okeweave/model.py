@@ -37,7 +37,6 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 DEFAULT_TCTRL = 0.7e-9
 GRID = 0.25e-9
-TIMEOUT = 120
 
 
 class ModelError(RuntimeError):
@@ -155,10 +154,9 @@ def run(params_path, source_path, folder, seed, stop_time, tctrl=None, grid=GRID
                f"+stop_ps={round(stop_time * 1e12)}", f"+tctrl_ps={round(tctrl * 1e12)}",
                f"+grid_ps={round(grid * 1e12)}"]
     log_path = folder / "model.log"
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"model run in {folder} took over {TIMEOUT} s") from None
+    # The run ends at +stop_ps in simulated time, so it takes no wall-clock limit, which a
+    # loaded host would trip.
+    done = subprocess.run(command, capture_output=True, text=True)
     log_path.write_text(done.stdout + done.stderr)
 
     lines = done.stdout.splitlines()

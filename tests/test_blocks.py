@@ -141,7 +141,7 @@ def test_integration_window_fails_without_a_clock():
         blocks.integration_window(times, flat, flat, flat, flat, flat, 1.8)
 
 
-def settle_waves(residue, delay=2.6e-9, step=0.5):
+def settle_wave(residue, delay=2.6e-9, step=0.5):
     """Group 6 steps at cycle 1 and the next comparison fires a delay after its request."""
     times = np.linspace(0, blocks.T_SETTLED, 30001)
     start = blocks.T_UP6 + 1.8e-9
@@ -150,21 +150,18 @@ def settle_waves(residue, delay=2.6e-9, step=0.5):
     moving = times > start
     tau = (fire - start) / -math.log(residue)
     difference = np.where(moving, step * (1 - np.exp(-(times - start) / tau)), 0.0)
-    return (times, difference / 2, -difference / 2, clock), (times, difference / 2, -difference / 2, clock)
+    return times, difference / 2, -difference / 2, clock
 
 
 @pytest.mark.parametrize("residue", [0.0025, 0.03])
 def test_settle_reads_the_residue_at_the_next_comparison(residue):
-    with_request, without_request = settle_waves(residue)
-    assert blocks.settle_figure(with_request, without_request, 1.8) == pytest.approx(residue, rel=0.02)
+    assert blocks.settle_figure(settle_wave(residue), 1.8) == pytest.approx(residue, rel=0.02)
 
 
 def test_settle_fails_when_the_clock_never_fires():
-    with_request, without_request = settle_waves(0.01)
-    times = with_request[0]
-    quiet = (times, with_request[1], with_request[2], np.zeros_like(times))
+    times, positive, negative, _ = settle_wave(0.01)
     with pytest.raises(BlockError, match="never fired"):
-        blocks.settle_figure(quiet, without_request, 1.8)
+        blocks.settle_figure((times, positive, negative, np.zeros_like(times)), 1.8)
 
 
 def test_core_ports_map_to_bench_nets():
