@@ -138,9 +138,11 @@ that valid reaches the pins.
 The testbench holds the inputs in steps while a subset tracks, each step at
 the value of its midpoint. The steps are one grid long over the last 16 ns
 before every sampling instant and 2 ns long elsewhere, and the inputs are
-not updated while nothing tracks. A run of 4096 slots at N = 1 takes about
-25 s of CPU. On the 2 MHz tone of the sndr bench, a 50 ps grid and the
-250 ps grid gave SNDR within 0.02 dB.
+not updated while nothing tracks. A run of 4096 slots at N = 1 took 71 s
+(sndr bench at slow) and 101 s (at tt) on a host shared with other runs. The
+run ends at +stop_ps, so the Python runner sets no wall-clock limit on it.
+On the 2 MHz tone of the sndr bench, a 50 ps grid and the 250 ps grid gave
+SNDR within 0.02 dB.
 
 From Python you use okeweave.model:
 
@@ -162,8 +164,12 @@ benches.
 The block benches of okeweave.blocks measure every parameter at the sign-off
 corner, inside the command bench that uses them. Two of them follow the bit
 loop. The timing bench runs the request chain into the comparator, with the
-array's 128 units on each input from 300 Ω and 20 fF on each rail, and fires
-one comparison a cycle at ±10, ±3, ±1 and ±0.3 mV. request_delay is the mean
+array's 128 units on each input from 300 Ω, and fires one comparison a cycle
+at ±10, ±3, ±1 and ±0.3 mV. The clock and both rails carry the loads that they
+have in okeweave_core: the eight decision latches, held clear, and the core's
+wire loads (10 fF on the clock and 40 fF on each rail). The latches are one
+instance with m = 8, which gave the same request and decision delays to 0.01 ps
+as eight instances at tt in a third of the CPU time. request_delay is the mean
 time from the request's midpoint to the clock's, and decision_time and
 decision_slope are the least-squares line of the winning rail's delay against
 ln(1 mV / |v|). A comparison that decides on the wrong rail, or not at all,
@@ -207,31 +213,40 @@ hand parameters, not a sign-off figure).
 
 ## Results
 
-The figures below were made with the controller that captured each decision
-itself, before the decision latches moved into the macro, and with the fitted
-tracking curve. The benches have not been run on the present model, whose
-block benches need the new comparator, request chain and core. The table comes
-from `signoff sim signoff/okeweave.toml BENCH --corner CORNER`.
-The block benches ran on the extracted array with the other blocks as
-schematics, and the figures are the model's. The CPU time is that of the whole
-command, most of it in the block benches.
+The table comes from `signoff sim -j 1 signoff/okeweave.toml BENCH --corner
+CORNER` on the macro with the decision latches. The block benches ran on the
+extracted array with the other blocks as schematics, and every figure is the
+model's (agreement compares it with the transistors). The CPU time is that of
+the whole command as the bench prints it. Four workers shared the host during
+these runs, so the times are high by an amount that varied from run to run.
 
 | Bench | Corner | Offset used | Figure | Limit | CPU time |
 |---|---|---|---|---|---|
-| sndr | tt | −3.73 mV, worst trimmed (sample 8, 1.98 V, 85 C) | 43.32 dB | at least 43 dB | 306 s (287 s block benches) |
-| sndr | slow | +3.81 mV (sample 13, 1.98 V, 85 C) | 43.33 dB | at least 43 dB | 302 s (285 s block benches) |
-| sndr | fast | +3.19 mV (sample 13, 1.98 V, 85 C) | 44.02 dB | at least 43 dB | 307 s (286 s block benches) |
-| ncc | tt | −0.02 mV, nominal | 1.0000 (lowest trace 0.9990) | at least 0.95 (stretch) | 92 s (71 s block benches) |
+| sndr | tt | −3.689 mV, worst trimmed (sample 13, code +5, 1.62 V, 0 °C) | 43.37 dB | at least 43 dB | 872 s (786 s block benches, 516 s of them the 16 samples) |
+| sndr | slow | +3.563 mV (sample 13, code +4, 1.98 V, 85 °C) | 43.19 dB | at least 43 dB | 684 s (611 s block benches, 483 s offset and memory) |
+| sndr | fast | −4.189 mV (sample 8, code −4, 1.98 V, 85 °C) | 42.47 dB, missed | at least 43 dB | 655 s (578 s block benches, 443 s offset and memory) |
+| agreement | tt | +0.023 mV, nominal | 0 LSB (all 8 codes equal) | at most 1 LSB | 1157 s for the transistors and the block benches side by side |
+| ncc | tt | +0.023 mV, nominal | 1.0000 (lowest trace 0.9990) | at least 0.95 (stretch) | 275 s (207 s block benches) |
 
-The model itself ran for 16 to 18 s in each of these. In the tt run the block
-benches gave c_tcp = 301 fF against 1229 fF of bottom-plate capacitance a
-side (330 fF at slow). The comparator's trip point is therefore attenuated by
-0.80 on its way to the input, and the worst trimmed offset of 3.73 mV is
-4.64 mV at the input (4.84 mV at slow). Turned into noise by the sign, it is
-the largest term of the SNDR and leaves about 0.3 dB of margin at tt and
-slow. The other measured terms are small at tt (noise_rms 0.39 mV, memory
-0.02 mV, settle_residue 0.26 %). At slow the settling bench measured an
-overshoot (settle_residue −0.58 %).
+The sndr run at tt and the agreement run took their timing figures with eight
+separate latch instances, their noise window with the latches on the clock
+(noise_rms 0.387 mV against 0.393 mV with the window's own 20 fF rails), and
+the two-run settling bench. The ncc run had the timing deck's old 20 fF rails
+and no load on the clock (request_delay 0.537 ns against 0.603 ns with the
+core's loads). The sndr runs at slow and fast used the benches as they are
+now.
+
+The worst trimmed offset is the largest term of the SNDR. Referred to the
+input it is 4.56 mV at tt (3.689 mV with 289 fF of c_tcp on 1229 fF of array)
+and 4.32 mV at slow (3.563 mV, 318 fF on 1484 fF). At fast it is 5.29 mV
+(4.189 mV, 265 fF on 1008 fF). Turned into noise by the sign, it makes 5.3 mV
+of the 6.0 mV rms of error that 42.47 dB implies, against 2.7 mV of
+quantisation, so sndr misses at fast on the offset alone. The other measured
+terms are small: noise_rms 0.39, 0.34 and 0.47 mV at tt, slow and fast,
+memory 0.05, −0.12 and −0.02 mV, settle_residue 0.01, 0.02 and 0.008 %.
+
+On the agreement stimulus the model and the transistors gave the same eight
+codes at tt, the four sine windows included.
 
 ## What the model leaves out
 

@@ -6,21 +6,23 @@ Inside a command bench of signoff/okeweave.toml you can also run the benches alo
 
     python3 -m okeweave.blocks OUT.params nominal     # or worst
 
-The figures below come from the agreement bench at tt (`signoff sim signoff/okeweave.toml agreement --corner tt`), whose block benches ran on the extracted array with schematic switches, drivers and comparator. The worst offset comes from `python3 -m okeweave.blocks` with the header and netlist of the same run.
+The figures below were measured at tt on the extracted array with schematic switches, drivers, latches and comparator. Most come from the ncc bench (`signoff sim signoff/okeweave.toml ncc --corner tt`, nominal offset). The timing figures and the worst offset come from the sndr bench at tt, whose timing deck had the eight latches as separate instances (the same delays to 0.01 ps as the one instance with m = 8 that the bench now uses), and settle_residue from the one-run settling bench on the header and netlist of the ncc run.
 
 | Parameter | What the bench measures | tt |
 |---|---|---|
 | c_bpa16 to c_bndx | each bottom-plate node's capacitance to its joined comparator node | 153.41 fF (16 units) to 9.59 fF (1 unit), 1229.18 fF a side |
-| c_tcp, c_tcn | the rest of each joined node: top-plate parasitics, joins, TC wiring, comparator input and trim capacitors | 301.24 fF, 299.64 fF |
-| c_cross | cross-slot coupling of one pair of subsets on one side | 0.175 fF |
-| track_tau0, 1, 2 | tracking constant of a bottom plate, quadratic in v − 0.6 V | 0.412 ns, 0.459 ns/V, 0.613 ns/V² |
-| pedestal0, 1, 2 | error stored on a bottom plate at the sampling instant | 9.594 mV, −0.014 mV/V, 0.235 mV/V² |
-| offset | comparator trip point, v(TCN) − v(TCP), trim code 0 | −0.016 mV (nominal), −3.73 mV (worst) |
-| memory | half the trip shift between a previous decision of 1 and of 0 | 0.020 mV |
+| c_tcp, c_tcn | the rest of each joined node: top-plate parasitics, joins, TC wiring, comparator input and trim capacitors | 289.49 fF, 287.90 fF |
+| c_cross | cross-slot coupling of one pair of subsets on one side (hand bound, not simulated) | 0.124 fF |
+| track_tau_p0 to track_tau_n8 | tracking constant of a bottom plate at each of the nine levels, P and N side | P 0.342 ns at 0 V to 0.905 ns at 1.2 V, N 0.339 to 0.890 ns |
+| pedestal0, 1, 2 | error stored on a bottom plate at the sampling instant | 9.625 mV, −0.016 mV/V, 0.195 mV/V² |
+| offset | comparator trip point, v(TCN) − v(TCP), trim code 0 | +0.023 mV (nominal), −3.689 mV (worst, sample 13, code +5, 1.62 V and 0 °C) |
+| memory | half the trip shift between a previous decision of 1 and of 0 | 0.051 mV |
 | noise_rms | input-referred rms noise of the comparator, an estimate from .noise | 0.393 mV |
-| settle_residue | share of the group 6 step still unsettled when the delayed request fires | 0.259 % |
+| settle_residue | share of the group 6 step still unsettled when the next comparison fires | 0.0099 % |
+| request_delay | request to comparator clock, midpoint to midpoint | 0.603 ns |
+| decision_time, decision_slope | clock to the winning rail at 1 mV, and its rise for every e-fold smaller input | 0.853 ns, 0.054 ns |
 
-The block benches took 69 s of CPU at tt with the nominal offset in that run, of which 25 s is the tracking bench and 29 s the settling bench, and 279 s with the worst offset in a run of `python3 -m okeweave.blocks` on the same header and netlist. The times vary by about a fifth with the load of the machine.
+The block benches took 207 s of CPU at tt with the nominal offset in the ncc run, of which 79 s is the tracking bench, 92 s the two settling runs of the bench's earlier form and 22 s the offset and memory. In the sndr run at tt they took 786 s with the worst offset, of which 516 s went to the 16 mismatch samples. The timing bench took 10 s with the rails' old 20 fF loads and 55 s with eight separate latches, and the one latch instance with m = 8 brings it to about a third of that. The times vary with the load of the machine, which four workers shared during these runs.
 
 ## Array capacitances
 
@@ -45,17 +47,22 @@ Each input level gives a point on each side (v and 1.2 V − v), and the quadrat
 
 ## Comparator noise
 
-ngspice has no periodic noise analysis, so noise_rms is an estimate, and the bench prints it as one. A transient of the comparator with balanced inputs first finds the integration window of the input pair: it opens when the pair's drains leave their reset and closes when the output nodes start to rise (110 ps at tt). The noise bench then takes the input pair and its tail device from the comparator's netlist, holds the pair's drains at their mean voltage over that window (0.64 V), and runs .noise from 1 kHz to 1 THz on the differential input. The pair integrates its noise current over the window, which weights the input-referred density by sinc²(πfT), so white noise S gives S/(2T). The density is 6.76 nV/√Hz at 1 GHz.
+ngspice has no periodic noise analysis, so noise_rms is an estimate, and the bench prints it as one. A transient of the comparator with balanced inputs first finds the integration window of the input pair: it opens when the pair's drains leave their reset and closes when the latch nodes (LATCH_P and LATCH_M) start to rise (110 ps at tt). The noise bench then takes the input pair and its tail device from the comparator's netlist, holds the pair's drains at their mean voltage over that window (0.64 V), and runs .noise from 1 kHz to 1 THz on the differential input. The pair integrates its noise current over the window, which weights the input-referred density by sinc²(πfT), so white noise S gives S/(2T). The density is 6.76 nV/√Hz at 1 GHz.
 
 Because KLU breaks .noise, the bench uses a copy of the header with KLU taken out of its options. The run fails unless both input devices make noise, they make at least half of the total, and no device gives negative or undefined noise. At tt the pair makes all of it and the tail, which is common mode, none. The latch devices are not in the estimate.
 
 ## Settling residue
 
-The settling bench runs okeweave_core with controller-level inputs from 100 Ω and 100 ps edges, as the switch_settle bench does. The top plates sample a zero input, the join closes, and group 6 steps at 20 ns with the comparator request 0.1 ns earlier. A first run finds the instant at which the delayed request (CMPCLK) crosses half the supply, 1.40 ns after UP6 at tt. A second run without the request gives the settled TC difference at 30 ns, free of the comparator's kick. The residue is the part of the 465 mV step still missing at the first run's instant, 0.26 % at tt (0.13 LSB).
+The settling bench runs okeweave_core, switch bank included, with controller-level inputs from 100 Ω and 100 ps edges. The TOP pins and tc_reset fall at 3 ns (cycle 0), and the sample pins, the join and release follow half a cycle later. A 0.3 V input makes latch 7 decide at once on the request of cycle 1 (9.25 ns) and step group 6, and the request of cycle 2 (15.5 ns) fires the next comparison. The residue is the part of the group 6 step still missing on the TC difference when the comparator clock (CMPCLK) crosses half the supply, against the settled difference at 27.5 ns.
 
-At slow the step overshoots. The TC difference peaks 1.5 ns after UP6 about 20 mV above its final value, and the request fires 2.13 ns after UP6 while it is still 0.58 % of the step above it, so settle_residue is −0.58 %. The bench keeps the sign, and the model takes a negative residue as an overshoot.
+The bench needs one run. arm6 stays low, so that no latch takes the second comparison and no other group steps after it, and the comparator has reset long before the settled difference is read. An earlier form of the bench ran twice, once for the firing instant and once without the second request for the settled value. At tt the two forms gave 0.0140 % (two runs) and 0.0099 % (one run) of the 467 mV step. The difference is 0.02 mV on TC (0.004 LSB), the part of the comparator's kick that its reset leaves, and the single run takes 49 s of CPU against 93 s.
 
-The same run prints the delay from the TOP pin's edge to the midpoint of the top-plate gate (0.16 ns at tt, 0.22 ns at slow). The model has no parameter for it.
+| Corner | Firing after the request | Step | settle_residue | Run |
+|---|---|---|---|---|
+| tt | 0.654 ns | 466.9 mV | 0.0099 % | one-run bench on the extracted array, header and netlist of the ncc bench at tt |
+| slow | 0.942 ns | 442.1 mV | 0.0187 % | sndr bench at slow |
+
+The same run prints the delay from the TOP pin's edge to the midpoint of the top-plate gate (0.160 ns at tt, 0.220 ns at slow). The model has no parameter for it.
 
 ## Offset and memory
 
