@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Comparator request chain} -400 -420 0 0 0.5 0.5 {}
-T {Three current-starved stages and a driver, about 1 ns at ss, 0 C and 1.62 V.
+T {Three stages and a driver. Only the edges that lead to the rising CMPCLK are starved (about 1 ns at ss,
+0 C and 1.62 V), so the comparator resets about 0.5 ns after the request falls and its rails are low in time.
 The starving devices sit at the rails with static gates, so their channel charge never
 reaches a stage output. Long-channel inverters in their place kick each node about 0.5 V past a rail.} -400 -360 0 0 0.25 0.25 {}
 C {ipin.sym} -380 -100 0 0 {name=p1 lab=REQ}
@@ -13,25 +14,6 @@ C {opin.sym} -340 -60 0 0 {name=p2 lab=CMPCLK}
 C {iopin.sym} -380 -20 0 1 {name=p3 lab=VDDA}
 C {iopin.sym} -380 20 0 1 {name=p4 lab=VSS}
 T {first stage} 0 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPL1
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDDA}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=VDDA}
-N 20 -170 20 -130 {lab=STAGE1_P}
-C {lab_pin.sym} 20 -150 0 1 {name=l61 lab=STAGE1_P}
-T {starves the rising edge, matched to the falling one} 40 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1
 W=0.84
 L=0.15
@@ -46,6 +28,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDDA}
+C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDDA}
 T {switch, short so it couples little into the output} 40 -130 0 0 0.15 0.15 {}
 N 20 -70 20 70 {lab=STAGE1}
 C {lab_pin.sym} 20 0 0 1 {name=l5 lab=STAGE1}
@@ -143,7 +126,7 @@ C {lab_pin.sym} 480 -200 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 520 -200 0 1 {name=l21 lab=VDDA}
 N 520 -170 520 -130 {lab=STAGE2_P}
 C {lab_pin.sym} 520 -150 0 1 {name=l63 lab=STAGE2_P}
-T {as MPL1} 540 -230 0 0 0.15 0.15 {}
+T {starves the rising edge of STAGE2, set with MNL1 and MNL3 for the delay} 540 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MP2
 W=0.84
 L=0.15
@@ -179,26 +162,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 520 100 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 520 130 0 1 {name=l26 lab=VSS}
 T {as MN1} 540 110 0 0 0.15 0.15 {}
-N 520 130 520 170 {lab=STAGE2_N}
-C {lab_pin.sym} 520 150 0 1 {name=l64 lab=STAGE2_N}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNL2
-W=0.42
-L=0.4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 480 200 0 0 {name=l26 lab=VDDA}
-C {lab_pin.sym} 520 200 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 520 230 0 1 {name=l28 lab=VSS}
-T {as MNL1} 540 210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MPC2
 W=0.42
 L=0.5
@@ -236,25 +201,6 @@ C {lab_pin.sym} 720 100 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 720 130 0 1 {name=l36 lab=VSS}
 T {gate load, inverted while the node is high} 660 150 0 0 0.15 0.15 {}
 T {third stage} 1000 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPL3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 1 {name=l37 lab=VDDA}
-C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 1020 -200 0 1 {name=l39 lab=VDDA}
-N 1020 -170 1020 -130 {lab=STAGE3_P}
-C {lab_pin.sym} 1020 -150 0 1 {name=l65 lab=STAGE3_P}
-T {as MPL1} 1040 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=MP3
 W=0.84
 L=0.15
@@ -269,6 +215,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1020 -100 0 1 {name=l40 lab=VDDA}
+C {lab_pin.sym} 1020 -130 0 1 {name=l37 lab=VDDA}
 T {as MP1} 1040 -130 0 0 0.15 0.15 {}
 N 1020 -70 1020 70 {lab=STAGE3}
 C {lab_pin.sym} 1020 0 0 1 {name=l41 lab=STAGE3}
