@@ -148,7 +148,7 @@ cdec_h dec_h 0 10f
 set num_threads=1
 save v(req) v(cmpclk) v(oa) v(ob) v(release) v(arm1) v(armb) v(armc) v(arm5) v(arm6) v(arm7)
 + v(up_a) v(dn_a) v(dec_a) v(up_b) v(dn_b) v(up_c) v(dn_c) v(up_d) v(dn_d) v(up_e) v(dn_e)
-+ v(up_f) v(dn_f) v(up_g) v(dn_g) v(up_h) v(dn_h) i(vdda) i(vlatches) i(vchain)
++ v(up_f) v(dn_f) v(up_g) v(dn_g) v(up_h) v(dn_h) i(vdda) i(vlatches) i(vchain) i(vrelease)
 tran 10p 100n
 
 * Each run measures once, so a failed measure leaves its vector undefined and no figure
@@ -247,9 +247,13 @@ let released_max_v = vecmax(released)
 meas tran latch_current avg i(vlatches) from=0 to=100n
 meas tran chain_current avg i(vchain) from=0 to=100n
 meas tran supply_current avg i(vdda) from=0 to=100n
+meas tran release_current avg i(vrelease) from=0 to=100n
 let latch_power_uw = 1e6*vdd*latch_current
 let chain_power_uw = 1e6*vdd*chain_current
 let comparator_power_uw = -1e6*vdd*supply_current - latch_power_uw - chain_power_uw
+
+* The holds of the latches return to RELEASE, so a release draws their lift from its driver.
+let release_power_uw = -1e6*vdd*release_current
 
 * check each expected state
 let a_ok = (a_up gt high) and (a_dn lt low) and (a_dec gt high)
@@ -269,7 +273,7 @@ echo G takes dn: $&g_ok, H takes up: $&h_ok, release clears: $&release_ok
 print chain_rise_ns chain_fall_ns decision_ns set_delay_ns rail_reset_ns reset_to_clock_ns
 print losing_rail_peak_v overlap_ns late_overlap_ns rail_before_arm_ns
 print d_rail_peak_a d_rail_peak_b d_clock_peak released_max_v
-print latch_power_uw chain_power_uw comparator_power_uw
+print latch_power_uw release_power_uw chain_power_uw comparator_power_uw
 print failures
 .endc
 

@@ -14,8 +14,8 @@ The switch bank is hand-written SPICE over small leaf cells. Every leaf cell is 
 | group_decode | 18 | 7 in the bank, one for each DAC group, scaled with m |
 | join_driver | 4 | 1 in the bank |
 | join_bootstrap | 10 and a MIM capacitor | 2 in the bank, one for each side |
-| decision_latch | 42 | 8 in the bank (cell of the bit loop, copied unchanged) |
-| request_chain | 20 | 1 in the bank (cell of the bit loop, copied unchanged) |
+| decision_latch | 21 | 8 in the bank (cell of the bit loop) |
+| request_chain | 17 | 1 in the bank (cell of the bit loop) |
 
 Every switch on the driven side uses nfet_01v8_lvt and pfet_01v8_lvt, because at the slow corner the standard-Vt thresholds add up to about the supply and a standard transmission gate has a dead band near 0.9 V. The bank uses standard-Vt devices on VDDA.
 
@@ -87,6 +87,8 @@ The port order of the subcircuit is the inputs as listed in the first column (TO
 
 Decision latch i takes ARM i, and its ARM_NEXT is ARM i-1 (VSS for latch 0). Latch i (1 to 7) steps DAC group i-1 through its UP and DN outputs, so latch 7 steps the 64-unit group and latch 1 the single unit of b0. Latch 0 decides the last bit and drives no group. Every latch clocks on CMPCLK, the comparator's own clock, and clears on RELEASE through one gate buffer. DEC i goes to the controller, which reads it at cycle 10.
 
+Each side of the latch is a complementary NAND of the rail, ARM and CLK whose pull-up runs through a PMOS gated by the side's own output, so the take trips near 1 V on the rail and nothing fights the hold once it is set. The take of each side passes through an NMOS gated by the other side's hold node, which gives the mutual exclusion, and ARM_NEXT pulls the dn side through the same NMOS. The hold NMOS of each side returns to RELEASE rather than VSS. While RELEASE is high it lifts the hold node, and an NMOS on the output pulls the output low, so the output driver is fought only for a moment. The RELEASE buffer therefore supplies a little current at each release (release_power_uw in the latch bench).
+
 ### Decode, break-before-make and make-before-break
 
 SAMPLEk high closes the sample gates of subset k. CMSk is their break-before-make complement. SGBk is a NAND of SAMPLEk and the inverse of CMSk, SGk follows SGBk, and CMSk is a NOR of SAMPLEk and SGk. The VCM switch therefore closes only after both devices of the sample gate are off, and opens before either turns on. When SAMPLEk falls at cycle 0 falling, the nodes of subset k move to VCM as soon as the sample gate is off, a whole cycle before the first comparison.
@@ -101,7 +103,7 @@ group_decode is drawn for groups of up to 8 units, and the bank scales it with m
 
 ### Comparator request and joins
 
-CMPCLK is CMP_REQ through the request chain, about 1 ns at the slow corner. The chain is the cell of the bit loop and no longer waits for the DAC.
+CMPCLK is CMP_REQ through the request chain. Its rising edge takes about 1 ns at the slow corner, and its falling edge about 0.53 ns, because only the stages that lead to the rising edge are starved. The comparator's rails are then low 5.66 ns after the clock edge at slow (latch bench, schematic), inside the 5.9 ns before the pointer can move. The chain is the cell of the bit loop and no longer waits for the DAC.
 
 Each side has one bootstrap for its four joins. While JOIN is low, the join gates are held at VSS and the bootstrap capacitor (a 10 x 10 um cap_mim_m3_1, about 0.2 pF) is charged to VDDA. While JOIN is high, the capacitor is placed between TC and the join gates, so the gates sit about VDDA above TC and follow it. The pull-down of the join gates has a cascode with its gate on VDDA, and the PMOS that connects the capacitor to the gates has its gate held on the bottom plate, so that both stay within about VDDA across their terminals.
 
