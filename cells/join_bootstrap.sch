@@ -12,11 +12,12 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=GATE}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
 T {bootstrap capacitor} -20 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CB W=10 L=10 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CB W=12 L=12 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=CB}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=CT}
-T {about 0.2 pF holds VDDA against the
-join gates; capm plate on the TC side
+T {about 0.29 pF holds VDDA against the
+join gates, so they sit 1.47 V over TC
+at slow; capm plate on the TC side
 keeps the charge drawn from TC low} 40 -50 0 0 0.2 0.2 {}
 T {precharge while JOIN is low} -20 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCHN W=0.42 L=0.15 model=nfet_01v8}
@@ -33,13 +34,14 @@ C {lab_pin.sym} 20 500 0 1 {name=l10 lab=CT}
 T {top plate to VDDA; its well sits on
 the top plate, which rises above VDDA} 60 450 0 0 0.2 0.2 {}
 T {boost while JOIN is high} 380 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MGT W=1 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MGT W=2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 420 -30 0 1 {name=l11 lab=CT}
 C {lab_pin.sym} 380 0 0 0 {name=l12 lab=PG}
 C {lab_pin.sym} 420 30 0 1 {name=l13 lab=GATE}
 C {lab_pin.sym} 420 0 0 1 {name=l14 lab=CT}
-T {places the top plate
-on the join gates} 460 -50 0 0 0.2 0.2 {}
+T {places the top plate on the join
+gates; 2 um so the gates follow TC
+within 0.1 V while the plates share} 460 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MIN W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 420 170 0 1 {name=l15 lab=TC}
 C {lab_pin.sym} 380 200 0 0 {name=l16 lab=GATE}
