@@ -89,7 +89,9 @@ Decision latch i takes ARM i, and its ARM_NEXT is ARM i-1 (VSS for latch 0). Lat
 
 ### Decode, break-before-make and make-before-break
 
-SAMPLEk high closes the sample gates of subset k. CMSk is their break-before-make complement. SGBk is a NAND of SAMPLEk and the inverse of CMSk, SGk follows SGBk, and CMSk is a NOR of SAMPLEk and SGk. The VCM switch therefore closes only after both devices of the sample gate are off, and opens before either turns on. When SAMPLEk falls at cycle 0 falling, the nodes of subset k move to VCM as soon as the sample gate is off, a whole cycle before the first comparison.
+SAMPLEk high closes the sample gates of subset k. CMSk is their break-before-make complement. SGBk is a NAND of SAMPLEk and the inverse of CMSk, SGk follows SGBk, and CMSk is a NOR of SAMPLEk and SGk. The VCM switch therefore closes only after both devices of the sample gate are off, and opens before either turns on. When SAMPLEk falls at cycle 0 falling, the nodes of subset k move to VCM as soon as the sample gate is off.
+
+The first comparison of a converting slot sets the speed of this decode. At slow, with the sample pin 1.5 ns late and the request on time, the first firing comes 2.5 ns after SAMPLEk falls, and the join closes at the same moment as SAMPLEk falls. The joined top plates then need most of the 2.5 ns to share their charge. The SAMPLE input of the SGB NAND (8 um), the SG pull-down (5 um) and the CMS pull-up pair (16 um) are therefore wide, so CMS is above 1.2 V 0.47 ns after SAMPLEk falls at slow. The attempts that led to these sizes are recorded in the attempt note "First comparison at slow".
 
 SIGNk high closes the straight path of input_switch k and low closes the crossed path. SPBk is a NAND of SIGNk and SNBk, SPk follows SPBk, SNk is a NOR of SIGNk and SPk, and SNBk follows SNk.
 
@@ -103,7 +105,7 @@ group_decode is drawn for groups of up to 8 units, and the bank scales it with m
 
 CMPCLK is CMP_REQ through the request chain, about 1 ns at the slow corner. The chain is the cell of the bit loop and no longer waits for the DAC.
 
-Each side has one bootstrap for its four joins. While JOIN is low, the join gates are held at VSS and the bootstrap capacitor (a 10 x 10 um cap_mim_m3_1, about 0.2 pF) is charged to VDDA. While JOIN is high, the capacitor is placed between TC and the join gates, so the gates sit about VDDA above TC and follow it. The pull-down of the join gates has a cascode with its gate on VDDA, and the PMOS that connects the capacitor to the gates has its gate held on the bottom plate, so that both stay within about VDDA across their terminals.
+Each side has one bootstrap for its four joins. While JOIN is low, the join gates are held at VSS and the bootstrap capacitor (a 12 x 12 um cap_mim_m3_1, about 0.29 pF) is charged to VDDA. While JOIN is high, the capacitor is placed between TC and the join gates, so the gates sit about VDDA above TC and follow it. The pull-down of the join gates has a cascode with its gate on VDDA, and the PMOS that connects the capacitor to the gates has its gate held on the bottom plate, so that both stay within about VDDA across their terminals.
 
 When JOIN rises, an NMOS from VDDA with its gate on the delayed JOIN (MLF, W = 6 um) first lifts the join gates towards VDDA minus a threshold, while the capacitor's top plate is connected to them. The bottom plate therefore stays near VSS until the input device (MIN) conducts and pulls it up to TC. Without the lift, the bottom plate floats while the top plate charges the join gates, and it falls to the junction clamp at about -0.6 V. Once the gates are above VDDA, the lift device is off, because its gate and its VDDA terminal are at the same level.
 
@@ -161,7 +163,7 @@ A gate counts as off below 0.25 V for an NMOS and above VDDA minus 0.25 V for a 
 
 | Figure | Bench | tt |
 |---|---|---|
-| bank power, one N = 1 slot with up and dn taking turns (uW) | switch_power | 128.8 |
+| bank power, one N = 1 slot with up and dn taking turns (uW) | switch_power | 136.6 |
 | input switch and 32 sample gates with their top-plate switches, full-scale step to 0.1 LSB (ns) | switch_track | 5.07 |
 | same subset with its top plates held at VCM (ns) | switch_track | 4.16 |
 
@@ -169,7 +171,7 @@ The DC on-conductance of every signal switch at slow and 1.595 V is in switch_on
 
 ## Known limits
 
-The bank takes 128.8 uW at tt against the 100 uW share of the power budget for switch drivers, decision latches and boosted joins. Nearly all of it is gate charge of the switches and their wiring, since the unit cells draw nothing from VDDA. The group decodes carry the reference and VCM gates of every group once a slot, the subset decodes carry 64 sample and VCM gates each for every subset at N = 1, and the eight latches with the request chain are clocked eight times a slot. The wider VCM pair doubled the CM and CMS loads, about 10 uW by a hand estimate of the gate capacitance, and it was kept because the settling figures above come with it.
+The bank takes 136.6 uW at tt against the 100 uW share of the power budget for switch drivers, decision latches and boosted joins. The wider subset decode and the larger bootstrap capacitor added 4.8 uW, and they are kept because the first comparison at slow needs them. Nearly all of it is gate charge of the switches and their wiring, since the unit cells draw nothing from VDDA. The group decodes carry the reference and VCM gates of every group once a slot, the subset decodes carry 64 sample and VCM gates each for every subset at N = 1, and the eight latches with the request chain are clocked eight times a slot. The wider VCM pair doubled the CM and CMS loads, about 10 uW by a hand estimate of the gate capacitance. A 0.6 um pair gave a worse second firing in the loop bench at slow, so the 0.84 um pair is kept. The split of the power among the bank's parts is in the attempt note "Switch bank power at tt".
 
 switch_settle measures each step with the previous one settled, so the residue of a step that the next step inherits is not in its figure. At slow the b6 step is 0.014 LSB from settled when the b5 comparison fires.
 
