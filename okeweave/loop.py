@@ -92,6 +92,7 @@ def firings(trace):
     level = float(np.median(trace["vdda"])) / 2
     rises = crossings(time, trace["xcore.cmpclk"], level)
     falls = crossings(time, trace["xcore.cmpclk"], level, rising=False)
+    starts = crossings(time, trace["xcore.cmpclk"], level / 5)
     records = []
     for rise in rises:
         fall = first_after(falls, rise)
@@ -106,7 +107,12 @@ def firings(trace):
         reset = None
         if winner is not None:
             reset = first_after(crossings(time, trace[winner], level, rising=False), fall - 1e-9)
-        difference = value_at(trace, "xcore.tcn", rise) - value_at(trace, "xcore.tcp", rise)
+        # Read TC where the clock starts to rise, before the comparator's own kick reaches it
+        start = starts[starts <= rise]
+        if start.size == 0:
+            raise LoopError(f"no start of the clock edge at {rise * 1e9:.3f} ns")
+        difference = (value_at(trace, "xcore.tcn", start[-1])
+                      - value_at(trace, "xcore.tcp", start[-1]))
         records.append({"fire": rise, "clock_fall": fall, "winner": winner, "reset": reset,
                         "difference": difference})
     return records, level
