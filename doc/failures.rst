@@ -506,3 +506,24 @@ Settling referred to the first firing
    the first firing was itself 0.97 LSB from settled, so every later firing
    read 0.97 LSB. Every firing is now compared with the reference directly,
    and the later firings agree with it to 0.002 LSB.
+
+Latch release fought its hold NMOS
+   With an inverted RELEASE on a PMOS reset, a minimum hold NMOS beat the
+   reset at every corner and the two fought for as long as RELEASE was high.
+   Returning the hold NMOS to RELEASE alone lifted the hold node only to a
+   threshold below VDDA, so a release took up to 7 ns at tt and never
+   finished at slow. The hold NMOS returns to RELEASE and an NMOS on the
+   output pulls UP or DN low, so both push the same way.
+
+Request chain slowed the comparator's reset
+   The chain starved the falling clock edge as much as the rising one, so the
+   rails were low only 6.05 ns after the edge at slow. Only the edges that
+   lead to the rising comparator clock are starved now, and the rails are
+   low at 5.66 ns.
+
+Settling read inside the comparator's own kick
+   The loop bench first read TC at the comparator clock's midpoint. With the
+   latch's chain, whose rising edge is slower, the comparator had started to
+   kick TC there, and the MSB step read 0.21 LSB at tt against a reference
+   whose clock rose the same way but later in its settled cycle. TC is now
+   read where the clock starts to rise, and the same firing reads 0.013 LSB.
