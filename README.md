@@ -110,22 +110,22 @@ signoff/pending.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells in xschem: cdac_array, bottom_switch, input_switch, switch_driver, comparator |
+| cells/ | leaf cells in xschem: cdac_array, bottom_switch, input_switch, the switch bank's cells (gate_buffer, subset_decode, sign_decode, group_decode, join_driver, join_bootstrap, request_chain, decision_latch) and comparator |
 | layout/ | the Magic Tcl script that draws cdac_array, and the one-unit extraction check |
-| spice/ | cdac and okeweave_core, hand-written SPICE with estimated wire loads outside the drawn array |
+| spice/ | switch_driver, cdac and okeweave_core, hand-written SPICE with estimated wire loads outside the drawn array |
 | rtl/ | okeweave_ctrl |
 | model/ | okeweave_model, the real-number model of the analog core, and its testbench |
-| flow/ | the controller's stock OpenROAD flow: configuration, SDC, kept nets, pin placement, post-CTS repair and timing report |
+| flow/ | the controller's stock OpenROAD flow: configuration, SDC, pin placement, post-CTS request-gate move and timing report |
 | benches/ | ngspice decks, the co-simulation wrapper and the shared bench sources |
 | okeweave/ | Python stimulus and measurement code, the model's block benches and wrappers used by the benches |
-| scripts/ | drawing scripts for generated schematics, the case writer, the crossed-corner runner and plot scripts |
+| scripts/ | the array's drawing script, the case writer, the switch-cell netlist comparison, the crossed-corner runner and plot scripts |
 | tests/ | pytest tests, case tables (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (okeweave, cdac_array and the mended crossing in crossed), the locked limits and the pending list |
 | doc/ | design notes, the design review, failures and attempts |
 
 ## Simulation time
 
-The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a sine, because it only feeds the controller's bridge, and the edges of a pulse source made more than a quarter of all time steps breakpoints. convert_n1 at tt on the schematic array gave the same eight codes with either clock, in 4.8 and 6.0 CPU-minutes.
+The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a pulse, so that the simulator has a breakpoint at every edge and the controller's outputs leave exactly tctrl after their edges (each bench prints clock_to_pin_ns). On the first 330 ns of convert_n1 at tt the pulse clock took 52 s of analysis against 36 s with the sine clock of the earlier benches. The whole-converter tables hold what their rows need: the range ends at every corner, with one random window at N = 1 and N = 2, seven windows in the modes bench with every change between modes, four ripple slots whose last conversion meets the ripple's trough, and five slots of power.
 
 The clean-clone run of `.ci/run` on commit 9e1404a took 29.5 minutes on 8 cores and 182.3 CPU-minutes in all (user and system time of the whole script), the run of commit 6fab0e6 took 27.6 minutes and 171.8 CPU-minutes, and the last run, of commit d07860d after the benches shared their wrappers, took 27.1 minutes and 170.1 CPU-minutes with the same figures. The table gives each bench's time in the run of 9e1404a. For the benches that run one ngspice process a run, the wall time of a run is taken from its run folder and stands for its CPU time, though up to 14 processes shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement, ncc, flow) print their own CPU time, which the table gives where they do.
 
