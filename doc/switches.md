@@ -127,37 +127,43 @@ The switch cells and the driver were once written by a drawing script. `make com
 
 The parts that changed on purpose are these. The CMS NOR pulls down harder, because the wider VCM pair doubled its load and the sample p gate turned on 45 ps (tt) to 107 ps (fast) before CMS was off. The group decode takes its CM from up and dn alone (a two-input NOR in place of the four-input NOR with feedback from UPG and DNG), so the return to VCM is make-before-break. The decision latches are new, and the request chain replaces the old 2.6 ns delay chain. RSTG and the latches' release now use the gate buffer, whose output stage is twice the old RSTG stage.
 
+The comparison above was made before the subset decode and the bootstrap were widened for the first comparison at slow. Their topology is unchanged, and the subset decode's SAMPLE p device (8 um), SG pull-down (5 um) and CMS pull-up pair (16 um), and the bootstrap's capacitor (12 x 12 um) and MGT (2 um) now differ from the generated cells.
+
 ## Results
 
 Every figure below comes from `signoff sim signoff/okeweave.toml BENCH --corner CORNER`, with the extracted array (cdac_array through its layout key) and every other cell as its xschem schematic. The slow corner runs at its own 1.62 V. The benches drive the bank with the controller's outputs tctrl after their edges and stand in for the comparator with rails that rise 1.3 ns after CMPCLK (0.8 ns in switch_power) and fall with it.
 
 switch_settle samples the array on a negative full-scale input, moves it to VCM at cycle 0 falling and then steps groups b6 to b3 down, one latch at a time, with the top plates joined to TC and otherwise free. Each step is followed by the next comparator request and then held for two more cycles, so the settled level is read before the next step. The error is the difference of TCP minus TCN at the instant CMPCLK fires against the settled level, taken in both directions, in LSB at the comparator (the MSB step divided by 64).
 
-| Figure | slow | tt | fast | Limit |
-|---|---|---|---|---|
-| VCM move, error at the first firing (LSB) | 0.068 | 0.003 | 0.009 | |
-| b6 step (64 units), error at the next firing (LSB) | 0.014 | 0.007 | 0.006 | 0.15 |
-| b5 step (LSB) | 0.008 | 0.005 | 0.004 | 0.15 |
-| b4 step (LSB) | 0.005 | 0.003 | 0.002 | 0.15 |
-| b3 step (LSB) | 0.005 | 0.002 | 0.002 | 0.15 |
-| latch 7 dn to the next firing (ns) | 4.30 | 4.51 | 4.61 | |
-| one LSB at the comparator (mV) | 7.47 | 7.18 | 6.84 | |
+| Figure | slow | slow, before | tt, before | fast, before | Limit |
+|---|---|---|---|---|---|
+| VCM move, error at the first firing (LSB) | 0.001 | 0.068 | 0.003 | 0.009 | |
+| b6 step (64 units), error at the next firing (LSB) | 0.013 | 0.014 | 0.007 | 0.006 | 0.15 |
+| b5 step (LSB) | 0.008 | 0.008 | 0.005 | 0.004 | 0.15 |
+| b4 step (LSB) | 0.005 | 0.005 | 0.003 | 0.002 | 0.15 |
+| b3 step (LSB) | 0.005 | 0.005 | 0.002 | 0.002 | 0.15 |
+| latch 7 dn to the next firing (ns) | 4.30 | 4.30 | 4.51 | 4.61 | |
+| one LSB at the comparator (mV) | 7.46 | 7.47 | 7.18 | 6.84 | |
+
+The columns marked before were taken before the subset decode and the bootstrap were widened. Note that this bench joins the top plates with every subset sampled alike, so its VCM move has no charge to share between subsets. The loop bench, whose halves oppose, is the one that sets the subset decode's speed.
 
 switch_driver runs two slots: every latch takes OA in the first and OB in the second, and each slot ends with a release.
 
-| Figure | tt | fast | Limit |
-|---|---|---|---|
-| worst delay from a controller input to its gates, either edge (ns) | 1.17 | 0.93 | |
-| OA or OB to the MSB reference gates, through latch 7 and its decode (ns) | 0.98 | 0.77 | |
-| smallest break-before-make gap of the group steps (ps) | 58 | 18 | above 0 |
-| smallest gap between sample gate and subset VCM switch, both ways (ps) | 79 | 37 | above 0 |
-| smallest gap between the straight and crossed input paths (ps) | 40 | 13 | above 0 |
-| smallest lead of the VCM gates over the reference gates at release (ps) | 232 | 184 | above 0 |
-| lowest MSB bottom plate over both slots (V) | -0.038 | -0.036 | |
-| CMP_REQ to CMPCLK, rising and falling edge (ns) | 0.76, 0.75 | 0.60, 0.58 | |
-| CMPCLK high and low time (ns) | 3.11, 3.14 | 3.10, 3.15 | |
-| smallest join gate over TC while joined (V) | 1.49 | 1.64 | |
-| decisions read as up in slot 1 and as dn in slot 2, of 8 each | 8, 8 | 8, 8 | 8, 8 |
+| Figure | slow | fast | tt, before | Limit |
+|---|---|---|---|---|
+| worst delay from a controller input to its gates, either edge (ns) | 1.20 | 0.73 | 1.17 | |
+| OA or OB to the MSB reference gates, through latch 7 and its decode (ns) | 1.42 | 0.77 | 0.98 | |
+| smallest break-before-make gap of the group steps (ps) | 113 | 18 | 58 | above 0 |
+| smallest gap between sample gate and subset VCM switch, both ways (ps) | 44 | -6 | 79 | above 0 |
+| smallest gap between the straight and crossed input paths (ps) | 86 | 13 | 40 | above 0 |
+| smallest lead of the VCM gates over the reference gates at release (ps) | 336 | 184 | 232 | above 0 |
+| lowest MSB bottom plate over both slots (V) | -0.041 | -0.036 | -0.038 | |
+| CMP_REQ to CMPCLK, rising and falling edge (ns) | 0.99, 0.99 | 0.52, 0.51 | 0.76, 0.75 | |
+| CMPCLK high and low time (ns) | 3.13, 3.12 | 3.12, 3.13 | 3.11, 3.14 | |
+| smallest join gate over TC while joined (V) | 1.40 | 1.72 | 1.49 | |
+| decisions read as up in slot 1 and as dn in slot 2, of 8 each | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
+
+The tt column was taken before the subset decode and the bootstrap were widened. At slow the latch takes 0.59 ns of the 1.42 ns from a rail to the MSB reference gates, and the group decode the rest, against the 0.5 ns that the budget gives latch and driver together. The decode's four stages keep the reference gates behind the VCM switches (break-before-make), and the step still leaves the array enough time to settle before the next firing in the loop bench. The worst controller-input delay at slow is the rise of SG when sampling starts, which waits for CMS to fall.
 
 A gate counts as off below 0.25 V for an NMOS and above VDDA minus 0.25 V for a PMOS.
 
@@ -170,6 +176,9 @@ A gate counts as off below 0.25 V for an NMOS and above VDDA minus 0.25 V for a 
 The DC on-conductance of every signal switch at slow and 1.595 V is in switch_on.csv next to this guide and plotted in plots/switch_on.png, both made by scripts/plot_switch_on.py from `signoff sim signoff/okeweave.toml switch_on --corner slow --at vdd=1.595`. The input and sample gates conduct over the whole 0 to 1.2 V range, with their lowest value near 0.85 V, and the boosted join conducts over the whole top-plate range.
 
 ## Known limits
+
+At fast the widened subset decode breaks its own break-before-make. switch_driver reads a gap of -6 ps between the sample gate and the subset VCM switch (37 ps before the widening, 44 ps at slow), so for a few picoseconds a subset bus can see VCM through a sample gate that is not yet off. The top plates are already open at that moment, so the sampled charge is not changed, but the gate thresholds of the 16 um CMS pull-up pair against the 5 um SG pull-down must be rebalanced before the decode is final.
+
 
 The bank takes 136.6 uW at tt against the 100 uW share of the power budget for switch drivers, decision latches and boosted joins. The wider subset decode and the larger bootstrap capacitor added 4.8 uW, and they are kept because the first comparison at slow needs them. Nearly all of it is gate charge of the switches and their wiring, since the unit cells draw nothing from VDDA. The group decodes carry the reference and VCM gates of every group once a slot, the subset decodes carry 64 sample and VCM gates each for every subset at N = 1, and the eight latches with the request chain are clocked eight times a slot. The wider VCM pair doubled the CM and CMS loads, about 10 uW by a hand estimate of the gate capacitance. A 0.6 um pair gave a worse second firing in the loop bench at slow, so the 0.84 um pair is kept. The split of the power among the bank's parts is in the attempt note "Switch bank power at tt".
 
