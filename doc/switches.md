@@ -177,7 +177,7 @@ The DC on-conductance of every signal switch at slow and 1.595 V is in switch_on
 
 ## Known limits
 
-At fast the widened subset decode breaks its own break-before-make. switch_driver reads a gap of -6 ps between the sample gate and the subset VCM switch (37 ps before the widening, 44 ps at slow), so for a few picoseconds a subset bus can see VCM through a sample gate that is not yet off. The top plates are already open at that moment, so the sampled charge is not changed, but the gate thresholds of the 16 um CMS pull-up pair against the 5 um SG pull-down must be rebalanced before the decode is final.
+At fast the widened subset decode breaks its own break-before-make. switch_driver reads a gap of -6 ps between the sample gate and the subset VCM switch (37 ps before the widening, 44 ps at slow), so for a few picoseconds a subset bus can see VCM through a sample gate that is not yet off. The bench gives the smaller gap of the two edges, and which edge sets it has not been looked at yet. The 16 um CMS pull-up pair and the 5 um SG pull-down must be rebalanced before the decode is final.
 
 
 The bank takes 136.6 uW at tt against the 100 uW share of the power budget for switch drivers, decision latches and boosted joins. The wider subset decode and the larger bootstrap capacitor added 4.8 uW, and they are kept because the first comparison at slow needs them. Nearly all of it is gate charge of the switches and their wiring, since the unit cells draw nothing from VDDA. The group decodes carry the reference and VCM gates of every group once a slot, the subset decodes carry 64 sample and VCM gates each for every subset at N = 1, and the eight latches with the request chain are clocked eight times a slot. The wider VCM pair doubled the CM and CMS loads, about 10 uW by a hand estimate of the gate capacitance. A 0.6 um pair gave a worse second firing in the loop bench at slow, so the 0.84 um pair is kept. The split of the power among the bank's parts is in the attempt note "Switch bank power at tt".
