@@ -497,8 +497,17 @@ First comparison at slow saw the bottom plates on their way to VCM
    +1.1 V and -1.2 V came out at code 128, because TC was 350 mV from its
    final value when the first comparison fired. The subset VCM enable rose
    in 1.5 ns behind two 1.68 um PMOS in series, and the bottom plates
-   floated and followed their top plates until it did. The series PMOS are
-   6 um wide.
+   floated and followed their top plates until it did. Widening the series
+   PMOS to 6 um brought the code back, but the first firing still read
+   0.97 LSB from settled at slow, because the top plates of the four subsets
+   then had less than 1 ns to share their charge through the joins (a time
+   constant near 0.7 ns) while the join gates' boost was still rising. The
+   subset decode's SGB pull-up, SG pull-down and CMS PMOS are wider again
+   (8, 5 and 16 um), and the join bootstrap has a 12 by 12 um capacitor and a
+   2 um MGT, which gives 0.10 LSB at the first firing. A wider MIN made it
+   worse (1.01 LSB), because its gate loads the join gates and lowers the
+   boost. The wider CMS PMOS leaves the sample gate's turn-on 6 ps ahead of
+   the VCM switch's turn-off at fast, which is still open.
 
 Settling referred to the first firing
    The loop bench first took the charge that the top plates lose in one
@@ -527,3 +536,16 @@ Settling read inside the comparator's own kick
    kick TC there, and the MSB step read 0.21 LSB at tt against a reference
    whose clock rose the same way but later in its settled cycle. TC is now
    read where the clock starts to rise, and the same firing reads 0.013 LSB.
+
+Model block benches on the old comparator ports
+   The capacitance and integration-window decks of the model's block benches
+   still instantiated the comparator with its held output, and the settling
+   deck did not include the switch bank's SPICE, so none of them ran on the
+   new cells. They use the rail ports now, the window ends on the comparator's
+   regenerative nodes, and the settling deck includes spice/switch_driver.sp.
+
+Timing bench without the core's loads
+   The model's timing bench drove an unloaded comparator clock and 20 fF
+   rails, while the core hangs eight latches and its wire loads on them. The
+   request delay read 66 ps short and the decision time 64 ps short at tt.
+   The deck now loads the clock and rails as the core does.
