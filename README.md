@@ -73,13 +73,15 @@ signoff/pending lists every row that is not met, each with its reason. Four plan
 
 ### Known limits
 
-- The routed controller misses its timing at the slow Liberty corner (ss_n40C_1v60). The decision's capture misses by 0.74 ns, because the 6.0 ns arrival leaves 0.25 ns before the capturing edge and a flop's setup time alone is 0.33 to 0.39 ns, while up and dn come from the capturing flops and miss tctrl = 1.5 ns by 0.16 ns. The request leaves up to 0.34 ns ahead of the DAC steps against the 0.1 ns that the request delay covers, because the 5 % derate spreads the request and the steps by about 0.24 ns. At fast the capture and the skew are within 0.02 ns of their bounds (doc/flow.md, doc/attempts/flow_setup.md and doc/attempts/flow_hold.md).
-- The device_voltages run at fast finds 524 of 719 MOSFETs above 1.98 V across a pair of terminals other than gate and bulk, most of them by less than 50 mV of edge overshoot, and at most 2.45 V on the junctions of the devices that sit on the boosted join gates (doc/switches.md, doc/attempts/device_voltages.md, signoff/pending).
-- sndr keeps only 0.34 dB of margin at tt and slow. The block benches find about 300 fF of other capacitance on each comparator node against 1229 fF of array, so the worst trimmed offset (3.73 mV at tt) is about 4.6 mV at the input, above the 3 mV that the SNDR budget assumed.
-- In the whole-converter benches the TOP pin of the core falls 0.95 to 1.24 ns after the sampling edge, later than the sampling instant of the model at tctrl. On the sine windows of the agreement stimulus this moves 3 and 2 of the 8 codes by 1 LSB at tt and slow (doc/model.md). The quadratic tracking constant also misses the slow corner's peak near 0.9 V by about 0.9 ns.
-- The switch drivers take 102.7 uW at tt against an 80 uW share of the power budget.
-- At N = 2, two range-end windows that lie 0.12 and 0.2 LSB inside their codes read one code toward the centre at fast (codes_n2 0.70 LSB).
-- A high comparator decision raises the next trip point by up to 0.7 mV (fast, 85 C, 1.98 V), so the trim bench takes the centre of the band of mixed decisions.
+- sndr misses 43 dB at fast on the model (signoff/pending). The worst trimmed offset at fast is about 4.2 mV at the comparator, and about 265 fF of other capacitance on each comparator node refers it to about 5.3 mV at the input, where the sign turns it into noise.
+- CI is over its budget of 130 CPU-minutes (figures below and in signoff/pending). With the pulse bit clock and the decision latches, a whole-converter run costs about 8 to 12 CPU-minutes per simulated microsecond, and each sndr run spends most of its time in the 16-sample worst-offset search, which the planted trim fault runs again at every corner.
+- The switch bank takes more than its 100 uW share of the power budget (doc/switches.md, doc/attempts/switch_power.md), so the power row keeps little margin. Most of it is the gate charge of the subset and group decodes.
+- The subset decode that moves the bottom plates to VCM in time for the first comparison at slow turns the sample gate on 6 ps before the VCM switch is off at fast, when tracking starts (doc/switches.md).
+- From a comparator rail to the MSB group's reference gates takes 0.98 ns at tt and 1.42 ns at slow against the 0.5 ns that the bit-loop budget gives latch and driver. The loop bench still finds every step settled to its row at every corner.
+- The model drops the comparator clock the request chain's rising delay after the request falls, while the chain now falls in about 0.53 ns at slow against 0.95 ns on its rising edge. The model's timing bench does not measure the falling delay.
+- The request pulse is the bit clock gated by a window flop. An early clk_sample edge less than nine cycles into a converting slot would still send one request, which the slot frame never does. The timer does not check the window against the gate's clock, and the final run's pin arrivals show the window moving 0.19 ns (fast) and 0.67 ns (slow) after the clock has fallen at the gate (doc/flow.md).
+- The device_voltages record (doc/switches.md) comes from the design before the decision latches and was not rerun, and its check does not yet include gate to bulk.
+- The comparator is not drawn yet, so its rows use the schematic.
 
 ## Set-up
 
