@@ -258,6 +258,7 @@ class Comparator:
     def trip(self, code, low, high, step=FINE):
         """Trip point at one code, the ramp moved outward until it holds the trip point."""
         changed = False
+        missed = None
         for _ in range(ATTEMPTS):
             levels, decided = self.ramp(code, low, high, step)
             side = trim.below_or_above(decided)
@@ -265,8 +266,14 @@ class Comparator:
 
             # Move a ramp that missed the trip point by its width, and widen one that ends inside a
             # band of mixed decisions by its width on that side, so that a later ramp holds the band.
+            # Two overlapping ramps that missed on opposite sides straddle a trip point that moves
+            # with the previous decision, so the next ramp spans both.
             width = high - low
-            if side and len(set(decided)) == 1:
+            if side and len(set(decided)) == 1 and missed and missed[0] == -side:
+                low, high = min(low, missed[1]), max(high, missed[2])
+                missed = None
+            elif side and len(set(decided)) == 1:
+                missed = (side, low, high)
                 low, high = low + side * (width - step), high + side * (width - step)
             elif side < 0:
                 low -= width

@@ -160,6 +160,29 @@ def test_measure_finds_every_trip_point_through_a_band_of_mixed_decisions():
     assert trim.trim_range(offsets[0], offsets[15], offsets[-15]) == pytest.approx(48e-3, abs=1e-3)
 
 
+class StickyComparator(ModelComparator):
+    """Comparator model whose low decision raises the next trip point, while a fresh
+    transient starts without memory."""
+
+    def _transient(self, code, levels):
+        decided, previous = [], None
+        for level in levels:
+            trip = self.trip_of(code) + (self.memory if previous == 0 else 0.0)
+            previous = int(level > trip)
+            decided.append(previous)
+        self.transients += 1
+        self.frames += len(levels)
+        return decided
+
+
+def test_ramps_that_miss_on_opposite_sides_are_joined():
+    print("trip point that moves with the previous decision, between two overlapping ramps")
+    model = StickyComparator(1.4, memory_mv=0.5)
+    result = model.trip(0, -1.229e-3, 1.771e-3)
+    assert 1.4e-3 <= result.volts <= 2.2e-3
+    assert model.transients <= 4
+
+
 def test_a_comparator_that_never_changes_fails():
     model = ModelComparator(0.0)
     model._transient = lambda code, levels: [1] * len(levels)
