@@ -549,3 +549,12 @@ Timing bench without the core's loads
    rails, while the core hangs eight latches and its wire loads on them. The
    request delay read 66 ps short and the decision time 64 ps short at tt.
    The deck now loads the clock and rails as the core does.
+
+Trim ramps missed a trip point that moved with the last decision
+   In the clean-clone run of the bit-loop change, sample 11 at fast, 1.98 V
+   and 85 C failed its search. A ramp of all low decisions up to 1.77 mV was
+   moved up by its width less a step, the next ramp from 1.52 mV decided high
+   at once, and the two alternated for eight ramps. After a low decision the
+   trip point sat above 1.77 mV, and a fresh transient tripped below 1.52 mV.
+   Two overlapping ramps that miss on opposite sides are now joined into one,
+   which found the trip point at 1.90 mV.
