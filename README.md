@@ -35,41 +35,42 @@ runs in Icarus through ngspice's d_cosim.
 
 ## Results
 
-The table below comes from one run of `.ci/run` on a clean clone of commit 9e1404a (the `signoff run` of every configuration that `make check` makes), at the corners that each row names. An earlier clean-clone run of commit 6fab0e6 gave the same figures. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns) and the comparator request 0.1 ns earlier. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
+The table below comes from the run of `.ci/run` on a clean clone of commit 1163c90, with shared/ beside it and an empty HOME, at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state, the loop rows and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns). The loop bench drives the controller's pins from sources instead, with the request early and every other output tctrl late, then the reverse. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
+
+In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the sndr bench at fast, whose worst-offset search meets the same sample, gave no value, because the search's ramps alternated around a trip point that moves with the previous decision (doc/failures.rst). The search was mended after the run, and the same trim run then gave a trimmed offset of 1.90 mV. The sndr bench at fast was not rerun, so that cell of the table is empty.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical: modes bench, worst code error (10 windows, every mode change, mode 3) | at most 1.5 LSB | 0.58 | | | extracted array | met |
-| codes_n1: 8 windows at N = 1, four of them within 2 LSB of the range ends | at most 1.5 LSB | 0.57 | 0.57 | 0.57 | extracted array | met |
-| codes_n2: 6 windows at N = 2, two at the range ends | at most 1.5 LSB | 0.62 | 0.62 | 0.70 | extracted array | met |
-| codes_n4: 4 windows at N = 4, two at the range ends | at most 1.5 LSB | 0.63 | 0.63 | 0.63 | extracted array | met |
-| offset_trimmed: 16 samples at 1.62 and 1.98 V and 0 and 85 C, code searched at 1.8 V and 27 C | at most 5 mV | 3.73 | 3.81 | 3.19 | schematic | met |
-| offset_untrimmed: the same runs (reported) | none | -16.7 to 17.9 | -16.0 to 16.7 | -17.3 to 18.8 | schematic | reported |
-| trim_range: smaller end of the trim range | at least 45 mV | 47.55 | 47.55 | 47.05 | schematic | met |
+| function_typical: modes bench, worst code error (7 windows, every mode change, mode 3) | at most 1.5 LSB | 0.66 | | | extracted array | met |
+| codes_n1: 4 windows at N = 1, two within 2 LSB of the range ends | at most 1.5 LSB | 0.58 | 0.42 | 0.58 | extracted array | met |
+| codes_n2: 3 windows at N = 2, two at the range ends | at most 1.5 LSB | 0.62 | 0.38 | 0.70 | extracted array | met |
+| codes_n4: 2 windows at N = 4, both at the range ends | at most 1.5 LSB | 0.19 | 0.19 | 0.81 | extracted array | met |
+| offset_trimmed: 16 samples at 1.62 and 1.98 V and 0 and 85 C, code searched at 1.8 V and 27 C | at most 5 mV | 3.94 | 3.19 | 3.81 (one run without a value, see above) | schematic | met where measured |
+| offset_untrimmed: the same runs (reported) | none | -15.7 to 17.2 | -15.2 to 16.6 | -16.2 to 19.0 | schematic | reported |
+| trim_range: smaller end of the trim range | at least 45 mV | 47.55 | 47.55 | 46.55 | schematic | met |
 | subset_weights (okeweave): 20 mismatch samples | at most 0.8 % | 0.044 | | | extracted array | met |
 | subset_weights (cdac_array): 20 mismatch samples at each corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array | met |
-| ripple: largest code shift, 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 0 | extracted array | met |
-| power: VDDA and the three reference pins, N = 1 | at most 200 uW | 150.8 | | | extracted array | met |
-| sndr: model at N = 1, 1.9995 MHz at -0.5 dBFS, offset set to the corner's worst trimmed offset | at least 43 dB | 43.34 | 43.37 | 43.99 | model | met |
-| agreement: rms code difference, transistors against the model, 8 windows at N = 2, four on a 2 MHz sine | at most 1 LSB | 0.61 | 0.50 | 0.35 | extracted array and model | met |
+| ripple: largest code shift, 50 mVpp at 1.3 MHz, four slots | at most 1 LSB | 0 | 0 | 0 | extracted array | met |
+| power: VDDA and the three reference pins, N = 1 | at most 200 uW | 192.0 | | | extracted array | met |
+| sndr: model at N = 1, 1.9995 MHz at -0.5 dBFS, offset set to the corner's worst trimmed offset | at least 43 dB | 42.99 | 43.84 | | model | open (signoff/pending) |
+| agreement: rms code difference, transistors against the model, 8 windows at N = 2, four on a 2 MHz sine | at most 1 LSB | 0 | 0 | 0 | extracted array and model | met |
 | ncc: median NCC of 24 echo traces recovered by ElasticNet (stretch) | at least 0.95 | 1.000 | | | model | met |
 | logic_bench: controller bench around the model, failed checks, worse of RTL and synthesised netlist | at most 0 | 0 | | | RTL and gate netlist | met |
 | logic_reset: unknown output bits after reset, worse of RTL and netlist | at most 0 | 0 | | | RTL and gate netlist | met |
-| flow_setup: worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty with 5 % derate | at least 0 ns | -0.737 | | | routed controller | missed |
-| flow_hold: worst hold slack and request skew, same corners | at least 0 ns | -0.240 | | | routed controller | missed |
+| flow_setup: worst setup slack, ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 Liberty with 5 % derate | at least 0 ns | 0.046 | | | routed controller | met |
+| flow_hold: worst hold slack, same corners | at least 0 ns | 0.115 | | | routed controller | met |
 | flow_route: router violations | at most 0 | 0 | | | routed controller | met |
-| logic_power: controller at 160 MHz, typical Liberty (reported) | none | 2011 uW | | | routed controller | reported |
-| kick_state: comparator kick that follows the DAC state (reported) | 0.1 LSB budget share | -0.014 | -0.006 | 0.005 | extracted array | printed |
+| logic_power: controller at 160 MHz, typical Liberty (reported) | none | 1185 uW | | | routed controller | reported |
+| kick_state: comparator kick that follows the DAC state (reported) | 0.1 LSB budget share | -0.008 | 0.048 | 0.007 | extracted array | printed |
+| loop_settling: largest settling error at a firing, request early | at most 0.15 LSB | 0.013 | 0.131 | 0.017 | extracted array | met |
+| loop_overlap: smallest overlap of the winning rail with arm and clock | at least 0.01 ns | 2.09 | 1.54 | 2.35 | extracted array | met |
+| loop_reset_to_arm: smallest time from the rails' reset to the next arm | at least 0.01 ns | 1.82 | 0.76 | 2.24 | extracted array | met |
+| loop_opposed_halves: code error of an N = 2 window of +1.1 V and -1.2 V halves | at most 1 LSB | 0.17 | 0.17 | 0.17 | extracted array | met |
+| loop_undecided: an undecided comparison ends in dn (1 when it does) | at least 1 | 1 | 1 | 1 | extracted array | met |
 
-signoff/cdac_array.toml and signoff/crossed.toml end in SIGNOFF PASS. The first has zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. The second holds subset_weights at 0.045 % over 20 samples at fs, 1.62 V and 0 C. signoff/okeweave.toml ends in SIGNOFF OPEN, and the two rows that it leaves open, flow_setup and flow_hold, are listed in signoff/pending with their attempts. The datasheet (doc/datasheet.md) holds the pins, modes, timing, power and curves.
+signoff/cdac_array.toml and signoff/crossed.toml end in SIGNOFF PASS. The first has zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. signoff/okeweave.toml ended in SIGNOFF FAIL in that run, because of the trim run without a value. The agreement bench scores the model and the transistors alike on every code, so it cannot yet tell the model from an ideal quantiser (the design review's finding 27).
 
-![cdac_array layout](doc/plots/cdac_array.png)
-
-In the same run the power at N = 1 splits into 133.6 uW from VDDA, 16.2 uW from VREFP, 1.1 uW from VCM and none from VREFN. The convert benches put the average analog power at tt at 147.4, 76.3 and 37.6 uW at N = 1, 2 and 4. Block runs at tt (`make datasheet`) put 102.7 uW in the switch drivers and boosted joins (switch_power bench), over their 80 uW share of the budget, and 34.1 uW in the comparator (comparator_timing bench).
-
-The crossed corners (slow against fast devices, supply and temperature against the process, and the passives at their opposite ends) are recorded in doc/crossed_corners.md, with the device voltages of one N = 4 window at fast. Both are make targets outside CI (`make crossed`, `make device-voltages`).
-
-signoff/pending lists every row that is not met, each with its reason. Four planted faults are caught in the run above. dummy_at_vcm wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 %). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield. LVS still matches, and subset_weights fails on the extraction (0.94 to 1.46 %). trim_units_oversized draws the comparator's trim capacitors at 2.46 um in place of 1.74 um, so that the trim steps grow and the worst trimmed offset with them, and sndr fails on the model (40.1 to 41.6 dB). lfsr_tap moves one LFSR tap in the RTL, and the logic bench counts 506 failed checks.
+signoff/pending lists every row that is not met, each with its reason. Five planted faults are caught in the run above. dummy_at_vcm wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 %). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield, and subset_weights fails on the extraction while LVS still matches. trim_units_oversized draws the comparator's trim capacitors at 2.46 um in place of 1.74 um, and sndr fails on the model. latch_exclusion ties the gates that give the decision latch its mutual exclusion to VDDA, and the loop bench's N = 2 window comes out 4.83 LSB off at every corner. lfsr_tap moves one LFSR tap in the RTL, and the logic bench counts 708 failed checks.
 
 ### Known limits
 
