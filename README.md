@@ -68,9 +68,9 @@ In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the snd
 | loop_opposed_halves: code error of an N = 2 window of +1.1 V and -1.2 V halves | at most 1 LSB | 0.17 | 0.17 | 0.17 | extracted array | met |
 | loop_undecided: an undecided comparison ends in dn (1 when it does) | at least 1 | 1 | 1 | 1 | extracted array | met |
 
-signoff/cdac_array.toml and signoff/crossed.toml end in SIGNOFF PASS. The first has zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. signoff/okeweave.toml ended in SIGNOFF FAIL in that run, because of the trim run without a value. The agreement bench scores the model and the transistors alike on every code, so it cannot yet tell the model from an ideal quantiser (the design review's finding 27).
+signoff/cdac_array.toml and signoff/crossed.toml end in SIGNOFF PASS. The first has zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. signoff/okeweave.toml ended in SIGNOFF FAIL in that run, because of the trim run without a value and because the trim fault had no passing sndr row to fail. Both are mended or listed in signoff/pending since. The agreement bench scores the model and the transistors alike on every code, so it cannot yet tell the model from an ideal quantiser (the design review's finding 27).
 
-signoff/pending lists every row that is not met, each with its reason. Five planted faults are caught in the run above. dummy_at_vcm wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 %). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield, and subset_weights fails on the extraction while LVS still matches. trim_units_oversized draws the comparator's trim capacitors at 2.46 um in place of 1.74 um, and sndr fails on the model. latch_exclusion ties the gates that give the decision latch its mutual exclusion to VDDA, and the loop bench's N = 2 window comes out 4.83 LSB off at every corner. lfsr_tap moves one LFSR tap in the RTL, and the logic bench counts 708 failed checks.
+signoff/pending lists every row that is not met, each with its reason. Five faults are planted, and four of them are caught in the run above. dummy_at_vcm wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 %). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield, and subset_weights fails on the extraction while LVS still matches. trim_units_oversized draws the comparator's trim capacitors at 2.46 um in place of 1.74 um, which moves the model's sndr, but sndr already misses at tt without it, so the fault stands in signoff/pending until sndr is met again. latch_exclusion ties the gates that give the decision latch its mutual exclusion to VDDA, and the loop bench's N = 2 window comes out 4.83 LSB off at every corner. lfsr_tap moves one LFSR tap in the RTL, and the logic bench counts 708 failed checks.
 
 ### Known limits
 
