@@ -130,25 +130,24 @@ signoff/pending.
 
 The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a pulse, so that the simulator has a breakpoint at every edge and the controller's outputs leave exactly tctrl after their edges (each bench prints clock_to_pin_ns). On the first 330 ns of convert_n1 at tt the pulse clock took 52 s of analysis against 36 s with the sine clock of the earlier benches. The whole-converter tables hold what their rows need: the range ends at every corner, with one random window at N = 1 and N = 2, seven windows in the modes bench with every change between modes, four ripple slots whose last conversion meets the ripple's trough, and five slots of power.
 
-The clean-clone run of `.ci/run` on commit 9e1404a took 29.5 minutes on 8 cores and 182.3 CPU-minutes in all (user and system time of the whole script), the run of commit 6fab0e6 took 27.6 minutes and 171.8 CPU-minutes, and the last run, of commit d07860d after the benches shared their wrappers, took 27.1 minutes and 170.1 CPU-minutes with the same figures. The table gives each bench's time in the run of 9e1404a. For the benches that run one ngspice process a run, the wall time of a run is taken from its run folder and stands for its CPU time, though up to 14 processes shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement, ncc, flow) print their own CPU time, which the table gives where they do.
+The clean-clone run of `.ci/run` on commit 1163c90 took 53.8 minutes on 8 cores and 302 CPU-minutes in all (user and system time of the whole script, measured with /usr/bin/time), against the budget of 130 CPU-minutes and 30 minutes (signoff/pending). The table gives each bench's time in that run. For every bench the time is the wall time of a run, taken from its run folder, and stands for its CPU time, though up to 20 processes shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement) use more CPU than their wall time, and sndr printed 781 and 788 s of CPU at tt and slow.
 
 | Bench | What a run simulates | Time a run (clean-clone run) | Runs in CI | Total |
 |---|---|---|---|---|
-| convert_n1 | 0.93 us | 4.1 min | 3 | 12.4 min |
-| convert_n2 | 1.33 us | 4.1 min | 3 | 12.3 min |
-| convert_n4 | 1.73 us | 3.4 min | 3 | 10.2 min |
-| modes | 2.33 us | 6.8 min | 1 | 6.8 min |
-| power | 1.16 us | 9.3 min, under the heaviest load | 1 | 9.3 min |
-| ripple | two 0.93 us runs side by side | 8.1 min of wall time | 3 | about 24 CPU-min |
-| kick | 15 ns, comparator on the joined array | 37 s | 3 | 1.9 min |
-| trim | 8 to 13 transients, 31 to 77 frames of 10 ns | 7.2 s | 195 | 23.1 min |
-| weights (okeweave) | 0.25 us, extracted array alone | 4.2 s | 20, and 20 under dummy_at_vcm | 3.0 min |
-| weights (cdac_array) | the same | 4.2 s | 60, and 60 under strap_over_c | 8.9 min |
-| weights (crossed) | the same | 4.8 s | 20 | 1.5 min |
-| sndr | block benches with 16 trim searches four at a time, then 4096 slots of the model | 6.8 CPU-min | 3, and 3 under trim_units_oversized | 42.4 CPU-min |
-| agreement | 8 N = 2 windows on transistors beside the block benches, then the model | 6.0 CPU-min | 3 | 18.1 CPU-min |
-| ncc | block benches, then 24 traces on the model | 2.0 CPU-min | 1 | 2.0 CPU-min |
-| logic | synthesis, RTL and gate-level benches in Icarus | 11 s | 1, and 1 under lfsr_tap | 0.3 min |
-| flow | stock OpenROAD flow of the controller on four threads | 4.0 CPU-min | 1 | 4.0 CPU-min |
+| convert_n1 | 0.53 us | 5.1 to 5.2 min | 3 | 15.5 min |
+| convert_n2 | 0.73 us | 4.8 to 5.0 min | 3 | 14.7 min |
+| convert_n4 | 0.93 us | 3.9 to 4.6 min | 3 | 12.7 min |
+| modes | 1.63 us | 10.5 min | 1 | 10.5 min |
+| power | 0.66 us | 12.4 min, under the heaviest load | 1 | 12.4 min |
+| ripple | two 0.53 us runs side by side | 10.6 to 10.8 min of wall time | 3 | 32.0 min |
+| loop | two runs of 0.27 and 0.19 us, no co-simulation | 2.2 to 2.5 min | 3, and 3 under latch_exclusion | 13.8 min |
+| kick | 21 ns twice, comparator on the joined array | 2.6 to 2.7 min | 3 | 8.0 min |
+| trim | 8 to 13 transients of 10 ns frames | 12.5 s on average | 195 | 40.5 min |
+| weights (okeweave) | 0.25 us, extracted array alone | 7.4 s | 20, and 20 under dummy_at_vcm | 5 min |
+| sndr | block benches with 16 trim searches four at a time, then 4096 slots of the model | 10.8 to 12.3 min of wall time | 3, and 3 under trim_units_oversized | about 70 min |
+| agreement | 8 N = 2 windows on transistors beside the block benches, then the model | 14.3 to 19.9 min of wall time | 3 | 48.8 min |
+| ncc | block benches, then 24 traces on the model | 5.3 min | 1 | 5.3 min |
+| logic | synthesis, RTL and gate-level benches in Icarus | 0.3 min | 1, and 1 under lfsr_tap | 0.6 min |
+| flow | stock OpenROAD flow of the controller on four threads | 5.3 min of wall time (7.1 CPU-min by its own count) | 1 | 7.1 min |
 
-The rest of the 182.3 CPU-minutes goes to the unit tests (72 s), the layout, DRC, LVS and extraction, and the post scripts. By the CPU total, a machine with 2 cores needs about 90 minutes for the same work. The 8-core time sits close to its 30-minute bound, because the faulted sndr bench runs after every row, in two waves of its three corners.
+The rest goes to the unit tests (116 s), the array's layout, DRC, LVS and extraction and its own configuration's 60 weight runs and fault, and the post scripts. At this rate a machine with 2 cores would need about 150 minutes, so the CI budget is the first thing that the next changes must buy back (signoff/pending).
