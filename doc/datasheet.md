@@ -62,42 +62,42 @@ mode must be steady from 3.125 ns before to 1 ns after the clk_bit rising edge o
 
 ## Performance
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 9e1404a (an earlier run of 6fab0e6 gave the same figures), in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range. In that run one trim run at fast (1.98 V, 85 C, sample 11) and the sndr bench at fast gave no value, because of a fault in the trim search that was mended after the run, so the fast cell of sndr is empty.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| function_typical: code error, every mode and mode change | at most 1.5 LSB | 0.58 | | | extracted |
-| codes_n1: code error at N = 1 | at most 1.5 LSB | 0.57 | 0.57 | 0.57 | extracted |
-| codes_n2: code error at N = 2 | at most 1.5 LSB | 0.62 | 0.62 | 0.70 | extracted |
-| codes_n4: code error at N = 4 | at most 1.5 LSB | 0.63 | 0.63 | 0.63 | extracted |
-| offset_trimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C | at most 5 mV | 3.73 | 3.81 | 3.19 | schematic |
-| offset_untrimmed (reported) | none | -16.7 to 17.9 mV | -16.0 to 16.7 mV | -17.3 to 18.8 mV | schematic |
-| trim_range | at least 45 mV | 47.55 | 47.55 | 47.05 | schematic |
+| function_typical: code error, every mode and mode change | at most 1.5 LSB | 0.66 | | | extracted |
+| codes_n1: code error at N = 1 | at most 1.5 LSB | 0.58 | 0.42 | 0.58 | extracted |
+| codes_n2: code error at N = 2 | at most 1.5 LSB | 0.62 | 0.38 | 0.70 | extracted |
+| codes_n4: code error at N = 4 | at most 1.5 LSB | 0.19 | 0.19 | 0.81 | extracted |
+| offset_trimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C | at most 5 mV | 3.94 | 3.19 | 3.81 | schematic |
+| offset_untrimmed (reported) | none | -15.7 to 17.2 mV | -15.2 to 16.6 mV | -16.2 to 19.0 mV | schematic |
+| trim_range | at least 45 mV | 47.55 | 47.55 | 46.55 | schematic |
 | subset_weights: 20 samples | at most 0.8 % | 0.044 | | | extracted array alone |
 | subset_weights, signoff/cdac_array.toml: 20 samples a corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array alone |
 | ripple: code shift under 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 0 | extracted |
-| power: N = 1, VDDA and references | at most 200 uW | 150.8 | | | extracted |
-| sndr: N = 1, 1.9995 MHz at -0.5 dBFS | at least 43 dB | 43.34 | 43.37 | 43.99 | model |
-| agreement: rms code difference, N = 2 | at most 1 LSB | 0.61 | 0.50 | 0.35 | extracted and model |
+| power: N = 1, VDDA and references | at most 200 uW | 192.0 | | | extracted |
+| sndr: N = 1, 1.9995 MHz at -0.5 dBFS | at least 43 dB | 42.99 (missed) | 43.84 | | model |
+| agreement: rms code difference, N = 2 | at most 1 LSB | 0 | 0 | 0 | extracted and model |
 | ncc: median over 24 echo traces (stretch) | at least 0.95 | 1.000 | | | model |
 | logic_bench: failed checks | at most 0 | 0 | | | RTL and gate netlist |
 | logic_reset: unknown outputs after reset | at most 0 | 0 | | | RTL and gate netlist |
-| flow_setup: worst setup slack | at least 0 ns | -0.737 (missed) | | | routed controller |
-| flow_hold: worst hold slack and request skew | at least 0 ns | -0.240 (missed) | | | routed controller |
+| flow_setup: worst setup slack | at least 0 ns | 0.046 | | | routed controller |
+| flow_hold: worst hold slack | at least 0 ns | 0.115 | | | routed controller |
 | flow_route: router violations | at most 0 | 0 | | | routed controller |
-| logic_power: controller at 160 MHz (reported) | none | 2011 uW | | | routed controller, typical Liberty |
+| logic_power: controller at 160 MHz (reported) | none | 1185 uW | | | routed controller, typical Liberty |
 
-The sndr row sets the model's offset to the largest trimmed offset that a trim search at the same corner finds over the 16 samples and both supply and temperature ends (3.73, 3.81 and 3.19 mV at the comparator). The agreement row compares eight N = 2 windows, four of them on a 2 MHz sine, with no mismatch and trim code 0 on both sides. The flow rows time the routed controller at the ss_n40C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate, and both timing rows are open (doc/flow.md).
+The sndr row sets the model's offset to the largest trimmed offset that a trim search at the same corner finds over the 16 samples and both supply and temperature ends (3.94 mV at tt and 3.19 mV at slow, at the comparator). The agreement row compares eight N = 2 windows, four of them on a 2 MHz sine, with no mismatch and trim code 0 on both sides, and every code agreed. The flow rows time the routed controller at the ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate (doc/flow.md).
 
 ## Power
 
 | Mode | tt | slow | fast |
 |---|---|---|---|
-| N = 1 | 147.4 | 114.4 | 201.6 |
-| N = 2 | 76.3 | 59.4 | 108.0 |
-| N = 4 | 37.6 | 29.2 | 57.9 |
+| N = 1 | 189.7 | 148.4 | 255.8 |
+| N = 2 | 96.2 | 75.4 | 135.8 |
+| N = 4 | 49.0 | 38.2 | 75.7 |
 
-The table gives the average analog power in uW (VDDA, VREFP and VCM) of the convert benches of the clean-clone run, over whole windows of their staircase inputs, on the extracted array. The power row's own bench (a sine at N = 1, ten slots, at tt) gives 150.8 uW: 133.6 uW from VDDA, 16.2 uW from VREFP, 1.1 uW from VCM and none from VREFN. Of the VDDA power, block benches at tt put 102.7 uW in the switch drivers and boosted joins and 34.1 uW in the comparator. The controller on VDDD takes about 2.0 mW at 160 MHz by the flow's estimate at typical Liberty, which includes its clock tree.
+The table gives the average analog power in uW (VDDA, VREFP and VCM) of the convert benches of the clean-clone run, over whole windows of their inputs (three windows at N = 1, two at N = 2, one at N = 4), on the extracted array. The power row's own bench (a sine at N = 1, five slots, at tt) gives 192.0 uW: 169.7 uW from VDDA, 16.2 uW from VREFP, 6.0 uW from VCM and none from VREFN. Of the VDDA power, the switch_power bench at tt puts 136.6 uW in the switch bank (drivers, decision latches and boosted joins), and the latch bench at tt puts 43.1 uW in the comparator and 21.8 uW in the request chain. The controller on VDDD takes about 1.2 mW at 160 MHz by the flow's estimate at typical Liberty, which includes its clock tree.
 
 ## Curves
 
@@ -127,4 +127,4 @@ The on-conductance of every signal switch at slow and 1.595 V against its node v
 
 ## Making the plots
 
-`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. The committed plots were made that way from the build folder of the clean-clone run of commit 6fab0e6, whose figures equal those of the table above. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.
+`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. The committed plots were made that way from the build folder of the clean-clone run of commit 6fab0e6, before the decision latches moved into the macro, and were not redrawn for the figures above. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.
