@@ -353,7 +353,9 @@ cases below. Lines whose part is not built yet say so.
      - A clean-clone CI run took 279 CPU-minutes and 46.6 minutes on 8 cores
        of a slower host, so two cores would not finish inside 120 minutes.
      - CI at most 130 CPU-minutes on the developer's host, with shorter
-       whole-converter tables and faults aimed at short benches.
+       whole-converter tables and faults aimed at short benches. Not met yet:
+       the clean-clone run of the bit-loop change took 302 CPU-minutes and
+       53.8 minutes on 8 cores, listed in signoff/pending.
      - The clean-clone figures in the README.
    * - 33
      - moderate

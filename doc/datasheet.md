@@ -97,7 +97,7 @@ The sndr row sets the model's offset to the largest trimmed offset that a trim s
 | N = 2 | 96.2 | 75.4 | 135.8 |
 | N = 4 | 49.0 | 38.2 | 75.7 |
 
-The table gives the average analog power in uW (VDDA, VREFP and VCM) of the convert benches of the clean-clone run, over whole windows of their inputs (three windows at N = 1, two at N = 2, one at N = 4), on the extracted array. The power row's own bench (a sine at N = 1, five slots, at tt) gives 192.0 uW: 169.7 uW from VDDA, 16.2 uW from VREFP, 6.0 uW from VCM and none from VREFN. Of the VDDA power, the switch_power bench at tt puts 136.6 uW in the switch bank (drivers, decision latches and boosted joins), and the latch bench at tt puts 43.1 uW in the comparator and 21.8 uW in the request chain. The controller on VDDD takes about 1.2 mW at 160 MHz by the flow's estimate at typical Liberty, which includes its clock tree.
+The table gives the average analog power in uW (VDDA, VREFP and VCM) of the convert benches of the clean-clone run, over whole windows of their inputs (three windows at N = 1, two at N = 2, one at N = 4), on the extracted array. The power row's own bench (a sine at N = 1, five slots, at tt) gives 192.0 uW: 169.7 uW from VDDA, 16.2 uW from VREFP, 6.0 uW from VCM and none from VREFN. Of the VDDA power, the switch_power bench at tt, run with the earlier 42-device decision latch, puts 136.6 uW in the switch bank (drivers, decision latches and boosted joins), and the latch bench at tt puts 43.1 uW in the comparator and 21.8 uW in the request chain. The controller on VDDD takes about 1.2 mW at 160 MHz by the flow's estimate at typical Liberty, which includes its clock tree.
 
 ## Curves
 
