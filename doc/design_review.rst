@@ -43,8 +43,9 @@ covers the line.
        macro delays it by the settle time. Every co-simulation bridge waits the
        corner's tctrl.
      - convert_n1, convert_n2 and convert_n4 at slow with tctrl = 1.5 ns;
-       flow_setup, whose SDC holds every output to 1.5 ns. The routed
-       controller misses it by 0.19 ns at slow (doc/flow.md).
+       flow_setup, whose SDC holds every output to tctrl of its own launching
+       edge. The routed controller of the bit-loop change meets it with
+       0.046 ns to spare at fast (doc/flow.md).
    * - 4
      - serious
      - Offset becomes pseudo-random noise at N = 1 once the sign is applied. With
@@ -85,8 +86,8 @@ covers the line.
      - moderate
      - The planned benches came to 29 to 36 minutes on 8 cores, over the
        30-minute aim.
-     - Shorter benches (8, 6 and 4 windows, eight ripple slots) and a re-budget
-       from the measured rate.
+     - Shorter benches (now 4, 3 and 2 windows, four ripple slots and seven
+       windows in the modes bench) and a re-budget from the measured rate.
      - Bench CPU times in the README; CI time of every landing.
    * - 9
      - moderate
