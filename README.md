@@ -37,7 +37,7 @@ runs in Icarus through ngspice's d_cosim.
 
 The table below comes from the run of `.ci/run` on a clean clone of commit 1163c90, with shared/ beside it and an empty HOME, at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state, the loop rows and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns). The loop bench drives the controller's pins from sources instead, with the request early and every other output tctrl late, then the reverse. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
 
-In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the sndr bench at fast, whose worst-offset search meets the same sample, gave no value, because the search's ramps alternated around a trip point that moves with the previous decision (doc/failures.rst). The search was mended after the run, and the same trim run then gave a trimmed offset of 1.90 mV. The sndr bench at fast was not rerun, so that cell of the table is empty.
+In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the sndr bench at fast, whose worst-offset search meets the same sample, gave no value, because the search's ramps alternated around a trip point that moves with the previous decision (doc/failures.rst). The search was mended after the run, and the same trim run then gave a trimmed offset of 1.90 mV. A second clean-clone run, of commit 5afca36 after the mend, was still running when this page was written; its sndr bench gave 42.99, 43.84 and 43.04 dB at tt, slow and fast, and the fast figure stands in the table.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the snd
 | subset_weights (cdac_array): 20 mismatch samples at each corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array | met |
 | ripple: largest code shift, 50 mVpp at 1.3 MHz, four slots | at most 1 LSB | 0 | 0 | 0 | extracted array | met |
 | power: VDDA and the three reference pins, N = 1 | at most 200 uW | 192.0 | | | extracted array | met |
-| sndr: model at N = 1, 1.9995 MHz at -0.5 dBFS, offset set to the corner's worst trimmed offset | at least 43 dB | 42.99 | 43.84 | | model | open (signoff/pending) |
+| sndr: model at N = 1, 1.9995 MHz at -0.5 dBFS, offset set to the corner's worst trimmed offset | at least 43 dB | 42.99 | 43.84 | 43.04 (second run) | model | open at tt (signoff/pending) |
 | agreement: rms code difference, transistors against the model, 8 windows at N = 2, four on a 2 MHz sine | at most 1 LSB | 0 | 0 | 0 | extracted array and model | met |
 | ncc: median NCC of 24 echo traces recovered by ElasticNet (stretch) | at least 0.95 | 1.000 | | | model | met |
 | logic_bench: controller bench around the model, failed checks, worse of RTL and synthesised netlist | at most 0 | 0 | | | RTL and gate netlist | met |
@@ -74,7 +74,7 @@ signoff/pending lists every row that is not met, each with its reason. Five faul
 
 ### Known limits
 
-- sndr misses 43 dB at fast on the model (signoff/pending). The worst trimmed offset at fast is about 4.2 mV at the comparator, and about 265 fF of other capacitance on each comparator node refers it to about 5.3 mV at the input, where the sign turns it into noise.
+- sndr misses 43 dB at tt on the model (42.99 dB, signoff/pending) and passes at fast by 0.04 dB. The worst trimmed offset at tt is 3.94 mV at the comparator, and about 290 fF of other capacitance on each comparator node refers it to about 4.9 mV at the input, where the sign turns it into noise.
 - CI is over its budget of 130 CPU-minutes (figures below and in signoff/pending). With the pulse bit clock and the decision latches, a whole-converter run costs about 8 to 12 CPU-minutes per simulated microsecond, and each sndr run spends most of its time in the 16-sample worst-offset search, which the planted trim fault runs again at every corner.
 - The switch bank takes more than its 100 uW share of the power budget (doc/switches.md, doc/attempts/switch_power.md), so the power row keeps little margin. Most of it is the gate charge of the subset and group decodes.
 - The subset decode that moves the bottom plates to VCM in time for the first comparison at slow turns the sample gate on 6 ps before the VCM switch is off at fast, when tracking starts (doc/switches.md).

@@ -62,7 +62,7 @@ mode must be steady from 3.125 ns before to 1 ns after the clk_bit rising edge o
 
 ## Performance
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range. In that run one trim run at fast (1.98 V, 85 C, sample 11) and the sndr bench at fast gave no value, because of a fault in the trim search that was mended after the run, so the fast cell of sndr is empty.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range. In that run one trim run at fast (1.98 V, 85 C, sample 11) and the sndr bench at fast gave no value, because of a fault in the trim search that was mended after the run, so the fast cell of sndr comes from the sndr bench of a second clean-clone run, of commit 5afca36 after the mend.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90
 | subset_weights, signoff/cdac_array.toml: 20 samples a corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array alone |
 | ripple: code shift under 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 0 | extracted |
 | power: N = 1, VDDA and references | at most 200 uW | 192.0 | | | extracted |
-| sndr: N = 1, 1.9995 MHz at -0.5 dBFS | at least 43 dB | 42.99 (missed) | 43.84 | | model |
+| sndr: N = 1, 1.9995 MHz at -0.5 dBFS | at least 43 dB | 42.99 (missed) | 43.84 | 43.04 (second run, 5afca36) | model |
 | agreement: rms code difference, N = 2 | at most 1 LSB | 0 | 0 | 0 | extracted and model |
 | ncc: median over 24 echo traces (stretch) | at least 0.95 | 1.000 | | | model |
 | logic_bench: failed checks | at most 0 | 0 | | | RTL and gate netlist |
