@@ -37,7 +37,7 @@ runs in Icarus through ngspice's d_cosim.
 
 The table below comes from the run of `.ci/run` on a clean clone of commit 1163c90, with shared/ beside it and an empty HOME, at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state, the loop rows and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns). The loop bench drives the controller's pins from sources instead, with the request early and every other output tctrl late, then the reverse. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
 
-In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the sndr bench at fast, whose worst-offset search meets the same sample, gave no value, because the search's ramps alternated around a trip point that moves with the previous decision (doc/failures.rst). The search was mended after the run, and the same trim run then gave a trimmed offset of 1.90 mV. A second clean-clone run, of commit 5afca36 after the mend, was still running when this page was written; its sndr bench gave 42.99, 43.84 and 43.04 dB at tt, slow and fast, and the fast figure stands in the table.
+In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the sndr bench at fast, whose worst-offset search meets the same sample, gave no value, because the search's ramps alternated around a trip point that moves with the previous decision (doc/failures.rst). The search was mended after the run, and the same trim run then gave a trimmed offset of 1.90 mV. A second clean-clone run, of commit 5afca36 after the mend, passed (exit status 0): SIGNOFF PASS for signoff/cdac_array.toml and signoff/crossed.toml, and SIGNOFF OPEN for signoff/okeweave.toml with sndr at tt and the trim fault as its only open items, both in signoff/pending. Its sndr bench gave 42.99, 43.84 and 43.04 dB at tt, slow and fast, and the fast figure stands in the table. It took 56.1 minutes on 8 cores and 315 CPU-minutes.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
