@@ -45,3 +45,13 @@ def ideal_conversions(case):
 def write_case_text(path, rows, header="slot,x,mode"):
     path.write_text("# test case\n" + header + "\n" + "".join(f"{row}\n" for row in rows))
     return path
+
+
+def printed_figures(text):
+    """Figures printed as 'name = number' lines."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import printed_figures
 from okeweave import loop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,12 +87,7 @@ def run_report(folder):
     done = subprocess.run([sys.executable, "-m", "okeweave.loop", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
     print(done.stdout, done.stderr)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures
+    return done.returncode, printed_figures(done.stdout)
 
 
 def test_crossings_both_directions():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import conversion_changes, ideal_conversions, vcd_text
+from helpers import conversion_changes, ideal_conversions, printed_figures, vcd_text
 from okeweave.cases import read_case
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,12 +22,7 @@ def run_post(run_folder, *args):
     done = subprocess.run([sys.executable, "-m", "okeweave.post", *map(str, args)],
                           cwd=ROOT, env=env, capture_output=True, text=True)
     print(done.stdout, done.stderr)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures
+    return done.returncode, printed_figures(done.stdout)
 
 
 def write_run(folder, conversions, name="okeweave.vcd"):
