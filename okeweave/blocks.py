@@ -254,12 +254,10 @@ def capacitance_deck(header, netlist):
               "xcomparator tcn tcp 0 oa ob 0 0 0 0 0 0 vrefp vcm vrefn vdda 0 comparator",
               f"coa oa 0 {number(RAIL_LOAD)}", f"cob ob 0 {number(RAIL_LOAD)}", "",
               "* TC wiring outside the array"]
-    wiring = [line for line in CDAC.read_text().splitlines()
-              if re.match(r"cwtc[pn]\s+TC[PN]\s+VSS\s+\S+\s*$", line)]
-    if len(wiring) != 2:
-        raise BlockError(f"{CDAC}: expected the two TC wire loads, found {len(wiring)}")
-    lines += [line.replace("VSS", "0").replace("TCP", "tcp").replace("TCN", "tcn")
-              for line in wiring]
+    try:
+        lines += trim_bench.tc_wiring("tcp", "tcn")
+    except trim_bench.BenchError as error:
+        raise BlockError(str(error)) from None
 
     omega = f"(2 * pi * {number(AC_FREQUENCY)})"
     control = [".control", "set num_threads=1"]

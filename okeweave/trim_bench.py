@@ -1,9 +1,13 @@
 """Okeweave comparator trim search"""
 
 import math
+import re
 import subprocess
+from pathlib import Path
 
 from okeweave import trim
+
+CDAC = Path(__file__).resolve().parent.parent / "spice" / "cdac.sp"
 
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
@@ -13,6 +17,7 @@ SEARCH_TEMP = 27.0
 # as 8 ns at 1.62 V and 0 C, where 3 ns moved the end codes by 0.25 mV.
 FRAME = 10e-9
 EDGE = 100e-12
+JOIN = 0.1e-9
 HOLD = 5e-9
 STEP = 5.2e-9
 CLOCK = 7.2e-9
@@ -78,17 +83,28 @@ vneg in_m_src 0 pwl(0 0.6 1u 0.6)
 rpos in_p_src in_p 100
 rneg in_m_src in_m 100
 
-* load each input with the array, 128 units held at VCM by their drivers
-xarp inp bot_p sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=128 m=128
-xarm inm bot_m sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=128 m=128
+* load each input with the joined array as in the converter: top-plate switches
+* and tc_reset open, bottom plates held at VCM, and the joins closed by their own
+* bootstraps before the first refresh ends
+vtopg topg 0 0
+vjoin join_src 0 {join}
+rjoin join_src join 50
+xjoin join join_b join_d vdda 0 join_driver
+xbootp join_b join_d inp joinp vdda 0 join_bootstrap
+xbootm join_b join_d inm joinm vdda 0 join_bootstrap
+xarray inp inm tpa tpb tpc tpd tna tnb tnc tnd
++ bot_p bot_p bot_p bot_p bot_p bot_p bot_p bot_p bot_p bot_p bot_p bot_p bot_p bot_p bot_p
++ bot_p bot_p bot_p bot_p bot_p bot_p
++ bot_m bot_m bot_m bot_m bot_m bot_m bot_m bot_m bot_m bot_m bot_m bot_m bot_m bot_m bot_m
++ bot_m bot_m bot_m bot_m bot_m bot_m
++ topg topg topg topg joinp joinm topg vcm 0 cdac_array
 rbotp vcm_src bot_p 100
 rbotm vcm_src bot_m 100
-cwp inp 0 40f
-cwm inm 0 40f
+{wiring}
 
 * refresh the floating inputs every frame
-xrsp inp rst in_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xrsm inm rst in_m 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xrsp inp rst in_p 0 sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1 m=1
+xrsm inm rst in_m 0 sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1 m=1
 
 * load each rail with eight decision latches and its wire
 xdut inp inm clk oa ob trim_step t4 t3 t2 t1 t0 vrefp vcm vrefn vdda 0 comparator
@@ -103,8 +119,9 @@ class BenchError(RuntimeError):
 
 
 def pulses(supply):
-    """Reset, trim step and clock pulse vectors for one supply."""
+    """Join, reset, trim step and clock pulse vectors for one supply."""
     return {
+        "join": [0, supply, JOIN, EDGE, EDGE, 1.0, 2.0],
         "rst": [supply, 0, HOLD, EDGE, EDGE, RELEASE - HOLD - EDGE, FRAME],
         "step": [0, supply, STEP, EDGE, EDGE, END - STEP - EDGE, FRAME],
         "clk": [0, supply, CLOCK, EDGE, EDGE, END - CLOCK - EDGE, FRAME],
@@ -115,11 +132,22 @@ def number(value):
     return value if isinstance(value, str) else f"{value:.9g}"
 
 
+def tc_wiring(plus, minus):
+    """The TC wire loads of spice/cdac.sp, moved onto two nodes of a bench."""
+    wiring = [line for line in CDAC.read_text().splitlines()
+              if re.match(r"cwtc[pn]\s+TC[PN]\s+VSS\s+\S+\s*$", line)]
+    if len(wiring) != 2:
+        raise BenchError(f"{CDAC}: expected the two TC wire loads, found {len(wiring)}")
+    return [line.replace("VSS", "0").replace("TCP", plus).replace("TCN", minus)
+            for line in wiring]
+
+
 def write_deck(path, header, netlist):
     shapes = {name: "pulse(" + " ".join(number(v) for v in vector) + ")"
               for name, vector in pulses("{vdd}").items()}
-    path.write_text(DECK.format(header=header, netlist=netlist, rst=shapes["rst"],
-                                step=shapes["step"], clock=shapes["clk"]))
+    path.write_text(DECK.format(header=header, netlist=netlist, join=shapes["join"], rst=shapes["rst"],
+                                step=shapes["step"], clock=shapes["clk"],
+                                wiring="\n".join(tc_wiring("inp", "inm"))))
 
 
 def stepped_points(levels):

@@ -1,6 +1,7 @@
 """Trim bench tests in ngspice: one mismatch sample across processes and points."""
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,8 @@ from okeweave import trim
 from okeweave import trim_bench as bench
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "netlists" / "comparator.spice"
+CELLS = [ROOT / "build" / "netlists" / f"{cell}.spice"
+         for cell in ("comparator", "cdac_array", "join_driver", "join_bootstrap")]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
           "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
@@ -31,12 +33,20 @@ def header(folder, seed, supply, temperature):
     return path
 
 
+def cells(folder):
+    """The comparator and the array's schematic in one netlist, as signoff gives the bench."""
+    for path in CELLS:
+        assert path.is_file(), f"{path} is missing: run make netlists"
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in CELLS))
+    return netlist
+
+
 def trip_mv(folder, seed, load_point, point):
     """Trip point at code 0 of one sample, from a process loaded at one point and measured at another."""
     folder.mkdir()
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make netlists"
     deck = folder / "trim.sp"
-    bench.write_deck(deck, header(folder, seed, *load_point), NETLIST)
+    bench.write_deck(deck, header(folder, seed, *load_point), cells(folder))
     print(f"seed {seed}, loaded at {load_point}, measured at {point}: ngspice in {folder}")
     with open(folder / "ngspice.log", "w") as log:
         session = bench.Session(deck, folder, log)
@@ -104,7 +114,7 @@ def test_the_bench_refuses_ngspice_without_the_kit_mode(tmp_path, monkeypatch):
     (plain / ".spiceinit").write_text("set num_threads=1\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(plain))
     deck = tmp_path / "trim.sp"
-    bench.write_deck(deck, header(tmp_path, 5, 1.8, 27), NETLIST)
+    bench.write_deck(deck, header(tmp_path, 5, 1.8, 27), cells(tmp_path))
     with open(tmp_path / "ngspice.log", "w") as log:
         with pytest.raises(bench.BenchError, match="compatibility"):
             bench.Session(deck, tmp_path, log)
@@ -217,12 +227,13 @@ def test_a_block_bench_sample_trips_where_the_trim_bench_does(tmp_path):
     nominal.write_text(nominal.read_text().replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"))
     moved = tmp_path / "nominal.spice"
     nominal.rename(moved)
-    code, trips = blocks.sample_trips(tmp_path / "block", moved, NETLIST, 5, [(1.62, 0.0)])
+    netlist = cells(tmp_path)
+    code, trips = blocks.sample_trips(tmp_path / "block", moved, netlist, 5, [(1.62, 0.0)])
 
     folder = tmp_path / "trim"
     folder.mkdir()
     deck = folder / "trim.sp"
-    bench.write_deck(deck, header(folder, 5, 1.62, 0), NETLIST)
+    bench.write_deck(deck, header(folder, 5, 1.62, 0), netlist)
     with open(folder / "ngspice.log", "w") as log:
         session = bench.Session(deck, folder, log)
         try:
@@ -261,3 +272,29 @@ def test_header_without_mismatch_switch_fails(tmp_path):
     path.write_text("* run at tt\n.option seed=3\n")
     with pytest.raises(bench.BenchError, match="MC_MM_SWITCH"):
         load_trim_script().mismatch_sample(path)
+
+
+def test_the_deck_loads_the_comparator_with_the_joined_array(tmp_path):
+    print("trim deck: comparator inputs on the array in its conversion state")
+    deck = tmp_path / "trim.sp"
+    bench.write_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = deck.read_text()
+    array = re.search(r"^xarray inp inm (.*?)cdac_array$", text, re.MULTILINE | re.DOTALL)
+    assert array, "no cdac_array instance on the comparator's inputs"
+    ports = array.group(1).replace("\n+", " ").split()
+    assert len(ports) == 59
+    assert ports[-9:] == ["topg", "topg", "topg", "topg", "joinp", "joinm", "topg", "vcm", "0"]
+    assert re.search(r"^vtopg topg 0 0$", text, re.MULTILINE)
+    assert re.search(r"^xbootp join_b join_d inp joinp vdda 0 join_bootstrap$", text, re.MULTILINE)
+    assert re.search(r"^xbootm join_b join_d inm joinm vdda 0 join_bootstrap$", text, re.MULTILINE)
+    assert re.search(r"^cwtcp inp 0 \S+$", text, re.MULTILINE)
+    assert re.search(r"^cwtcn inm 0 \S+$", text, re.MULTILINE)
+    assert "cap_mim_m3_1" not in text
+
+
+def test_the_deck_needs_the_tc_wire_loads(tmp_path, monkeypatch):
+    cdac = tmp_path / "cdac.sp"
+    cdac.write_text("* no wire loads here\n")
+    monkeypatch.setattr(bench, "CDAC", cdac)
+    with pytest.raises(bench.BenchError, match="TC wire loads"):
+        bench.write_deck(tmp_path / "trim.sp", tmp_path / "header.spice", tmp_path / "cells.spice")
