@@ -17,7 +17,10 @@ SEARCH_TEMP = 27.0
 # as 8 ns at 1.62 V and 0 C, where 3 ns moved the end codes by 0.25 mV.
 FRAME = 10e-9
 EDGE = 100e-12
+# The joins close at the start of a lead-in with the refresh on and no clock, so that the top plates
+# have settled onto TC before the first frame holds its level.
 JOIN = 0.1e-9
+LEAD = 10e-9
 HOLD = 5e-9
 STEP = 5.2e-9
 CLOCK = 7.2e-9
@@ -122,9 +125,9 @@ def pulses(supply):
     """Join, reset, trim step and clock pulse vectors for one supply."""
     return {
         "join": [0, supply, JOIN, EDGE, EDGE, 1.0, 2.0],
-        "rst": [supply, 0, HOLD, EDGE, EDGE, RELEASE - HOLD - EDGE, FRAME],
-        "step": [0, supply, STEP, EDGE, EDGE, END - STEP - EDGE, FRAME],
-        "clk": [0, supply, CLOCK, EDGE, EDGE, END - CLOCK - EDGE, FRAME],
+        "rst": [supply, 0, LEAD + HOLD, EDGE, EDGE, RELEASE - HOLD - EDGE, FRAME],
+        "step": [0, supply, LEAD + STEP, EDGE, EDGE, END - STEP - EDGE, FRAME],
+        "clk": [0, supply, LEAD + CLOCK, EDGE, EDGE, END - CLOCK - EDGE, FRAME],
     }
 
 
@@ -157,10 +160,19 @@ def stepped_points(levels):
     """
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels[1:]):
-        change = index * FRAME + (SAMPLE + RELEASE) / 2
+        change = LEAD + index * FRAME + (SAMPLE + RELEASE) / 2
         points += [(change, levels[index]), (change + EDGE / 2, level)]
-    points.append((len(levels) * FRAME, levels[-1]))
+    points.append((LEAD + len(levels) * FRAME, levels[-1]))
     return points
+
+
+def ramp_points(levels):
+    """PWL points of a straight ramp that passes each frame's level at its hold instant."""
+    count = len(levels)
+    stop = LEAD + count * FRAME
+    slope = (levels[-1] - levels[0]) / (count - 1) / FRAME if count > 1 else 0.0
+    start = levels[0] - slope * (LEAD + HOLD)
+    return [(0.0, start), (stop, start + slope * stop)]
 
 
 class Session:
@@ -241,13 +253,8 @@ class Comparator:
         commands = [f"alter vt{4 - index} dc={number(bit * self.supply)}"
                     for index, bit in enumerate(bits)]
         count = len(levels)
-        stop = count * FRAME
-        if stepped:
-            points = stepped_points(levels)
-        else:
-            slope = (levels[-1] - levels[0]) / (count - 1) / FRAME if count > 1 else 0.0
-            start = levels[0] - slope * HOLD
-            points = [(0.0, start), (stop, start + slope * stop)]
+        stop = LEAD + count * FRAME
+        points = stepped_points(levels) if stepped else ramp_points(levels)
         for name, sign in (("vpos", 1), ("vneg", -1)):
             vector = " ".join(f"{number(time)} {number(0.6 + sign * level / 2)}"
                               for time, level in points)
@@ -262,7 +269,7 @@ class Comparator:
         rows = trim.read_wrdata(data)
         if rows[-1][0] < stop * (1 - 1e-6):
             raise BenchError(f"transient ended at {rows[-1][0]:.4g} s of {stop:.4g} s")
-        times = [frame * FRAME + SAMPLE for frame in range(count)]
+        times = [LEAD + frame * FRAME + SAMPLE for frame in range(count)]
         return trim.decisions(rows, times, self.supply)
 
     def decide(self, code):

@@ -213,9 +213,20 @@ def test_stepped_levels_hold_through_each_refresh():
 
     # each frame's level holds from the previous release to its own hold, and past its decision
     for frame, level in enumerate([1e-3, -2e-3, 3e-3]):
-        start = frame * bench.FRAME + (bench.RELEASE - bench.FRAME if frame else 0.0)
-        for time in (max(start, 0.0), frame * bench.FRAME + bench.HOLD, frame * bench.FRAME + bench.SAMPLE):
+        begin = bench.LEAD + frame * bench.FRAME
+        start = begin + bench.RELEASE - bench.FRAME if frame else 0.0
+        for time in (start, begin + bench.HOLD, begin + bench.SAMPLE):
             assert level_at(time) == pytest.approx(level)
+
+
+def test_a_ramp_passes_each_level_at_its_hold_instant():
+    levels = [-2e-3, -1.5e-3, -1e-3, -0.5e-3]
+    (t0, v0), (t1, v1) = bench.ramp_points(levels)
+    assert (t0, t1) == (0.0, pytest.approx(bench.LEAD + len(levels) * bench.FRAME))
+    for frame, level in enumerate(levels):
+        hold = bench.LEAD + frame * bench.FRAME + bench.HOLD
+        assert v0 + (v1 - v0) * hold / t1 == pytest.approx(level, abs=1e-12)
+    assert bench.ramp_points([3e-3]) == [(0.0, 3e-3), (pytest.approx(bench.LEAD + bench.FRAME), 3e-3)]
 
 
 def test_a_block_bench_sample_trips_where_the_trim_bench_does(tmp_path):
