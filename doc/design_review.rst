@@ -365,3 +365,9 @@ cases below. Lines whose part is not built yet say so.
      - Slot inputs are referred to the clk_bit pin, and the flow's report
        lists every violating endpoint.
      - flow_setup (flow bench).
+   * - 34
+     - serious
+     - trim_range passed on a light bench load only. With the joined array
+       on TC the trim covered 41.55 mV at tt and fast.
+     - 1.35 um trim capacitors step 1.2 V from VREFN.
+     - trim bench on the joined array.

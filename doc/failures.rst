@@ -169,8 +169,21 @@ Trim settled slowly through a shared mux
 Two-sided trim missed its range at fast
    With 1.16 um trim units the MIM edge term moved the ratio to the 2 um
    array units by about 5.5 %, so steps ran from 2.97 to 3.40 mV and the
-   fast range was 44.5 mV against 45 mV. The trim now steps one side only,
-   with 1.74 um units, and its steps run from 3.13 to 3.22 mV.
+   fast range was 44.5 mV against 45 mV. The trim then stepped one side
+   only, by 0.6 V from VCM, with 1.74 um units, and its steps ran from 3.13
+   to 3.22 mV on the trim bench's load of that time (see the next entry).
+
+Trim range judged on a lighter load than the converter's
+   The trim bench loaded each comparator input with 128 bare array units
+   and 40 fF, and trim_range read 47.55, 47.55 and 46.55 mV at tt, slow and
+   fast. In the converter the node also carries the top-plate switches, the
+   joins and their bootstraps, the drawn array's straps and buses and the
+   coupling between TCP and TCN, about 1.6 pF in all. The bench now
+   instantiates that load, and the 1.74 um units covered only 41.55, 42.55
+   and 41.55 mV. The trim capacitors now rest at VREFN and step the full
+   1.2 V to VREFP, which doubles the charge of a unit, with 1.35 um units
+   (1.3 um gave 45.55 mV at fast). The range is 51.95, 55.95 and 48.95 mV,
+   and each comparator node carries about 40 fF less.
 
 Input offset underestimated from four samples
    An LVT 8/0.35 input pair looked like 5 mV of sigma in four samples and

@@ -62,7 +62,7 @@ Trim search
 
 The trim bench (``python3 benches/trim.py``, a command bench on the comparator) runs once for each corner, sample, supply and temperature. It writes one deck that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and drives it in a single ngspice process in pipe mode, so the run keeps one mismatch sample from the search to the measurement. The process is loaded at the run's supply and temperature. The search point (1.8 V and 27 C, with the corner's process) is reached with ``option temp`` and by altering the supply and the pulse levels, and the run's own point is reached the same way afterwards.
 
-The comparator sees the surroundings of the converter. Each input carries 128 array units of 2 um x 2 um with their bottom plates held at VCM through 100 ohm, and 40 fF of wiring. The references come through 50 ohm, the output drives 10 fF, and the trim inputs are held through 1 kohm. A W = 4 um NMOS refreshes each input from the differential source (100 ohm a side) in every frame.
+Each comparator input carries the joined array as the converter has it during a conversion. The bench instantiates cdac_array from $SIGNOFF_NETLIST (the extraction of the drawn array in sign-off) with TCP and TCN on the comparator's inputs, the top-plate switches and tc_reset open, and the joins closed by their own join_driver and join_bootstrap cells, whose JOIN input rises 0.1 ns into the first frame. Every bottom-plate node of a side is held at VCM through one 100 ohm resistor, and the TC wire loads of spice/cdac.sp sit on both inputs. That is about 1.6 pF a side, with the coupling between TCP and TCN that the extraction holds. The references come through 50 ohm, each rail drives 50 fF, and the trim inputs are held through 1 kohm. A W = 16 um NMOS refreshes each input from the differential source (100 ohm a side) in every frame, and 11 uV of a 30 mV change is left when the refresh opens at tt.
 
 ================= ========= =====================================================
 Event             Time (ns) Action

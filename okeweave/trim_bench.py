@@ -30,8 +30,10 @@ RELEASE = 9.7e-9
 # macro's decision latch then takes dn.
 SAMPLE = END - 50e-12
 
-# Expected offset change per code, used only to place the ramps. The steps run from 3.13 to 3.22 mV.
-CODE_STEP = 3.17e-3
+# Expected offset change per code and its spread over the corners, used only to place the ramps.
+# The steps run from 3.24 mV at fast to 3.74 mV at slow.
+CODE_STEP = 3.48e-3
+STEP_SPREAD = 0.3e-3
 
 FINE = 0.25e-3
 COARSE = 0.5e-3
@@ -359,16 +361,17 @@ def measure(comparator, code, residual, range_ends=True):
     trimmed = trimmed_trip(comparator, code, residual)
     offsets = {code: trimmed.volts}
 
-    # Place each further ramp from what is measured already, allowing 0.1 mV a code.
+    # Place each further ramp from what is measured already, allowing for the spread of the step.
     if 0 not in offsets:
         guess = trimmed.volts + code * CODE_STEP
-        spread = max(COARSE, abs(code) * 0.1e-3)
+        spread = max(COARSE, abs(code) * STEP_SPREAD)
         offsets[0] = comparator.trip(0, guess - spread, guess + spread, COARSE).volts
     if not range_ends:
         return offsets
     if 15 not in offsets:
         guess = offsets[0] - 15 * CODE_STEP
-        offsets[15] = comparator.trip(15, guess - 1.75e-3, guess + 1.75e-3, COARSE).volts
+        spread = 15 * STEP_SPREAD
+        offsets[15] = comparator.trip(15, guess - spread, guess + spread, COARSE).volts
     if -15 not in offsets:
         guess = 2 * offsets[0] - offsets[15]
         offsets[-15] = comparator.trip(-15, guess - 1.5 * COARSE, guess + 1.5 * COARSE, COARSE).volts

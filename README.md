@@ -37,6 +37,8 @@ runs in Icarus through ngspice's d_cosim.
 
 The table below comes from the run of `.ci/run` on a clean clone of commit 1163c90, with shared/ beside it and an empty HOME, at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state, the loop rows and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns). The loop bench drives the controller's pins from sources instead, with the request early and every other output tctrl late, then the reverse. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
 
+The comparator rows and sndr come from later runs of the changed comparator, whose trim capacitors step 1.2 V from VREFN, in a trim bench that loads its inputs with the extracted joined array: `signoff sim signoff/okeweave.toml trim --corner tt,slow,fast` and `signoff sim signoff/okeweave.toml sndr --corner CORNER`.
+
 In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the sndr bench at fast, whose worst-offset search meets the same sample, gave no value, because the search's ramps alternated around a trip point that moves with the previous decision (doc/failures.rst). The search was mended after the run, and the same trim run then gave a trimmed offset of 1.90 mV. A second clean-clone run, of commit 5afca36 after the mend, passed (exit status 0): SIGNOFF PASS for signoff/cdac_array.toml and signoff/crossed.toml, and SIGNOFF OPEN for signoff/okeweave.toml with sndr at tt and the trim fault as its only open items, both in signoff/pending. Its sndr bench gave 42.99, 43.84 and 43.04 dB at tt, slow and fast, and the fast figure stands in the table. It took 56.1 minutes on 8 cores and 315 CPU-minutes.
 
 | Row | Limit | tt | slow | fast | Source | Status |
@@ -45,14 +47,14 @@ In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the snd
 | codes_n1: 4 windows at N = 1, two within 2 LSB of the range ends | at most 1.5 LSB | 0.58 | 0.42 | 0.58 | extracted array | met |
 | codes_n2: 3 windows at N = 2, two at the range ends | at most 1.5 LSB | 0.62 | 0.38 | 0.70 | extracted array | met |
 | codes_n4: 2 windows at N = 4, both at the range ends | at most 1.5 LSB | 0.19 | 0.19 | 0.81 | extracted array | met |
-| offset_trimmed: 16 samples at 1.62 and 1.98 V and 0 and 85 C, code searched at 1.8 V and 27 C | at most 5 mV | 3.94 | 3.19 | 3.81 (one run without a value, see above) | schematic | met where measured |
-| offset_untrimmed: the same runs (reported) | none | -15.7 to 17.2 | -15.2 to 16.6 | -16.2 to 19.0 | schematic | reported |
-| trim_range: smaller end of the trim range | at least 45 mV | 47.55 | 47.55 | 46.55 | schematic | met |
+| offset_trimmed: 16 samples at 1.62 and 1.98 V and 0 and 85 C, code searched at 1.8 V and 27 C | at most 5 mV | 3.37 | 3.62 | 3.12 | schematic on the extracted array | met |
+| offset_untrimmed: the same runs (reported) | none | -15.8 to 9.5 | -15.1 to 9.5 | -16.3 to 9.8 | schematic on the extracted array | reported |
+| trim_range: smaller end of the trim range, the joined array on the comparator's inputs | at least 45 mV | 51.95 | 55.95 | 48.95 | schematic on the extracted array | met |
 | subset_weights (okeweave): 20 mismatch samples | at most 0.8 % | 0.044 | | | extracted array | met |
 | subset_weights (cdac_array): 20 mismatch samples at each corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array | met |
 | ripple: largest code shift, 50 mVpp at 1.3 MHz, four slots | at most 1 LSB | 0 | 0 | 0 | extracted array | met |
 | power: VDDA and the three reference pins, N = 1 | at most 200 uW | 192.0 | | | extracted array | met |
-| sndr: model at N = 1, 1.9995 MHz at -0.5 dBFS, offset set to the corner's worst trimmed offset | at least 43 dB | 42.99 | 43.84 | 43.04 (second run) | model | open at tt (signoff/pending) |
+| sndr: model at N = 1, 1.9995 MHz at -0.5 dBFS, offset set to the corner's worst trimmed offset | at least 43 dB | 44.09 | 43.17 | 44.37 | model | met |
 | agreement: rms code difference, transistors against the model, 8 windows at N = 2, four on a 2 MHz sine | at most 1 LSB | 0 | 0 | 0 | extracted array and model | met |
 | ncc: median NCC of 24 echo traces recovered by ElasticNet (stretch) | at least 0.95 | 1.000 | | | model | met |
 | logic_bench: controller bench around the model, failed checks, worse of RTL and synthesised netlist | at most 0 | 0 | | | RTL and gate netlist | met |
@@ -70,11 +72,11 @@ In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the snd
 
 signoff/cdac_array.toml and signoff/crossed.toml end in SIGNOFF PASS. The first has zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. signoff/okeweave.toml ended in SIGNOFF FAIL in that run, because of the trim run without a value and because the trim fault had no passing sndr row to fail. Both are mended or listed in signoff/pending since. The agreement bench scores the model and the transistors alike on every code, so it cannot yet tell the model from an ideal quantiser (the design review's finding 27).
 
-signoff/pending lists every row that is not met, each with its reason. Five faults are planted, and four of them are caught in the run above. dummy_at_vcm wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 %). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield, and subset_weights fails on the extraction while LVS still matches. trim_units_oversized draws the comparator's trim capacitors at 2.46 um in place of 1.74 um, which moves the model's sndr, but sndr already misses at tt without it, so the fault stands in signoff/pending until sndr is met again. latch_exclusion ties the gates that give the decision latch its mutual exclusion to VDDA, and the loop bench's N = 2 window comes out 4.83 LSB off at every corner. lfsr_tap moves one LFSR tap in the RTL, and the logic bench counts 708 failed checks.
+signoff/pending lists every row that is not met, each with its reason. Five faults are planted, and four of them are caught in the run above. dummy_at_vcm wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 %). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield, and subset_weights fails on the extraction while LVS still matches. trim_units_oversized draws the comparator's trim capacitors at 1.91 um in place of 1.35 um, and the sndr bench at tt reads 41.80 dB with it (`signoff sim` on a patched copy). latch_exclusion ties the gates that give the decision latch its mutual exclusion to VDDA, and the loop bench's N = 2 window comes out 4.83 LSB off at every corner. lfsr_tap moves one LFSR tap in the RTL, and the logic bench counts 708 failed checks.
 
 ### Known limits
 
-- sndr misses 43 dB at tt on the model (42.99 dB, signoff/pending) and passes at fast by 0.04 dB. The worst trimmed offset at tt is 3.94 mV at the comparator, and about 290 fF of other capacitance on each comparator node refers it to about 4.9 mV at the input, where the sign turns it into noise.
+- sndr keeps 0.17 dB of margin at slow on the model (43.17 dB). The worst trimmed offset there is 3.62 mV at the comparator, and 271 fF of other capacitance on each comparator node refers it to 4.28 mV at the input, where the sign turns it into noise.
 - CI is over its budget of 130 CPU-minutes (figures below and in signoff/pending). With the pulse bit clock and the decision latches, a whole-converter run costs about 8 to 12 CPU-minutes per simulated microsecond, and each sndr run spends most of its time in the 16-sample worst-offset search, which the planted trim fault runs again at every corner.
 - The switch bank takes more than its 100 uW share of the power budget (doc/switches.md, doc/attempts/switch_power.md), so the power row keeps little margin. Most of it is the gate charge of the subset and group decodes.
 - The subset decode that moves the bottom plates to VCM in time for the first comparison at slow turns the sample gate on 6 ps before the VCM switch is off at fast, when tracking starts (doc/switches.md).

@@ -62,7 +62,7 @@ mode must be steady from 3.125 ns before to 1 ns after the clk_bit rising edge o
 
 ## Performance
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range. In that run one trim run at fast (1.98 V, 85 C, sample 11) and the sndr bench at fast gave no value, because of a fault in the trim search that was mended after the run, so the fast cell of sndr comes from the sndr bench of a second clean-clone run, of commit 5afca36 after the mend.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range. The offset, trim_range and sndr rows come from later `signoff sim` runs of the comparator whose trim capacitors step 1.2 V from VREFN, in a trim bench that loads the comparator's inputs with the extracted joined array ("schematic on the extracted array").
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -70,14 +70,14 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90
 | codes_n1: code error at N = 1 | at most 1.5 LSB | 0.58 | 0.42 | 0.58 | extracted |
 | codes_n2: code error at N = 2 | at most 1.5 LSB | 0.62 | 0.38 | 0.70 | extracted |
 | codes_n4: code error at N = 4 | at most 1.5 LSB | 0.19 | 0.19 | 0.81 | extracted |
-| offset_trimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C | at most 5 mV | 3.94 | 3.19 | 3.81 | schematic |
-| offset_untrimmed (reported) | none | -15.7 to 17.2 mV | -15.2 to 16.6 mV | -16.2 to 19.0 mV | schematic |
-| trim_range | at least 45 mV | 47.55 | 47.55 | 46.55 | schematic |
+| offset_trimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C | at most 5 mV | 3.37 | 3.62 | 3.12 | schematic on the extracted array |
+| offset_untrimmed (reported) | none | -15.8 to 9.5 mV | -15.1 to 9.5 mV | -16.3 to 9.8 mV | schematic on the extracted array |
+| trim_range, the joined array on the comparator's inputs | at least 45 mV | 51.95 | 55.95 | 48.95 | schematic on the extracted array |
 | subset_weights: 20 samples | at most 0.8 % | 0.044 | | | extracted array alone |
 | subset_weights, signoff/cdac_array.toml: 20 samples a corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array alone |
 | ripple: code shift under 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 0 | extracted |
 | power: N = 1, VDDA and references | at most 200 uW | 192.0 | | | extracted |
-| sndr: N = 1, 1.9995 MHz at -0.5 dBFS | at least 43 dB | 42.99 (missed) | 43.84 | 43.04 (second run, 5afca36) | model |
+| sndr: N = 1, 1.9995 MHz at -0.5 dBFS | at least 43 dB | 44.09 | 43.17 | 44.37 | model |
 | agreement: rms code difference, N = 2 | at most 1 LSB | 0 | 0 | 0 | extracted and model |
 | ncc: median over 24 echo traces (stretch) | at least 0.95 | 1.000 | | | model |
 | logic_bench: failed checks | at most 0 | 0 | | | RTL and gate netlist |
@@ -87,7 +87,7 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90
 | flow_route: router violations | at most 0 | 0 | | | routed controller |
 | logic_power: controller at 160 MHz (reported) | none | 1185 uW | | | routed controller, typical Liberty |
 
-The sndr row sets the model's offset to the largest trimmed offset that a trim search at the same corner finds over the 16 samples and both supply and temperature ends (3.94 mV at tt and 3.19 mV at slow, at the comparator). The agreement row compares eight N = 2 windows, four of them on a 2 MHz sine, with no mismatch and trim code 0 on both sides, and every code agreed. The flow rows time the routed controller at the ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate (doc/flow.md).
+The sndr row sets the model's offset to the largest trimmed offset that a trim search at the same corner finds over the 16 samples and both supply and temperature ends (3.37 mV at tt, 3.62 mV at slow and 3.12 mV at fast, at the comparator). The agreement row compares eight N = 2 windows, four of them on a 2 MHz sine, with no mismatch and trim code 0 on both sides, and every code agreed. The flow rows time the routed controller at the ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate (doc/flow.md).
 
 ## Power
 

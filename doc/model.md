@@ -213,37 +213,37 @@ hand parameters, not a sign-off figure).
 
 ## Results
 
-The table comes from `signoff sim -j 1 signoff/okeweave.toml BENCH --corner
-CORNER` on the macro with the decision latches. The block benches ran on the
+The table comes from `signoff sim` runs of each bench at one corner on the
+macro with the decision latches. The block benches ran on the
 extracted array with the other blocks as schematics, and every figure is the
 model's (agreement compares it with the transistors). The CPU time is that of
-the whole command as the bench prints it. Four workers shared the host during
-these runs, so the times are high by an amount that varied from run to run.
+the whole command as the bench prints it. Other runs shared the host (up to
+28 ngspice processes on 8 cores during the sndr runs), so the times are high
+by an amount that varied from run to run.
 
 | Bench | Corner | Offset used | Figure | Limit | CPU time |
 |---|---|---|---|---|---|
-| sndr | tt | −3.689 mV, worst trimmed (sample 13, code +5, 1.62 V, 0 °C) | 43.37 dB | at least 43 dB | 872 s (786 s block benches, 516 s of them the 16 samples) |
-| sndr | slow | +3.563 mV (sample 13, code +4, 1.98 V, 85 °C) | 43.19 dB | at least 43 dB | 684 s (611 s block benches, 483 s offset and memory) |
-| sndr | fast | −4.189 mV (sample 8, code −4, 1.98 V, 85 °C) | 42.47 dB, missed | at least 43 dB | 655 s (578 s block benches, 443 s offset and memory) |
+| sndr | tt | +3.369 mV, worst trimmed (sample 8, code −4, 1.62 V, 0 °C) | 44.09 dB | at least 43 dB | 1590 s (1534 s block benches, 1413 s of them offset and memory) |
+| sndr | slow | −3.621 mV (sample 8, code −3, 1.98 V, 85 °C) | 43.17 dB | at least 43 dB | 1607 s (1553 s block benches, 1434 s offset and memory) |
+| sndr | fast | +3.119 mV (sample 4, code +1, 1.98 V, 85 °C) | 44.37 dB | at least 43 dB | 1587 s (1532 s block benches, 1416 s offset and memory) |
 | agreement | tt | +0.023 mV, nominal | 0 LSB (all 8 codes equal) | at most 1 LSB | 1157 s for the transistors and the block benches side by side |
 | ncc | tt | +0.023 mV, nominal | 1.0000 (lowest trace 0.9990) | at least 0.95 (stretch) | 275 s (207 s block benches) |
 
-The sndr run at tt and the agreement run took their timing figures with eight
-separate latch instances, their noise window with the latches on the clock
-(noise_rms 0.387 mV against 0.393 mV with the window's own 20 fF rails), and
-the two-run settling bench. The ncc run had the timing deck's old 20 fF rails
-and no load on the clock (request_delay 0.537 ns against 0.603 ns with the
-core's loads). The sndr runs at slow and fast used the benches as they are
-now.
+The sndr rows come from `signoff sim signoff/okeweave.toml sndr --corner
+CORNER`, three corners at once with other benches beside them, on the
+comparator whose trim capacitors step 1.2 V from VREFN, with the trim bench's
+deck that loads the comparator with the joined array. The agreement and ncc
+rows come from earlier runs of `signoff sim -j 1`, on the comparator whose trim
+stepped 0.6 V from VCM, with the timing deck's earlier loads.
 
 The worst trimmed offset is the largest term of the SNDR. Referred to the
-input it is 4.56 mV at tt (3.689 mV with 289 fF of c_tcp on 1229 fF of array)
-and 4.32 mV at slow (3.563 mV, 318 fF on 1484 fF). At fast it is 5.29 mV
-(4.189 mV, 265 fF on 1008 fF). Turned into noise by the sign, it makes 5.3 mV
-of the 6.0 mV rms of error that 42.47 dB implies, against 2.7 mV of
-quantisation, so sndr misses at fast on the offset alone. The other measured
-terms are small: noise_rms 0.39, 0.34 and 0.47 mV at tt, slow and fast,
-memory 0.05, −0.12 and −0.02 mV, settle_residue 0.01, 0.02 and 0.008 %.
+input it is 4.05 mV at tt (3.369 mV with 250 fF of c_tcp on 1229 fF of
+array), 4.28 mV at slow (3.621 mV, 271 fF on 1484 fF) and 3.84 mV at fast
+(3.119 mV, 231 fF on 1008 fF). Turned into noise by the sign, it makes
+4.28 mV of the 5.56 mV rms of error that 43.17 dB implies at slow, against
+2.7 mV of quantisation. The other measured terms are small: noise_rms 0.39,
+0.34 and 0.47 mV at tt, slow and fast, memory −0.004, −0.035 and −0.047 mV,
+settle_residue 0.012, 0.017 and 0.007 %.
 
 On the agreement stimulus the model and the transistors gave the same eight
 codes at tt, the four sine windows included.

@@ -6,23 +6,23 @@ Inside a command bench of signoff/okeweave.toml you can also run the benches alo
 
     python3 -m okeweave.blocks OUT.params nominal     # or worst
 
-The figures below were measured at tt on the extracted array with schematic switches, drivers, latches and comparator. Most come from the ncc bench (`signoff sim signoff/okeweave.toml ncc --corner tt`, nominal offset). The timing figures and the worst offset come from the sndr bench at tt, whose timing deck had the eight latches as separate instances (the same delays to 0.01 ps as the one instance with m = 8 that the bench now uses), and settle_residue from the one-run settling bench on the header and netlist of the ncc run.
+The figures below were measured at tt on the extracted array with schematic switches, drivers, latches and comparator, all in one run of the sndr bench (`signoff sim signoff/okeweave.toml sndr --corner tt`, worst offset), which prints the nominal offset on its way.
 
 | Parameter | What the bench measures | tt |
 |---|---|---|
 | c_bpa16 to c_bndx | each bottom-plate node's capacitance to its joined comparator node | 153.41 fF (16 units) to 9.59 fF (1 unit), 1229.18 fF a side |
-| c_tcp, c_tcn | the rest of each joined node: top-plate parasitics, joins, TC wiring, comparator input and trim capacitors | 289.49 fF, 287.90 fF |
+| c_tcp, c_tcn | the rest of each joined node: top-plate parasitics, joins, TC wiring, comparator input and trim capacitors | 249.83 fF, 248.24 fF |
 | c_cross | cross-slot coupling of one pair of subsets on one side (hand bound, not simulated) | 0.124 fF |
 | track_tau_p0 to track_tau_n8 | tracking constant of a bottom plate at each of the nine levels, P and N side | P 0.342 ns at 0 V to 0.905 ns at 1.2 V, N 0.339 to 0.890 ns |
 | pedestal0, 1, 2 | error stored on a bottom plate at the sampling instant | 9.625 mV, −0.016 mV/V, 0.195 mV/V² |
-| offset | comparator trip point, v(TCN) − v(TCP), trim code 0 | +0.023 mV (nominal), −3.689 mV (worst, sample 13, code +5, 1.62 V and 0 °C) |
-| memory | half the trip shift between a previous decision of 1 and of 0 | 0.051 mV |
+| offset | comparator trip point, v(TCN) − v(TCP), trim code 0 | −0.039 mV (nominal), +3.369 mV (worst, sample 8, code −4, 1.62 V and 0 °C) |
+| memory | half the trip shift between a previous decision of 1 and of 0 | −0.004 mV |
 | noise_rms | input-referred rms noise of the comparator, an estimate from .noise | 0.393 mV |
-| settle_residue | share of the group 6 step still unsettled when the next comparison fires | 0.0099 % |
-| request_delay | request to comparator clock, midpoint to midpoint | 0.603 ns |
-| decision_time, decision_slope | clock to the winning rail at 1 mV, and its rise for every e-fold smaller input | 0.853 ns, 0.054 ns |
+| settle_residue | share of the group 6 step still unsettled when the next comparison fires | 0.0124 % |
+| request_delay | request to comparator clock, midpoint to midpoint | 0.580 ns |
+| decision_time, decision_slope | clock to the winning rail at 1 mV, and its rise for every e-fold smaller input | 0.834 ns, 0.052 ns |
 
-The block benches took 207 s of CPU at tt with the nominal offset in the ncc run, of which 79 s is the tracking bench, 92 s the two settling runs of the bench's earlier form and 22 s the offset and memory. In the sndr run at tt they took 786 s with the worst offset, of which 516 s went to the 16 mismatch samples. The timing bench took 10 s with the rails' old 20 fF loads and 55 s with eight separate latches, and the one latch instance with m = 8 brings it to about a third of that. The times vary with the load of the machine, which four workers shared during these runs.
+The block benches took 1534 s of CPU in that run, of which 1413 s went to the offset and memory (the nominal offset and the 16 mismatch samples), 67 s to the tracking bench, 34 s to the settling bench and 11 s to the timing bench. Up to 28 ngspice processes shared the 8 cores during the run, so the times are high by an amount that varied from bench to bench.
 
 ## Array capacitances
 
@@ -66,13 +66,13 @@ The same run prints the delay from the TOP pin's edge to the midpoint of the top
 
 ## Offset and memory
 
-The comparator benches use the trim bench's deck and search (okeweave/trim_bench.py), in which the comparator sees the array's capacitance and its inputs are refreshed every 10 ns frame.
+The comparator benches use the trim bench's deck and search (okeweave/trim_bench.py). Each comparator input carries the extracted cdac_array in its conversion state (joins closed by their bootstraps, top-plate switches and tc_reset open, bottom plates held at VCM) and the TC wire loads, and the inputs are refreshed every 10 ns frame.
 
-With `offset = "nominal"` one run of the header as given, at trim code 0, measures the trip point by a ramp, as the trim bench does. It then finds the trip point by bisection to 0.01 mV in a second frame that follows a forcing frame 2 mV above the ramp's trip point (a decision of 1), and again after one 2 mV below it (a decision of 0). offset is the mean of the two and memory half their difference. The forcing frame sits close to the trip point because the 5 ns refresh leaves part of the previous level on the floating inputs, about 6 % at slow, so a forcing frame 20 mV away shifts the trip point by 1.2 mV there and hides the memory. At 2 mV the shift is at most about 0.12 mV, which is the resolution of memory.
+With `offset = "nominal"` one run of the header as given, at trim code 0, measures the trip point by a ramp, as the trim bench does. It then finds the trip point by bisection to 0.01 mV in a second frame that follows a forcing frame 2 mV above the ramp's trip point (a decision of 1), and again after one 2 mV below it (a decision of 0). offset is the mean of the two and memory half their difference. The forcing frame sits close to the trip point because the 5 ns refresh leaves part of the previous level on the floating inputs (0.11 mV of a 20 mV change at slow, about 0.6 %), so a forcing frame 2 mV away shifts the trip point by about 0.01 mV, the resolution of the bisection.
 
 At tt the ramp puts the trip point between 0 and 0.25 mV, and the bisections give +0.004 mV after a 1 and −0.035 mV after a 0. At slow (1.62 V and 0 °C) they give −0.137 mV and +0.082 mV, and the ramp −0.25 to 0 mV. Both memories are within the bench's resolution.
 
-With `offset = "worst"` the bench runs the 16 mismatch samples of the offset_trimmed row. Each sample's header is the given header with only the mismatch switch, the seed, the temperature and the supply changed. The run is loaded at 1.62 V and 0 °C, the trim code is searched at 1.8 V and 27 °C with the nearest code, exactly as benches/trim.py does, and the trimmed trip point is measured at both supply ends and both temperature ends with the code held. offset is the trip point of largest magnitude, with its sign. At tt every one of the 64 trip points equals the trim bench's figure for the same sample and point to its printed precision, and the largest is −3.73 mV (sample 8, code −4, 1.98 V and 85 °C). One search per sample keeps the comparator benches to 218 s of CPU with the worst offset, against 586 s for `signoff sim signoff/okeweave.toml trim --corner tt`, whose 64 sample runs each search again.
+With `offset = "worst"` the bench runs the 16 mismatch samples of the offset_trimmed row. Each sample's header is the given header with only the mismatch switch, the seed, the temperature and the supply changed. The run is loaded at 1.62 V and 0 °C, the trim code is searched at 1.8 V and 27 °C with the nearest code, exactly as benches/trim.py does, and the trimmed trip point is measured at both supply ends and both temperature ends with the code held. offset is the trip point of largest magnitude, with its sign. At tt every one of the 64 trip points equals the trim bench's figure for the same sample and point to its printed precision, and the largest is +3.37 mV (sample 8, code −4, 1.62 V and 0 °C). One search per sample keeps the offset and memory to 1413 s of CPU with the worst offset, against 2287 s of ngspice CPU for the 65 runs of `signoff sim signoff/okeweave.toml trim --corner tt`, each of which searches again.
 
 ## Agreement
 
