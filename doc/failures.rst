@@ -185,6 +185,14 @@ Trim range judged on a lighter load than the converter's
    (1.3 um gave 45.55 mV at fast). The range is 51.95, 55.95 and 48.95 mV,
    and each comparator node carries about 40 fF less.
 
+First frame of a trim ramp on the joined array read short
+   The joins first closed 0.1 ns into the first frame, and the charge they
+   shared between TC and the top plates had not settled when that frame's
+   refresh opened, so 19.10 mV of a 20 mV level reached the comparator at
+   slow and first frames near the end codes decided wrongly. A 10 ns
+   lead-in with the refresh on and no clock now comes first (19.9993 mV of
+   20 mV at slow).
+
 Input offset underestimated from four samples
    An LVT 8/0.35 input pair looked like 5 mV of sigma in four samples and
    gave 13 to 17 mV in sixteen, with offsets up to 39 mV. The pair is now
