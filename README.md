@@ -35,27 +35,25 @@ runs in Icarus through ngspice's d_cosim.
 
 ## Results
 
-The table below comes from the run of `.ci/run` on a clean clone of commit 1163c90, with shared/ beside it and an empty HOME, at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state, the loop rows and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns). The loop bench drives the controller's pins from sources instead, with the request early and every other output tctrl late, then the reverse. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
+The table below comes from the run of `.ci/run` on a clean clone of commit 055b7d3, with shared/ beside it, CI=true and an empty HOME, at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state, the loop rows and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic with the extracted joined array on its inputs, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns). The loop bench drives the controller's pins from sources instead, with the request early and every other output tctrl late, then the reverse. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
 
-The comparator rows and sndr come from later runs of the changed comparator, whose trim capacitors step 1.2 V from VREFN, in a trim bench that loads its inputs with the extracted joined array: `signoff sim signoff/okeweave.toml trim --corner tt,slow,fast` and `signoff sim signoff/okeweave.toml sndr --corner CORNER`.
-
-In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the sndr bench at fast, whose worst-offset search meets the same sample, gave no value, because the search's ramps alternated around a trip point that moves with the previous decision (doc/failures.rst). The search was mended after the run, and the same trim run then gave a trimmed offset of 1.90 mV. A second clean-clone run, of commit 5afca36 after the mend, passed (exit status 0): SIGNOFF PASS for signoff/cdac_array.toml and signoff/crossed.toml, and SIGNOFF OPEN for signoff/okeweave.toml with sndr at tt and the trim fault as its only open items, both in signoff/pending. Its sndr bench gave 42.99, 43.84 and 43.04 dB at tt, slow and fast, and the fast figure stands in the table. It took 56.1 minutes on 8 cores and 315 CPU-minutes.
+That run passed (exit status 0) with SIGNOFF PASS for signoff/cdac_array.toml, signoff/crossed.toml and signoff/okeweave.toml. It took 65.3 minutes on 8 cores and 398 CPU-minutes.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typical: modes bench, worst code error (7 windows, every mode change, mode 3) | at most 1.5 LSB | 0.66 | | | extracted array | met |
-| codes_n1: 4 windows at N = 1, two within 2 LSB of the range ends | at most 1.5 LSB | 0.58 | 0.42 | 0.58 | extracted array | met |
-| codes_n2: 3 windows at N = 2, two at the range ends | at most 1.5 LSB | 0.62 | 0.38 | 0.70 | extracted array | met |
-| codes_n4: 2 windows at N = 4, both at the range ends | at most 1.5 LSB | 0.19 | 0.19 | 0.81 | extracted array | met |
-| offset_trimmed: 16 samples at 1.62 and 1.98 V and 0 and 85 C, code searched at 1.8 V and 27 C | at most 5 mV | 3.37 | 3.62 | 3.12 | schematic on the extracted array | met |
-| offset_untrimmed: the same runs (reported) | none | -15.8 to 9.5 | -15.1 to 9.5 | -16.3 to 9.8 | schematic on the extracted array | reported |
-| trim_range: smaller end of the trim range, the joined array on the comparator's inputs | at least 45 mV | 51.95 | 55.95 | 48.95 | schematic on the extracted array | met |
+| codes_n1: 4 windows at N = 1, two within 2 LSB of the range ends | at most 1.5 LSB | 0.42 | 0.42 | 0.42 | extracted array | met |
+| codes_n2: 3 windows at N = 2, two at the range ends | at most 1.5 LSB | 0.62 | 0.62 | 0.70 | extracted array | met |
+| codes_n4: 2 windows at N = 4, both at the range ends | at most 1.5 LSB | 0.19 | 0.19 | 0.87 | extracted array | met |
+| offset_trimmed: 16 samples at 1.62 and 1.98 V and 0 and 85 C, code searched at 1.8 V and 27 C | at most 5 mV | 3.37 | 3.62 | 3.12 | schematic | met |
+| offset_untrimmed: the same runs (reported) | none | -15.8 to 9.5 | -15.1 to 9.5 | -16.3 to 9.8 | schematic | reported |
+| trim_range: smaller end of the trim range, the joined array on the comparator's inputs | at least 45 mV | 51.95 | 55.95 | 48.95 | schematic | met |
 | subset_weights (okeweave): 20 mismatch samples | at most 0.8 % | 0.044 | | | extracted array | met |
 | subset_weights (cdac_array): 20 mismatch samples at each corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array | met |
 | ripple: largest code shift, 50 mVpp at 1.3 MHz, four slots | at most 1 LSB | 0 | 0 | 0 | extracted array | met |
-| power: VDDA and the three reference pins, N = 1 | at most 200 uW | 192.0 | | | extracted array | met |
+| power: VDDA and the three reference pins, N = 1 | at most 200 uW | 191.9 | | | extracted array | met |
 | sndr: model at N = 1, 1.9995 MHz at -0.5 dBFS, offset set to the corner's worst trimmed offset | at least 43 dB | 44.09 | 43.17 | 44.37 | model | met |
-| agreement: rms code difference, transistors against the model, 8 windows at N = 2, four on a 2 MHz sine | at most 1 LSB | 0 | 0 | 0 | extracted array and model | met |
+| agreement: rms code difference, transistors against the model, 8 windows at N = 2, four on a 2 MHz sine | at most 1 LSB | 0 | 0 | 0.35 | extracted array and model | met |
 | ncc: median NCC of 24 echo traces recovered by ElasticNet (stretch) | at least 0.95 | 1.000 | | | model | met |
 | logic_bench: controller bench around the model, failed checks, worse of RTL and synthesised netlist | at most 0 | 0 | | | RTL and gate netlist | met |
 | logic_reset: unknown output bits after reset, worse of RTL and netlist | at most 0 | 0 | | | RTL and gate netlist | met |
@@ -63,21 +61,21 @@ In that run one of the 192 trim runs (fast, 1.98 V, 85 C, sample 11) and the snd
 | flow_hold: worst hold slack, same corners | at least 0 ns | 0.115 | | | routed controller | met |
 | flow_route: router violations | at most 0 | 0 | | | routed controller | met |
 | logic_power: controller at 160 MHz, typical Liberty (reported) | none | 1185 uW | | | routed controller | reported |
-| kick_state: comparator kick that follows the DAC state (reported) | 0.1 LSB budget share | -0.008 | 0.048 | 0.007 | extracted array | printed |
-| loop_settling: largest settling error at a firing, request early | at most 0.15 LSB | 0.013 | 0.131 | 0.017 | extracted array | met |
-| loop_overlap: smallest overlap of the winning rail with arm and clock | at least 0.01 ns | 2.09 | 1.54 | 2.35 | extracted array | met |
+| kick_state: comparator kick that follows the DAC state (reported) | 0.1 LSB budget share | -0.006 | 0.040 | 0.009 | extracted array | printed |
+| loop_settling: largest settling error at a firing, request early | at most 0.15 LSB | 0.014 | 0.127 | 0.016 | extracted array | met |
+| loop_overlap: smallest overlap of the winning rail with arm and clock | at least 0.01 ns | 2.10 | 1.54 | 2.31 | extracted array | met |
 | loop_reset_to_arm: smallest time from the rails' reset to the next arm | at least 0.01 ns | 1.82 | 0.76 | 2.24 | extracted array | met |
 | loop_opposed_halves: code error of an N = 2 window of +1.1 V and -1.2 V halves | at most 1 LSB | 0.17 | 0.17 | 0.17 | extracted array | met |
 | loop_undecided: an undecided comparison ends in dn (1 when it does) | at least 1 | 1 | 1 | 1 | extracted array | met |
 
-signoff/cdac_array.toml and signoff/crossed.toml end in SIGNOFF PASS. The first has zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. signoff/okeweave.toml ended in SIGNOFF FAIL in that run, because of the trim run without a value and because the trim fault had no passing sndr row to fail. Both are mended or listed in signoff/pending since. The agreement bench scores the model and the transistors alike on every code, so it cannot yet tell the model from an ideal quantiser (the design review's finding 27).
+signoff/cdac_array.toml, signoff/crossed.toml and signoff/okeweave.toml end in SIGNOFF PASS. The first has zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and subset_weights on the extraction at every corner. The agreement bench scores the model and the transistors alike on nearly every code (one code of eight differs at fast), so it cannot yet tell the model from an ideal quantiser (the design review's finding 27).
 
-signoff/pending lists every row that is not met, each with its reason. Five faults are planted, and four of them are caught in the run above. dummy_at_vcm wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 %). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield, and subset_weights fails on the extraction while LVS still matches. trim_units_oversized draws the comparator's trim capacitors at 1.91 um in place of 1.35 um, and the sndr bench at tt reads 41.80 dB with it (`signoff sim` on a patched copy). latch_exclusion ties the gates that give the decision latch its mutual exclusion to VDDA, and the loop bench's N = 2 window comes out 4.83 LSB off at every corner. lfsr_tap moves one LFSR tap in the RTL, and the logic bench counts 708 failed checks.
+signoff/pending lists every row that is not met, each with its reason. Five faults are planted, and all five are caught in the run above. dummy_at_vcm wires subset D's dummy unit to VCM inside the array, in the schematic and in the layout script, and fails subset_weights (2.37 %). The layout fault strap_over_c widens the B strap over subset C's units in place of a shield, and subset_weights fails on the extraction (1.46 %) while LVS still matches. trim_units_oversized draws the comparator's trim capacitors at 1.91 um in place of 1.35 um, and sndr falls to 41.80 dB at tt. latch_exclusion ties the gates that give the decision latch its mutual exclusion to VDDA, and the loop bench's N = 2 window comes out 4.83 LSB off at every corner. lfsr_tap moves one LFSR tap in the RTL, and the logic bench counts 708 failed checks.
 
 ### Known limits
 
 - sndr keeps 0.17 dB of margin at slow on the model (43.17 dB). The worst trimmed offset there is 3.62 mV at the comparator, and 271 fF of other capacitance on each comparator node refers it to 4.28 mV at the input, where the sign turns it into noise.
-- CI is over its budget of 130 CPU-minutes (figures below and in signoff/pending). With the pulse bit clock and the decision latches, a whole-converter run costs about 8 to 12 CPU-minutes per simulated microsecond, and each sndr run spends most of its time in the 16-sample worst-offset search, which the planted trim fault runs again at every corner.
+- CI is over its budget of 130 CPU-minutes and 30 minutes (figures below and in signoff/pending), and a 2-core host would not finish it inside 120 minutes. With the pulse bit clock and the decision latches, a whole-converter run costs about 8 to 12 CPU-minutes per simulated microsecond, and each sndr run spends most of its time in the 16-sample worst-offset search on the joined array, which the planted trim fault runs again at every corner.
 - The switch bank takes more than its 100 uW share of the power budget (doc/switches.md, doc/attempts/switch_power.md), so the power row keeps little margin. Most of it is the gate charge of the subset and group decodes.
 - The subset decode that moves the bottom plates to VCM in time for the first comparison at slow turns the sample gate on 6 ps before the VCM switch is off at fast, when tracking starts (doc/switches.md).
 - From a comparator rail to the MSB group's reference gates takes 0.98 ns at tt and 1.42 ns at slow against the 0.5 ns that the bit-loop budget gives latch and driver. The loop bench still finds every step settled to its row at every corner.
@@ -132,24 +130,24 @@ signoff/pending.
 
 The benches run in ngspice with one thread a run, at reltol = 1e-3 with KLU. The precision benches (trim, weights, comparator_timing) set reltol = 1e-4 in their own decks. The bit clock of the whole-converter benches is a pulse, so that the simulator has a breakpoint at every edge and the controller's outputs leave exactly tctrl after their edges (each bench prints clock_to_pin_ns). On the first 330 ns of convert_n1 at tt the pulse clock took 52 s of analysis against 36 s with the sine clock of the earlier benches. The whole-converter tables hold what their rows need: the range ends at every corner, with one random window at N = 1 and N = 2, seven windows in the modes bench with every change between modes, four ripple slots whose last conversion meets the ripple's trough, and five slots of power.
 
-The clean-clone run of `.ci/run` on commit 1163c90 took 53.8 minutes on 8 cores and 302 CPU-minutes in all (user and system time of the whole script, measured with /usr/bin/time), against the budget of 130 CPU-minutes and 30 minutes (signoff/pending). The table gives each bench's time in that run. For every bench the time is the wall time of a run, taken from its run folder, and stands for its CPU time, though up to 20 processes shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement) use more CPU than their wall time, and sndr printed 781 and 788 s of CPU at tt and slow.
+The clean-clone run of `.ci/run` on commit 055b7d3 took 65.3 minutes on 8 cores and 398 CPU-minutes in all (user and system time of the whole script, measured with /usr/bin/time), against the budget of 130 CPU-minutes and 30 minutes (signoff/pending). The table gives each bench's time in that run. For every bench the time is the wall time of a run, taken from the files of its run folder, and stands for its CPU time, though more processes than cores shared the 8 cores while the model benches ran. The command benches that run several processes at once (ripple, sndr, agreement) use more CPU than their wall time, and sndr printed 1481 to 1511 s of CPU a run, and 1303 to 1338 s under trim_units_oversized.
 
 | Bench | What a run simulates | Time a run (clean-clone run) | Runs in CI | Total |
 |---|---|---|---|---|
-| convert_n1 | 0.53 us | 5.1 to 5.2 min | 3 | 15.5 min |
-| convert_n2 | 0.73 us | 4.8 to 5.0 min | 3 | 14.7 min |
-| convert_n4 | 0.93 us | 3.9 to 4.6 min | 3 | 12.7 min |
-| modes | 1.63 us | 10.5 min | 1 | 10.5 min |
-| power | 0.66 us | 12.4 min, under the heaviest load | 1 | 12.4 min |
-| ripple | two 0.53 us runs side by side | 10.6 to 10.8 min of wall time | 3 | 32.0 min |
-| loop | two runs of 0.27 and 0.19 us, no co-simulation | 2.2 to 2.5 min | 3, and 3 under latch_exclusion | 13.8 min |
-| kick | 21 ns twice, comparator on the joined array | 2.6 to 2.7 min | 3 | 8.0 min |
-| trim | 8 to 13 transients of 10 ns frames | 12.5 s on average | 195 | 40.5 min |
-| weights (okeweave) | 0.25 us, extracted array alone | 7.4 s | 20, and 20 under dummy_at_vcm | 5 min |
-| sndr | block benches with 16 trim searches four at a time, then 4096 slots of the model | 10.8 to 12.3 min of wall time | 3, and 3 under trim_units_oversized | about 70 min |
-| agreement | 8 N = 2 windows on transistors beside the block benches, then the model | 14.3 to 19.9 min of wall time | 3 | 48.8 min |
-| ncc | block benches, then 24 traces on the model | 5.3 min | 1 | 5.3 min |
-| logic | synthesis, RTL and gate-level benches in Icarus | 0.3 min | 1, and 1 under lfsr_tap | 0.6 min |
-| flow | stock OpenROAD flow of the controller on four threads | 5.3 min of wall time (7.1 CPU-min by its own count) | 1 | 7.1 min |
+| convert_n1 | 0.53 us | 4.7 to 4.8 min | 3 | 14.3 min |
+| convert_n2 | 0.73 us | 4.5 to 4.6 min | 3 | 13.6 min |
+| convert_n4 | 0.93 us | 3.8 to 4.2 min | 3 | 12.0 min |
+| modes | 1.63 us | 9.8 min | 1 | 9.8 min |
+| power | 0.66 us | 12.3 min, under the heaviest load | 1 | 12.3 min |
+| ripple | two 0.53 us runs side by side | 8.9 to 9.6 min of wall time | 3 | 27.7 min |
+| loop | two runs of 0.27 and 0.19 us, no co-simulation | 1.4 to 1.7 min | 3, and 3 under latch_exclusion | 9.1 min |
+| kick | 21 ns twice, comparator on the joined array | 1.5 to 1.7 min | 3 | 4.8 min |
+| trim | 8 to 11 transients of 10 ns frames after a 10 ns lead-in, comparator on the joined array | 26 s on average | 195 | 84.7 min |
+| weights (okeweave) | 0.25 us, extracted array alone | 5 to 6 s | 20, and 20 under dummy_at_vcm | 3.8 min |
+| sndr | block benches with 16 trim searches four at a time, then 4096 slots of the model | 18.5 to 19.0 min of wall time, 8.7 to 9.2 min under trim_units_oversized | 3, and 3 under trim_units_oversized | 75 CPU-min, and 66 CPU-min under the fault |
+| agreement | 8 N = 2 windows on transistors beside the block benches, then the model | 14.8 to 20.1 min of wall time | 3 | 50.1 min |
+| ncc | block benches, then 24 traces on the model | 8.8 min (248 s of CPU by its own count) | 1 | 4.1 min |
+| logic | synthesis, RTL and gate-level benches in Icarus | 0.5 min | 1, and 1 under lfsr_tap | 0.7 min |
+| flow | stock OpenROAD flow of the controller on four threads | 5.8 min of wall time (6.2 CPU-min by its own count) | 1 | 6.2 min |
 
-The rest goes to the unit tests (116 s), the array's layout, DRC, LVS and extraction and its own configuration's 60 weight runs and fault, and the post scripts. At this rate a machine with 2 cores would need about 150 minutes, so the CI budget is the first thing that the next changes must buy back (signoff/pending).
+The rest goes to the unit tests (176 s), the array's layout, DRC, LVS and extraction and its own configuration's 60 weight runs and fault, and the post scripts. At this rate a machine with 2 cores would need about 200 minutes, far over CI's 120, so the CI budget is the first thing that the next changes must buy back (signoff/pending). The trim bench and the sndr bench's 16-sample search now cost about twice what they did with the light load, because every trim transient carries the extracted array.

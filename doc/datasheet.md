@@ -62,23 +62,23 @@ mode must be steady from 3.125 ns before to 1 ns after the clk_bit rising edge o
 
 ## Performance
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range. The offset, trim_range and sndr rows come from later `signoff sim` runs of the comparator whose trim capacitors step 1.2 V from VREFN, in a trim bench that loads the comparator's inputs with the extracted joined array ("schematic on the extracted array").
+Every figure below comes from the clean-clone run of `.ci/run` on commit 055b7d3, in the `signoff run` of signoff/okeweave.toml unless the row says otherwise. The Source column says what was simulated. "Extracted" means the whole converter with the drawn array extracted and the other blocks as schematics. "Schematic" means the comparator's schematic. "Model" means the real-number model with its parameters measured by block benches of the same netlists at the same corner. Rows over mismatch give the worst of their samples, and offset_untrimmed gives the range. The comparator rows simulate its schematic with the extracted joined array on its inputs.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | function_typical: code error, every mode and mode change | at most 1.5 LSB | 0.66 | | | extracted |
-| codes_n1: code error at N = 1 | at most 1.5 LSB | 0.58 | 0.42 | 0.58 | extracted |
-| codes_n2: code error at N = 2 | at most 1.5 LSB | 0.62 | 0.38 | 0.70 | extracted |
-| codes_n4: code error at N = 4 | at most 1.5 LSB | 0.19 | 0.19 | 0.81 | extracted |
-| offset_trimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C | at most 5 mV | 3.37 | 3.62 | 3.12 | schematic on the extracted array |
-| offset_untrimmed (reported) | none | -15.8 to 9.5 mV | -15.1 to 9.5 mV | -16.3 to 9.8 mV | schematic on the extracted array |
-| trim_range, the joined array on the comparator's inputs | at least 45 mV | 51.95 | 55.95 | 48.95 | schematic on the extracted array |
+| codes_n1: code error at N = 1 | at most 1.5 LSB | 0.42 | 0.42 | 0.42 | extracted |
+| codes_n2: code error at N = 2 | at most 1.5 LSB | 0.62 | 0.62 | 0.70 | extracted |
+| codes_n4: code error at N = 4 | at most 1.5 LSB | 0.19 | 0.19 | 0.87 | extracted |
+| offset_trimmed: 16 samples, 1.62 and 1.98 V, 0 and 85 C | at most 5 mV | 3.37 | 3.62 | 3.12 | schematic |
+| offset_untrimmed (reported) | none | -15.8 to 9.5 mV | -15.1 to 9.5 mV | -16.3 to 9.8 mV | schematic |
+| trim_range, the joined array on the comparator's inputs | at least 45 mV | 51.95 | 55.95 | 48.95 | schematic |
 | subset_weights: 20 samples | at most 0.8 % | 0.044 | | | extracted array alone |
 | subset_weights, signoff/cdac_array.toml: 20 samples a corner | at most 0.8 % | 0.044 | 0.043 | 0.045 | extracted array alone |
 | ripple: code shift under 50 mVpp at 1.3 MHz | at most 1 LSB | 0 | 0 | 0 | extracted |
-| power: N = 1, VDDA and references | at most 200 uW | 192.0 | | | extracted |
+| power: N = 1, VDDA and references | at most 200 uW | 191.9 | | | extracted |
 | sndr: N = 1, 1.9995 MHz at -0.5 dBFS | at least 43 dB | 44.09 | 43.17 | 44.37 | model |
-| agreement: rms code difference, N = 2 | at most 1 LSB | 0 | 0 | 0 | extracted and model |
+| agreement: rms code difference, N = 2 | at most 1 LSB | 0 | 0 | 0.35 | extracted and model |
 | ncc: median over 24 echo traces (stretch) | at least 0.95 | 1.000 | | | model |
 | logic_bench: failed checks | at most 0 | 0 | | | RTL and gate netlist |
 | logic_reset: unknown outputs after reset | at most 0 | 0 | | | RTL and gate netlist |
@@ -87,17 +87,17 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 1163c90
 | flow_route: router violations | at most 0 | 0 | | | routed controller |
 | logic_power: controller at 160 MHz (reported) | none | 1185 uW | | | routed controller, typical Liberty |
 
-The sndr row sets the model's offset to the largest trimmed offset that a trim search at the same corner finds over the 16 samples and both supply and temperature ends (3.37 mV at tt, 3.62 mV at slow and 3.12 mV at fast, at the comparator). The agreement row compares eight N = 2 windows, four of them on a 2 MHz sine, with no mismatch and trim code 0 on both sides, and every code agreed. The flow rows time the routed controller at the ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate (doc/flow.md).
+The sndr row sets the model's offset to the largest trimmed offset that a trim search at the same corner finds over the 16 samples and both supply and temperature ends (3.37 mV at tt, 3.62 mV at slow and 3.12 mV at fast, at the comparator). The agreement row compares eight N = 2 windows, four of them on a 2 MHz sine, with no mismatch and trim code 0 on both sides, and every code agreed at tt and slow (one of eight differed by 1 LSB at fast). The flow rows time the routed controller at the ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5 % derate (doc/flow.md).
 
 ## Power
 
 | Mode | tt | slow | fast |
 |---|---|---|---|
-| N = 1 | 189.7 | 148.4 | 255.8 |
-| N = 2 | 96.2 | 75.4 | 135.8 |
-| N = 4 | 49.0 | 38.2 | 75.7 |
+| N = 1 | 189.7 | 148.3 | 255.8 |
+| N = 2 | 96.1 | 75.4 | 135.7 |
+| N = 4 | 48.9 | 38.2 | 75.8 |
 
-The table gives the average analog power in uW (VDDA, VREFP and VCM) of the convert benches of the clean-clone run, over whole windows of their inputs (three windows at N = 1, two at N = 2, one at N = 4), on the extracted array. The power row's own bench (a sine at N = 1, five slots, at tt) gives 192.0 uW: 169.7 uW from VDDA, 16.2 uW from VREFP, 6.0 uW from VCM and none from VREFN. Of the VDDA power, the switch_power bench at tt, run with the earlier 42-device decision latch, puts 136.6 uW in the switch bank (drivers, decision latches and boosted joins), and the latch bench at tt puts 43.1 uW in the comparator and 21.8 uW in the request chain. The controller on VDDD takes about 1.2 mW at 160 MHz by the flow's estimate at typical Liberty, which includes its clock tree.
+The table gives the average analog power in uW (VDDA, VREFP and VCM) of the convert benches of the clean-clone run, over whole windows of their inputs (three windows at N = 1, two at N = 2, one at N = 4), on the extracted array. The power row's own bench (a sine at N = 1, five slots, at tt) gives 191.9 uW: 169.7 uW from VDDA, 16.2 uW from VREFP, 6.0 uW from VCM and none from VREFN. Of the VDDA power, the block benches that `make datasheet` runs at tt put 132.4 uW in the switch bank (switch_power: drivers, decision latches and boosted joins) and 46.7 uW in the comparator (comparator_timing), and an earlier run of the latch bench at tt put 21.8 uW in the request chain. The controller on VDDD takes about 1.2 mW at 160 MHz by the flow's estimate at typical Liberty, which includes its clock tree.
 
 ## Curves
 
@@ -127,4 +127,4 @@ The on-conductance of every signal switch at slow and 1.595 V against its node v
 
 ## Making the plots
 
-`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. The committed plots were made that way from the build folder of the clean-clone run of commit 6fab0e6, before the decision latches moved into the macro, and were not redrawn for the figures above. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.
+`make datasheet` reads the last `signoff run signoff/okeweave.toml` (build/signoff/okeweave), runs the switch_power and comparator_timing benches at tt for the power split, and writes the first four plots with scripts/datasheet_plots.py. The committed plots were made that way from the build folder of the clean-clone run of commit 055b7d3. `make plot-layout` draws the array, and scripts/plot_switch_on.py draws the switch plot from the switch_on bench.

@@ -226,15 +226,15 @@ by an amount that varied from run to run.
 | sndr | tt | +3.369 mV, worst trimmed (sample 8, code −4, 1.62 V, 0 °C) | 44.09 dB | at least 43 dB | 1590 s (1534 s block benches, 1413 s of them offset and memory) |
 | sndr | slow | −3.621 mV (sample 8, code −3, 1.98 V, 85 °C) | 43.17 dB | at least 43 dB | 1607 s (1553 s block benches, 1434 s offset and memory) |
 | sndr | fast | +3.119 mV (sample 4, code +1, 1.98 V, 85 °C) | 44.37 dB | at least 43 dB | 1587 s (1532 s block benches, 1416 s offset and memory) |
-| agreement | tt | +0.023 mV, nominal | 0 LSB (all 8 codes equal) | at most 1 LSB | 1157 s for the transistors and the block benches side by side |
-| ncc | tt | +0.023 mV, nominal | 1.0000 (lowest trace 0.9990) | at least 0.95 (stretch) | 275 s (207 s block benches) |
+| agreement | tt | −0.039 mV, nominal | 0 LSB (all 8 codes equal) | at most 1 LSB | 176 s of block benches beside the transistors (clean-clone run) |
+| ncc | tt | −0.039 mV, nominal | 1.0000 (lowest trace 0.9990) | at least 0.95 (stretch) | 248 s (195 s block benches, clean-clone run) |
 
 The sndr rows come from `signoff sim signoff/okeweave.toml sndr --corner
 CORNER`, three corners at once with other benches beside them, on the
 comparator whose trim capacitors step 1.2 V from VREFN, with the trim bench's
 deck that loads the comparator with the joined array. The agreement and ncc
-rows come from earlier runs of `signoff sim -j 1`, on the comparator whose trim
-stepped 0.6 V from VCM, with the timing deck's earlier loads.
+rows come from the clean-clone run of `.ci/run` on commit 055b7d3, which gave
+the same sndr figures.
 
 The worst trimmed offset is the largest term of the SNDR. Referred to the
 input it is 4.05 mV at tt (3.369 mV with 250 fF of c_tcp on 1229 fF of
