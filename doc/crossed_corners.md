@@ -27,7 +27,7 @@ tctrl is the controller's clock-to-output bound that the co-simulation bridges w
 
 ## Results
 
-The figures come from one run of `make crossed` on the current design (the VREFP switch at 1.1 um and the joins at 1 um), with the switches, the input switches, the driver and the comparator as schematics and the array extracted. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
+The figures come from one run of `make crossed` on an earlier design (with the VREFP switch at 1.1 um and the joins at 1 um), with the switches, the input switches, the driver and the comparator as schematics and the array extracted. The two trim rows come from a later run of `python3 scripts/crossed_corners.py --bench trim` on the comparator whose trim capacitors step 1.2 V from VREFN, in the trim bench that loads its inputs with the extracted joined array. The bounds are the specification's limits or the budget shares of the architecture that each testbench checks.
 
 | Bench | Figure | Bound | ss_1v98_0c | ff_1v62_85c | sf_1v62_0c | sf_1v62_85c | fs_1v62_0c | fs_1v62_85c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ The figures come from one run of `make crossed` on the current design (the VREFP
 | comparator_timing | decision_time_1mv_ns |  | 0.7758 | 0.8237 | 1.216 | 1.011 | 1.057 | 0.958 | 1.34 | 0.5749 |
 | comparator_timing | power_uw |  | 41.03 | 29.72 | 20.24 | 24.37 | 26.93 | 31.11 | 21.72 | 51.48 |
 | kick | kick_state_lsb | at most 0.1 | -0.07592 | 0.03679 | -0.01562 | -0.002082 | 0.02444 | 0.08217 | -0.006865 | 0.004574 |
-| trim | offset_trimmed_mv | at most 5 | 2.063 | 1.939 | 1.813 | 1.813 | 1.522 | 1.522 | 1.813 | 1.939 |
-| trim | trim_range_mv | at least 45 | 46.55 | 47.05 | 46.55 | 46.55 | 47.05 | 47.05 | 45.55 | 48.05 |
+| trim | offset_trimmed_mv | at most 5 | 2.869 | 2.621 | 3.614 | 3.614 | 2.866 | 2.866 | 2.616 | 2.371 |
+| trim | trim_range_mv | at least 45 | 52.45 | 51.95 | 51.95 | 51.95 | 51.45 | 51.95 | 47.95 | 58.95 |
 | weights | weight_error_pct | at most 0.8 | 0.03963 | 0.03974 | 0.03969 | 0.03982 | 0.04074 | 0.04004 | 0.04144 | 0.03875 |
 | convert_n1 | code_error_lsb | at most 1.5 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 | 0.5748 |
 
