@@ -13,8 +13,8 @@ SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
 
 # Frame timing in seconds. The trim step and the clock fall while the inputs still float, so that
-# their charge comes back before the refresh closes. 5 ns of refresh gave the same trip points
-# as 8 ns at 1.62 V and 0 C, where 3 ns moved the end codes by 0.25 mV.
+# their charge comes back before the refresh closes. The 5 ns refresh leaves 0.11 mV of a 20 mV
+# change on the joined array at slow, 1.62 V and 0 C.
 FRAME = 10e-9
 EDGE = 100e-12
 # The joins close at the start of a lead-in with the refresh on and no clock, so that the top plates
@@ -150,8 +150,8 @@ def tc_wiring(plus, minus):
 def write_deck(path, header, netlist):
     shapes = {name: "pulse(" + " ".join(number(v) for v in vector) + ")"
               for name, vector in pulses("{vdd}").items()}
-    path.write_text(DECK.format(header=header, netlist=netlist, join=shapes["join"], rst=shapes["rst"],
-                                step=shapes["step"], clock=shapes["clk"],
+    path.write_text(DECK.format(header=header, netlist=netlist, join=shapes["join"],
+                                rst=shapes["rst"], step=shapes["step"], clock=shapes["clk"],
                                 wiring="\n".join(tc_wiring("inp", "inm"))))
 
 

@@ -34,7 +34,7 @@ def header(folder, seed, supply, temperature):
 
 
 def cells(folder):
-    """The comparator and the array's schematic in one netlist, as signoff gives the bench."""
+    """The trim bench's cells in one netlist, as signoff gives them, with the array's schematic."""
     for path in CELLS:
         assert path.is_file(), f"{path} is missing: run make netlists"
     netlist = folder / "cells.spice"
