@@ -62,7 +62,7 @@ Trim search
 
 The trim bench (``python3 benches/trim.py``, a command bench on the comparator) runs once for each corner, sample, supply and temperature. It writes one deck that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and drives it in a single ngspice process in pipe mode, so the run keeps one mismatch sample from the search to the measurement. The process is loaded at the run's supply and temperature. The search point (1.8 V and 27 C, with the corner's process) is reached with ``option temp`` and by altering the supply and the pulse levels, and the run's own point is reached the same way afterwards.
 
-Each comparator input carries the joined array as the converter has it during a conversion. The bench instantiates cdac_array from $SIGNOFF_NETLIST (the extraction of the drawn array in sign-off) with TCP and TCN on the comparator's inputs, the top-plate switches and tc_reset open, and the joins closed by their own join_driver and join_bootstrap cells, whose JOIN input rises 0.1 ns into the first frame. Every bottom-plate node of a side is held at VCM through one 100 ohm resistor, and the TC wire loads of spice/cdac.sp sit on both inputs. That is about 1.6 pF a side, with the coupling between TCP and TCN that the extraction holds. The references come through 50 ohm, each rail drives 50 fF, and the trim inputs are held through 1 kohm. A W = 16 um NMOS refreshes each input from the differential source (100 ohm a side) in every frame, and 11 uV of a 30 mV change is left when the refresh opens at tt.
+Each comparator input carries the joined array as the converter has it during a conversion. The bench instantiates cdac_array from $SIGNOFF_NETLIST (the extraction of the drawn array in sign-off) with TCP and TCN on the comparator's inputs, the top-plate switches and tc_reset open, and the joins closed by their own join_driver and join_bootstrap cells. Every bottom-plate node of a side is held at VCM through one 100 ohm resistor, and the TC wire loads of spice/cdac.sp sit on both inputs. That is about 1.6 pF a side, with the coupling between TCP and TCN that the extraction holds. The references come through 50 ohm, each rail drives 50 fF, and the trim inputs are held through 1 kohm. A W = 16 um NMOS refreshes each input from the differential source (100 ohm a side) in every frame, and 11 uV of a 30 mV change is left when the refresh opens at tt.
 
 ================= ========= =====================================================
 Event             Time (ns) Action
@@ -75,7 +75,7 @@ end of frame      9.5       clk and trim_step fall while the inputs still float
 refresh closes    9.7       the inputs track the source until 15.0 ns
 ================= ========= =====================================================
 
-The frame repeats every 10 ns, and all edges take 100 ps through 50 ohm. A ramp is one transient in which the differential input rises linearly, so that frame k holds level k of the ramp at its hold instant. A high decision means that the input lies above the trip point.
+Every transient starts with a 10 ns lead-in in which the refresh is on and the clock is idle. JOIN rises 0.1 ns into it, so the charge that the joins share between TC and the top plates has settled before the first frame holds its level. The frame then repeats every 10 ns, its times counted from its own start, and all edges take 100 ps through 50 ohm. A ramp is one transient in which the differential input rises linearly, so that frame k holds level k of the ramp at its hold instant. A high decision means that the input lies above the trip point.
 
 The search runs at the search point. A binary search on the code (five transients of one frame, each at 0 mV) finds the two codes on either side of the boundary where the decision turns high, because a positive code lowers the offset by one step. A ramp in 0.5 mV steps then measures the residual offset of each of the two codes, and the code whose residual is smaller in magnitude is chosen (on a tie, the one with less trim). When the decision at 0 mV is already high at code -15, or still low at code +15, the offset lies outside the trim range, and the end code is held with its residual.
 
