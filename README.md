@@ -37,7 +37,7 @@ runs in Icarus through ngspice's d_cosim.
 
 The table below comes from the run of `.ci/run` on a clean clone of commit 055b7d3, with shared/ beside it, CI=true and an empty HOME, at the corners that each row names. The whole-converter rows (function_typical, codes_n1, codes_n2, codes_n4, ripple, power, kick_state, the loop rows and the transistor side of agreement) simulate the extracted array, drawn by layout/cdac_array.tcl, with the other blocks as schematics: the leaf netlists that xschem writes, with kit junction areas and the estimated wire loads of the SPICE levels outside the drawn array. The comparator rows come from the comparator's schematic with the extracted joined array on its inputs, and subset_weights from the extracted array. The whole-converter rows run with the controller in co-simulation, every controller output delayed by the corner's bound (tctrl = 0.7, 1.5 and 0.4 ns). The loop bench drives the controller's pins from sources instead, with the request early and every other output tctrl late, then the reverse. The model rows (sndr, agreement's model side, ncc) run the real-number model with parameters that block benches of the extracted array and the schematics measure inside the same bench at the same corner (doc/model.md, doc/model_parameters.md).
 
-That run passed (exit status 0) with SIGNOFF PASS for signoff/cdac_array.toml, signoff/crossed.toml and signoff/okeweave.toml. It took 65.3 minutes on 8 cores and 398 CPU-minutes.
+That run passed (exit status 0) with SIGNOFF PASS for signoff/cdac_array.toml, signoff/crossed.toml and signoff/okeweave.toml. It took 65.3 minutes on 8 cores and 398 CPU-minutes. A second clean-clone run, of commit 072b76c with the same design, passed the same way in 81.3 minutes and 471 CPU-minutes on the same host.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
